@@ -1,0 +1,32 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+DESIGN := designs/linear_driver.toml
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+
+.PHONY: build test size clean
+
+$(BIN)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --upgrade pip
+	$(BIN)/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+build: $(BIN)/.installed
+	$(BIN)/velum-sizer render $(DESIGN) build
+	mkdir -p build/gds
+	klayout -zz -r layout/main_driver.py -rd design=$(DESIGN) -rd out=build/gds/main_driver.gds
+
+test: build
+	$(BIN)/python -m pytest -q -rxX tests
+	signoff run signoff/linear_driver.toml; status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+size: $(BIN)/.installed
+	$(BIN)/velum-sizer size $(DESIGN)
+
+clean:
+	rm -rf build

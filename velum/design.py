@@ -1,0 +1,58 @@
+import tomllib
+from pathlib import Path
+
+
+class DesignError(ValueError):
+    pass
+
+
+def um(value):
+    """A length in um as an ngspice value, on the 5 nm grid."""
+    nanometres = round(float(value) * 1000)
+    if nanometres <= 0 or nanometres % 5:
+        raise DesignError(f"{value} um is not a positive length on the 5 nm grid")
+    return f"{nanometres / 1000:g}u"
+
+
+def abba_row(groups_per_side):
+    """Finger groups of the pair from left to right, as (side, index), in ABBA order."""
+    if groups_per_side < 2 or groups_per_side % 2:
+        raise DesignError(f"groups_per_side = {groups_per_side}: an ABBA row needs an even count of 2 or more")
+    row = []
+    for quad in range(groups_per_side // 2):
+        a, b = 2 * quad + 1, 2 * quad + 2
+        row += [("p", a), ("n", a), ("n", b), ("p", b)]
+    return row
+
+
+def load_design(path):
+    path = Path(path)
+    try:
+        design = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"{path}: {error}") from None
+    return design
+
+
+MAIN_DRIVER_KEYS = {
+    "finger_w_um": float, "l_um": float, "fingers_per_group": int, "groups_per_side": int,
+    "replica_fingers": int, "ibias_ua": float, "dummy_fingers": int,
+    "cc_w_um": float, "cc_l_um": float, "rb_w_um": float, "rb_l_um": float,
+}
+
+
+def main_driver_point(design):
+    point = design.get("main_driver")
+    if not isinstance(point, dict):
+        raise DesignError("the design has no [main_driver] table")
+    missing = sorted(set(MAIN_DRIVER_KEYS) - set(point))
+    unknown = sorted(set(point) - set(MAIN_DRIVER_KEYS))
+    if missing or unknown:
+        raise DesignError(f"[main_driver]: missing {missing}, unknown {unknown}")
+    for key, kind in MAIN_DRIVER_KEYS.items():
+        value = point[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+            raise DesignError(f"[main_driver] {key} = {value!r} is not a {kind.__name__}")
+        if value <= 0:
+            raise DesignError(f"[main_driver] {key} = {value!r} must be positive")
+    return point

@@ -1,0 +1,88 @@
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+VALUE = re.compile(r"^\s*([@A-Za-z_][\w.@\[\]()]*)\s*=\s*([-+]?(?:[0-9.]+(?:e[-+]?[0-9]+)?|nan|inf))(?:\s|$)", re.I)
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|unable to open|undefined parameter|could not find|measure .* failed", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    folder = Path(root, KIT, "libs.tech", "ngspice")
+    if not folder.is_dir():
+        raise SimulationError(f"{folder} does not exist")
+    return folder
+
+
+def header(corner, mismatch=False):
+    models = kit_folder() / "models"
+    end = "_mismatch" if mismatch else ""
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner.process}{end}",
+             f".lib {models}/cornerRES.lib res_{corner.res}{end}",
+             f".lib {models}/cornerCAP.lib cap_{corner.cap}{end}",
+             f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = sorted((kit_folder() / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError("the kit's compiled device models (osdi) are missing")
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]) + "\n"
+
+
+def deck(title, corner, bench, netlists=()):
+    """A whole deck: title, models of the corner, cell netlists, then the bench's own lines."""
+    body = bench.split("\n", 1)[1] if "\n" in bench else ""
+    includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
+    return f"{title}\n{header(corner)}{includes}{body}"
+
+
+def parse(output):
+    values = {}
+    for line in output.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values.setdefault(match[1].lower(), []).append(float(match[2]))
+    return values
+
+
+def run(text, folder, timeout=600):
+    """Runs one deck in its own folder with one thread; returns the printed figures and the wall time."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(text)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1", "PDK": KIT}
+    start = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {timeout} s in {folder}") from None
+    seconds = time.monotonic() - start
+    output = result.stdout + result.stderr
+    (folder / "run.out").write_text(output)
+    found = ERROR.search(output)
+    if result.returncode or found:
+        reason = found[0].strip() if found else f"exit status {result.returncode}"
+        raise SimulationError(f"ngspice failed in {folder}: {reason}")
+    values = parse(output)
+    bad = [name for name, numbers in values.items() if any(not math.isfinite(number) for number in numbers)]
+    if not values or bad:
+        raise SimulationError(f"ngspice printed no figure in {folder}" if not values else f"{', '.join(bad)} not finite")
+    return values, seconds

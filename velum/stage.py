@@ -1,0 +1,38 @@
+from pathlib import Path
+
+from . import equations, ngspice, netlist
+from .design import abba_row, main_driver_point
+
+RLOAD_OHM = 50
+
+
+def main_driver_check(design, corner, folder):
+    """Schematic gain of one side at 100 MHz against the hand calculation from its own operating point."""
+    point = main_driver_point(design)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "main_driver.spice"
+    cell.write_text(netlist.render_cell("main_driver", design))
+    bench = netlist.environment().get_template("benches/driver_op.sp.j2").render(
+        d=point, row=[{"side": side, "index": index} for side, index in abba_row(point["groups_per_side"])])
+    values, _ = ngspice.run(ngspice.deck("main_driver operating point", corner, bench, [cell]), folder / "run")
+
+    groups = point["groups_per_side"]
+    side = {}
+    for key in ("ids", "gm", "gds", "cgg", "cgsol", "cgdol"):
+        found = [number for name, numbers in values.items() if name.endswith(f"[{key}]") and "xm5p_" in name
+                 for number in numbers]
+        if len(found) != groups:
+            raise ngspice.SimulationError(f"{len(found)} values of {key} for {groups} groups of M5P")
+        side[key] = sum(found)
+    cc = values.get("@c.xdut.xccp.c1[capacitance]")
+    gain = values.get("gain")
+    if not cc or not gain:
+        raise ngspice.SimulationError("the coupling capacitance or the gain was not printed")
+
+    ro = 1 / side["gds"]
+    load = RLOAD_OHM * ro / (RLOAD_OHM + ro)
+    cgate = equations.gate_capacitance_f(side["cgg"], side["cgsol"], side["cgdol"], side["gm"] * load)
+    hand = equations.open_drain_gain(cc[0], cgate, side["gm"], ro, RLOAD_OHM)
+    return {"id_ma": side["ids"] * 1e3, "gm_ms": side["gm"] * 1e3, "ro_ohm": ro, "cc_pf": cc[0] * 1e12,
+            "cgg_ff": side["cgg"] * 1e15, "cgate_ff": cgate * 1e15, "hand_gain": hand, "sim_gain": gain[0]}
