@@ -24,6 +24,7 @@ test: build
 	$(BIN)/python -m pytest -q -rxX tests
 	signoff run signoff/linear_driver.toml; status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	$(BIN)/velum-sizer time-tran $(DESIGN)
 
 size: $(BIN)/.installed
 	$(BIN)/velum-sizer size $(DESIGN)

@@ -1,0 +1,22 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+
+
+@pytest.fixture
+def design():
+    from velum.design import load_design
+    return load_design(ROOT / "designs" / "linear_driver.toml")
+
+
+@pytest.fixture
+def ngspice_present():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")

@@ -1,0 +1,49 @@
+import copy
+
+import pytest
+
+from velum import equations, netlist, ngspice, spec, stage
+
+
+def test_open_drain_gain_by_hand():
+    # equal divider halves, 50 ohm against 450 ohm is 45 ohm, 50 mS
+    assert equations.open_drain_gain(1e-12, 1e-12, 0.05, 450, 50) == pytest.approx(0.5 * 0.05 * 45)
+
+
+def test_miller_multiplies_the_drain_overlap_only():
+    assert equations.gate_capacitance_f(60e-15, 70e-15, 70e-15, 2.5) == pytest.approx(60e-15 + 70e-15 + 70e-15 * 3.5)
+
+
+@pytest.mark.parametrize("bad", [0, -1.0, float("nan"), float("inf"), None])
+def test_open_drain_gain_refuses_bad_values(bad):
+    with pytest.raises(ValueError):
+        equations.open_drain_gain(1e-12, bad, 0.05, 450, 50)
+
+
+def test_schematic_gain_against_hand_calculation(design, tmp_path, ngspice_present):
+    result = stage.main_driver_check(design, spec.corner("tt"), tmp_path)
+    assert 6.0 < result["id_ma"] < 7.0
+    assert result["sim_gain"] == pytest.approx(result["hand_gain"], rel=0.10)
+
+
+def test_stage_bench_never_crossing_fails(design, tmp_path, ngspice_present):
+    bench = netlist.render_bench("driver_ac", design).replace("ac dec 100 1e6 100e9", "ac dec 100 1e6 1e9")
+    cell = tmp_path / "main_driver.spice"
+    cell.write_text(netlist.render_cell("main_driver", design))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(ngspice.deck("driver_ac", spec.corner("tt"), bench, [cell]), tmp_path / "run")
+
+
+def test_low_cutoff_follows_the_bias_resistor(design, tmp_path, ngspice_present):
+    figures = []
+    for length in (36, 6):
+        point = copy.deepcopy(design)
+        point["main_driver"]["rb_l_um"] = length
+        cell = tmp_path / f"main_driver_{length}.spice"
+        cell.write_text(netlist.render_cell("main_driver", point))
+        values, _ = ngspice.run(ngspice.deck("driver_ac", spec.corner("tt"), netlist.render_bench("driver_ac", point),
+                                             [cell]), tmp_path / f"run_{length}")
+        figures.append(values["low_mhz"][0])
+    # 1 / (2 pi Rb (Cc + Cgate)) with Rb near 18.5 kohm and 1.74 pF of gate-side capacitance
+    assert figures[0] == pytest.approx(4.9, rel=0.15)
+    assert figures[1] > 4 * figures[0]
