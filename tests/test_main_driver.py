@@ -47,3 +47,14 @@ def test_low_cutoff_follows_the_bias_resistor(design, tmp_path, ngspice_present)
     # 1 / (2 pi Rb (Cc + Cgate)) with Rb near 18.5 kohm and 1.74 pF of gate-side capacitance
     assert figures[0] == pytest.approx(4.9, rel=0.15)
     assert figures[1] > 4 * figures[0]
+
+
+def test_fast_corner_operating_point(design, tmp_path, ngspice_present):
+    # 170 uA at ff and 0 C gave a gate near -5e14 V and 24 mA before the benches set noopiter
+    point = copy.deepcopy(design)
+    point["main_driver"]["ibias_ua"] = 170
+    cell = tmp_path / "main_driver.spice"
+    cell.write_text(netlist.render_cell("main_driver", point))
+    values, _ = ngspice.run(ngspice.deck("driver_dc", spec.corner("fast"), netlist.render_bench("driver_dc", point),
+                                         [cell]), tmp_path / "run")
+    assert values["id_ma"] == [pytest.approx(6.81, abs=0.2)] * 2
