@@ -22,9 +22,12 @@ build: $(BIN)/.installed
 	mkdir -p build/gds
 	klayout -zz -r layout/main_driver.py -rd design=$(DESIGN) -rd out=build/gds/main_driver.gds
 
+# each step prints its wall time for the README's CI table
 test: build
-	$(BIN)/python -m pytest -q -rxX tests
-	signoff run signoff/linear_driver.toml; status=$$?; \
+	start=$$(date +%s); $(BIN)/python -m pytest -q -rxX tests; status=$$?; \
+	echo "make: pytest took $$(($$(date +%s) - start)) s"; exit $$status
+	start=$$(date +%s); signoff run signoff/linear_driver.toml; status=$$?; \
+	echo "make: signoff run took $$(($$(date +%s) - start)) s"; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 	$(BIN)/velum-sizer time-tran $(DESIGN)
 

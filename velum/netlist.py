@@ -19,36 +19,36 @@ def environment():
     return env
 
 
-def render_cell(name, design):
-    if name != "main_driver":
-        raise DesignError(f"no template for cell {name}")
+def _values(design):
     point = main_driver_point(design)
     row = [{"side": side, "index": index} for side, index in abba_row(point["groups_per_side"])]
-    return environment().get_template(f"cells/{name}.spice.j2").render(d=point, row=row)
+    return {"d": point, "row": row, "vin_mvpp": DRIVER_TRAN_MVPP}
+
+
+def render_cell(name, design):
+    if name not in CELLS:
+        raise DesignError(f"no template for cell {name}")
+    return environment().get_template(f"cells/{name}.spice.j2").render(**_values(design))
 
 
 def render_bench(name, design):
-    point = main_driver_point(design)
-    return environment().get_template(f"benches/{name}.sp.j2").render(d=point, vin_mvpp=DRIVER_TRAN_MVPP)
+    return environment().get_template(f"benches/{name}.sp.j2").render(**_values(design))
+
+
+def _write(folder, names, suffix, render, design):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in names:
+        path = folder / f"{name}{suffix}"
+        path.write_text(render(name, design))
+        written.append(path)
+    return written
 
 
 def write_cells(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name in CELLS:
-        path = folder / f"{name}.spice"
-        path.write_text(render_cell(name, design))
-        written.append(path)
-    return written
+    return _write(folder, CELLS, ".spice", render_cell, design)
 
 
 def write_benches(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name in BENCHES:
-        path = folder / f"{name}.sp"
-        path.write_text(render_bench(name, design))
-        written.append(path)
-    return written
+    return _write(folder, BENCHES, ".sp", render_bench, design)

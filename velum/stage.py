@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import equations, ngspice, netlist
-from .design import abba_row, main_driver_point
+from .design import main_driver_point
 
 RLOAD_OHM = 50
 
@@ -13,8 +13,7 @@ def main_driver_check(design, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "main_driver.spice"
     cell.write_text(netlist.render_cell("main_driver", design))
-    bench = netlist.environment().get_template("benches/driver_op.sp.j2").render(
-        d=point, row=[{"side": side, "index": index} for side, index in abba_row(point["groups_per_side"])])
+    bench = netlist.render_bench("driver_op", design)
     values, _ = ngspice.run(ngspice.deck("main_driver operating point", corner, bench, [cell]), folder / "run")
 
     groups = point["groups_per_side"]

@@ -6,8 +6,8 @@ open-drain main driver into 2 x 50 ohm) that meets the specification in
 `signoff/linear_driver.limits.toml`. It renders the cells and ngspice benches from the design
 point, draws the layout with the kit's KLayout PCells, and hands the result to sign-off.
 
-The main driver is built so far, through layout, extraction and sign-off
-([doc/main_driver.rst](doc/main_driver.rst)). Every item not built or not met yet is listed
+The main driver is built so far, through layout, extraction and sign-off, and is described in
+the manual's chapter Main driver. Every item not built or not met yet is listed
 in `signoff/pending`, which `make test` prints.
 
 ## Set-up
