@@ -58,3 +58,11 @@ def test_fast_corner_operating_point(design, tmp_path, ngspice_present):
     values, _ = ngspice.run(ngspice.deck("driver_dc", spec.corner("fast"), netlist.render_bench("driver_dc", point),
                                          [cell]), tmp_path / "run")
     assert values["id_ma"] == [pytest.approx(6.81, abs=0.2)] * 2
+
+
+def test_missing_operating_point_value_fails(design, tmp_path, monkeypatch):
+    printed = {"@n.xdut.xm5p_1.nsg13_lv_nmos[ids]": [3.3e-3], "@n.xdut.xm5p_2.nsg13_lv_nmos[ids]": [3.3e-3],
+               "@c.xdut.xccp.c1[capacitance]": [1.35e-12], "gain": [1.9]}
+    monkeypatch.setattr(ngspice, "run", lambda text, folder: (printed, 0.1))
+    with pytest.raises(ngspice.SimulationError, match="gm"):
+        stage.main_driver_check(design, spec.corner("tt"), tmp_path)

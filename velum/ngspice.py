@@ -8,7 +8,7 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 VALUE = re.compile(r"^\s*([@A-Za-z_][\w.@\[\]()]*)\s*=\s*([-+]?(?:[0-9.]+(?:e[-+]?[0-9]+)?|nan|inf))(?:\s|$)", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
-                   r"no such command|unable to open|undefined parameter|could not find|measure .* failed", re.I | re.M)
+                   r"no such command|unable to open|undefined parameter|could not find|\bmeas(ure)?\b.* failed", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

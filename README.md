@@ -38,16 +38,17 @@ within 60 minutes on two cores.
 
 | CI step | Budget on two cores | Measured |
 |---|---|---|
-| install | 4 min | 50 s |
+| install (apt-get, then `make install`) | 4 min | 54 s for `make install` |
 | build (netlists, layouts) | 3 min | 5 s |
 | pytest | 8 min | 4 s |
-| signoff run, checks | 25 min | 35 s |
+| signoff run, checks | 25 min | 19 s |
 | signoff run, faults | 18 min | none listed yet |
 
-The measured column is from one run of `.ci/run` on a clean clone with an empty HOME on the
-8-core machine of this session, not on two cores.
+The measured column is from one run of `.ci/run` on a clean clone with an empty HOME, on the
+8-core machine of the session of 2026-12-19, not on two cores. The apt-get step was not timed
+in that run.
 
 One stage transient (`driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`, one thread)
-took 0.76 s on the schematic of `main_driver` and 8.13 s on its RC-extracted netlist, a ratio
-of 10.7. Both figures are from `velum-sizer time-tran`, which `make test` runs after sign-off,
-in the same CI run.
+took 0.86 s on the schematic of `main_driver` and 8.76 s on its RC-extracted netlist, a ratio
+of 10.2. Both figures are from `velum-sizer time-tran` in the same CI run, which `make test`
+runs after sign-off.
