@@ -38,17 +38,16 @@ within 60 minutes on two cores.
 
 | CI step | Budget on two cores | Measured |
 |---|---|---|
-| install (apt-get, then `make install`) | 4 min | 54 s for `make install` |
+| install (apt-get, then `make install`) | 4 min | 5 s and 58 s |
 | build (netlists, layouts) | 3 min | 5 s |
-| pytest | 8 min | 4 s |
-| signoff run, checks | 25 min | 19 s |
+| pytest | 8 min | 5 s |
+| signoff run, checks | 25 min | 17 s |
 | signoff run, faults | 18 min | none listed yet |
 
 The measured column is from one run of `.ci/run` on a clean clone with an empty HOME, on the
-8-core machine of the session of 2026-12-19, not on two cores. The apt-get step was not timed
-in that run.
+8-core machine of the session of 2026-12-19, not on two cores.
 
 One stage transient (`driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`, one thread)
-took 0.86 s on the schematic of `main_driver` and 8.76 s on its RC-extracted netlist, a ratio
-of 10.2. Both figures are from `velum-sizer time-tran` in the same CI run, which `make test`
-runs after sign-off.
+took 0.66 s on the schematic of `main_driver` and 7.24 s on its RC-extracted netlist, a ratio
+of 11. Both figures are from `velum-sizer time-tran` in the same CI run, which `make test`
+runs after sign-off. Across four such runs the extracted transient took 7.2 to 8.8 s.
