@@ -1,4 +1,3 @@
-import os
 import shutil
 from pathlib import Path
 
@@ -6,8 +5,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 
 @pytest.fixture

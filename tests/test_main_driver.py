@@ -28,10 +28,8 @@ def test_schematic_gain_against_hand_calculation(design, tmp_path, ngspice_prese
 
 def test_stage_bench_never_crossing_fails(design, tmp_path, ngspice_present):
     bench = netlist.render_bench("driver_ac", design).replace("ac dec 100 1e6 100e9", "ac dec 100 1e6 1e9")
-    cell = tmp_path / "main_driver.spice"
-    cell.write_text(netlist.render_cell("main_driver", design))
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(ngspice.deck("driver_ac", spec.corner("tt"), bench, [cell]), tmp_path / "run")
+        stage.run_bench("driver_ac", design, spec.corner("tt"), tmp_path, bench=bench)
 
 
 def test_low_cutoff_follows_the_bias_resistor(design, tmp_path, ngspice_present):
@@ -39,10 +37,7 @@ def test_low_cutoff_follows_the_bias_resistor(design, tmp_path, ngspice_present)
     for length in (36, 6):
         point = copy.deepcopy(design)
         point["main_driver"]["rb_l_um"] = length
-        cell = tmp_path / f"main_driver_{length}.spice"
-        cell.write_text(netlist.render_cell("main_driver", point))
-        values, _ = ngspice.run(ngspice.deck("driver_ac", spec.corner("tt"), netlist.render_bench("driver_ac", point),
-                                             [cell]), tmp_path / f"run_{length}")
+        values, _ = stage.run_bench("driver_ac", point, spec.corner("tt"), tmp_path / f"rb_{length}")
         figures.append(values["low_mhz"][0])
     # 1 / (2 pi Rb (Cc + Cgate)) with Rb near 18.5 kohm and 1.74 pF of gate-side capacitance
     assert figures[0] == pytest.approx(4.9, rel=0.15)
@@ -53,16 +48,13 @@ def test_fast_corner_operating_point(design, tmp_path, ngspice_present):
     # 170 uA at ff and 0 C gave a gate near -5e14 V and 24 mA before the benches set noopiter
     point = copy.deepcopy(design)
     point["main_driver"]["ibias_ua"] = 170
-    cell = tmp_path / "main_driver.spice"
-    cell.write_text(netlist.render_cell("main_driver", point))
-    values, _ = ngspice.run(ngspice.deck("driver_dc", spec.corner("fast"), netlist.render_bench("driver_dc", point),
-                                         [cell]), tmp_path / "run")
+    values, _ = stage.run_bench("driver_dc", point, spec.corner("fast"), tmp_path)
     assert values["id_ma"] == [pytest.approx(6.81, abs=0.2)] * 2
 
 
 def test_missing_operating_point_value_fails(design, tmp_path, monkeypatch):
     printed = {"@n.xdut.xm5p_1.nsg13_lv_nmos[ids]": [3.3e-3], "@n.xdut.xm5p_2.nsg13_lv_nmos[ids]": [3.3e-3],
                "@c.xdut.xccp.c1[capacitance]": [1.35e-12], "gain": [1.9]}
-    monkeypatch.setattr(ngspice, "run", lambda text, folder: (printed, 0.1))
+    monkeypatch.setattr(stage, "run_bench", lambda *arguments, **options: (printed, 0.1))
     with pytest.raises(ngspice.SimulationError, match="gm"):
         stage.main_driver_check(design, spec.corner("tt"), tmp_path)

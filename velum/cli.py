@@ -31,14 +31,10 @@ def time_tran(arguments):
     if not extracted.is_file():
         raise ngspice.SimulationError(f"{extracted} does not exist; run signoff first")
     point = design.load_design(arguments.design)
-    bench = netlist.render_bench("driver_tran", point)
-    schematic = Path(arguments.build) / "netlist" / "main_driver.spice"
-    schematic.parent.mkdir(parents=True, exist_ok=True)
-    schematic.write_text(netlist.render_cell("main_driver", point))
     corner = spec.corner(arguments.corner)
-    for label, cell in (("schematic", schematic), ("extracted", extracted)):
-        values, seconds = ngspice.run(ngspice.deck("driver_tran", corner, bench, [cell]),
-                                      Path(arguments.build) / "timing" / label)
+    for label, cell in (("schematic", None), ("extracted", extracted)):
+        values, seconds = stage.run_bench("driver_tran", point, corner, Path(arguments.build) / "timing" / label,
+                                          cell=cell)
         print(f"driver_tran at {corner.name} on the {label} netlist: {seconds:.2f} s, "
               f"swing {values['swing_vppd'][0]:.3f} V pp")
 

@@ -6,15 +6,21 @@ from .design import main_driver_point
 RLOAD_OHM = 50
 
 
+def run_bench(name, design, corner, folder, bench=None, cell=None):
+    """One bench on the main driver's schematic, or on the netlist given as cell."""
+    folder = Path(folder)
+    if cell is None:
+        folder.mkdir(parents=True, exist_ok=True)
+        cell = folder / "main_driver.spice"
+        cell.write_text(netlist.render_cell("main_driver", design))
+    text = netlist.render_bench(name, design) if bench is None else bench
+    return ngspice.run(ngspice.deck(name, corner, text, [cell]), folder / "run")
+
+
 def main_driver_check(design, corner, folder):
     """Schematic gain of one side at 100 MHz against the hand calculation from its own operating point."""
     point = main_driver_point(design)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = folder / "main_driver.spice"
-    cell.write_text(netlist.render_cell("main_driver", design))
-    bench = netlist.render_bench("driver_op", design)
-    values, _ = ngspice.run(ngspice.deck("main_driver operating point", corner, bench, [cell]), folder / "run")
+    values, _ = run_bench("driver_op", design, corner, folder)
 
     groups = point["groups_per_side"]
     side = {}

@@ -15,9 +15,7 @@ rln vdd outn 50
 clp vdd outp 100f
 cln vdd outn 100f
 
-* The direct Newton step finds a false operating point through the rppd model at ff and 0 C
-* (gate near -1e14 V), so the solver starts with gmin stepping instead.
-.option noopiter
+{% include "benches/solver.sp.j2" %}
 
 .control
 ac dec 100 1e6 100e9

@@ -7,9 +7,7 @@ rsn inn 0 50
 rlp vdd outp 50
 rln vdd outn 50
 
-* The direct Newton step finds a false operating point through the rppd model at ff and 0 C
-* (gate near -1e14 V), so the solver starts with gmin stepping instead.
-.option noopiter
+{% include "benches/solver.sp.j2" %}
 
 .control
 op

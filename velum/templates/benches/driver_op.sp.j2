@@ -11,7 +11,7 @@ rln vdd outn 50
 clp vdd outp 100f
 cln vdd outn 100f
 
-.option noopiter
+{% include "benches/solver.sp.j2" %}
 
 .control
 op

@@ -15,9 +15,7 @@ clp vdd outp 100f
 cln vdd outn 100f
 
 * 2 ns to settle, then 4 whole periods
-* The direct Newton step finds a false operating point through the rppd model at ff and 0 C
-* (gate near -1e14 V), so the solver starts with gmin stepping instead.
-.option noopiter
+{% include "benches/solver.sp.j2" %}
 
 .control
 tran 2p 6n 0 2p
