@@ -38,9 +38,9 @@ within 60 minutes on two cores.
 
 | CI step | Budget on two cores | Measured |
 |---|---|---|
-| install (apt-get, then `make install`) | 4 min | 5 s and 58 s |
-| build (netlists, layouts) | 3 min | 5 s |
-| pytest | 8 min | 5 s |
+| install (apt-get, then `make install`) | 4 min | 6 s and 58 s |
+| build (netlists, layouts) | 3 min | 7 s |
+| pytest | 8 min | 4 s |
 | signoff run, checks | 25 min | 17 s |
 | signoff run, faults | 18 min | none listed yet |
 
@@ -48,6 +48,7 @@ The measured column is from one run of `.ci/run` on a clean clone with an empty 
 8-core machine of the session of 2026-12-19, not on two cores.
 
 One stage transient (`driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`, one thread)
-took 0.66 s on the schematic of `main_driver` and 7.24 s on its RC-extracted netlist, a ratio
-of 11. Both figures are from `velum-sizer time-tran` in the same CI run, which `make test`
-runs after sign-off. Across four such runs the extracted transient took 7.2 to 8.8 s.
+took 0.69 s on the schematic of `main_driver` and 9.23 s on its RC-extracted netlist, a ratio
+of 13. Both figures are from `velum-sizer time-tran` in the same CI run, which `make test`
+runs after sign-off. Across seven such runs that session the extracted transient took 7.2 to
+9.4 s and the schematic one 0.66 to 0.93 s.
