@@ -43,3 +43,43 @@ checked as far as the built parts allow.
        row of 10 MHz.
      - ``test_low_cutoff_follows_the_bias_resistor``; the stretch row ``driver_low_cutoff``;
        the pending row ``linear_driver:spec:bandwidth`` for the chain
+
+Findings on the landed main driver
+----------------------------------
+
+Three margins were found by simulating the schematic of the main driver as first landed. The
+re-sizing described in the chapter Main driver answers all three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - M1
+     - The stage gave 4.87 dB at ``slow_lowres`` after extraction, which left the chain's
+       top-code estimate at 13.8 dB against 14 dB.
+     - met
+     - 216 um a side and a 38 x 38 um capacitor. The extracted stage gives 5.91 dB at
+       ``slow_lowres`` and 6.34 dB at ``tt``, 1.04 and 1.02 dB more, for 1737 um2.
+     - The stretch row ``driver_gain`` prints the stage gain at every corner. The chain's
+       ``gain_top`` row is pending until the chain is built.
+   * - M2
+     - The 3-sigma offset of 40 samples read near 15 mV on the schematic, because the kit
+       draws the channel length once per instance.
+     - met
+     - Eight finger groups a side. Sign-off gives 8.79 mV on the extracted netlist and
+       10.26 mV on the schematic, seeds 1 to 40.
+     - The stretch row ``driver_offset`` of the bench ``main_driver_offset``, at most 13 mV
+   * - M3
+     - The one-finger replica let the current per side range from 6.03 to 7.18 mA over the
+       samples.
+     - met on the extracted netlist, missed on the schematic
+     - A replica of eight 3.375 um fingers at 612 uA. Sign-off gives 6.19 to 6.79 mA
+       extracted. The schematic, which draws one length for the whole replica, gives 6.20
+       to 6.90 mA.
+     - The stretch rows ``driver_current_p_spread`` and ``driver_current_n_spread``, every
+       sample within 5 % of 6.5 mA

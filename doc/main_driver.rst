@@ -11,47 +11,72 @@ comes from the M5P/M5N pair.
 Ports
 -----
 
-============  =========  ==================================================================
-Port          Direction  Description
-============  =========  ==================================================================
-``inp``       input      Positive input, bottom plate of the coupling capacitor
-``inn``       input      Negative input, bottom plate of the coupling capacitor
-``outp``      output     Open drain of M5P, 6.5 mA DC
-``outn``      output     Open drain of M5N, 6.5 mA DC
-``ibias``     input      Bias current into the replica M5R, 166 uA
-``vss``       supply     Ground, sources and substrate
-============  =========  ==================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - ``inp``
+     - input
+     - Positive input, bottom plate of the coupling capacitor
+   * - ``inn``
+     - input
+     - Negative input, bottom plate of the coupling capacitor
+   * - ``outp``
+     - output
+     - Open drain of M5P, 6.5 mA DC
+   * - ``outn``
+     - output
+     - Open drain of M5N, 6.5 mA DC
+   * - ``ibias``
+     - input
+     - Bias current into the replica M5R, 612 uA
+   * - ``vss``
+     - supply
+     - Ground, sources and substrate
 
 Sizing
 ------
 
-The design point is ``[main_driver]`` in ``designs/linear_driver.toml``. Each number comes
-from the budget of the plan (velum-sizer architecture, section "Budgets") and from ngspice
-operating points of the kit's ``sg13_lv_nmos`` at L = 0.13 um.
+The design point is ``[main_driver]`` in ``designs/linear_driver.toml``. All figures in this
+section are from the schematic, from ``velum-sizer size designs/linear_driver.toml`` at ``tt``
+and from the option runs described under Choice of sizing.
 
-================================  ================  ==============================================
-Quantity                          Value             Source
-================================  ================  ==============================================
-Drain current per side            6.5 mA            Supply budget, 2 x 6.5 mA for the driver
-Transconductance per side         near 60 mS        Gain line of 8.3 dB at ``tt``: gm (50 ohm
-                                                    parallel with ro) = 2.6 with ro near 420 ohm
-Width per side                    172.8 um          gm grows as the square root of W at fixed
-                                                    current. A sweep at 6.5 mA gave 58.4 mS at
-                                                    ``tt``, 53.0 mS at ``ss`` and 85 C, and
-                                                    61.7 mS at ``ff`` and 0 C for W = 170 um
-Length                            0.13 um           Minimum, for the most gm per gate capacitance
-Fingers                           2 groups of 18,   An even count per group, so neighbouring
-                                  4.8 um each       groups share a source strip in the ABBA row
-Replica                           1 finger, 4.8 um  Geometric ratio 36
-Bias current                      166 uA            36 x 166 uA is 6.0 mA, but the replica runs at
-                                                    VDS = VGS (0.63 V) against 0.87 V at the
-                                                    output, and channel-length modulation adds
-                                                    about 8 %
-Coupling capacitor                30 x 30 um,       ``cap_cmim`` at 1.5 fF/um2
-                                  1.355 pF
-Gate resistor                     0.5 x 36 um,      ``rppd`` at 260 ohm/sq, 72 squares
-                                  about 18.5 kohm
-================================  ================  ==============================================
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 50
+
+   * - Quantity
+     - Value
+     - Reason
+   * - Drain current per side
+     - 6.5 mA
+     - Supply budget, 2 x 6.5 mA for the driver
+   * - Width per side
+     - 216 um
+     - At a fixed current, more width gives more gm and more gate capacitance. 216 um with
+       the larger capacitor gives the gain that the chain needs, and 259 um adds little more
+   * - Length
+     - 0.13 um
+     - Minimum, for the most gm per gate capacitance
+   * - Fingers
+     - 8 groups of 4 per side, 6.75 um each
+     - An even count per group, so neighbouring groups share a source strip in the ABBA row.
+       Eight groups a side keep the offset of the schematic under 13 mV
+   * - Replica
+     - 8 fingers of 3.375 um, ratio 8
+     - Its threshold and length mismatch set the spread of the current per side
+   * - Bias current
+     - 612 uA
+     - 6.5 mA per side at ``tt`` on the schematic
+   * - Coupling capacitor
+     - 38 x 38 um, 2.17 pF
+     - ``cap_cmim`` at 1.5 fF/um2
+   * - Gate resistor
+     - 0.5 x 36 um, about 18.5 kohm
+     - ``rppd`` at 260 ohm/sq, 72 squares
 
 The top plate of each coupling capacitor is on the gate, so that the bottom plate's
 capacitance to the substrate loads the driving stage and not the divider.
@@ -72,82 +97,301 @@ PSP reports the intrinsic gate capacitance (``cgg``) apart from the overlap capa
 high-pass corner at 100 MHz and the 100 fF pad load are left out, since each changes the gain
 by less than 0.02 dB.
 
-The values below are from the schematic's operating point at ``tt``
-(``velum-sizer size designs/linear_driver.toml``, which also runs in the test
-``test_schematic_gain_against_hand_calculation``).
+The values below are from the schematic's operating point (``velum-sizer size`` at ``tt``, and
+the same calculation at ``slow_lowres``). The test ``test_schematic_gain_against_hand_calculation``
+runs it at ``tt`` and holds the two gains to 10 %.
 
-===============================  ==============
-Quantity, one side               Value at ``tt``
-===============================  ==============
-Drain current                    6.57 mA
-gm                               55.0 mS
-ro                               429 ohm
-Cgg, intrinsic                   68 fF
-Gate capacitance with overlaps   385 fF
-Coupling capacitor               1.355 pF
-Gain, hand calculation           1.920 (5.66 dB)
-Gain, ngspice                    1.914 (5.64 dB)
-===============================  ==============
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
 
-The two agree within 0.3 %. The test holds them to 10 %.
+   * - Quantity, one side
+     - ``tt``
+     - ``slow_lowres``
+   * - Drain current
+     - 6.50 mA
+     - 6.41 mA
+   * - gm
+     - 59.5 mS
+     - 54.7 mS
+   * - ro
+     - 398 ohm
+     - 409 ohm
+   * - Cgg, intrinsic
+     - 81 fF
+     - 77 fF
+   * - Gate capacitance with overlaps
+     - 529 fF
+     - 492 fF
+   * - Coupling capacitor
+     - 2.172 pF
+     - 2.389 pF
+   * - gm (RL parallel with ro)
+     - 8.44 dB
+     - 7.74 dB
+   * - Coupling divider
+     - -1.89 dB
+     - -1.63 dB
+   * - Gain, hand calculation
+     - 2.126 (6.55 dB)
+     - 2.023 (6.12 dB)
+   * - Gain, ngspice
+     - 2.123 (6.54 dB)
+     - 2.020 (6.11 dB)
 
-The coupling divider costs 2.2 dB at this stage, because the drain overlap (69 fF per side)
-is multiplied by 3.5. The plan gives all three dividers together 1.0 dB. The chain sizing
-must buy this back or carry it in the gain budget. A coupling capacitor of 2.4 pF would cut
-the loss to 1.2 dB for about 1400 um2 more capacitor area in this cell.
+The two agree within 0.2 %. The coupling divider still costs 1.6 to 1.9 dB, because the drain
+overlap is multiplied by 3.6.
 
-The lower -3 dB frequency of the stage is 1 / (2 pi Rb (Cc + Cgate)), 4.9 MHz at ``tt``. The
-``driver_ac`` bench prints it as ``low_mhz``. With a 6 um gate resistor the corner rises to
-27 MHz, and the 100 MHz gain falls by only 0.33 dB while the bandwidth row still passes
-(test ``test_low_cutoff_follows_the_bias_resistor``). A row at 100 MHz or above therefore
-never sees the low cutoff.
+The lower -3 dB frequency of the stage is 1 / (2 pi Rb (Cc + Cgate)), 3.2 MHz at ``tt``. The
+``driver_ac`` bench prints it as ``low_mhz``. With a 6 um gate resistor the corner rises more
+than fourfold while the 100 MHz gain barely moves (test
+``test_low_cutoff_follows_the_bias_resistor``). A row at 100 MHz or above therefore never sees
+the low cutoff.
+
+Choice of sizing
+----------------
+
+The cell as first landed (172.8 um a side in two groups, a 30 x 30 um capacitor and a
+one-finger replica) gave 4.87 dB at ``slow_lowres`` after extraction, and the chain's budget
+needs at least 0.8 dB more from this stage. Its 40-sample offset was close to the chain's limit,
+and its current per side spread by -11 % to +14 % over the samples.
+
+The options were compared on the schematic with
+``velum-sizer options designs/main_driver.options.toml --samples 200 --workers 8``, which runs
+the ``driver_ac`` and ``main_driver_offset`` benches on each variant of that file. The landed
+variants keep their own bias current of 166 uA (6.57 mA). The others are set to 6.5 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 14 14 16 16
+
+   * - Variant
+     - Gain, ``tt``
+     - Gain, ``slow_lowres``
+     - Bandwidth, ``tt``
+     - Offset, 3 sigma
+     - Current sigma
+   * - Landed
+     - 5.64 dB
+     - 5.18 dB
+     - 20.9 GHz
+     - 17.2 mV
+     - 0.267 mA
+   * - Landed, 40 x 40 um capacitor
+     - 6.53 dB
+     - 5.96 dB
+     - 19.8 GHz
+     - 17.2 mV
+     - 0.267 mA
+   * - Landed, 45 x 45 um capacitor
+     - 6.79 dB
+     - 6.18 dB
+     - 19.5 GHz
+     - 17.2 mV
+     - 0.267 mA
+   * - 216 um, 30 x 30 um capacitor
+     - 5.56 dB
+     - 5.25 dB
+     - 19.3 GHz
+     - 11.9 mV
+     - 0.157 mA
+   * - 216 um, 36 x 36 um capacitor
+     - 6.34 dB
+     - 5.94 dB
+     - 18.3 GHz
+     - 11.9 mV
+     - 0.157 mA
+   * - 216 um, 38 x 38 um capacitor (design point)
+     - 6.54 dB
+     - 6.11 dB
+     - 18.1 GHz
+     - 11.9 mV
+     - 0.157 mA
+   * - 259 um, 36 x 36 um capacitor
+     - 6.41 dB
+     - 6.09 dB
+     - 17.3 GHz
+     - 12.0 mV
+     - 0.165 mA
+   * - Design point with 4 groups and a one-finger replica
+     - 6.63 dB
+     - 6.19 dB
+     - 18.3 GHz
+     - 14.2 mV
+     - 0.251 mA
+   * - Design point with a 4-finger replica
+     - 6.54 dB
+     - 6.11 dB
+     - 18.1 GHz
+     - 11.9 mV
+     - 0.190 mA
+   * - Design point with a replica of 12 fingers of 1.5 um
+     - 6.55 dB
+     - 6.15 dB
+     - 18.1 GHz
+     - 12.0 mV
+     - 0.178 mA
+
+A capacitor alone buys the gain at the largest area. The 45 x 45 um capacitor on the landed
+width gains 1.0 dB at ``slow_lowres`` for 2250 um2 of capacitor. The design point widens the
+pair to 216 um and takes a 38 x 38 um capacitor. It gains 0.93 dB at ``slow_lowres`` on the
+schematic for 1090 um2 more capacitor and about 50 um2 more transistor row. The wider gate
+loads the pre-driver with 529 fF instead of 385 fF per side, which the chain's budget for the
+pre-driver node must carry.
+
+Two further options were measured on the landed cell before this sizing and were not
+repeated. A 69 fF ``cap_cmim`` from each output to the opposite gate gained 0.47 dB at
+``slow_lowres`` but lowered the stage bandwidth to 12.5 GHz on the schematic. A cascode on M5
+gained 0.57 dB, raised the offset to 19.7 mV and left M5 0.10 V of headroom at ``slow``. Both
+were rejected.
+
+Mismatch
+--------
+
+The kit draws each instance's threshold with a sigma of 3.9 mV um over the square root of its
+area, and its channel length with a sigma of 2 nm whatever its size. At L = 0.13 um the length
+term moves the current of one instance by several percent, so the count of independent
+instances matters more than their area.
+
+The schematic draws one length per finger group and one for the whole replica. Magic extracts
+every finger as an instance of its own, so the extracted netlist that sign-off simulates draws
+one length per finger. The extracted figures are therefore lower than the schematic's, and
+the schematic's are an upper bound.
+
+The ``main_driver_offset`` bench takes the operating point with 50 ohm at each input and the
+loads to ``vdd``, and prints the differential output offset ``vos_mv`` and the current of each
+side, ``idp_ma`` and ``idn_ma``. Sign-off runs it on 40 samples at ``tt`` with ``.option
+seed=N`` for N from 1 to 40. Its rows are stretch rows of ``main_driver``: ``driver_offset``
+holds the 3-sigma offset about the mean within 13 mV, and ``driver_current_p_spread`` and
+``driver_current_n_spread`` hold every sample within 5 % of 6.5 mA (6.175 to 6.825 mA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, seeds 1 to 40
+     - Extracted (sign-off)
+     - Schematic
+   * - Offset, mean
+     - 1.44 mV
+     - 0.64 mV
+   * - Offset, 3 sigma about the mean
+     - 8.79 mV
+     - 10.26 mV
+   * - Current per side, least and greatest
+     - 6.191 to 6.792 mA
+     - 6.198 to 6.902 mA
+   * - Current per side, sigma
+     - 0.10 to 0.12 mA
+     - 0.14 to 0.15 mA
+
+The extracted figures are from ``signoff run signoff/linear_driver.toml`` and the schematic
+ones from ``signoff sim signoff/linear_driver.toml main_driver_offset --schematic --samples
+40``. The current rows are met on the extracted netlist with 0.25 % to spare at sample 7 and
+missed on the schematic at sample 40 (6.90 mA). The landed cell gave 11.0 mV and 5.77 to
+7.43 mA extracted, 16.6 mV and 6.05 to 7.09 mA on the schematic, with the same seeds.
+
+Narrower replica fingers save bias current but draw a larger threshold spread each. Twelve
+fingers of 1.5 um at 346 uA give no lower sigma than the design point (variant "replica 12 x
+1.5" of the options file). A replica of longer channel gives more area at the same current,
+but in an exploratory run that is not kept in the repository its current did not track M5
+over the corners (6.28 to 7.74 mA per side at L = 0.26 um), so the replica keeps the pair's
+length.
 
 Layout
 ------
 
 ``layout/main_driver.py`` draws the cell with the kit's SG13_dev PCells under
 ``klayout -zz -r``, from the same design point and with the row order of
-``velum.design.abba_row``. The two capacitors lie side by side on top, with the gate resistors
-upright beside them. Below them is one diffusion row: dummy, M5P, M5N, M5N, M5P, dummy, with
-neighbouring groups sharing their end source strips. The replica sits at the right end of the
-row, and a ``ptap1`` strip runs under the whole row. Every port is labelled on metal in the top
-cell (``vss``, ``outp`` and ``outn`` on Metal3, ``inp`` and ``inn`` on the Metal5 bottom
-plates, ``ibias`` on Metal2).
+``velum.design.abba_row``. The transistor row is one diffusion: a dummy, sixteen groups in
+ABBA order, and a dummy, with neighbouring groups sharing their end source strips. The replica
+sits at the right end of the row, and a ``ptap1`` strip runs under the whole row. The two
+capacitors are stacked over the row, the N side first, and the gate resistors stand upright at
+both ends of the row. Every port is labelled on metal in the top cell (``vss``, ``outp`` and
+``outn`` on Metal3, ``inp`` and ``inn`` on the Metal5 bottom plates, ``ibias`` on Metal2).
+
+Each top plate reaches its gate bar through a TopMetal1 drop beside the resistor column and
+one via stack of 4 x 4 cuts, and the gate bars are Metal1 1.2 um wide. The first drawing of
+this sizing ran a 0.8 um Metal2 strap from the resistor's upper head down to a 0.26 um gate
+bar, and the N side's bar ran 47 um to a column beyond the capacitors. Sign-off runs of these
+intermediate drawings, which are not kept, gave 6.6 GHz, then 8.1 GHz with the wider bars, and
+the present drawing gives 10.7 GHz.
 
 Wires that carry DC current are sized to the kit's maximum DC current densities at 105 C from
 the SG13G2 process specification (table "Maximum Current Densities"): Metal1 1 mA/um, Metal2
 to Metal5 2 mA/um, 0.3 mA per contact and 0.4 mA per Via1 or Via2.
 
-===========================  =========  ==========================================
-Wire                         Current    Metal and width
-===========================  =========  ==========================================
-``vss`` bus                  13 mA      Metal3, 6.6 um, over the lower part of the row
-``outp`` and ``outn`` buses  6.5 mA     Metal3, 3.4 um each
-Source and drain strips      0.36 mA    Metal2 strap of 0.26 um on each Metal1 strip,
-                                        11 Via1 along each strip
-Drain strip to its bus       0.36 mA    8 Via2
-Source strip to ``vss`` bus  0.36 mA    16 Via2
-===========================  =========  ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Wire
+     - Current
+     - Metal and width
+   * - ``vss`` bus
+     - 13 mA
+     - Metal3, 6.6 um, over the lower part of the row
+   * - ``outp`` and ``outn`` buses
+     - 6.5 mA
+     - Metal3, 3.4 um each
+   * - Drain strips
+     - 0.41 mA
+     - 16 a side, each a Metal2 strap of 0.26 um (0.52 mA) on its Metal1 strip, 16 Via1
+       along the strip
+   * - Drain strip to its bus
+     - 0.41 mA
+     - 8 Via2
+   * - Source strip to ``vss`` bus
+     - 0.41 mA
+     - 16 Via2
+   * - ``ibias`` line to the replica
+     - 0.61 mA
+     - Metal1, 0.72 um
 
 Results after extraction
 ------------------------
 
 From ``signoff run signoff/linear_driver.toml`` on the extracted netlist (Magic, ``rc``), at
 the five corners of the specification. The rows are stretch rows with ``cell = "main_driver"``.
+The landed column is the same run on the cell as first landed.
 
-==================  ====================  ================  ===================
-Figure              Limit (stretch)       Worst             Range
-==================  ====================  ================  ===================
-Gain at 100 MHz     at least 6.9 dB       4.87 dB, slow_lowres  4.87 to 5.43 dB
-Bandwidth           at least 6 GHz        9.01 GHz, tt      9.01 to 9.10 GHz
-Current per side    at most 7 mA          6.79 mA, fast     6.57 to 6.79 mA
-Swing at 1 GHz      none                  0.383 V, slow_lowres  0.383 to 0.408 V
-Area                                      3196 um2 (68.0 x 47.0 um)
-==================  ====================  ================  ===================
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 27 27
 
-The gain limit of 6.9 dB is the plan's driver line at ``slow_lowres`` (7.2 dB) less a third of
-the divider line. It is missed by 2 dB, nearly all of it the coupling divider described above.
-Extraction costs 0.3 dB of gain at ``tt`` (5.64 dB on the schematic) and lowers the bandwidth
-from 20.9 GHz to 9.0 GHz, through the resistance of the gate wiring and the 66 fF that the
-finger straps add to each output. The bandwidth limit of 6 GHz is twice the chain's limit, so
-that the stage leaves the chain's bandwidth to the VGA.
+   * - Figure
+     - Limit (stretch)
+     - Landed
+     - Design point
+   * - Gain at 100 MHz, ``tt``
+     - at least 6.9 dB
+     - 5.32 dB
+     - 6.34 dB
+   * - Gain at 100 MHz, ``slow_lowres``
+     - at least 6.9 dB
+     - 4.87 dB
+     - 5.91 dB
+   * - Bandwidth
+     - at least 6 GHz
+     - 9.01 to 9.10 GHz
+     - 10.70 to 11.08 GHz
+   * - Current per side
+     - at most 7 mA
+     - 6.57 to 6.79 mA
+     - 6.46 to 6.65 mA
+   * - Low cutoff
+     - at most 10 MHz
+     - 4.06 to 5.68 MHz
+     - 2.65 to 3.76 MHz
+   * - Area
+     - none
+     - 3196 um2 (68.0 x 47.0 um)
+     - 4933 um2 (50.2 x 98.4 um)
+
+The stage gains 1.02 dB at ``tt`` and 1.04 dB at ``slow_lowres`` for 1737 um2. Extraction
+costs 0.20 dB at both corners. The gain row's 6.9 dB came from the plan's first budget and is
+still missed. The chain's budget carries the measured lines of this chapter instead.
+
+The transient row ``driver_swing`` drives 198 mV pp differential at 1 GHz, aimed at 0.41 V
+from the extracted 100 MHz gain at ``tt``. It gives 0.400 V at ``tt`` and 0.381 to 0.406 V over
+the corners.

@@ -38,19 +38,19 @@ def cuts(target, box, size=0.19, space=0.22, margin_x=0.05, margin_y=0.05):
     pitch = size + space
     columns = max(1, int((box.width() - 2 * margin_x + space) / pitch + 1e-6))
     rows = max(1, int((box.height() - 2 * margin_y + space) / pitch + 1e-6))
-    x0 = round(box.center().x - (columns * pitch - space) / 2, 3)
-    y0 = round(box.center().y - (rows * pitch - space) / 2, 3)
+    x0 = round((box.center().x - (columns * pitch - space) / 2) / 0.005) * 0.005
+    y0 = round((box.center().y - (rows * pitch - space) / 2) / 0.005) * 0.005
     for column in range(columns):
         for row in range(rows):
-            x, y = x0 + column * pitch, y0 + row * pitch
+            x, y = round(x0 + column * pitch, 3), round(y0 + row * pitch, 3)
             rect(target, x, y, x + size, y + size)
 
 
-def stack(box, lower, upper):
+def stack(box, lower, upper, space=0.22):
     for level in range(lower, upper + 1):
         rect(metal[level], box.left, box.bottom, box.right, box.top)
     for level in range(lower, upper):
-        cuts(via[level], box)
+        cuts(via[level], box, space=space)
 
 
 def pin(level, box, name):
@@ -68,8 +68,8 @@ def place(cell, x, y):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
-def mos(fingers_count):
-    return pcell("nmos", {"w": um(finger_w * fingers_count), "l": um(length), "ng": str(fingers_count)})
+def mos(fingers_count, width):
+    return pcell("nmos", {"w": um(width * fingers_count), "l": um(length), "ng": str(fingers_count)})
 
 
 finger_w = point["finger_w_um"]
@@ -80,11 +80,11 @@ row_groups = abba_row(point["groups_per_side"])
 
 # driver row
 # groups and dummies abut on their end source strips, so the row is one diffusion
-group_cell = mos(fingers)
+group_cell = mos(fingers, finger_w)
 strip_w = 0.3
 pitch = (group_cell.dbbox().width() - strip_w) / fingers
 gates_total = 2 * dummies + len(row_groups) * fingers
-dummy_cell = mos(dummies)
+dummy_cell = mos(dummies, finger_w)
 place(dummy_cell, 0, 0)
 for position in range(len(row_groups)):
     place(group_cell, (dummies + position * fingers) * pitch, 0)
@@ -104,18 +104,26 @@ gate_x = [index * pitch + (strip_w + pitch) / 2 for index in range(gates_total)]
 
 # replica beside the row
 replica_fingers = point["replica_fingers"]
+replica_w = point["replica_finger_w_um"]
 replica_left = row_right + 0.96
-place(mos(replica_fingers), replica_left, 0)
-replica_strip_x = [replica_left + index * pitch + strip_w / 2 for index in range(replica_fingers + 1)]
-replica_gate_x = [replica_left + index * pitch + (strip_w + pitch) / 2 for index in range(replica_fingers)]
+replica_cell = mos(replica_fingers, replica_w)
+replica_pitch = (replica_cell.dbbox().width() - strip_w) / replica_fingers
+place(replica_cell, replica_left, 0)
+replica_strip_x = [replica_left + index * replica_pitch + strip_w / 2 for index in range(replica_fingers + 1)]
+replica_gate_x = [replica_left + index * replica_pitch + (strip_w + replica_pitch) / 2
+                  for index in range(replica_fingers)]
 
 # vertical plan
 gate_bar_low = (-0.52, -0.18)
 gate_bar_high = (finger_w + 0.18, finger_w + 0.52)
-metal_bar_low = (-0.48, -0.22)
-metal_bar_high = (finger_w + 0.22, finger_w + 0.48)
-tap_y = (-1.5, -0.8)
-bias_y = -1.9
+# gate bars fed from one end, widened to lower the gate's series resistance
+gate_metal_w = 1.2
+metal_bar_low = (-0.22 - gate_metal_w, -0.22)
+metal_bar_high = (finger_w + 0.22, finger_w + 0.22 + gate_metal_w)
+tap_y = (metal_bar_low[0] - 1.1, metal_bar_low[0] - 0.4)
+bias_y = tap_y[0] - 0.6
+# ibias: replica current on Metal1 at 1 mA/um (105 C)
+bias_half_w = max(0.15, round(point["ibias_ua"] / 1000 / 2 + 0.05, 2))
 # vss: 13 mA, Metal3 at 2 mA/um (105 C) -> 6.6 um
 vss_bus = (bias_y - 0.1, bias_y + 6.5)
 # outn, outp: 6.5 mA each, Metal3 at 2 mA/um (105 C) -> 3.4 um
@@ -125,16 +133,18 @@ outp_bus = (outn_bus[1] + 0.3, outn_bus[1] + 3.7)
 
 
 # source and drain strips
-# a strip carries up to 0.36 mA, the limit of Metal1 under 0.36 um, so Metal2 (0.6 mA at 0.26 um)
-# straps it over its whole width
-def strip(x, bottom, top_edge):
-    rect(metal[1], x - 0.125, 0, x + 0.125, finger_w)
-    cuts(via[1], db.DBox(x - 0.1, 0, x + 0.1, finger_w), margin_x=0)
+# a drain strip carries 6.5 mA over the side's drain strips, 0.41 mA at 16 strips, more than Metal1
+# takes at 0.25 um (1 mA/um), so a Metal2 strap of 0.26 um (2 mA/um, 0.52 mA) runs its whole height
+def strip(x, bottom, top_edge, height=None):
+    height = finger_w if height is None else height
+    rect(metal[1], x - 0.125, 0, x + 0.125, height)
+    cuts(via[1], db.DBox(x - 0.1, 0, x + 0.1, height), margin_x=0)
     rect(metal[2], x - 0.13, bottom, x + 0.13, top_edge)
 
 
-def source_strip(x):
-    strip(x, vss_bus[0], finger_w)
+def source_strip(x, height=None):
+    height = finger_w if height is None else height
+    strip(x, vss_bus[0], max(height, vss_bus[1]), height)
     cuts(via[2], db.DBox(x - 0.1, vss_bus[0], x + 0.1, vss_bus[1]), margin_x=0)
     cuts(via[1], db.DBox(x - 0.1, tap_y[0] + 0.1, x + 0.1, tap_y[1] - 0.1), margin_x=0)
 
@@ -148,10 +158,10 @@ for x, net in zip(strip_x, strip_net):
         cuts(via[2], db.DBox(x - 0.1, drain_bus[net][0], x + 0.1, drain_bus[net][1]), margin_x=0)
 for index, x in enumerate(replica_strip_x):
     if index % 2:
-        strip(x, bias_y - 0.15, finger_w)
-        cuts(via[1], db.DBox(x - 0.1, bias_y - 0.15, x + 0.1, bias_y + 0.15), margin_x=0, margin_y=0)
+        strip(x, bias_y - bias_half_w, replica_w, replica_w)
+        cuts(via[1], db.DBox(x - 0.1, bias_y - bias_half_w, x + 0.1, bias_y + bias_half_w), margin_x=0)
     else:
-        source_strip(x)
+        source_strip(x, replica_w)
 
 
 # gate bars
@@ -209,22 +219,22 @@ outp_x = [x for x, net in zip(strip_x, strip_net) if net == "outp"]
 outn_box = rect(metal[3], outn_x[0] - 0.3, outn_bus[0], outn_x[-1] + 0.3, outn_bus[1])
 outp_box = rect(metal[3], outp_x[0] - 0.3, outp_bus[0], outp_x[-1] + 0.3, outp_bus[1])
 
-# coupling capacitors
+# coupling capacitors, stacked over the row: the N side first, then the P side
 cap_cell = pcell("cmim", {"w": um(point["cc_w_um"]), "l": um(point["cc_l_um"])})
 plate = next(cap_cell.each_shape(metal[5])).dbbox()
 top_plate = next(cap_cell.each_shape(metal[6])).dbbox()
 cap_bottom = outp_bus[1] + 0.8
-plates, top_plates = [], []
-for left in (0.0, plate.width() + 1.0):
-    shift = db.DVector(left - plate.left, cap_bottom - plate.bottom)
+plates, top_plates = {}, {}
+for net, bottom in (("gn", cap_bottom), ("gp", cap_bottom + plate.height() + 1.0)):
+    shift = db.DVector(-plate.left, bottom - plate.bottom)
     place(cap_cell, shift.x, shift.y)
-    plates.append(plate.moved(shift))
-    top_plates.append(top_plate.moved(shift))
+    plates[net] = plate.moved(shift)
+    top_plates[net] = top_plate.moved(shift)
 
-# gate bias resistors
+# gate bias resistors beside the row
 resistor_cell = pcell("rppd", {"w": um(point["rb_w_um"]), "l": um(point["rb_l_um"]), "b": "0"})
 heads = sorted((shape.dbbox() for shape in resistor_cell.each_shape(metal[1])), key=lambda box: box.bottom)
-columns = {"gp": plates[0].left - 1.4, "gn": plates[1].right + 1.4}
+columns = {"gp": min(plates["gp"].left, tap_left) - 1.4, "gn": max(plates["gp"].right, tap_right) + 1.4}
 resistor_heads = {}
 for net, x in columns.items():
     shift = db.DVector(x - heads[0].center().x, bias_y - heads[0].center().y)
@@ -232,37 +242,47 @@ for net, x in columns.items():
     resistor_heads[net] = [head.moved(shift) for head in heads]
 
 # gate nets
-# the Metal2 run down to the gate bar lies over the resistor body
-for index, net in enumerate(("gp", "gn")):
-    x = columns[net]
-    head = resistor_heads[net][1]
-    cuts(via[1], head)
-    landing = db.DBox(x - 0.4, head.center().y - 0.4, x + 0.4, head.center().y + 0.4)
-    stack(landing, 2, 5)
-    rect(via[5], x - 0.21, head.center().y - 0.21, x + 0.21, head.center().y + 0.21)
-    if net == "gp":
-        rect(metal[6], x - 0.9, head.center().y - 0.9, top_plates[index].left + 1.0, head.center().y + 0.9)
-    else:
-        rect(metal[6], top_plates[index].right - 1.0, head.center().y - 0.9, x + 0.9, head.center().y + 0.9)
-
+# each top plate reaches its gate bar through a TopMetal1 drop outside the resistor and one wide via
+# stack, since a Metal2 run beside the resistor put about 20 ohm in series with the gate
+drop_half_w = 1.3
+drop_x = {"gp": columns["gp"] - 0.9 - drop_half_w, "gn": columns["gn"] + 0.9 + drop_half_w}
+for net in ("gp", "gn"):
+    x = drop_x[net]
     bar = metal_bar_low if net == "gp" else metal_bar_high
     middle = (bar[0] + bar[1]) / 2
-    rect(metal[2], x - 0.4, middle - 0.27, x + 0.4, head.center().y)
-    cuts(via[1], rect(metal[1], x - 0.4, middle - 0.27, x + 0.4, middle + 0.27))
+    landing = db.DBox(x - 0.9, middle - 0.9, x + 0.9, middle + 0.9)
+    # arrays of more than three by three cuts take the wider spacing of V1.b1 to V4.b1
+    stack(landing, 1, 5, space=0.29)
+    cuts(via[5], landing, size=0.42, space=0.42, margin_x=0.1, margin_y=0.1)
 
-rect(metal[1], columns["gp"], metal_bar_low[0], gp_runs[-1][-1] + 0.13, metal_bar_low[1])
-rect(metal[1], gn_runs[0][0] - 0.13, metal_bar_high[0], columns["gn"], metal_bar_high[1])
+    strap_y = top_plates[net].bottom + 1.5
+    plate_edge = top_plates[net].left + 1.0 if net == "gp" else top_plates[net].right - 1.0
+    rect(metal[6], min(x - drop_half_w, plate_edge), strap_y - drop_half_w,
+         max(x + drop_half_w, plate_edge), strap_y + drop_half_w)
+    head = resistor_heads[net][1]
+    rect(metal[6], x - drop_half_w, landing.bottom - 0.4, x + drop_half_w, max(strap_y, head.center().y + 0.9))
+
+    # resistor head on the drop
+    cuts(via[1], head)
+    column = columns[net]
+    head_landing = db.DBox(column - 0.4, head.center().y - 0.4, column + 0.4, head.center().y + 0.4)
+    stack(head_landing, 2, 5)
+    rect(via[5], column - 0.21, head.center().y - 0.21, column + 0.21, head.center().y + 0.21)
+    rect(metal[6], min(x, column) - 0.9, head.center().y - 0.9, max(x, column) + 0.9, head.center().y + 0.9)
+
+rect(metal[1], drop_x["gp"] - 0.9, metal_bar_low[0], gp_runs[-1][-1] + 0.13, metal_bar_low[1])
+rect(metal[1], gn_runs[0][0] - 0.13, metal_bar_high[0], drop_x["gn"] + 0.9, metal_bar_high[1])
 
 # bias node
-rect(metal[1], columns["gp"], bias_y - 0.15, columns["gn"], bias_y + 0.15)
+rect(metal[1], columns["gp"], bias_y - bias_half_w, columns["gn"], bias_y + bias_half_w)
 
 # ports
 pin(3, db.DBox(vss_box.left, vss_box.bottom, vss_box.left + 1.0, vss_box.top), "vss")
 pin(3, db.DBox(outn_box.left, outn_box.bottom, outn_box.left + 1.0, outn_box.top), "outn")
 pin(3, db.DBox(outp_box.left, outp_box.bottom, outp_box.left + 1.0, outp_box.top), "outp")
-pin(5, db.DBox(plates[0].left, plates[0].top - 0.5, plates[0].left + 0.5, plates[0].top), "inp")
-pin(5, db.DBox(plates[1].right - 0.5, plates[1].top - 0.5, plates[1].right, plates[1].top), "inn")
+pin(5, db.DBox(plates["gp"].left, plates["gp"].top - 0.5, plates["gp"].left + 0.5, plates["gp"].top), "inp")
+pin(5, db.DBox(plates["gn"].right - 0.5, plates["gn"].top - 0.5, plates["gn"].right, plates["gn"].top), "inn")
 pin(2, rect(metal[2], tap_right + 0.5, bias_y - 0.4, tap_right + 1.3, bias_y + 0.4), "ibias")
-cuts(via[1], db.DBox(tap_right + 0.5, bias_y - 0.15, tap_right + 1.3, bias_y + 0.15), margin_y=0.055)
+cuts(via[1], db.DBox(tap_right + 0.5, bias_y - bias_half_w, tap_right + 1.3, bias_y + bias_half_w), margin_y=0.055)
 
 layout.write(out)

@@ -69,11 +69,12 @@ def test_cell_netlist(design):
     assert text.splitlines()[1] == ".subckt main_driver inp inn outp outn ibias vss"
     devices = [line.split() for line in text.splitlines() if line.startswith("xm5")]
     groups = [words for words in devices if words[0] != "xm5r"]
-    assert [words[0] for words in groups] == ["xm5p_1", "xm5n_1", "xm5n_2", "xm5p_2"]
-    assert all("w=86.4u" in words and "ng=18" in words for words in groups)
+    assert [words[0] for words in groups] == [f"xm5{side}_{index}" for side, index in abba_row(8)]
+    assert all("w=27u" in words and "ng=4" in words for words in groups)
     assert {words[1] for words in groups if words[0].startswith("xm5p")} == {"outp"}
     assert {words[2] for words in groups if words[0].startswith("xm5n")} == {"gn"}
     replica = next(words for words in devices if words[0] == "xm5r")
     assert replica[1:5] == ["ibias", "ibias", "vss", "vss"]
+    assert "w=27u" in replica and "ng=8" in replica
     # a MIM's top plate (first pin) is on the gate
     assert "xccp gp inp cap_cmim" in text and "xccn gn inn cap_cmim" in text

@@ -2,7 +2,9 @@ import copy
 
 import pytest
 
+from conftest import CASES
 from velum import equations, netlist, ngspice, spec, stage
+from velum.design import load_design
 
 
 def test_open_drain_gain_by_hand():
@@ -39,22 +41,21 @@ def test_low_cutoff_follows_the_bias_resistor(design, tmp_path, ngspice_present)
         point["main_driver"]["rb_l_um"] = length
         values, _ = stage.run_bench("driver_ac", point, spec.corner("tt"), tmp_path / f"rb_{length}")
         figures.append(values["low_mhz"][0])
-    # 1 / (2 pi Rb (Cc + Cgate)) with Rb near 18.5 kohm and 1.74 pF of gate-side capacitance
-    assert figures[0] == pytest.approx(4.9, rel=0.15)
+    # 1 / (2 pi Rb (Cc + Cgate)) with Rb near 18.5 kohm and 2.17 + 0.53 pF of gate-side capacitance
+    assert figures[0] == pytest.approx(3.2, rel=0.15)
     assert figures[1] > 4 * figures[0]
 
 
-def test_fast_corner_operating_point(design, tmp_path, ngspice_present):
-    # 170 uA at ff and 0 C gave a gate near -5e14 V and 24 mA before the benches set noopiter
-    point = copy.deepcopy(design)
-    point["main_driver"]["ibias_ua"] = 170
+def test_fast_corner_operating_point(tmp_path, ngspice_present):
+    point = load_design(CASES / "false_operating_point.toml")
     values, _ = stage.run_bench("driver_dc", point, spec.corner("fast"), tmp_path)
     assert values["id_ma"] == [pytest.approx(6.81, abs=0.2)] * 2
 
 
 def test_missing_operating_point_value_fails(design, tmp_path, monkeypatch):
-    printed = {"@n.xdut.xm5p_1.nsg13_lv_nmos[ids]": [3.3e-3], "@n.xdut.xm5p_2.nsg13_lv_nmos[ids]": [3.3e-3],
-               "@c.xdut.xccp.c1[capacitance]": [1.35e-12], "gain": [1.9]}
+    groups = design["main_driver"]["groups_per_side"]
+    printed = {f"@n.xdut.xm5p_{index}.nsg13_lv_nmos[ids]": [6.5e-3 / groups] for index in range(1, groups + 1)}
+    printed |= {"@c.xdut.xccp.c1[capacitance]": [2.17e-12], "gain": [2.1]}
     monkeypatch.setattr(stage, "run_bench", lambda *arguments, **options: (printed, 0.1))
     with pytest.raises(ngspice.SimulationError, match="gm"):
         stage.main_driver_check(design, spec.corner("tt"), tmp_path)

@@ -2,7 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, equations, netlist, ngspice, spec, stage
+import os
+
+from . import design, equations, netlist, ngspice, options, spec, stage
 
 
 def render(arguments):
@@ -39,6 +41,26 @@ def time_tran(arguments):
               f"swing {values['swing_vppd'][0]:.3f} V pp")
 
 
+def compare_options(arguments):
+    point = design.load_design(arguments.design)
+    variants = options.load_variants(arguments.variants, point)
+    workers = min(arguments.workers, os.cpu_count() or 1)
+    results = options.evaluate(variants, Path(arguments.build) / "options", arguments.samples, workers)
+    print("schematic figures at tt and slow_lowres")
+    print("variant                     current tt   gain tt  slow_lowres     bw tt  slow_lowres  low cutoff tt")
+    for name, _ in variants:
+        tt, slow = results[name]["tt"], results[name]["slow_lowres"]
+        print(f"{name:28s} {tt['id_ma']:6.2f} mA {tt['gain_db']:6.2f} dB {slow['gain_db']:7.2f} dB "
+              f"{tt['bw_ghz']:6.2f} GHz {slow['bw_ghz']:6.2f} GHz {tt['low_mhz']:9.2f} MHz")
+    if arguments.samples:
+        print(f"\nmismatch at tt, seeds 1 to {arguments.samples}, schematic")
+        print("variant                      offset 3 sigma  current per side      sigma")
+        for name, _ in variants:
+            drawn = results[name]["mismatch"]
+            print(f"{name:28s} {drawn['vos_3sigma_mv']:8.2f} mV   {drawn['id_low_ma']:.3f} to {drawn['id_high_ma']:.3f} mA"
+                  f"  {drawn['id_sigma_ma']:.3f} mA")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="velum-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -56,6 +78,13 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--build", default="build")
     command.set_defaults(run=time_tran)
+    command = commands.add_parser("options", help="compare what-if variants of the main driver on its schematic")
+    command.add_argument("variants", help="TOML file of [[variant]] tables, each a name and changes to [main_driver]")
+    command.add_argument("--design", default="designs/linear_driver.toml")
+    command.add_argument("--samples", type=int, default=0, help="mismatch samples at tt, seeds 1 to N")
+    command.add_argument("--workers", type=int, default=1, help="ngspice runs at once, at most the core count")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=compare_options)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

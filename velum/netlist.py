@@ -6,10 +6,10 @@ from .design import DesignError, abba_row, main_driver_point, um
 
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = ["main_driver"]
-BENCHES = ["driver_ac", "driver_dc", "driver_tran"]
+BENCHES = ["driver_ac", "driver_dc", "driver_tran", "main_driver_offset"]
 
-# stage transient drive, near 0.41 V pp out at the extracted stage gain of 5.3 dB
-DRIVER_TRAN_MVPP = 224
+# stage transient drive, aimed at 0.41 V pp out from the extracted 100 MHz gain of 6.3 dB at tt
+DRIVER_TRAN_MVPP = 198
 
 
 def environment():

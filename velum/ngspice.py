@@ -25,14 +25,17 @@ def kit_folder():
     return folder
 
 
-def header(corner, mismatch=False):
+def header(corner, seed=None):
+    """Models of the corner; with a seed, their mismatch sections drawn from that seed."""
     models = kit_folder() / "models"
-    end = "_mismatch" if mismatch else ""
+    end = "" if seed is None else "_mismatch"
     lines = [f".lib {models}/cornerMOSlv.lib mos_{corner.process}{end}",
              f".lib {models}/cornerRES.lib res_{corner.res}{end}",
              f".lib {models}/cornerCAP.lib cap_{corner.cap}{end}",
              f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
 
 
@@ -43,11 +46,11 @@ def spiceinit():
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]) + "\n"
 
 
-def deck(title, corner, bench, netlists=()):
+def deck(title, corner, bench, netlists=(), seed=None):
     """A whole deck: title, models of the corner, cell netlists, then the bench's own lines."""
     body = bench.split("\n", 1)[1] if "\n" in bench else ""
     includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
-    return f"{title}\n{header(corner)}{includes}{body}"
+    return f"{title}\n{header(corner, seed)}{includes}{body}"
 
 
 def parse(output):

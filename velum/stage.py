@@ -6,7 +6,7 @@ from .design import main_driver_point
 RLOAD_OHM = 50
 
 
-def run_bench(name, design, corner, folder, bench=None, cell=None):
+def run_bench(name, design, corner, folder, bench=None, cell=None, seed=None):
     """One bench on the main driver's schematic, or on the netlist given as cell."""
     folder = Path(folder)
     if cell is None:
@@ -14,7 +14,7 @@ def run_bench(name, design, corner, folder, bench=None, cell=None):
         cell = folder / "main_driver.spice"
         cell.write_text(netlist.render_cell("main_driver", design))
     text = netlist.render_bench(name, design) if bench is None else bench
-    return ngspice.run(ngspice.deck(name, corner, text, [cell]), folder / "run")
+    return ngspice.run(ngspice.deck(name, corner, text, [cell], seed), folder / "run")
 
 
 def main_driver_check(design, corner, folder):

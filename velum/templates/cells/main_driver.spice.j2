@@ -8,7 +8,7 @@ xccn gn inn cap_cmim w={{ um(d.cc_w_um) }} l={{ um(d.cc_l_um) }}
 * gate bias from the replica
 xrbp gp ibias vss rppd w={{ um(d.rb_w_um) }} l={{ um(d.rb_l_um) }} b=0
 xrbn gn ibias vss rppd w={{ um(d.rb_w_um) }} l={{ um(d.rb_l_um) }} b=0
-xm5r ibias ibias vss vss sg13_lv_nmos w={{ um(d.finger_w_um * d.replica_fingers) }} l={{ um(d.l_um) }} ng={{ d.replica_fingers }}
+xm5r ibias ibias vss vss sg13_lv_nmos w={{ um(d.replica_finger_w_um * d.replica_fingers) }} l={{ um(d.l_um) }} ng={{ d.replica_fingers }}
 
 * driver pair, groups in row order
 {% for group in row %}

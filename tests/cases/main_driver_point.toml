@@ -1,0 +1,26 @@
+# the main driver design point whose schematic offset sign-off printed as 10.257 mV with
+# signoff sim signoff/linear_driver.toml main_driver_offset --schematic --samples 40
+
+[main_driver]
+# driver pair M5P/M5N, each side eight groups of 4 fingers (216 um)
+finger_w_um = 6.75
+l_um = 0.13
+fingers_per_group = 4
+groups_per_side = 8
+
+# replica M5R, eight narrow fingers (ratio 8)
+# ibias sets 6.5 mA per side at tt, with the replica at a lower drain voltage than the pair
+replica_fingers = 8
+replica_finger_w_um = 3.375
+ibias_ua = 612
+
+# one dummy finger at each end of the row
+dummy_fingers = 1
+
+# coupling capacitor, cap_cmim, top plate on the gate
+cc_w_um = 38
+cc_l_um = 38
+
+# gate bias resistor, rppd, straight
+rb_w_um = 0.5
+rb_l_um = 36

@@ -1,0 +1,3 @@
+[[variant]]
+name = "area instead of sides"
+cc_area_um2 = 1444
