@@ -9,11 +9,12 @@ from velum.design import DesignError, abba_row, load_design, main_driver_point, 
 
 def test_lengths_on_the_grid():
     assert um(4.8) == "4.8u"
+    assert um(3.375) == "3.375u"
     assert um(0.13) == "0.13u"
     assert um(86.4) == "86.4u"
 
 
-@pytest.mark.parametrize("value", [0.1234, 0, -0.5])
+@pytest.mark.parametrize("value", [0.1234, 0, -0.5, 4.8003])
 def test_lengths_off_the_grid_or_not_positive_fail(value):
     with pytest.raises(DesignError):
         um(value)
@@ -43,7 +44,9 @@ def test_missing_design_fails(tmp_path):
 
 
 @pytest.mark.parametrize("key, value", [("fingers_per_group", 18.5), ("cc_w_um", "30"), ("ibias_ua", True),
-                                        ("rb_l_um", -36), ("l_um", 0)])
+                                        ("rb_l_um", -36), ("l_um", 0), ("fingers_per_group", 5),
+                                        ("groups_per_side", 3), ("finger_w_um", 6.752), ("finger_w_um", 6.7503),
+                                        ("replica_finger_w_um", 3.372)])
 def test_bad_values_fail(design, key, value):
     broken = copy.deepcopy(design)
     broken["main_driver"][key] = value

@@ -1,8 +1,7 @@
 import argparse
+import os
 import sys
 from pathlib import Path
-
-import os
 
 from . import design, equations, netlist, ngspice, options, spec, stage
 
@@ -14,17 +13,36 @@ def render(arguments):
         print(f"wrote {path}")
 
 
+# size's figures and the stretch rows of main_driver that judge them
+SIZE_FIGURES = [
+    ("drain current of M5P", "id_ma", "mA", ".2f", "driver_current_p"),
+    ("gm of M5P", "gm_ms", "mS", ".1f", None),
+    ("ro of M5P", "ro_ohm", "ohm", ".0f", None),
+    ("coupling capacitor", "cc_pf", "pF", ".3f", None),
+    ("gate capacitance with Miller", "cgate_ff", "fF", ".0f", None),
+    ("gain, hand calculation", "hand_db", "dB", ".2f", None),
+    ("gain, ngspice", "sim_db", "dB", ".2f", "driver_gain"),
+]
+
+
 def size(arguments):
     point = design.load_design(arguments.design)
+    rows = spec.rows()
     result = stage.main_driver_check(point, spec.corner("tt"), Path(arguments.build) / "size" / "main_driver")
-    print("The search is not built yet, so this reports the hand-sized main driver at tt.")
-    print(f"  drain current per side  {result['id_ma']:.2f} mA")
-    print(f"  gm per side             {result['gm_ms']:.1f} mS")
-    print(f"  ro per side             {result['ro_ohm']:.0f} ohm")
-    print(f"  coupling capacitor      {result['cc_pf']:.3f} pF")
-    print(f"  gate capacitance        {result['cgate_ff']:.0f} fF (Miller included)")
-    print(f"  gain, hand calculation  {equations.db(result['hand_gain']):.2f} dB")
-    print(f"  gain, ngspice           {equations.db(result['sim_gain']):.2f} dB")
+    result |= {"hand_db": equations.db(result["hand_gain"]), "sim_db": equations.db(result["sim_gain"])}
+    print("The search is not built yet, so this reports the hand-sized main driver.")
+    print(f"Schematic of main_driver at tt, from {arguments.design}:")
+    for label, key, unit, form, row in SIZE_FIGURES:
+        if row is None:
+            verdict = "no row"
+        else:
+            if row not in rows:
+                raise spec.SpecError(f"no row named {row} in {spec.CONFIG}")
+            status, words = spec.judge(rows[row], result[key])
+            verdict = f"{status} {words}"
+        print(f"  {label:30s} {format(result[key], form):>8s} {unit:4s} {verdict}")
+    print("Sign-off judges these rows on the extracted netlist at every corner: "
+          "signoff run signoff/linear_driver.toml")
 
 
 def time_tran(arguments):
@@ -61,35 +79,62 @@ def compare_options(arguments):
                   f"  {drawn['id_sigma_ma']:.3f} mA")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="velum-sizer")
+def build_parser():
+    corners = [corner.name for corner in spec.corners(spec.load())]
+    epilog = f"corners of the specification: {', '.join(corners)}"
+    parser = argparse.ArgumentParser(prog="velum-sizer", epilog=epilog)
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("render", help="write cell netlists and benches from a design point")
-    command.add_argument("design")
-    command.add_argument("build", nargs="?", default="build")
+
+    command = commands.add_parser("render", help="write cell netlists and benches from a design point",
+                                  epilog=epilog)
+    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
+    command.add_argument("build", nargs="?", default="build",
+                         help="folder that receives netlist/ and benches/ (default: build)")
     command.set_defaults(run=render)
-    command = commands.add_parser("size", help="size the chain (for now, report the hand-sized main driver)")
-    command.add_argument("design")
-    command.add_argument("--build", default="build")
+
+    command = commands.add_parser("size", help="size the chain (for now, report the hand-sized main driver at tt)",
+                                  epilog=epilog)
+    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
+    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=size)
-    command = commands.add_parser("time-tran", help="time one stage transient, schematic against extracted")
-    command.add_argument("design")
-    command.add_argument("--extracted", default="build/signoff/linear_driver/netlists/main_driver.spice")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--build", default="build")
+
+    command = commands.add_parser("time-tran", help="time one stage transient, schematic against extracted",
+                                  epilog=epilog)
+    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
+    command.add_argument("--extracted", default="build/signoff/linear_driver/netlists/main_driver.spice",
+                         help="extracted netlist of main_driver that sign-off wrote (default: %(default)s)")
+    command.add_argument("--corner", default="tt", choices=corners, help="corner to run at (default: tt)")
+    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=time_tran)
-    command = commands.add_parser("options", help="compare what-if variants of the main driver on its schematic")
+
+    command = commands.add_parser("options", help="compare what-if variants of the main driver on its schematic",
+                                  epilog=epilog)
     command.add_argument("variants", help="TOML file of [[variant]] tables, each a name and changes to [main_driver]")
-    command.add_argument("--design", default="designs/linear_driver.toml")
-    command.add_argument("--samples", type=int, default=0, help="mismatch samples at tt, seeds 1 to N")
-    command.add_argument("--workers", type=int, default=1, help="ngspice runs at once, at most the core count")
-    command.add_argument("--build", default="build")
+    command.add_argument("--design", default="designs/linear_driver.toml",
+                         help="design point that the variants change (default: %(default)s)")
+    command.add_argument("--samples", type=int, default=0,
+                         help="mismatch samples at tt, seeds 1 to N (default: 0, none)")
+    command.add_argument("--workers", type=int, default=1,
+                         help="ngspice runs at once, at most the core count (default: 1)")
+    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=compare_options)
+    return parser
+
+
+def main(argv=None):
+    try:
+        parser = build_parser()
+    except spec.SpecError as error:
+        print(f"velum-sizer: {error}", file=sys.stderr)
+        return 1
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (design.DesignError, spec.SpecError, ngspice.SimulationError) as error:
         print(f"velum-sizer: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"velum-sizer: {error.filename or ''}: {error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 

@@ -6,11 +6,15 @@ class DesignError(ValueError):
     pass
 
 
+GRID_NM = 5
+
+
 def um(value):
-    """A length in um as an ngspice value, on the 5 nm grid."""
-    nanometres = round(float(value) * 1000)
-    if nanometres <= 0 or nanometres % 5:
-        raise DesignError(f"{value} um is not a positive length on the 5 nm grid")
+    """A length in um as an ngspice value, on the kit's 5 nm grid."""
+    exact = float(value) * 1000
+    nanometres = round(exact)
+    if nanometres <= 0 or nanometres % GRID_NM or abs(exact - nanometres) > 1e-6:
+        raise DesignError(f"{value} um is not a positive length on the {GRID_NM} nm grid")
     return f"{nanometres / 1000:g}u"
 
 
@@ -55,4 +59,13 @@ def main_driver_point(design):
             raise DesignError(f"[main_driver] {key} = {value!r} is not a {kind.__name__}")
         if value <= 0:
             raise DesignError(f"[main_driver] {key} = {value!r} must be positive")
+        if key.endswith("_um"):
+            try:
+                um(value)
+            except DesignError as error:
+                raise DesignError(f"[main_driver] {key}: {error}") from None
+    if point["fingers_per_group"] % 2:
+        raise DesignError(f"[main_driver] fingers_per_group = {point['fingers_per_group']} must be even, "
+                          "so that neighbouring groups share a source strip")
+    abba_row(point["groups_per_side"])
     return point

@@ -6,6 +6,8 @@ import time
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+# the Makefile's default too
+DEFAULT_PDK_ROOT = "/opt/pdk"
 VALUE = re.compile(r"^\s*([@A-Za-z_][\w.@\[\]()]*)\s*=\s*([-+]?(?:[0-9.]+(?:e[-+]?[0-9]+)?|nan|inf))(?:\s|$)", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                    r"no such command|unable to open|undefined parameter|could not find|\bmeas(ure)?\b.* failed", re.I | re.M)
@@ -16,12 +18,10 @@ class SimulationError(RuntimeError):
 
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
+    root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
     folder = Path(root, KIT, "libs.tech", "ngspice")
     if not folder.is_dir():
-        raise SimulationError(f"{folder} does not exist")
+        raise SimulationError(f"{folder} does not exist; set PDK_ROOT to the folder that holds {KIT}")
     return folder
 
 

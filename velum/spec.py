@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,3 +52,40 @@ def corner(name, table=None):
         if entry.name == name:
             return entry
     raise SpecError(f"no corner named {name}")
+
+
+CONFIG = LIMITS.parent / "linear_driver.toml"
+
+
+def rows(path=CONFIG):
+    """Every [[spec]] row of a sign-off configuration and the limits file it includes, by name."""
+    path = Path(path)
+    table = load(path)
+    found = {}
+    included = table.get("include")
+    if included:
+        found |= rows(path.parent.parent / included)
+    for entry in table.get("spec", []):
+        if "name" not in entry or "figure" not in entry:
+            raise SpecError(f"{path}: a [[spec]] row without a name or a figure")
+        found[entry["name"]] = entry
+    return found
+
+
+def judge(row, value):
+    """Whether a value meets a row: meets, misses or measured (no limit), and the row in words."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"row {row.get('name', '?')}: {value!r} is not a finite number")
+    bounds = []
+    if "min" in row:
+        bounds.append(f"at least {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"at most {row['max']:g}")
+    if not bounds:
+        status = "measured"
+    elif ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+        status = "misses"
+    else:
+        status = "meets"
+    limits = " ".join(part for part in (", ".join(bounds), row.get("unit", "")) if part) if bounds else "no limit"
+    return status, f"{row['name']} ({limits}{', stretch' if row.get('stretch') else ''})"
