@@ -39,7 +39,7 @@ checked as far as the built parts allow.
      - not built yet for the chain, printed for the main driver
      - The chain's ``ac`` bench prints the lower -3 dB frequency for every code. It is held to
        20 MHz, which three 10 MHz corners give, as a sizer constraint and a binding project
-       row. The main driver's own corner is printed as ``driver_ac.low_mhz`` with a stretch
+       row. The main driver's own corner is printed as ``main_driver_ac.low_mhz`` with a stretch
        row of 10 MHz.
      - ``test_low_cutoff_follows_the_bias_resistor``; the stretch row ``driver_low_cutoff``;
        the pending row ``linear_driver:spec:bandwidth`` for the chain

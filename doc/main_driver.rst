@@ -81,6 +81,47 @@ and from the option runs described under Choice of sizing.
 The top plate of each coupling capacitor is on the gate, so that the bottom plate's
 capacitance to the substrate loads the driving stage and not the divider.
 
+Testbenches
+-----------
+
+Every testbench of the cell includes ``velum/templates/benches/main_driver_harness.sp.j2``.
+It places the cell, the supply, the bias current into ``ibias``, a source resistance at each
+input, and at each output the off-chip load to ``vdd`` with its pad capacitance. A bench adds
+only its drive at ``sp`` and ``sn``, its analysis and its prints. The load, pad, source and
+drive values are held in ``HARNESS`` in ``velum/netlist.py`` and rendered into every bench,
+and ``velum.stage`` takes its load resistance from the same table. The pads are present in the
+operating-point benches too, where they carry no current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - ``main_driver_ac``
+     - AC, 1 MHz to 100 GHz
+     - ``gain_db``, ``bw_ghz``, ``peaking_db``, ``low_mhz``, and the measured ``bw_hz``,
+       ``top_db`` and ``low_hz``
+   * - ``main_driver_dc``
+     - operating point
+     - ``idp_ma``, ``idn_ma``
+   * - ``main_driver_tran``
+     - transient at 1 GHz, 2 ns to settle and 4 periods
+     - ``swing_vppd``, and the measured ``high`` and ``low``
+   * - ``main_driver_op``
+     - operating point, AC at 100 MHz
+     - ``gain``, and the probes of every M5P group and of the coupling capacitor
+   * - ``main_driver_offset``
+     - operating point, with mismatch under sign-off
+     - ``vos_mv``, ``idp_ma``, ``idn_ma``
+
+Each figure that a bench prints has a distinct name, and ``BENCHES`` in ``velum/netlist.py``
+lists them for each bench. A run that prints a name twice is refused by ``velum.ngspice``. Note
+that ``meas`` prints its own result, so a measured name must not be printed again
+(``main_driver_ac`` prints ``gain_db`` through its ``meas`` only). Sign-off names a figure as
+``BENCH.NAME``, for example ``main_driver_dc.idp_ma``.
+
 Hand calculation
 ----------------
 
@@ -143,7 +184,7 @@ The two agree within 0.2 %. The coupling divider still costs 1.6 to 1.9 dB, beca
 overlap is multiplied by 3.6.
 
 The lower -3 dB frequency of the stage is 1 / (2 pi Rb (Cc + Cgate)), 3.2 MHz at ``tt``. The
-``driver_ac`` bench prints it as ``low_mhz``. With a 6 um gate resistor the corner rises more
+``main_driver_ac`` bench prints it as ``low_mhz``. With a 6 um gate resistor the corner rises more
 than fourfold while the 100 MHz gain barely moves (test
 ``test_low_cutoff_follows_the_bias_resistor``). A row at 100 MHz or above therefore never sees
 the low cutoff.
@@ -158,7 +199,7 @@ and its current per side spread by -11 % to +14 % over the samples.
 
 The options were compared on the schematic with
 ``velum-sizer options designs/main_driver.options.toml --samples 200 --workers 8``, which runs
-the ``driver_ac`` and ``main_driver_offset`` benches on each variant of that file. The landed
+the ``main_driver_ac`` and ``main_driver_offset`` benches on each variant of that file. The landed
 variants keep their own bias current of 166 uA (6.57 mA). The others are set to 6.5 mA.
 
 .. list-table::

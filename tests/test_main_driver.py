@@ -29,9 +29,9 @@ def test_schematic_gain_against_hand_calculation(design, tmp_path, ngspice_prese
 
 
 def test_stage_bench_never_crossing_fails(design, tmp_path, ngspice_present):
-    bench = netlist.render_bench("driver_ac", design).replace("ac dec 100 1e6 100e9", "ac dec 100 1e6 1e9")
+    bench = netlist.render_bench("main_driver_ac", design).replace("ac dec 100 1e6 100e9", "ac dec 100 1e6 1e9")
     with pytest.raises(ngspice.SimulationError):
-        stage.run_bench("driver_ac", design, spec.corner("tt"), tmp_path, bench=bench)
+        stage.run_bench("main_driver_ac", design, spec.corner("tt"), tmp_path, bench=bench)
 
 
 def test_low_cutoff_follows_the_bias_resistor(design, tmp_path, ngspice_present):
@@ -39,7 +39,7 @@ def test_low_cutoff_follows_the_bias_resistor(design, tmp_path, ngspice_present)
     for length in (36, 6):
         point = copy.deepcopy(design)
         point["main_driver"]["rb_l_um"] = length
-        values, _ = stage.run_bench("driver_ac", point, spec.corner("tt"), tmp_path / f"rb_{length}")
+        values, _ = stage.run_bench("main_driver_ac", point, spec.corner("tt"), tmp_path / f"rb_{length}")
         figures.append(values["low_mhz"][0])
     # 1 / (2 pi Rb (Cc + Cgate)) with Rb near 18.5 kohm and 2.17 + 0.53 pF of gate-side capacitance
     assert figures[0] == pytest.approx(3.2, rel=0.15)
@@ -48,8 +48,8 @@ def test_low_cutoff_follows_the_bias_resistor(design, tmp_path, ngspice_present)
 
 def test_fast_corner_operating_point(tmp_path, ngspice_present):
     point = load_design(CASES / "false_operating_point.toml")
-    values, _ = stage.run_bench("driver_dc", point, spec.corner("fast"), tmp_path)
-    assert values["id_ma"] == [pytest.approx(6.81, abs=0.2)] * 2
+    values, _ = stage.run_bench("main_driver_dc", point, spec.corner("fast"), tmp_path)
+    assert (values["idp_ma"], values["idn_ma"]) == ([pytest.approx(6.81, abs=0.2)],) * 2
 
 
 def test_missing_operating_point_value_fails(design, tmp_path, monkeypatch):

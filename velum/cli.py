@@ -35,9 +35,9 @@ def time_tran(arguments):
     point = design.load_design(arguments.design)
     corner = spec.corner(arguments.corner)
     for label, cell in (("schematic", None), ("extracted", extracted)):
-        values, seconds = stage.run_bench("driver_tran", point, corner, Path(arguments.build) / "timing" / label,
+        values, seconds = stage.run_bench("main_driver_tran", point, corner, Path(arguments.build) / "timing" / label,
                                           cell=cell)
-        print(f"driver_tran at {corner.name} on the {label} netlist: {seconds:.2f} s, "
+        print(f"main_driver_tran at {corner.name} on the {label} netlist: {seconds:.2f} s, "
               f"swing {values['swing_vppd'][0]:.3f} V pp")
 
 

@@ -6,10 +6,20 @@ from .design import DesignError, abba_row, main_driver_point, um
 
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = ["main_driver"]
-BENCHES = ["driver_ac", "driver_dc", "driver_tran", "main_driver_offset"]
 
-# stage transient drive, aimed at 0.41 V pp out from the extracted 100 MHz gain of 6.3 dB at tt
-DRIVER_TRAN_MVPP = 198
+# figures printed by each bench, meas results included
+# device probes (names starting with @) are left out, since the op bench prints one set per M5P group
+BENCHES = {
+    "main_driver_ac": ("gain_db", "bw_hz", "top_db", "low_hz", "bw_ghz", "peaking_db", "low_mhz"),
+    "main_driver_dc": ("idp_ma", "idn_ma"),
+    "main_driver_tran": ("high", "low", "swing_vppd"),
+    "main_driver_op": ("gain",),
+    "main_driver_offset": ("vos_mv", "idp_ma", "idn_ma"),
+}
+
+# off-chip side of every stage bench
+# the transient drive aims at 0.41 V pp out from the extracted 100 MHz gain of 6.3 dB at tt
+HARNESS = {"rsource_ohm": 50, "rload_ohm": 50, "cpad_ff": 100, "ac_v": 1, "tran_mvpp": 198}
 
 
 def environment():
@@ -22,7 +32,7 @@ def environment():
 def _values(design):
     point = main_driver_point(design)
     row = [{"side": side, "index": index} for side, index in abba_row(point["groups_per_side"])]
-    return {"d": point, "row": row, "vin_mvpp": DRIVER_TRAN_MVPP}
+    return {"d": point, "row": row, "harness": HARNESS}
 
 
 def render_cell(name, design):
@@ -32,6 +42,8 @@ def render_cell(name, design):
 
 
 def render_bench(name, design):
+    if name not in BENCHES:
+        raise DesignError(f"no bench {name}")
     return environment().get_template(f"benches/{name}.sp.j2").render(**_values(design))
 
 

@@ -62,6 +62,15 @@ def parse(output):
     return values
 
 
+def figures(output):
+    """The printed figures, each name printed exactly once."""
+    values = parse(output)
+    twice = sorted(name for name, numbers in values.items() if len(numbers) > 1)
+    if twice:
+        raise SimulationError(f"printed more than once: {', '.join(twice)}")
+    return values
+
+
 def run(text, folder, timeout=600):
     """Runs one deck in its own folder with one thread; returns the printed figures and the wall time."""
     folder = Path(folder)
@@ -84,7 +93,7 @@ def run(text, folder, timeout=600):
     if result.returncode or found:
         reason = found[0].strip() if found else f"exit status {result.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {reason}")
-    values = parse(output)
+    values = figures(output)
     bad = [name for name, numbers in values.items() if any(not math.isfinite(number) for number in numbers)]
     if not values or bad:
         raise SimulationError(f"ngspice printed no figure in {folder}" if not values else f"{', '.join(bad)} not finite")

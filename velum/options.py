@@ -59,7 +59,7 @@ def offset_summary(samples):
 
 def _stage(job):
     name, point, corner, folder = job
-    values, _ = stage.run_bench("driver_ac", point, spec.corner(corner), folder / "ac")
+    values, _ = stage.run_bench("main_driver_ac", point, spec.corner(corner), folder / "ac")
     figures = {figure: values[figure][0] for figure in STAGE_FIGURES}
     values, _ = stage.run_bench("main_driver_offset", point, spec.corner(corner), folder / "dc")
     figures["id_ma"] = (values["idp_ma"][0] + values["idn_ma"][0]) / 2

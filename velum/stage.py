@@ -3,8 +3,6 @@ from pathlib import Path
 from . import equations, ngspice, netlist
 from .design import main_driver_point
 
-RLOAD_OHM = 50
-
 
 def run_bench(name, design, corner, folder, bench=None, cell=None, seed=None):
     """One bench on the main driver's schematic, or on the netlist given as cell."""
@@ -20,7 +18,7 @@ def run_bench(name, design, corner, folder, bench=None, cell=None, seed=None):
 def main_driver_check(design, corner, folder):
     """Schematic gain of one side at 100 MHz against the hand calculation from its own operating point."""
     point = main_driver_point(design)
-    values, _ = run_bench("driver_op", design, corner, folder)
+    values, _ = run_bench("main_driver_op", design, corner, folder)
 
     groups = point["groups_per_side"]
     side = {}
@@ -35,9 +33,10 @@ def main_driver_check(design, corner, folder):
     if not cc or not gain:
         raise ngspice.SimulationError("the coupling capacitance or the gain was not printed")
 
+    rload = netlist.HARNESS["rload_ohm"]
     ro = 1 / side["gds"]
-    load = RLOAD_OHM * ro / (RLOAD_OHM + ro)
+    load = rload * ro / (rload + ro)
     cgate = equations.gate_capacitance_f(side["cgg"], side["cgsol"], side["cgdol"], side["gm"] * load)
-    hand = equations.open_drain_gain(cc[0], cgate, side["gm"], ro, RLOAD_OHM)
+    hand = equations.open_drain_gain(cc[0], cgate, side["gm"], ro, rload)
     return {"id_ma": side["ids"] * 1e3, "gm_ms": side["gm"] * 1e3, "ro_ohm": ro, "cc_pf": cc[0] * 1e12,
             "cgg_ff": side["cgg"] * 1e15, "cgate_ff": cgate * 1e15, "hand_gain": hand, "sim_gain": gain[0]}

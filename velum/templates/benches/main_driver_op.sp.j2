@@ -1,17 +1,9 @@
 main_driver operating point and 100 MHz gain of the schematic
-xdut inp inn outp outn ibias 0 main_driver
-vsup vdd 0 {vdd}
-iref vdd ibias {{ d.ibias_ua }}u
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac 0.5 180
-rsp sp inp 50
-rsn sn inn 50
-rlp vdd outp 50
-rln vdd outn 50
-clp vdd outp 100f
-cln vdd outn 100f
+{% include "benches/main_driver_harness.sp.j2" %}
 
-{% include "benches/solver.sp.j2" %}
+* {{ '%g' % harness.ac_v }} V differential
+vsp sp 0 dc 0 ac {{ '%g' % (harness.ac_v / 2) }}
+vsn sn 0 dc 0 ac {{ '%g' % (harness.ac_v / 2) }} 180
 
 .control
 op

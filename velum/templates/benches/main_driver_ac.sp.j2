@@ -1,21 +1,9 @@
 main_driver stage bench, ac
-xdut inp inn outp outn ibias 0 main_driver
-vsup vdd 0 {vdd}
-iref vdd ibias {{ d.ibias_ua }}u
+{% include "benches/main_driver_harness.sp.j2" %}
 
-* 50 ohm sources, 1 V differential
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac 0.5 180
-rsp sp inp 50
-rsn sn inn 50
-
-* off-chip loads with pad capacitance
-rlp vdd outp 50
-rln vdd outn 50
-clp vdd outp 100f
-cln vdd outn 100f
-
-{% include "benches/solver.sp.j2" %}
+* {{ '%g' % harness.ac_v }} V differential
+vsp sp 0 dc 0 ac {{ '%g' % (harness.ac_v / 2) }}
+vsn sn 0 dc 0 ac {{ '%g' % (harness.ac_v / 2) }} 180
 
 .control
 ac dec 100 1e6 100e9
@@ -28,6 +16,7 @@ meas ac low_hz when gain=$&edge_db cross=last to=100e6
 let bw_ghz = bw_hz / 1e9
 let peaking_db = top_db - gain_db
 let low_mhz = low_hz / 1e6
-print gain_db bw_ghz peaking_db low_mhz
+* meas has printed gain_db already
+print bw_ghz peaking_db low_mhz
 .endc
 .end

@@ -47,7 +47,7 @@ within 60 minutes on two cores.
 The measured column is from one run of `.ci/run` on a clean clone with an empty HOME, on the
 8-core machine of the session of 2026-12-19, not on two cores.
 
-One stage transient (`driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`, one thread)
+One stage transient (`main_driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`, one thread)
 took 0.69 s on the schematic of `main_driver` and 9.23 s on its RC-extracted netlist, a ratio
 of 13. Both figures are from `velum-sizer time-tran` in the same CI run, which `make test`
 runs after sign-off. Across seven such runs that session the extracted transient took 7.2 to
