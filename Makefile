@@ -20,7 +20,7 @@ install: $(BIN)/.installed
 build: $(BIN)/.installed
 	$(BIN)/velum-sizer render $(DESIGN) build
 	mkdir -p build/gds
-	klayout -zz -r layout/main_driver.py -rd design=$(DESIGN) -rd out=build/gds/main_driver.gds
+	klayout -zz -r layout/draw.py -rd design=$(DESIGN) -rd cell=main_driver -rd out=build/gds/main_driver.gds
 
 # each step prints its wall time for the README's CI table
 test: build

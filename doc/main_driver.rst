@@ -301,11 +301,10 @@ length.
 Layout
 ------
 
-``layout/main_driver.py`` draws the cell with the kit's SG13_dev PCells under
-``klayout -zz -r``, from the same design point and with the row order of
-``velum.design.abba_row``. The transistor row is one diffusion: a dummy, sixteen groups in
-ABBA order, and a dummy, with neighbouring groups sharing their end source strips. The replica
-sits at the right end of the row, and a ``ptap1`` strip runs under the whole row. The two
+The cell is drawn with the kit's SG13_dev PCells, from the same design point and with the
+row order of ``velum.design.abba_row``. The transistor row is one diffusion: a dummy, sixteen
+groups in ABBA order, and a dummy, with neighbouring groups sharing their end source strips. The
+replica sits at the right end of the row, and a ``ptap1`` strip runs under the whole row. The two
 capacitors are stacked over the row, the N side first, and the gate resistors stand upright at
 both ends of the row. Every port is labelled on metal in the top cell (``vss``, ``outp`` and
 ``outn`` on Metal3, ``inp`` and ``inn`` on the Metal5 bottom plates, ``ibias`` on Metal2).
@@ -347,6 +346,15 @@ to Metal5 2 mA/um, 0.3 mA per contact and 0.4 mA per Via1 or Via2.
    * - ``ibias`` line to the replica
      - 0.61 mA
      - Metal1, 0.72 um
+
+The drawing code is the package ``velum.layout``. ``velum.layout.main_driver.plan`` places
+every part from the design point and the measured extents of the PCells and needs no PCell
+library, so an area estimate can call it with a table of extents. ``draw`` in the same module
+creates and measures the PCells and draws the plan. ``layout/draw.py`` is the script that
+``klayout -zz -r`` runs. It draws one cell of ``velum.layout.CELLS`` (``-rd cell=main_driver``)
+and writes the GDS, with the planned outline, the pin boxes and the PCell extents beside it in
+a JSON file of the same name. The layer numbers and the kit rules that the drawing relies on
+are kept in ``velum.layout.tech``.
 
 Results after extraction
 ------------------------

@@ -17,3 +17,9 @@ def design():
 def ngspice_present():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
+
+
+@pytest.fixture
+def klayout_present():
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not installed")

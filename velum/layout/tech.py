@@ -1,0 +1,34 @@
+# IHP SG13G2 layers and the rules the drawing relies on, lengths in um
+TECHNOLOGY = "sg13g2"
+LIBRARY = "SG13_dev"
+DBU = 0.001
+GRID = 0.005
+
+# gds layer and datatype
+POLY = (5, 0)
+CONT = (6, 0)
+# level 6 is TopMetal1
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+# via n joins metal n to metal n + 1, so level 5 is TopVia1
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+# contact (Cnt.a, Cnt.d)
+CONT_SIZE = 0.16
+POLY_CONT_ENCLOSURE = 0.07
+
+# via1 to via4 (V1.a, V1.b, V1.b1, V1.c1 and the same rules of Via2 to Via4)
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+# arrays of more than three by three cuts
+VIA_ARRAY_SPACE = 0.29
+VIA_ENDCAP = 0.05
+
+# topvia1 (TV1.a, TV1.b, TV1.c)
+TOP_VIA_SIZE = 0.42
+TOP_VIA_SPACE = 0.42
+TOP_VIA_ENCLOSURE = 0.1
+
+# maximum dc current density at 105 C in mA/um, from the process specification
+CURRENT_DENSITY = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0}
