@@ -18,7 +18,10 @@ def main(design, cell, out):
 
     layout = new_layout()
     pins = module.draw(layout, point)
-    layout.write(out)
+    try:
+        layout.write(out)
+    except RuntimeError as error:
+        raise LayoutError(f"cannot write {out}: {str(error).splitlines()[0]}") from None
 
     # the outline is planned again from the measured PCells, which the variant cache hands back unchanged
     pcells = module.measure(layout, point)

@@ -24,7 +24,8 @@ def test_open_drain_gain_refuses_bad_values(bad):
 
 def test_schematic_gain_against_hand_calculation(design, tmp_path, ngspice_present):
     result = stage.main_driver_check(design, spec.corner("tt"), tmp_path)
-    assert 6.0 < result["id_ma"] < 7.0
+    # the layout sizes its buses for the stated current
+    assert result["id_ma"] == pytest.approx(design["main_driver"]["drain_current_ma"], rel=0.02)
     assert result["sim_gain"] == pytest.approx(result["hand_gain"], rel=0.10)
 
 

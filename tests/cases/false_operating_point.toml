@@ -9,6 +9,7 @@ groups_per_side = 2
 replica_fingers = 1
 replica_finger_w_um = 4.8
 ibias_ua = 170
+drain_current_ma = 6.5
 dummy_fingers = 1
 cc_w_um = 30
 cc_l_um = 30

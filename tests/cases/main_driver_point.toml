@@ -9,10 +9,13 @@ fingers_per_group = 4
 groups_per_side = 8
 
 # replica M5R, eight narrow fingers (ratio 8)
-# ibias sets 6.5 mA per side at tt, with the replica at a lower drain voltage than the pair
+# ibias sets the drain current at tt, with the replica at a lower drain voltage than the pair
 replica_fingers = 8
 replica_finger_w_um = 3.375
 ibias_ua = 612
+
+# current per side at tt, for which the layout sizes its buses and straps
+drain_current_ma = 6.5
 
 # one dummy finger at each end of the row
 dummy_fingers = 1

@@ -1,16 +1,24 @@
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from velum.design import DesignError, abba_row, main_driver_point
 
-from . import tech
+from . import LayoutError, tech
 from .draw import box_tuple, cuts, fill, new_layout, pcell, pin, place, rect, stack, um
 
 NAME = "main_driver"
 
-# source and drain strip of the nmos PCell
+# source and drain strip of the nmos PCell, and the Metal2 strap drawn on it
 STRIP_W = 0.3
+STRAP_W = 0.26
+
+
+def bus_width(current_ma, level, step=0.2):
+    """Width of a bus on the given metal for a DC current, rounded up to the step."""
+    need = current_ma / tech.CURRENT_DENSITY[level]
+    return round(math.ceil(need / step - 1e-9) * step, 3)
 
 
 @dataclass(frozen=True)
@@ -134,12 +142,22 @@ def plan(point, pcells):
     bias_y = tap_y[0] - 0.6
     # ibias: replica current on Metal1 at 1 mA/um (105 C)
     bias_half_w = max(0.15, round(point["ibias_ua"] / 1000 / tech.CURRENT_DENSITY[1] / 2 + 0.05, 2))
-    # vss: 13 mA, Metal3 at 2 mA/um (105 C) -> 6.6 um
-    vss_bus = (bias_y - 0.1, bias_y + 6.5)
-    # outn, outp: 6.5 mA each, Metal3 at 2 mA/um (105 C) -> 3.4 um
+    # buses on Metal3 for the drain current, rounded up to 0.2 um: 6.6 um of vss and 3.4 um each of
+    # outn and outp at 6.5 mA a side and 2 mA/um (105 C)
+    current = point["drain_current_ma"]
+    vss_w = bus_width(2 * current, 3)
+    out_w = bus_width(current, 3)
+    vss_bus = (bias_y - 0.1, bias_y - 0.1 + vss_w)
     outn_bottom = max(finger_w + 0.8, vss_bus[1] + 1.0)
-    outn_bus = (outn_bottom, outn_bottom + 3.4)
-    outp_bus = (outn_bus[1] + 0.3, outn_bus[1] + 3.7)
+    outn_bus = (outn_bottom, outn_bottom + out_w)
+    outp_bus = (outn_bus[1] + 0.3, outn_bus[1] + 0.3 + out_w)
+
+    # each drain strip takes its share of the side's current on its Metal2 strap
+    strip_ma = current / (point["groups_per_side"] * fingers // 2)
+    strap_ma = STRAP_W * tech.CURRENT_DENSITY[2]
+    if strip_ma > strap_ma:
+        raise LayoutError(f"a drain strip would carry {strip_ma:.2f} mA, more than its {STRAP_W} um Metal2 strap "
+                          f"takes ({strap_ma:.2f} mA): use more fingers")
 
     # gate runs
     def runs(net):
@@ -307,7 +325,7 @@ def draw(layout, point):
     def strip(x, bottom, top, height=finger_w):
         rect(cell, metal[1], x - 0.125, 0, x + 0.125, height)
         cuts(cell, via[1], db.DBox(x - 0.1, 0, x + 0.1, height), margin_x=0)
-        rect(cell, metal[2], x - 0.13, bottom, x + 0.13, top)
+        rect(cell, metal[2], x - STRAP_W / 2, bottom, x + STRAP_W / 2, top)
 
     def source_strip(x, height=finger_w):
         strip(x, vss_bus[0], max(height, vss_bus[1]), height)
