@@ -34,8 +34,8 @@ checked as far as the built parts allow.
      - Every binding AC row looks at 100 MHz or above, so the area search can shrink the
        coupling capacitors and bias resistors until the high-pass corners approach 100 MHz.
        The bandwidth is measured from the lowered 100 MHz gain and still passes. The main
-       driver alone shows it: with a 6 um gate resistor its corner moves from 4.9 MHz to
-       27 MHz, the 100 MHz gain falls by only 0.33 dB, and the bandwidth rises.
+       driver alone shows it: a 6 um gate resistor moves its corner up more than fourfold while
+       its 100 MHz gain barely moves.
      - not built yet for the chain, printed for the main driver
      - The chain's ``ac`` bench prints the lower -3 dB frequency for every code. It is held to
        20 MHz, which three 10 MHz corners give, as a sizer constraint and a binding project
@@ -48,7 +48,8 @@ Findings on the landed main driver
 ----------------------------------
 
 Three margins were found by simulating the schematic of the main driver as first landed. The
-re-sizing described in the chapter Main driver answers all three.
+re-sizing in the chapter Main driver answers all three, and that chapter gives the figures
+before and after.
 
 .. list-table::
    :header-rows: 1
@@ -60,26 +61,21 @@ re-sizing described in the chapter Main driver answers all three.
      - Fix
      - Covered by
    * - M1
-     - The stage gave 4.87 dB at ``slow_lowres`` after extraction, which left the chain's
-       top-code estimate at 13.8 dB against 14 dB.
+     - The extracted stage gain at ``slow_lowres`` left the chain's top-code estimate under
+       its limit.
      - met
-     - 216 um a side and a 38 x 38 um capacitor. The extracted stage gives 5.91 dB at
-       ``slow_lowres`` and 6.34 dB at ``tt``, 1.04 and 1.02 dB more, for 1737 um2.
+     - Wider pair and a larger coupling capacitor, at least 0.8 dB more at ``slow_lowres``
+       after extraction.
      - The stretch row ``driver_gain`` prints the stage gain at every corner. The chain's
        ``gain_top`` row is pending until the chain is built.
    * - M2
-     - The 3-sigma offset of 40 samples read near 15 mV on the schematic, because the kit
-       draws the channel length once per instance.
+     - The 3-sigma offset of 40 samples was near the chain's limit, because the kit draws the
+       channel length once per instance.
      - met
-     - Eight finger groups a side. Sign-off gives 8.79 mV on the extracted netlist and
-       10.26 mV on the schematic, seeds 1 to 40.
-     - The stretch row ``driver_offset`` of the bench ``main_driver_offset``, at most 13 mV
+     - Eight finger groups a side.
+     - The stretch row ``driver_offset`` of the bench ``main_driver_offset``
    * - M3
-     - The one-finger replica let the current per side range from 6.03 to 7.18 mA over the
-       samples.
+     - The one-finger replica let the current per side spread widely over the samples.
      - met on the extracted netlist, missed on the schematic
-     - A replica of eight 3.375 um fingers at 612 uA. Sign-off gives 6.19 to 6.79 mA
-       extracted. The schematic, which draws one length for the whole replica, gives 6.20
-       to 6.90 mA.
-     - The stretch rows ``driver_current_p_spread`` and ``driver_current_n_spread``, every
-       sample within 5 % of 6.5 mA
+     - A replica of eight fingers. The schematic draws one length for the whole replica.
+     - The stretch rows ``driver_current_p_spread`` and ``driver_current_n_spread``

@@ -26,13 +26,13 @@ Ports
      - Negative input, bottom plate of the coupling capacitor
    * - ``outp``
      - output
-     - Open drain of M5P, 6.5 mA DC
+     - Open drain of M5P
    * - ``outn``
      - output
-     - Open drain of M5N, 6.5 mA DC
+     - Open drain of M5N
    * - ``ibias``
      - input
-     - Bias current into the replica M5R, 612 uA
+     - Bias current into the replica M5R
    * - ``vss``
      - supply
      - Ground, sources and substrate
@@ -40,9 +40,8 @@ Ports
 Sizing
 ------
 
-The design point is ``[main_driver]`` in ``designs/linear_driver.toml``. All figures in this
-section are from the schematic, from ``velum-sizer size designs/linear_driver.toml`` at ``tt``
-and from the option runs described under Choice of sizing.
+The design point is ``[main_driver]`` in ``designs/linear_driver.toml``. The reasons below
+rest on the runs of Hand calculation and Choice of sizing.
 
 .. list-table::
    :header-rows: 1
@@ -53,26 +52,27 @@ and from the option runs described under Choice of sizing.
      - Reason
    * - Drain current per side
      - 6.5 mA
-     - Supply budget, 2 x 6.5 mA for the driver
+     - Supply budget of the chain. The layout sizes its buses and straps for it
    * - Width per side
      - 216 um
-     - At a fixed current, more width gives more gm and more gate capacitance. 216 um with
-       the larger capacitor gives the gain that the chain needs, and 259 um adds little more
+     - At a fixed current, more width gives more gm and more gate capacitance. With the
+       larger capacitor this width gives the gain that the chain needs, and more width adds
+       little
    * - Length
      - 0.13 um
      - Minimum, for the most gm per gate capacitance
    * - Fingers
      - 8 groups of 4 per side, 6.75 um each
      - An even count per group, so neighbouring groups share a source strip in the ABBA row.
-       Eight groups a side keep the offset of the schematic under 13 mV
+       Eight groups a side keep even the schematic's offset within its row
    * - Replica
      - 8 fingers of 3.375 um, ratio 8
      - Its threshold and length mismatch set the spread of the current per side
    * - Bias current
      - 612 uA
-     - 6.5 mA per side at ``tt`` on the schematic
+     - The drain current at ``tt`` on the schematic
    * - Coupling capacitor
-     - 38 x 38 um, 2.17 pF
+     - 38 x 38 um
      - ``cap_cmim`` at 1.5 fF/um2
    * - Gate resistor
      - 0.5 x 36 um, about 18.5 kohm
@@ -180,27 +180,28 @@ runs it at ``tt`` and holds the two gains to 10 %.
      - 2.123 (6.54 dB)
      - 2.020 (6.11 dB)
 
-The two agree within 0.2 %. The coupling divider still costs 1.6 to 1.9 dB, because the drain
-overlap is multiplied by 3.6.
+The two agree within 0.2 %. The coupling divider remains the largest loss of the stage,
+because the drain overlap is multiplied by 1 + gm (RL parallel with ro).
 
-The lower -3 dB frequency of the stage is 1 / (2 pi Rb (Cc + Cgate)), 3.2 MHz at ``tt``. The
-``main_driver_ac`` bench prints it as ``low_mhz``. With a 6 um gate resistor the corner rises more
-than fourfold while the 100 MHz gain barely moves (test
+The lower -3 dB frequency of the stage is 1 / (2 pi Rb (Cc + Cgate)). The ``main_driver_ac``
+bench prints it as ``low_mhz``. With a 6 um gate resistor the corner rises more than fourfold
+while the 100 MHz gain barely moves (test
 ``test_low_cutoff_follows_the_bias_resistor``). A row at 100 MHz or above therefore never sees
 the low cutoff.
 
 Choice of sizing
 ----------------
 
-The cell as first landed (172.8 um a side in two groups, a 30 x 30 um capacitor and a
-one-finger replica) gave 4.87 dB at ``slow_lowres`` after extraction, and the chain's budget
-needs at least 0.8 dB more from this stage. Its 40-sample offset was close to the chain's limit,
-and its current per side spread by -11 % to +14 % over the samples.
+The cell as first landed had 172.8 um a side in two groups, a 30 x 30 um capacitor and a
+one-finger replica. Its extracted gain at ``slow_lowres`` (under Results after extraction) left
+the chain's budget short, and the chain needs at least 0.8 dB more from this stage at that
+corner. Its offset and the spread of its current per side are under Mismatch.
 
 The options were compared on the schematic with
 ``velum-sizer options designs/main_driver.options.toml --samples 200 --workers 8``, which runs
 the ``main_driver_ac`` and ``main_driver_offset`` benches on each variant of that file. The landed
-variants keep their own bias current of 166 uA (6.57 mA). The others are set to 6.5 mA.
+variants keep their own bias current of 166 uA, which gives 6.57 mA. The bias of every other
+variant is set for the drain current of the design point.
 
 .. list-table::
    :header-rows: 1
@@ -274,17 +275,15 @@ variants keep their own bias current of 166 uA (6.57 mA). The others are set to 
      - 0.178 mA
 
 A capacitor alone buys the gain at the largest area. The 45 x 45 um capacitor on the landed
-width gains 1.0 dB at ``slow_lowres`` for 2250 um2 of capacitor. The design point widens the
-pair to 216 um and takes a 38 x 38 um capacitor. It gains 0.93 dB at ``slow_lowres`` on the
-schematic for 1090 um2 more capacitor and about 50 um2 more transistor row. The wider gate
-loads the pre-driver with 529 fF instead of 385 fF per side, which the chain's budget for the
-pre-driver node must carry.
+width gains 1.0 dB at ``slow_lowres`` for 2250 um2 more capacitor. The design point widens the
+pair and enlarges the capacitor less. It gains 0.93 dB at ``slow_lowres`` on the schematic for
+1090 um2 more capacitor and about 50 um2 more transistor row. The wider gate loads the
+pre-driver with about 140 fF more per side, which the chain's budget for the pre-driver node
+must carry.
 
-Two further options were measured on the landed cell before this sizing and were not
-repeated. A 69 fF ``cap_cmim`` from each output to the opposite gate gained 0.47 dB at
-``slow_lowres`` but lowered the stage bandwidth to 12.5 GHz on the schematic. A cascode on M5
-gained 0.57 dB, raised the offset to 19.7 mV and left M5 0.10 V of headroom at ``slow``. Both
-were rejected.
+A capacitor from each output to the opposite gate, and a cascode on M5, were also considered.
+The first costs stage bandwidth, and the second costs offset and the headroom of M5 at
+``slow``, so neither is used. Neither is in the options file.
 
 Mismatch
 --------
@@ -299,42 +298,52 @@ every finger as an instance of its own, so the extracted netlist that sign-off s
 one length per finger. The extracted figures are therefore lower than the schematic's, and
 the schematic's are an upper bound.
 
-The ``main_driver_offset`` bench takes the operating point with 50 ohm at each input and the
-loads to ``vdd``, and prints the differential output offset ``vos_mv`` and the current of each
-side, ``idp_ma`` and ``idn_ma``. Sign-off runs it on 40 samples at ``tt`` with ``.option
-seed=N`` for N from 1 to 40. Its rows are stretch rows of ``main_driver``: ``driver_offset``
-holds the 3-sigma offset about the mean within 13 mV, and ``driver_current_p_spread`` and
-``driver_current_n_spread`` hold every sample within 5 % of 6.5 mA (6.175 to 6.825 mA).
+The ``main_driver_offset`` bench takes the operating point with the harness's sources and
+loads, and prints the differential output offset ``vos_mv`` and the current of each side,
+``idp_ma`` and ``idn_ma``. Sign-off runs it on 40 samples at ``tt`` with ``.option seed=N``
+for N from 1 to 40. Its rows are stretch rows of ``main_driver``. ``driver_offset`` holds the
+3-sigma offset about the mean within 13 mV, and ``driver_current_p_spread`` and
+``driver_current_n_spread`` hold every sample within 5 % of the drain current (6.175 to
+6.825 mA).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 18 18
 
    * - Figure, seeds 1 to 40
-     - Extracted (sign-off)
+     - Extracted
      - Schematic
+     - Landed, extracted
+     - Landed, schematic
    * - Offset, mean
      - 1.44 mV
      - 0.64 mV
+     - -1.06 mV
+     - 1.61 mV
    * - Offset, 3 sigma about the mean
      - 8.79 mV
      - 10.26 mV
-   * - Current per side, least and greatest
-     - 6.191 to 6.792 mA
-     - 6.198 to 6.902 mA
-   * - Current per side, sigma
-     - 0.10 to 0.12 mA
-     - 0.14 to 0.15 mA
+     - 11.04 mV
+     - 16.63 mV
+   * - Current per side, least
+     - 6.19 mA
+     - 6.20 mA
+     - 5.77 mA
+     - 6.05 mA
+   * - Current per side, greatest
+     - 6.79 mA
+     - 6.90 mA
+     - 7.43 mA
+     - 7.09 mA
 
 The extracted figures are from ``signoff run signoff/linear_driver.toml`` and the schematic
 ones from ``signoff sim signoff/linear_driver.toml main_driver_offset --schematic --samples
-40``. The current rows are met on the extracted netlist with 0.25 % to spare at sample 7 and
-missed on the schematic at sample 40 (6.90 mA). The landed cell gave 11.0 mV and 5.77 to
-7.43 mA extracted, 16.6 mV and 6.05 to 7.09 mA on the schematic, with the same seeds.
+40``, both on the design point. The landed columns are the same two runs on the cell as first
+landed with this bench added. The current rows are met on the extracted netlist, with little
+to spare at the low end, and missed on the schematic.
 
-Narrower replica fingers save bias current but draw a larger threshold spread each. Twelve
-fingers of 1.5 um at 346 uA give no lower sigma than the design point (variant "replica 12 x
-1.5" of the options file). A replica of longer channel gives more area at the same current,
+Narrower replica fingers save bias current but draw a larger threshold spread each. The last
+row of the options table shows no lower sigma for twelve fingers of 1.5 um. A replica of longer channel gives more area at the same current,
 but in an exploratory run that is not kept in the repository its current did not track M5
 over the corners (6.28 to 7.74 mA per side at L = 0.26 um), so the replica keeps the pair's
 length.
@@ -354,12 +363,13 @@ Each top plate reaches its gate bar through a TopMetal1 drop beside the resistor
 one via stack of 4 x 4 cuts, and the gate bars are Metal1 1.2 um wide. The first drawing of
 this sizing ran a 0.8 um Metal2 strap from the resistor's upper head down to a 0.26 um gate
 bar, and the N side's bar ran 47 um to a column beyond the capacitors. Sign-off runs of these
-intermediate drawings, which are not kept, gave 6.6 GHz, then 8.1 GHz with the wider bars, and
-the present drawing gives 10.7 GHz.
+intermediate drawings, which are not kept, gave a bandwidth of 6.6 GHz, then 8.1 GHz with the
+wider bars. The present drawing gives the figures under Results after extraction.
 
-Wires that carry DC current are sized to the kit's maximum DC current densities at 105 C from
-the SG13G2 process specification (table "Maximum Current Densities"): Metal1 1 mA/um, Metal2
-to Metal5 2 mA/um, 0.3 mA per contact and 0.4 mA per Via1 or Via2.
+Wires that carry DC current are sized to the kit's maximum DC current densities at 105 C,
+which ``velum.layout.tech`` holds: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.3 mA per
+contact and 0.4 mA per Via1 or Via2. The plan computes the bus widths from the drain current
+of the design point and refuses a drain strip that would carry more than its strap takes.
 
 .. list-table::
    :header-rows: 1
@@ -369,10 +379,10 @@ to Metal5 2 mA/um, 0.3 mA per contact and 0.4 mA per Via1 or Via2.
      - Current
      - Metal and width
    * - ``vss`` bus
-     - 13 mA
+     - both sides
      - Metal3, 6.6 um, over the lower part of the row
    * - ``outp`` and ``outn`` buses
-     - 6.5 mA
+     - one side
      - Metal3, 3.4 um each
    * - Drain strips
      - 0.41 mA
@@ -432,15 +442,16 @@ The landed column is the same run on the cell as first landed.
      - at most 10 MHz
      - 4.06 to 5.68 MHz
      - 2.65 to 3.76 MHz
+   * - Swing at 1 GHz from 198 mV pp
+     - none
+     - not run at this drive
+     - 0.381 to 0.406 V, 0.400 V at ``tt``
    * - Area
      - none
      - 3196 um2 (68.0 x 47.0 um)
      - 4933 um2 (50.2 x 98.4 um)
 
 The stage gains 1.02 dB at ``tt`` and 1.04 dB at ``slow_lowres`` for 1737 um2. Extraction
-costs 0.20 dB at both corners. The gain row's 6.9 dB came from the plan's first budget and is
-still missed. The chain's budget carries the measured lines of this chapter instead.
-
-The transient row ``driver_swing`` drives 198 mV pp differential at 1 GHz, aimed at 0.41 V
-from the extracted 100 MHz gain at ``tt``. It gives 0.400 V at ``tt`` and 0.381 to 0.406 V over
-the corners.
+costs 0.20 dB at both corners against the schematic's gain under Hand calculation. The gain
+row's limit predates this sizing and is still missed. The swing row's drive is aimed at
+0.41 V from the extracted 100 MHz gain at ``tt``.
