@@ -1,9 +1,135 @@
 Design review
 =============
 
-This table lists the failing cases found in the plan and how each is covered. The findings R1
-to R14 of the plan's first review are not entered yet, which the pending row
-``velum:review:table`` tracks.
+These tables list the failing cases found in the plan and how each is covered. A case whose
+covering part is not built yet names the row of ``signoff/pending`` that holds it open.
+
+First review
+------------
+
+The plan was reviewed once before any design work, for ordinary operation, for limits and mode
+changes, and for the budgets. Each case was worked by hand or with small device models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - The top-code gain at ``slow_lowres``. A target kept at ``tt`` loses the driver's gm,
+       the VGA's gain, the coupling dividers, the high-pass corners and the follower's body
+       effect at ``ss`` and 85 C, and ends under 14 dB.
+     - high
+     - The gain budget is written at ``slow_lowres``, line by line, and the driver was widened
+       for more gm at the same current.
+     - The corner screen's gain at codes 0 and 7 at every corner
+       (``test_screen_gain_at_both_codes_and_every_corner``). ``gain_top`` in sign-off is
+       pending (``linear_driver:spec:gain_top``) until the chain is built.
+   * - R2
+     - The VGA's headroom at ``slow``. ``rsil`` at its ``wcs`` corner and 85 C raises the load
+       drop by a third, the VGA output falls under what M1 and M2 need, M2 enters triode, and
+       ``gain_top`` and ``thd`` fail there.
+     - high
+     - The load drop is held to 0.44 V at ``tt`` with M1 and M2 near 0.15 V of overdrive, and
+       the screen checks the stack's headroom at every corner. The loads stay ``rsil``.
+     - ``test_headroom_rejects_the_earlier_point_at_slow``,
+       ``test_headroom_accepts_the_planned_drop`` and, against an operating point at ``slow``,
+       ``test_headroom_against_ngspice_at_slow``. ``gain_top`` and ``thd`` are pending.
+   * - R3
+     - The bottom-code spread from an absolute control voltage. M1's drain voltage is a small
+       difference of two gate voltages, so the bottom-code gain moves by 7 to 13 dB over the
+       corners, and the THD run at ``slow_lowres`` needs a large input.
+     - high
+     - The gain code sets a current into a replica stack, so M1's drain voltage follows a
+       ratio of currents. A constant-gm reference is the next step if the spread stays too
+       large.
+     - The corner screen at codes 0 and 7. ``gain_bottom`` and ``thd`` are pending
+       (``linear_driver:spec:gain_bottom``, ``linear_driver:spec:thd``).
+   * - R4
+     - The THD split. The first split already summed to more than 2 %, because the third
+       harmonics of compressing stages add in phase and the halves add a second-harmonic
+       cross term.
+     - medium
+     - A linear-sum budget of 0.8, 0.3 and 0.5 % for the VGA, pre-driver and driver, plus
+       0.2 % of cross term, at the bottom code at ``slow_lowres``. The third-harmonic model
+       includes the cascode's drain modulation.
+     - The triode model against ngspice (``tests/test_equations_distortion.py``). ``thd`` is
+       pending.
+   * - R5
+     - The THD level search. One proportional correction of the input level always lands just
+       under 0.4 V of swing, so ``thd_swing`` fails on a clean design.
+     - high
+     - Aim at 0.41 V and correct up to three times until the swing is 0.40 to 0.42 V, and
+       print the swing reached.
+     - Not built yet. ``linear_driver:spec:thd_swing`` is pending.
+   * - R6
+     - ``gain_bottom`` printed negative at slow corners would fail a lone maximum, and
+       ngspice's supply current is negative.
+     - high
+     - The ``ac`` bench lists ``gain_bottom_db`` in ``as_printed``, and the supply current is
+       printed as the positive current drawn.
+     - Not built yet. ``linear_driver:spec:gain_bottom`` and ``linear_driver:spec:supply`` are
+       pending.
+   * - R7
+     - The fault that halves the driver's width cannot fail the swing row, because the bench
+       raises its input until the swing is reached.
+     - high
+     - The top-code drive is capped at 80 mV pp differential, and the fault is three entries,
+       failing ``thd``, ``thd_swing`` and ``gain_top``.
+     - Not built yet. The reasons of the pending rows ``thd``, ``thd_swing`` and ``gain_top``
+       name the fault.
+   * - R8
+     - CI time. Forty transients on the RC-extracted chain, repeated by the width faults, pass
+       the budget of the fault phase.
+     - medium
+     - One transient per code in the normal case, 2 ns of settling and 4 periods, and each
+       fault rebuilds only its cell. The time of one extracted transient is measured in CI.
+     - The README's CI table, with the stage transient timed by ``velum-sizer time-tran`` in
+       every CI run. The chain's THD bench is not built yet.
+   * - R9
+     - The sizer works on schematics with no margin, and the metal of the driver's straps
+       costs gain after extraction.
+     - medium
+     - Each row gets a guard band in the search file, reset after each extraction from the
+       schematic-to-extracted differences, and the design is sized once more.
+     - Not built yet. ``velum:optimiser:report`` is pending.
+   * - R10
+     - The batch runner can hand a failed candidate the previous candidate's vectors, and a
+       minimum over values with NaN depends on their order.
+     - medium
+     - Every vector of a candidate is destroyed before the next one, a failed candidate fails
+       every row, and a missing value or NaN counts as a miss.
+     - Not built yet. ``velum:optimiser:batch_runner`` and ``velum:optimiser:worst_corner``
+       are pending.
+   * - R11
+     - ``cmrr`` reads about 0 dB, because a pseudo-differential chain has equal common-mode and
+       differential gain.
+     - low
+     - None now. It is a stretch row and gates nothing, and a rejection scheme is later work.
+     - The ``cmrr`` stretch row, printed once the chain's bench exists.
+   * - R12
+     - A change of gain code moves the VGA's output DC through a coupling capacitor with a long
+       time constant, and no row covers it.
+     - low
+     - None. The code is static while data is sent.
+     - None.
+   * - R13
+     - The supply current. The driver's two drains carry 13 mA, which leaves about 1 mA of
+       margin against 25 mA.
+     - low
+     - Budget corrected. The driver's replica now takes 0.45 mA more than the first budget
+       held, which the chain's supply budget must carry.
+     - ``linear_driver:spec:supply`` is pending until the chain's ``dc`` bench exists.
+   * - R14
+     - Temperature. The ``rsil`` load and the mobility move the gain in opposite senses over
+       0 C to 85 C, and the temperature extremes limit as much as the crossed corners.
+     - low
+     - The screen and sign-off run all five corners, ``slow`` and ``fast`` included.
+     - The corner screen at every corner (``test_screen_gain_at_both_codes_and_every_corner``).
 
 Second review
 -------------
