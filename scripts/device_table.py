@@ -17,7 +17,7 @@ VDS_V = 0.6
 DEVICES = {"sg13_lv_nmos": ("n", 1), "sg13_lv_pmos": ("p", -1)}
 REFERENCE_OVERDRIVE_V = 0.15
 BETA_OVERDRIVES_V = (0.2, 0.3)
-SIZING_OVERDRIVES_V = (0.1, 0.15, 0.2)
+SIZING_OVERDRIVES_V = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 SIZING_DEVICE = ("sg13_lv_nmos", 0.13)
 PROBES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cjd")
 

@@ -155,6 +155,20 @@ def gm_over_id(corner, overdrive_v, table=None):
     return _sizing(corner, overdrive_v, "gm_over_id_per_v", table)
 
 
+# drain voltage of every measured row, the generator's |vds|
+MEASURED_VDS_V = 0.6
+
+
+def sizing_overdrives_v(corner, table=None):
+    """Overdrives of the sizing rows at a corner, rising."""
+    name = getattr(corner, "name", corner)
+    rows = (_installed() if table is None else table).get("sizing", {})
+    found = sorted(row["overdrive_v"] for (row_corner, _), row in rows.items() if row_corner == name)
+    if not found:
+        raise DeviceError(f"no sizing rows at {name} in the device table")
+    return found
+
+
 def id_a_per_um(corner, overdrive_v, table=None):
     """Drain current per um of width of sg13_lv_nmos at L = 0.13 um."""
     return _sizing(corner, overdrive_v, "id_a_per_um", table)

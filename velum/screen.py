@@ -63,23 +63,50 @@ def load_budget(path):
     return total
 
 
-def vga_at(candidate, corner, code_current_ma):
-    """Gain, M1's drain voltage and the stack's headroom of one half at one corner and one code."""
-    beta1_tt = devices.beta_a_per_v2(NMOS, "tt", candidate.m1_l_um) * candidate.m1_w_um / candidate.m1_l_um
-    beta1 = devices.beta_a_per_v2(NMOS, corner.name, candidate.m1_l_um) * candidate.m1_w_um / candidate.m1_l_um
-    beta2 = devices.beta_a_per_v2(NMOS, corner.name, candidate.m2_l_um) * candidate.m2_w_um / candidate.m2_l_um
+def overdrive_v(corner, current_a_per_um):
+    """Overdrive at which sg13_lv_nmos at L = 0.13 um carries a current per um, from the device table.
 
-    # M1's gate comes from a saturated replica at a fixed current, so its overdrive follows 1 / sqrt(beta)
-    overdrive1 = candidate.m1_overdrive_v * math.sqrt(beta1_tt / beta1)
+    The square root of the current is interpolated linearly between the table's overdrives, and a
+    current outside the table is refused rather than extrapolated.
+    """
+    overdrives = devices.sizing_overdrives_v(corner)
+    roots = [math.sqrt(devices.id_a_per_um(corner, value)) for value in overdrives]
+    target = math.sqrt(current_a_per_um)
+    for index in range(len(overdrives) - 1):
+        if roots[index] <= target <= roots[index + 1]:
+            share = (target - roots[index]) / (roots[index + 1] - roots[index])
+            return overdrives[index] + share * (overdrives[index + 1] - overdrives[index])
+    raise ValueError(f"{current_a_per_um * 1e6:.1f} uA/um is outside the device table's overdrives "
+                     f"({overdrives[0]:g} to {overdrives[-1]:g} V)")
+
+
+def vga_at(candidate, corner, code_current_ma):
+    """Gain, M1's drain voltage and the stack's headroom of one half at one corner and one code.
+
+    M1's gate comes from a saturated replica at a fixed current, so M1's current at the table's
+    drain voltage is the same at every corner. The square law of M1 is fitted through its
+    current at the edge of triode, which is that current less what the output conductance adds
+    between the edge and the table's drain voltage. The table's strong-inversion beta would
+    understate the current near 0.15 V, and without the output conductance a device at 95 % of
+    its current at 0.6 V is still saturated.
+    """
+    if candidate.m1_l_um != 0.13 or candidate.m2_l_um != 0.13:
+        raise ValueError("the screen's device table holds sg13_lv_nmos at L = 0.13 um only")
+    measured1 = devices.id_a_per_um("tt", candidate.m1_overdrive_v) * candidate.m1_w_um
+    overdrive1 = overdrive_v(corner.name, measured1 / candidate.m1_w_um)
+    conductance = devices.gds_per_a(NMOS, corner.name, candidate.m1_l_um)
+    edge1 = measured1 / (1 + conductance * (devices.MEASURED_VDS_V - overdrive1))
+    beta1 = 2 * edge1 / overdrive1 ** 2
+
     current = code_current_ma / 1000
     vds1 = equations.triode_vds_v(current, beta1, overdrive1)
-    gm2 = math.sqrt(2 * beta2 * current)
+    overdrive2 = overdrive_v(corner.name, current / candidate.m2_w_um)
+    gm2 = 2 * current / overdrive2
     load = candidate.load_squares * devices.sheet_ohm("rsil", corner.name)
     gain = equations.cascode_triode_gm_s(beta1, overdrive1, vds1, gm2) * load
-    vdsat2 = math.sqrt(2 * current / beta2)
     drop = current * load
-    return {"gain_db": equations.db(gain), "vds1_v": vds1, "vdsat2_v": vdsat2, "vout_v": corner.vdd - drop,
-            "headroom_v": equations.stack_headroom_v(corner.vdd, drop, vds1, vdsat2), "load_ohm": load}
+    return {"gain_db": equations.db(gain), "vds1_v": vds1, "vdsat2_v": overdrive2, "vout_v": corner.vdd - drop,
+            "headroom_v": equations.stack_headroom_v(corner.vdd, drop, vds1, overdrive2), "load_ohm": load}
 
 
 def screen(candidate, budget_db, margin_db=1.0, corners=None):

@@ -1,0 +1,117 @@
+import math
+
+import pytest
+
+from conftest import CASES, ROOT
+from velum import devices, ngspice, screen, spec
+from velum.design import DesignError
+
+BUDGET = ROOT / "designs" / "linear_driver.budget.toml"
+
+
+def run_screen(case):
+    return screen.screen(screen.load_candidate(CASES / case), screen.load_budget(BUDGET))
+
+
+def test_headroom_rejects_the_earlier_point_at_slow():
+    figures, rejections = run_screen("vga_earlier_point.toml")
+    headroom = [reason for reason in rejections if "headroom" in reason]
+    assert headroom and all(reason.startswith("slow:") for reason in headroom)
+    assert figures["slow"]["headroom_v"] < 0 < figures["tt"]["headroom_v"]
+
+
+def test_headroom_accepts_the_planned_drop():
+    figures, rejections = run_screen("vga_planned_point.toml")
+    assert not [reason for reason in rejections if "headroom" in reason]
+    # 0.44 V of drop at tt
+    assert spec.corner("tt").vdd - figures["tt"]["vout_v"] == pytest.approx(0.44, abs=0.005)
+
+
+def test_screen_gain_at_both_codes_and_every_corner():
+    figures, rejections = run_screen("vga_planned_point.toml")
+    assert rejections == []
+    assert set(figures) == {corner.name for corner in spec.corners(spec.load())}
+    for corner, values in figures.items():
+        assert values["gain_top_db"] > values["gain_bottom_db"], corner
+    # the rsil load follows its corner, so the temperature extremes bound the top gain
+    assert figures["slow"]["vga_top_db"] > figures["tt"]["vga_top_db"] > figures["fast"]["vga_top_db"]
+
+
+def test_the_top_gain_limit_is_judged_with_the_margin(monkeypatch):
+    candidate = screen.load_candidate(CASES / "vga_planned_point.toml")
+    budget = screen.load_budget(BUDGET)
+    worst = min(run_screen("vga_planned_point.toml")[0].values(), key=lambda values: values["gain_top_db"])
+    # lower every corner until the worst one sits just inside and just past 13 dB
+    for shift, rejected in ((13.0 - worst["gain_top_db"] + 0.01, False), (13.0 - worst["gain_top_db"] - 0.01, True)):
+        moved = {corner: value + shift for corner, value in budget.items()}
+        reasons = [reason for reason in screen.screen(candidate, moved)[1] if "gain_top" in reason]
+        assert bool(reasons) is rejected
+
+
+@pytest.mark.parametrize("current, leaves", [(2.0, False), (2.3, True)])
+def test_m1_leaving_triode_is_a_rejection(current, leaves):
+    # the planned M1 reaches the edge of triode near 2.1 mA at every corner, since its gate comes from a replica
+    candidate = screen.load_candidate(CASES / "vga_planned_point.toml")
+    moved = screen.VgaCandidate(**(candidate.__dict__ | {"current_top_ma": current}))
+    rejections = screen.screen(moved, screen.load_budget(BUDGET))[1]
+    assert any("saturation" in reason for reason in rejections) is leaves
+
+
+@pytest.mark.parametrize("text", ["[vga]\ncurrent_top_ma = 2.0\n", "[vga\n", "",
+                                  "[vga]\ncurrent_top_ma = 1.0\ncurrent_bottom_ma = 1.1\nm1_w_um = 1\nm1_l_um = 0.13\n"
+                                  "m2_w_um = 1\nm2_l_um = 0.13\nm1_overdrive_v = 0.15\nload_squares = 30\n"])
+def test_bad_candidates_fail(tmp_path, text):
+    path = tmp_path / "candidate.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError):
+        screen.load_candidate(path)
+
+
+def test_budget_without_a_corner_fails(tmp_path):
+    path = tmp_path / "budget.toml"
+    path.write_text('[[line]]\nname = "driver"\nsource = "estimate"\ntt = 6.3\n')
+    with pytest.raises(DesignError, match="slow"):
+        screen.load_budget(path)
+
+
+def stack_at(case, corner, tmp_path):
+    candidate = screen.load_candidate(CASES / case)
+    load_w = 2.0
+    parameters = {
+        "w1": f"{candidate.m1_w_um}u", "l1": f"{candidate.m1_l_um}u", "w2": f"{candidate.m2_w_um}u",
+        "l2": f"{candidate.m2_l_um}u", "icode": f"{candidate.current_top_ma}m",
+        # the diode's current that gives M1 its overdrive at tt
+        "ibias": f"{devices.id_a_per_um('tt', candidate.m1_overdrive_v) * candidate.m1_w_um / 10}",
+        "load_w": f"{load_w}u", "load_l": f"{round(candidate.load_squares * load_w, 2)}u",
+    }
+    text = (CASES / "vga_stack.sp").read_text()
+    lines = text.split("\n", 1)
+    bench = lines[0] + "\n" + "".join(f".param {name}={value}\n" for name, value in parameters.items()) + lines[1]
+    values, _ = ngspice.run(ngspice.deck("vga stack", spec.corner(corner), bench), tmp_path)
+    return {name: numbers[0] for name, numbers in values.items()}, screen.vga_at(candidate, spec.corner(corner),
+                                                                               candidate.current_top_ma)
+
+
+def test_headroom_against_ngspice_at_slow(tmp_path, ngspice_present):
+    simulated, predicted = stack_at("vga_planned_point.toml", "slow", tmp_path / "planned")
+    assert simulated["vout"] == pytest.approx(predicted["vout_v"], abs=0.06)
+    assert predicted["headroom_v"] > 0 and simulated["vds2"] > simulated["vdsat2"]
+
+    simulated, predicted = stack_at("vga_earlier_point.toml", "slow", tmp_path / "earlier")
+    assert simulated["vout"] == pytest.approx(predicted["vout_v"], abs=0.06)
+    # the cascode runs out of drain voltage in the simulation too
+    assert predicted["headroom_v"] < 0 and simulated["vds2"] < simulated["vdsat2"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_lowres"])
+def test_vga_gain_against_ngspice(corner, tmp_path, ngspice_present):
+    simulated, predicted = stack_at("vga_planned_point.toml", corner, tmp_path)
+    assert predicted["gain_db"] == pytest.approx(simulated["gain_db"], abs=1.2)
+
+
+@pytest.mark.xfail(strict=True, reason="the square law fitted at the triode edge puts M1's drain about 0.09 V low "
+                                       "at the planned point (0.116 against 0.208 V at tt), so the screen's "
+                                       "headroom there is optimistic by about that much")
+def test_m1_drain_voltage_against_ngspice(tmp_path, ngspice_present):
+    simulated, predicted = stack_at("vga_planned_point.toml", "tt", tmp_path)
+    assert predicted["vds1_v"] == pytest.approx(simulated["vds1"], rel=0.25)
