@@ -1,0 +1,208 @@
+Equation layer
+==============
+
+The equation layer holds the hand models that judge a candidate before any simulation. Each
+model is a plain function of ``velum.equations`` with its units in its name, and each is
+checked against ngspice at one operating point by a test that a factor of 2 or a swapped sense
+would fail. The device constants come from a table generated with ngspice.
+
+Device constants
+----------------
+
+The equation layer reads its device constants through ``velum.devices`` from
+``velum/data/devices.toml``. The table is generated with
+``.venv/bin/python scripts/device_table.py``, which runs one ngspice deck per corner of the
+specification and must be run again when a corner changes. For ``sg13_lv_nmos`` and
+``sg13_lv_pmos`` at L = 0.13 um and 0.5 um (W = 10 um, ng = 1, vds = 0.6 V in magnitude,
+vbs = 0) it holds the model's ``vth`` at 0.15 V overdrive, beta per square from the slope of
+the square root of Id between 0.2 and 0.3 V overdrive, gds/Id, and cgg, both overlaps and the
+drain junction capacitance (``cjd``) per um of width. It also holds gm/Id and Id per um of the
+nmos at 0.13 um at overdrives from 0.05 to 0.5 V, the sheet and head resistance of ``rsil`` and
+``rppd``, and the area and perimeter terms of ``cap_cmim``. The sheet resistance is R w / l of a
+1 um by 20 um resistor, both heads included. ``tests/test_devices.py`` runs the generator again
+at ``slow`` and holds every value of that corner to the table within 1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 18 16 16
+
+   * - Corner
+     - vth (V)
+     - beta (uA/V2)
+     - gm/Id at 0.15 V (1/V)
+     - Id at 0.15 V (uA/um)
+     - rsil (ohm/sq)
+   * - ``tt``
+     - 0.418
+     - 193
+     - 10.3
+     - 22.1
+     - 7.31
+   * - ``slow``
+     - 0.441
+     - 155
+     - 9.77
+     - 21.4
+     - 9.77
+   * - ``fast``
+     - 0.376
+     - 214
+     - 10.7
+     - 22.3
+     - 5.82
+   * - ``slow_lowres``
+     - 0.441
+     - 155
+     - 9.77
+     - 21.4
+     - 7.50
+   * - ``fast_highres``
+     - 0.376
+     - 214
+     - 10.7
+     - 22.3
+     - 7.58
+
+The beta of the table is fitted in strong inversion. Near 0.15 V of overdrive the device
+carries a third more current than that beta predicts, so models that size for such overdrives
+take the measured current per um instead. The threshold depends on length, and is lower at
+0.5 um than at 0.13 um.
+
+Gain and bandwidth models
+-------------------------
+
+Tail current
+~~~~~~~~~~~~
+
+``tail_current_ma`` gives :math:`I_{SS} = A / R_L`, where :math:`A` is the differential peak
+amplitude and the output moves between :math:`+A` and :math:`-A`. The source is Section 1.3.2
+of "Mach-Zehnder Modulator Driver Designs in 28 nm CMOS Technology for Coherent Optical
+Systems", where 750 mV into 50 ohm needs a 15 mA tail. The model holds while the pair switches
+fully and the tail keeps its headroom. In ``test_pair_steers_the_requested_amplitude`` an 8 mA
+tail into 50 ohm loads at 1.2 V gives 0.400 V, a model to simulation ratio of 1.000 (tolerance
+2 %).
+
+Single-pole bandwidth
+~~~~~~~~~~~~~~~~~~~~~
+
+``single_pole_bandwidth_ghz`` gives :math:`1 / (2\pi (C_{in} + C_{out})(R_L \parallel r_{out}))`,
+equation (2.9) in Section 2.3.2 of the same thesis. :math:`C_{out}` is the drain capacitance to
+AC ground, the sum of the intrinsic ``cdd``, the overlap ``cgdol`` and the junction ``cjd``,
+which holds when the gate is driven from a low impedance. In
+``test_common_source_pole_against_ngspice`` the ratio is 0.997 at 5.8 GHz (tolerance 10 %).
+Leaving out :math:`C_{out}` gives 1.61, leaving out :math:`r_{out}` gives 0.85 and leaving out
+the junction gives 1.12, so each missing term fails.
+
+Cherry-Hooper stage
+~~~~~~~~~~~~~~~~~~~
+
+``cherry_hooper_gain`` gives :math:`(g_{m2} R_F - 1)\, g_{m1} R_L / (1 + g_{m2} R_L)` and
+``cherry_hooper_bandwidth_ghz`` the output pole :math:`(1 + g_{m2} R_L) / (2\pi R_L C_L)`, both
+from the slide "Cherry-Hooper amplifier (1/3)" of the lecture "Optical Radio Frequency
+Integrated Circuits". The first stage works on a current-source load, and :math:`g_{m2} R_F`
+must exceed 1. The pole holds only while the node between the stages is fast, that is for
+:math:`C_L \gg g_{m2} (R_F + R_L) C_X`. In ``test_cherry_hooper_against_ngspice`` (1 pF load,
+3.4 GHz) the gain ratio is 1.11 and the bandwidth ratio 1.05. The remaining gain error comes
+from the output conductance of both devices. With a 200 fF load the bandwidth ratio grows to
+1.87, as ``test_cherry_hooper_bandwidth_misses_on_a_light_load`` shows.
+
+Modified Cherry-Hooper stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``modified_cherry_hooper_gain`` gives :math:`g_{m1} R_F (1 + R_2/R_1)` and
+``modified_cherry_hooper_bandwidth_ghz`` gives :math:`g_{m2} / (2\pi C_L (1 + R_2/R_1))`, from
+the slide "Modified Cherry-Hooper design (1/2)". Both need :math:`g_{m2} R_1 \gg 1`. When the
+divider tap drives :math:`R_F` without a buffer, the current in :math:`R_F` also flows in
+:math:`R_2` and adds :math:`g_{m1} R_2` to the gain, so :math:`R_F \gg R_2` is needed as well.
+The table on slide (2/2) gives 18 dB with 31 and 62 GHz, against 18.1 dB with 31.8 and 63.7 GHz
+from the formulas, within the 3 % of ``test_modified_cherry_hooper_table``. In
+``test_modified_cherry_hooper_against_ngspice`` (:math:`g_{m2} R_1 = 9.9`, :math:`R_F` =
+1 kohm, :math:`R_1 = R_2` = 250 ohm, 4 pF load, 0.73 GHz) the gain ratio is 1.09 and the
+bandwidth ratio 1.06.
+
+Every Cherry-Hooper check uses gm1 and gm2 from its own operating point at ``tt`` and allows
+15 % on gain and 25 % on bandwidth, so a factor of 2 fails.
+
+Stack headroom
+--------------
+
+One half of the VGA stacks the ``rsil`` load, the cascode M2 and the triode device M1 between
+``vdd`` and ground. M2 stays in saturation while
+
+.. math::
+
+   V_{DD} - I R_L - V_{DS1} - V_{DSAT2} \ge 0,
+
+and ``stack_headroom_v`` gives the left-hand side. M1's drain voltage follows from the triode
+law at M1's gate overdrive (``triode_vds_v``). The load takes the sheet resistance of ``rsil``
+at each corner from the device table, so the drop grows at ``slow`` (``wcs`` and 85 C), where
+the headroom is least.
+
+The triode device under the cascode has the transconductance
+:math:`g_{m1} / (1 + g_{ds1} / g_{m2})` (``cascode_triode_gm_s``), with
+:math:`g_{m1} = \beta_1 V_{DS1}` and :math:`g_{ds1} = \beta_1 (V_{ov1} - V_{DS1})`. This is the
+attenuation from the input to M1's drain of equation (2.8) in Section 2.1.2 of the thesis.
+
+Corner screen
+-------------
+
+``velum.screen`` judges a candidate half of the VGA before any simulation, at every corner of
+the specification and at codes 0 and 7. A candidate (``[vga]`` in a TOML file) gives the
+currents at both codes, the sizes of M1 and M2, M1's gate overdrive at ``tt`` and the load's
+squares. The stages after the VGA enter as the lines of ``designs/linear_driver.budget.toml``,
+each with its source.
+
+M1's gate comes from a saturated replica at a fixed current, so M1's current at the table's
+drain voltage is the same at every corner, and its overdrive at a corner is read back from the
+table's current per um. The triode law of M1 is fitted through the current at the edge of
+triode, which is that current less what the output conductance adds from the edge to the
+table's drain voltage. With gds/Id near 0.54/V at L = 0.13 um, a device at 95 % of its current
+at 0.6 V is still saturated, which the plain square law misses. M2's saturation voltage is
+taken as its overdrive.
+
+A candidate is rejected, with the corner and the reason, when the stack's headroom is negative
+at the top code, when the chain's gain misses ``gain_top`` or ``gain_bottom`` by more than the
+screen's margin of 1 dB, when the gain does not rise from code 0 to code 7, or when M1 cannot
+carry a code's current in triode.
+
+The tests run two candidates, the plan's earlier point with 0.55 V of load drop at ``tt`` and
+the planned point with 0.44 V and M1 and M2 near 0.15 V of overdrive
+(``tests/cases/vga_earlier_point.toml`` and ``vga_planned_point.toml``). The screen rejects the
+earlier point at ``slow`` for headroom and accepts the planned point at every corner.
+``tests/cases/vga_stack.sp`` draws either candidate with its bias replicas and an ``rsil``
+load and runs it in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, test
+     - Screen
+     - ngspice
+     - Agreement
+   * - Earlier point at ``slow``: M2 saturated
+     - no (headroom -0.12 V)
+     - no (vds2 0.275 V, vdsat 0.296 V)
+     - same sense
+   * - Planned point at ``slow``: M2 saturated
+     - yes (headroom 0.34 V)
+     - yes (vds2 0.42 V, vdsat 0.20 V)
+     - same sense
+   * - VGA output at ``slow``, planned and earlier point
+     - 0.612 and 0.465 V
+     - 0.635 and 0.519 V
+     - within 0.06 V
+   * - VGA gain at 100 MHz, planned point, ``tt`` and ``slow_lowres``
+     - 11.8 and 11.8 dB
+     - 12.4 and 12.0 dB
+     - within 1.2 dB
+   * - M1's drain voltage, planned point at ``tt``
+     - 0.116 V
+     - 0.208 V
+     - missed
+
+The first three rows are ``test_headroom_against_ngspice_at_slow`` and the gain row is
+``test_vga_gain_against_ngspice``. The last row is a listed miss
+(``test_m1_drain_voltage_against_ngspice``, strict xfail). Near the edge of triode the fitted
+square law puts M1's drain about 0.09 V low, so the screen's headroom at the planned point is
+optimistic by about that much, and its gain is low by up to 1 dB.
