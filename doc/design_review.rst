@@ -57,8 +57,10 @@ changes, and for the budgets. Each case was worked by hand or with small device 
      - A linear-sum budget of 0.8, 0.3 and 0.5 % for the VGA, pre-driver and driver, plus
        0.2 % of cross term, at the bottom code at ``slow_lowres``. The third-harmonic model
        includes the cascode's drain modulation.
-     - The triode model against ngspice (``tests/test_equations_distortion.py``). ``thd`` is
-       pending.
+     - The triode model against ngspice (``tests/test_equations_distortion.py``). In the kit
+       a deeper triode lowers HD3 only a little, and at a low gate voltage the model
+       overestimates it (a listed miss), so the VGA's split must be checked in simulation.
+       ``thd`` is pending.
    * - R5
      - The THD level search. One proportional correction of the input level always lands just
        under 0.4 V of swing, so ``thd_swing`` fails on a clean design.

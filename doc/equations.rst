@@ -206,3 +206,63 @@ The first three rows are ``test_headroom_against_ngspice_at_slow`` and the gain 
 (``test_m1_drain_voltage_against_ngspice``, strict xfail). Near the edge of triode the fitted
 square law puts M1's drain about 0.09 V low, so the screen's headroom at the planned point is
 optimistic by about that much, and its gain is low by up to 1 dB.
+
+Distortion and matching models
+------------------------------
+
+Triode cascode distortion
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``triode_cascode_hd3_percent`` gives HD3 = \|a3\| A\ :sup:`2` / (4 \|a1\|) of the output
+current of a cascoded common-source stage whose input device M1 works in triode. M1 carries
+I = beta1 ((Vgs1 - Vt1) Vds1 - Vds1\ :sup:`2` / 2) / (1 + theta1 (Vgs1 - Vt1)), and the saturated
+cascode M2 sets Vds1 = Vcas - Vt2 - sqrt(2 I / beta2), so the drain of M1 moves with the
+current. I(vin) is solved in closed form and expanded to third order about the operating point.
+The mechanism is that of Sections 2.1.1 and 2.1.2 of the thesis, where triode operation
+attenuates the drain swing through gm1 / (gm2 + 1/ro1) (2.8). The mobility degradation theta1
+is required in the kit, because the bare square law gives 0.37 of the ngspice HD3
+(``test_square_law_alone_underestimates_hd3``). Beta1, Vt1 and theta1 are fitted to a
+±40 mV gate sweep of M1 at its operating drain voltage, and beta2 and Vt2 come from the current
+and gm + gmb + gds of M2, so they include its body effect.
+
+``test_triode_cascode_hd3_matches_ngspice`` compares the model with the harmonics of a 10 MHz
+transient of ``sg13_lv_nmos`` stacks (20 um / 0.13 um each, 1.2 V at the cascode drain) at
+``tt``. The tolerance is 35 %.
+
+=====================  ==========  ============  =============
+Gate, cascode gate     Vds1 (mV)   A (mV)        model/ngspice
+=====================  ==========  ============  =============
+1.2 V, 0.8 V           57          20 and 40     1.13 and 1.13
+1.2 V, 1.0 V           118         40            1.08
+0.9 V, 0.9 V           129         40            1.71 (xfail)
+=====================  ==========  ============  =============
+
+The model holds at 1.2 V of gate and reproduces the A\ :sup:`2` scaling and the lower HD3 of
+the deeper stack. Note that this fall is small in the kit (0.0833 % against 0.0895 % at 40 mV).
+At 0.9 V of gate the third-order terms of M1 itself cancel part of the cascode term, and the
+model overestimates HD3 1.7 times, a listed miss (strict xfail).
+
+The corner screen does not estimate HD3 yet, because theta1 is not in the device table.
+
+Current source matching
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``current_mismatch_sigma_percent`` gives sigma(dI/I) of a source made of n separate instances,
+each W by L (um)::
+
+    sigma = sqrt((gm/Id 3.9 mV / sqrt(WL))^2 + (0.5 % / sqrt(WL))^2 + (S 2 nm / L)^2 + (4 nm / W)^2) / sqrt(n)
+
+The four per-instance sigmas of ``sg13_lv_nmos`` are those of the kit's mismatch sections. S is
+\|(L/I) dI/dL\| of the device at its bias (1 for the square law). The kit draws one length and
+one width per instance whatever its m, so only separate instances average the length term.
+
+``test_current_mismatch_matches_ngspice`` compares the model with 80 mismatch seeds at ``tt``,
+with the drain at 0.6 V and gm/Id and S from the nominal device. The tolerance is 20 %.
+
+=========================  =====  =====  ====  =============  ==============
+Source                     Gate   gm/Id  S     model/ngspice  without S term
+=========================  =====  =====  ====  =============  ==============
+W 2, L 1                   0.6 V  5.5    0.75  1.06           1.05
+W 100, L 0.13              0.5 V  13.1   2.0   1.13           0.47
+5 x W 20, L 0.13           0.5 V  13.1   2.0   0.92           0.66
+=========================  =====  =====  ====  =============  ==============

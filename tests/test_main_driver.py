@@ -16,7 +16,7 @@ def test_miller_multiplies_the_drain_overlap_only():
     assert equations.gate_capacitance_f(60e-15, 70e-15, 70e-15, 2.5) == pytest.approx(60e-15 + 70e-15 + 70e-15 * 3.5)
 
 
-@pytest.mark.parametrize("bad", [0, -1.0, float("nan"), float("inf"), None])
+@pytest.mark.parametrize("bad", [0, -1.0, float("nan"), float("inf"), None, True])
 def test_open_drain_gain_refuses_bad_values(bad):
     with pytest.raises(ValueError):
         equations.open_drain_gain(1e-12, bad, 0.05, 450, 50)

@@ -102,7 +102,7 @@ def current_mismatch_sigma_percent(w_um, l_um, gm_over_id_per_v, instances=1, le
 def open_drain_gain(cc_f, cgg_f, gm_s, ro_ohm, rload_ohm):
     """Midband gain of an AC-coupled open-drain stage, coupling divider included."""
     for name, value in (("cc_f", cc_f), ("cgg_f", cgg_f), ("gm_s", gm_s), ("ro_ohm", ro_ohm), ("rload_ohm", rload_ohm)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise ValueError(f"{name} = {value!r} must be a positive number")
     load = rload_ohm * ro_ohm / (rload_ohm + ro_ohm)
     return cc_f / (cc_f + cgg_f) * gm_s * load

@@ -7,8 +7,11 @@ open-drain main driver into 2 x 50 ohm) that meets the specification in
 point, draws the layout with the kit's KLayout PCells, and hands the result to sign-off.
 
 The main driver is built so far, through layout, extraction and sign-off, and is described in
-the manual's chapter Main driver (`doc/main_driver.rst`). Every item not built or not met yet
-is listed in `signoff/pending`, which `make test` prints.
+the manual's chapter Main driver (`doc/main_driver.rst`). The hand models, the device table
+and the corner screen of the VGA are in the chapter Equation layer (`doc/equations.rst`), and
+the design review's findings with what covers each are in `doc/design_review.rst`. Every item
+not built or not met yet is listed in `signoff/pending`, which `make test` prints, and every
+failing test case is a strict xfail that pytest lists with its reason.
 
 ## Set-up
 
