@@ -1,12 +1,11 @@
 import copy
 import math
 import statistics
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import spec, stage
-from .design import DesignError, main_driver_point
+from .design import DesignError, load_design, main_driver_point
 
 STAGE_CORNERS = ("tt", "slow_lowres")
 STAGE_FIGURES = ("gain_db", "bw_ghz", "low_mhz")
@@ -15,11 +14,7 @@ STAGE_FIGURES = ("gain_db", "bw_ghz", "low_mhz")
 def load_variants(path, design):
     """Named what-if changes to [main_driver], each checked as a whole design point."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
-    entries = table.get("variant")
+    entries = load_design(path).get("variant")
     if not isinstance(entries, list) or not entries:
         raise DesignError(f"{path}: no [[variant]] entries")
     variants = []

@@ -1,10 +1,9 @@
 import math
-import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
 
 from . import devices, equations, spec
-from .design import DesignError
+from .design import DesignError, load_design
 
 NMOS = "sg13_lv_nmos"
 
@@ -24,11 +23,7 @@ class VgaCandidate:
 
 def load_candidate(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
-    entry = table.get("vga")
+    entry = load_design(path).get("vga")
     names = {field.name for field in fields(VgaCandidate)}
     if not isinstance(entry, dict) or set(entry) != names:
         found = sorted(entry) if isinstance(entry, dict) else None
@@ -44,11 +39,7 @@ def load_candidate(path):
 def load_budget(path):
     """Gain of the stages after the VGA at each corner, in dB, with the source of each line."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
-    lines = table.get("line")
+    lines = load_design(path).get("line")
     if not isinstance(lines, list) or not lines:
         raise DesignError(f"{path}: no [[line]] entries")
     names = [corner.name for corner in spec.corners(spec.load())]
