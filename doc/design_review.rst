@@ -7,8 +7,9 @@ covering part is not built yet names the row of ``signoff/pending`` that holds i
 First review
 ------------
 
-The plan was reviewed once before any design work, for ordinary operation, for limits and mode
-changes, and for the budgets. Each case was worked by hand or with small device models.
+These findings come from the first review of the plan, made before any design work. It looked
+for failures of ordinary operation, of limits and mode changes, and of the budgets, and worked
+each case by hand or with small device models.
 
 .. list-table::
    :header-rows: 1
