@@ -50,14 +50,14 @@ within 60 minutes on two cores.
 
 | CI step | Budget on two cores | Measured |
 |---|---|---|
-| install (apt-get, then `make install`) | 4 min | 3 s and 49 s |
-| build (netlists, layouts) | 3 min | 5 s |
-| pytest | 8 min | 28 s |
-| signoff run, checks | 25 min | 54 s |
+| install (apt-get, then `make install`) | 4 min | 6 s and 58 s |
+| build (netlists, layouts) | 3 min | 6 s |
+| pytest | 8 min | 54 s |
+| signoff run, checks | 25 min | 63 s |
 | signoff run, faults | 18 min | none listed yet |
 
-The measured column is from one run of `.ci/run` on a clean clone of commit 5e1706f with an
+The measured column is from one run of `.ci/run` on a clean clone of commit 918d16a with an
 empty HOME, held to two cores with `taskset -c 0,1`. In the same run `velum-sizer time-tran`,
 which `make test` runs after sign-off, timed one stage transient (`main_driver_tran`, 2 ns of
 settling and 4 periods at 1 GHz, `tt`, one thread) at 1.71 s on the schematic of
-`main_driver` and 8.48 s on its RC-extracted netlist.
+`main_driver` and 9.93 s on its RC-extracted netlist.
