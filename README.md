@@ -52,7 +52,7 @@ within 60 minutes on two cores.
 |---|---|---|
 | install (apt-get, then `make install`) | 4 min | 6 s and 58 s |
 | build (netlists, layouts) | 3 min | 6 s |
-| pytest | 8 min | 54 s |
+| pytest | 8 min | 53 s |
 | signoff run, checks | 25 min | 63 s |
 | signoff run, faults | 18 min | none listed yet |
 
