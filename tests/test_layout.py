@@ -3,13 +3,12 @@ import json
 import os
 import shutil
 import subprocess
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from velum import netlist
+from velum import netlist, ngspice
 from velum.design import load_design
 from velum.layout import CELLS, LayoutError, tech
 from velum.layout import main_driver
@@ -18,10 +17,7 @@ DESIGN = ROOT / "designs" / "linear_driver.toml"
 
 
 def kit_technology():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    path = ngspice.kit_root() / ngspice.KIT / "libs.tech" / "klayout"
     if not path.is_dir():
         pytest.fail(f"{path} is missing")
     return path

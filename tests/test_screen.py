@@ -3,7 +3,7 @@ import math
 import pytest
 
 from conftest import CASES, ROOT
-from velum import devices, ngspice, screen, spec
+from velum import devices, equations, ngspice, screen, spec
 from velum.design import DesignError
 
 BUDGET = ROOT / "designs" / "linear_driver.budget.toml"
@@ -115,3 +115,40 @@ def test_vga_gain_against_ngspice(corner, tmp_path, ngspice_present):
 def test_m1_drain_voltage_against_ngspice(tmp_path, ngspice_present):
     simulated, predicted = stack_at("vga_planned_point.toml", "tt", tmp_path)
     assert predicted["vds1_v"] == pytest.approx(simulated["vds1"], rel=0.25)
+
+
+def test_triode_vds_by_hand():
+    # 1 mA at 0.2 V of overdrive and 0.1 A/V2: 0.2 - sqrt(0.04 - 0.02)
+    assert equations.triode_vds_v(1e-3, 0.1, 0.2) == pytest.approx(0.2 - math.sqrt(0.02))
+
+
+@pytest.mark.parametrize("current, refused", [(1.999e-3, False), (2.001e-3, True)])
+def test_triode_vds_at_the_edge_of_saturation(current, refused):
+    # 0.1 A/V2 at 0.2 V saturates at 2 mA
+    if refused:
+        with pytest.raises(ValueError, match="saturation"):
+            equations.triode_vds_v(current, 0.1, 0.2)
+    else:
+        assert equations.triode_vds_v(current, 0.1, 0.2) < 0.2
+
+
+def test_stack_headroom_by_hand_and_its_sign():
+    assert equations.stack_headroom_v(1.2, 0.44, 0.12, 0.15) == pytest.approx(0.49)
+    assert equations.stack_headroom_v(1.2, 0.74, 0.3, 0.3) < 0
+
+
+@pytest.mark.parametrize("values", [(1.2, -0.01, 0.1, 0.1), (1.2, 0.4, float("nan"), 0.1), (1.2, 0.4, 0.1, True)])
+def test_stack_headroom_refuses_bad_inputs(values):
+    with pytest.raises(ValueError):
+        equations.stack_headroom_v(*values)
+
+
+def test_cascode_triode_gm_by_hand():
+    # gm1 = 0.1 x 0.1 = 10 mS, gds1 = 0.1 x 0.1 = 10 mS, under 20 mS of cascode: 10 / 1.5
+    assert equations.cascode_triode_gm_s(0.1, 0.2, 0.1, 0.02) == pytest.approx(0.01 / 1.5)
+
+
+@pytest.mark.parametrize("vds1", [0.2, 0.2001, 0, -0.01])
+def test_cascode_triode_gm_outside_triode_fails(vds1):
+    with pytest.raises(ValueError):
+        equations.cascode_triode_gm_s(0.1, 0.2, vds1, 0.02)

@@ -7,6 +7,19 @@ NMOS_DL_UM = 0.002
 NMOS_DW_UM = 0.004
 
 
+def _require_finite(**values):
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} = {value!r} must be a finite number")
+
+
+def _require_positive(**values):
+    _require_finite(**values)
+    for name, value in values.items():
+        if value <= 0:
+            raise ValueError(f"{name} = {value!r} must be positive")
+
+
 def _triode_cascode_current_a(vin_v, gate_v, cascode_gate_v, beta1_a_per_v2, vt1_v, theta1_per_v,
                               beta2_a_per_v2, vt2_v):
     overdrive = gate_v + vin_v - vt1_v
@@ -38,15 +51,9 @@ def triode_cascode_hd3_percent(amplitude_v, gate_v, cascode_gate_v, beta1_a_per_
     to stay in saturation. Raises ValueError where either device is off or the input device leaves triode within
     the swing.
     """
-    values = {"amplitude_v": amplitude_v, "gate_v": gate_v, "cascode_gate_v": cascode_gate_v,
-              "beta1_a_per_v2": beta1_a_per_v2, "vt1_v": vt1_v, "beta2_a_per_v2": beta2_a_per_v2, "vt2_v": vt2_v,
-              "theta1_per_v": theta1_per_v}
-    for name, value in values.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{name} = {value!r} must be a finite number")
-    for name in ("amplitude_v", "beta1_a_per_v2", "beta2_a_per_v2"):
-        if values[name] <= 0:
-            raise ValueError(f"{name} = {values[name]!r} must be positive")
+    _require_finite(gate_v=gate_v, cascode_gate_v=cascode_gate_v, vt1_v=vt1_v, vt2_v=vt2_v,
+                    theta1_per_v=theta1_per_v)
+    _require_positive(amplitude_v=amplitude_v, beta1_a_per_v2=beta1_a_per_v2, beta2_a_per_v2=beta2_a_per_v2)
     if theta1_per_v < 0:
         raise ValueError(f"theta1_per_v = {theta1_per_v!r} must not be negative")
     if cascode_gate_v <= vt2_v:
@@ -77,13 +84,8 @@ def current_mismatch_sigma_percent(w_um, l_um, gm_over_id_per_v, instances=1, le
     |(L / I) dI/dL| (1 for the square law, often larger at short L and low overdrive, where the threshold
     depends on L).
     """
-    for name, value in (("w_um", w_um), ("l_um", l_um), ("gm_over_id_per_v", gm_over_id_per_v),
-                        ("instances", instances), ("length_sensitivity", length_sensitivity)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{name} = {value!r} must be a finite number")
-    for name, value in (("w_um", w_um), ("l_um", l_um), ("gm_over_id_per_v", gm_over_id_per_v)):
-        if value <= 0:
-            raise ValueError(f"{name} = {value!r} must be positive")
+    _require_finite(instances=instances, length_sensitivity=length_sensitivity)
+    _require_positive(w_um=w_um, l_um=l_um, gm_over_id_per_v=gm_over_id_per_v)
     if length_sensitivity < 0:
         raise ValueError(f"length_sensitivity = {length_sensitivity!r} must not be negative")
     if isinstance(instances, float) and not instances.is_integer() or instances < 1:
@@ -101,9 +103,7 @@ def current_mismatch_sigma_percent(w_um, l_um, gm_over_id_per_v, instances=1, le
 
 def open_drain_gain(cc_f, cgg_f, gm_s, ro_ohm, rload_ohm):
     """Midband gain of an AC-coupled open-drain stage, coupling divider included."""
-    for name, value in (("cc_f", cc_f), ("cgg_f", cgg_f), ("gm_s", gm_s), ("ro_ohm", ro_ohm), ("rload_ohm", rload_ohm)):
-        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise ValueError(f"{name} = {value!r} must be a positive number")
+    _require_positive(cc_f=cc_f, cgg_f=cgg_f, gm_s=gm_s, ro_ohm=ro_ohm, rload_ohm=rload_ohm)
     load = rload_ohm * ro_ohm / (rload_ohm + ro_ohm)
     return cc_f / (cc_f + cgg_f) * gm_s * load
 
@@ -115,9 +115,7 @@ def gate_capacitance_f(cgg_f, cgs_overlap_f, cgd_overlap_f, gain):
 
 def triode_vds_v(current_a, beta_a_per_v2, overdrive_v):
     """Drain-source voltage at which a device in triode carries the current at the gate overdrive."""
-    for name, value in (("current_a", current_a), ("beta_a_per_v2", beta_a_per_v2), ("overdrive_v", overdrive_v)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise ValueError(f"{name} = {value!r} must be a positive number")
+    _require_positive(current_a=current_a, beta_a_per_v2=beta_a_per_v2, overdrive_v=overdrive_v)
     saturated_a = beta_a_per_v2 * overdrive_v ** 2 / 2
     if current_a >= saturated_a:
         raise ValueError(f"{current_a:.3g} A needs saturation at {overdrive_v} V of overdrive "
@@ -127,15 +125,17 @@ def triode_vds_v(current_a, beta_a_per_v2, overdrive_v):
 
 def stack_headroom_v(vdd_v, drop_v, vds1_v, vdsat2_v):
     """What the cascode keeps above its saturation edge: vdd less the load drop, M1's vds and M2's vdsat."""
+    _require_finite(vdd_v=vdd_v, drop_v=drop_v, vds1_v=vds1_v, vdsat2_v=vdsat2_v)
     for name, value in (("vdd_v", vdd_v), ("drop_v", drop_v), ("vds1_v", vds1_v), ("vdsat2_v", vdsat2_v)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
-            raise ValueError(f"{name} = {value!r} must be a number of at least 0")
+        if value < 0:
+            raise ValueError(f"{name} = {value!r} must not be negative")
     return vdd_v - drop_v - vds1_v - vdsat2_v
 
 
 def cascode_triode_gm_s(beta1_a_per_v2, overdrive1_v, vds1_v, gm2_s):
     """Transconductance of M1 in triode under a cascode of gm2: gm1 / (1 + gds1 / gm2)."""
-    if not (0 < vds1_v < overdrive1_v):
+    _require_positive(beta1_a_per_v2=beta1_a_per_v2, overdrive1_v=overdrive1_v, vds1_v=vds1_v, gm2_s=gm2_s)
+    if not vds1_v < overdrive1_v:
         raise ValueError(f"vds1 = {vds1_v} V is not inside triode at {overdrive1_v} V of overdrive")
     gm1 = beta1_a_per_v2 * vds1_v
     gds1 = beta1_a_per_v2 * (overdrive1_v - vds1_v)
@@ -144,12 +144,6 @@ def cascode_triode_gm_s(beta1_a_per_v2, overdrive1_v, vds1_v, gm2_s):
 
 def db(ratio):
     return 20 * math.log10(ratio)
-
-
-def _require_positive(**values):
-    for name, value in values.items():
-        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise ValueError(f"{name} = {value!r} must be a positive number")
 
 
 def tail_current_ma(amplitude_v, rload_ohm):

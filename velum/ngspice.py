@@ -17,8 +17,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+
+
 def kit_folder():
-    root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
+    root = kit_root()
     folder = Path(root, KIT, "libs.tech", "ngspice")
     if not folder.is_dir():
         raise SimulationError(f"{folder} does not exist; set PDK_ROOT to the folder that holds {KIT}")

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from velum.design import DesignError, abba_row, main_driver_point
+from velum.design import abba_row, main_driver_point
 
 from . import LayoutError, tech
 from .draw import box_tuple, cuts, fill, new_layout, pcell, pin, place, rect, stack, um
@@ -99,8 +99,6 @@ def plan(point, pcells):
     finger_w = point["finger_w_um"]
     fingers = point["fingers_per_group"]
     dummies = point["dummy_fingers"]
-    if fingers % 2:
-        raise DesignError("fingers_per_group must be even, so that neighbouring groups share a source strip")
     row_groups = abba_row(point["groups_per_side"])
 
     # driver row
@@ -318,8 +316,8 @@ def draw(layout, point):
     place(cell, cells["replica"], geometry.replica_left, 0)
 
     # source and drain strips
-    # a drain strip carries 6.5 mA over the side's drain strips, 0.41 mA at 16 strips, more than Metal1
-    # takes at 0.25 um (1 mA/um), so a Metal2 strap of 0.26 um (2 mA/um, 0.52 mA) runs its whole height
+    # a drain strip's share of the side's current is more than Metal1 takes at 0.25 um (1 mA/um), so a
+    # Metal2 strap (2 mA/um) runs its whole height, and plan() refuses a share over the strap's rating
     vss_bus, tap_y = geometry.vss_bus, (geometry.tap.bottom, geometry.tap.top)
 
     def strip(x, bottom, top, height=finger_w):
