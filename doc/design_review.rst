@@ -48,8 +48,10 @@ each case by hand or with small device models.
      - The gain code sets a current into a replica stack, so M1's drain voltage follows a
        ratio of currents. A constant-gm reference is the next step if the spread stays too
        large.
-     - The corner screen at codes 0 and 7. ``gain_bottom`` and ``thd`` are pending
-       (``linear_driver:spec:gain_bottom``, ``linear_driver:spec:thd``).
+     - The corner screen at codes 0 and 7, which rejects a bottom code whose input for the
+       ``thd_swing`` row turns M1 off (``test_bottom_code_far_below_0_db_is_rejected_for_thd``).
+       ``gain_bottom`` and ``thd`` are pending (``linear_driver:spec:gain_bottom``,
+       ``linear_driver:spec:thd``).
    * - R4
      - The THD split. The first split already summed to more than 2 %, because the third
        harmonics of compressing stages add in phase and the halves add a second-harmonic
@@ -60,7 +62,9 @@ each case by hand or with small device models.
        includes the cascode's drain modulation.
      - The triode model against ngspice (``tests/test_equations_distortion.py``). In the kit
        a deeper triode lowers HD3 only a little, and at a low gate voltage the model
-       overestimates it (a listed miss), so the VGA's split must be checked in simulation.
+       overestimates it (a listed miss). At the VGA's planned overdrive the screen's estimate
+       is 7 times high (``test_bottom_hd3_against_ngspice``, a listed miss), so the VGA's split
+       must be checked in simulation.
        ``thd`` is pending.
    * - R5
      - The THD level search. One proportional correction of the input level always lands just

@@ -162,8 +162,18 @@ taken as its overdrive.
 
 A candidate is rejected, with the corner and the reason, when the stack's headroom is negative
 at the top code, when the chain's gain misses ``gain_top`` or ``gain_bottom`` by more than the
-screen's margin of 1 dB, when the gain does not rise from code 0 to code 7, or when M1 cannot
-carry a code's current in triode.
+screen's margin of 1 dB, when the gain does not rise from code 0 to code 7, when M1 cannot
+carry a code's current in triode, or when the bottom code needs an input peak on M1's gate at
+or above M1's overdrive, which turns M1 off for part of each period.
+
+The screen also estimates the VGA's HD3 at the bottom code with the triode model of the next
+section. The input is the one that gives the ``thd_swing`` row's swing at the chain's output,
+0.1 V peak a side, divided by the chain's bottom-code gain at the corner. M1 takes the screen's
+fitted square law without a mobility term, since the device table holds no mobility term, and
+M2 its square law through its overdrive. The estimate rejects nothing, because it is several
+times too high at the VGA's overdrive (the table below). Where the model refuses, because the
+square law puts M1 out of triode at the low peak, the figure is left empty with the model's
+reason (``test_hd3_not_estimated_is_none_with_its_reason``; the planned point at ``fast``).
 
 The tests run two candidates, the plan's earlier point with 0.55 V of load drop at ``tt`` and
 the planned point with 0.44 V and M1 and M2 near 0.15 V of overdrive
@@ -200,12 +210,21 @@ load and runs it in ngspice.
      - 0.116 V
      - 0.208 V
      - missed
+   * - VGA HD3 at the bottom code, planned point, ``tt`` (63 mV peak on M1's gate) and
+       ``slow`` (51 mV)
+     - 2.39 and 1.46 %
+     - 0.34 and 0.08 %
+     - missed, 7 and 18 times high
 
 The first three rows are ``test_headroom_against_ngspice_at_slow`` and the gain row is
-``test_vga_gain_against_ngspice``. The last row is a listed miss
-(``test_m1_drain_voltage_against_ngspice``, strict xfail). Near the edge of triode the fitted
-square law puts M1's drain about 0.09 V low, so the screen's headroom at the planned point is
-optimistic by about that much, and its gain is low by up to 1 dB.
+``test_vga_gain_against_ngspice``. The last two rows are listed misses (strict xfails). Near the
+edge of triode the fitted square law puts M1's drain about 0.09 V low, so the screen's headroom
+at the planned point is optimistic by about that much, and its gain is low by up to 1 dB
+(``test_m1_drain_voltage_against_ngspice``). The HD3 row is ``test_bottom_hd3_against_ngspice``,
+a 10 MHz transient of ``tests/cases/vga_stack_hd3.sp``. M1 runs at 0.15 V of overdrive, in
+moderate inversion, where its triode current is not linear in the gate voltage as the square law
+has it. The VGA's share of the THD budget is therefore judged by the ``thd`` bench, not by the
+screen.
 
 Distortion and matching models
 ------------------------------
@@ -242,7 +261,8 @@ the deeper stack. Note that this fall is small in the kit (0.0833 % against 0.08
 At 0.9 V of gate the third-order terms of M1 itself cancel part of the cascode term, and the
 model overestimates HD3 1.7 times, a listed miss (strict xfail).
 
-The corner screen does not estimate HD3 yet, because theta1 is not in the device table.
+The corner screen uses this model without theta1 at M1's much lower overdrive, where it is
+several times too high (the corner screen's table above).
 
 Current source matching
 ~~~~~~~~~~~~~~~~~~~~~~~

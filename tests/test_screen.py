@@ -74,22 +74,23 @@ def test_budget_without_a_corner_fails(tmp_path):
         screen.load_budget(path)
 
 
-def stack_at(case, corner, tmp_path):
+def stack_at(case, corner, tmp_path, bench="vga_stack.sp", bottom=False, extra=None):
     candidate = screen.load_candidate(CASES / case)
+    code_ma = candidate.current_bottom_ma if bottom else candidate.current_top_ma
     load_w = 2.0
-    parameters = {
+    parameters = (extra or {}) | {
         "w1": f"{candidate.m1_w_um}u", "l1": f"{candidate.m1_l_um}u", "w2": f"{candidate.m2_w_um}u",
-        "l2": f"{candidate.m2_l_um}u", "icode": f"{candidate.current_top_ma}m",
+        "l2": f"{candidate.m2_l_um}u", "icode": f"{code_ma}m",
         # the diode's current that gives M1 its overdrive at tt
         "ibias": f"{devices.id_a_per_um('tt', candidate.m1_overdrive_v) * candidate.m1_w_um / 10}",
         "load_w": f"{load_w}u", "load_l": f"{round(candidate.load_squares * load_w, 2)}u",
     }
-    text = (CASES / "vga_stack.sp").read_text()
+    text = (CASES / bench).read_text()
     lines = text.split("\n", 1)
     bench = lines[0] + "\n" + "".join(f".param {name}={value}\n" for name, value in parameters.items()) + lines[1]
     values, _ = ngspice.run(ngspice.deck("vga stack", spec.corner(corner), bench), tmp_path)
     return {name: numbers[0] for name, numbers in values.items()}, screen.vga_at(candidate, spec.corner(corner),
-                                                                               candidate.current_top_ma)
+                                                                               code_ma)
 
 
 def test_headroom_against_ngspice_at_slow(tmp_path, ngspice_present):
@@ -115,6 +116,74 @@ def test_vga_gain_against_ngspice(corner, tmp_path, ngspice_present):
 def test_m1_drain_voltage_against_ngspice(tmp_path, ngspice_present):
     simulated, predicted = stack_at("vga_planned_point.toml", "tt", tmp_path)
     assert predicted["vds1_v"] == pytest.approx(simulated["vds1"], rel=0.25)
+
+
+# HD3 at the bottom code
+def test_bottom_input_and_hd3_by_hand():
+    figures = run_screen("vga_planned_point.toml")[0]["tt"]
+    # 0.4 V pp differential is 0.1 V peak a side, divided by the chain's gain at the bottom code
+    assert figures["input_bottom_v"] == pytest.approx(0.1 / 10 ** (figures["gain_bottom_db"] / 20))
+    candidate = screen.load_candidate(CASES / "vga_planned_point.toml")
+    point = screen.vga_at(candidate, spec.corner("tt"), candidate.current_bottom_ma)
+    current = candidate.current_bottom_ma / 1000
+    # the same stack drawn from thresholds of 0.4 V, which the model must leave out of the result
+    by_hand = equations.triode_cascode_hd3_percent(
+        figures["input_bottom_v"], gate_v=0.4 + point["overdrive1_v"],
+        cascode_gate_v=0.4 + point["vds1_v"] + point["vdsat2_v"], beta1_a_per_v2=point["beta1_a_per_v2"], vt1_v=0.4,
+        beta2_a_per_v2=2 * current / point["vdsat2_v"] ** 2, vt2_v=0.4)
+    assert figures["hd3_bottom_pct"] == pytest.approx(by_hand, rel=1e-3)
+    assert 0.5 < figures["hd3_bottom_pct"] < 5
+
+
+def test_hd3_not_estimated_is_none_with_its_reason():
+    figures, rejections = run_screen("vga_planned_point.toml")
+    # at fast the square law puts M1 out of triode at the low peak; nothing is rejected for it
+    assert figures["fast"]["hd3_bottom_pct"] is None
+    assert "leaves triode" in figures["fast"]["hd3_bottom_note"]
+    assert not [reason for reason in rejections if "thd" in reason]
+
+
+def cut_off_ratios():
+    candidate = screen.load_candidate(CASES / "vga_planned_point.toml")
+    figures = run_screen("vga_planned_point.toml")[0]
+    return {corner: values["input_bottom_v"] / screen.vga_at(candidate, spec.corner(corner),
+                                                            candidate.current_bottom_ma)["overdrive1_v"]
+            for corner, values in figures.items()}
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_m1_cut_off_by_the_input_is_a_rejection(past):
+    ratios = cut_off_ratios()
+    worst = max(ratios, key=ratios.get)
+    # lower the gain after the VGA until the worst corner's input peak sits just short of and just past M1's
+    # overdrive
+    shift = 20 * math.log10(1 / ratios[worst]) + (0.01 if past else -0.01)
+    budget = {corner: value - shift for corner, value in screen.load_budget(BUDGET).items()}
+    rejections = screen.screen(screen.load_candidate(CASES / "vga_planned_point.toml"), budget)[1]
+    thd = [reason for reason in rejections if "thd" in reason]
+    assert [reason.split(":")[0] for reason in thd] == ([worst] if past else [])
+
+
+def test_bottom_code_far_below_0_db_is_rejected_for_thd():
+    # the bottom-code spread of an absolute control voltage, -7 dB at slow_lowres (design review R3)
+    candidate = screen.load_candidate(CASES / "vga_planned_point.toml")
+    budget = screen.load_budget(BUDGET)
+    gain = screen.screen(candidate, budget)[0]["slow_lowres"]["gain_bottom_db"]
+    budget["slow_lowres"] -= gain + 7
+    rejections = screen.screen(candidate, budget)[1]
+    assert any(reason.startswith("slow_lowres: thd") for reason in rejections)
+
+
+@pytest.mark.xfail(strict=True, reason="at M1's overdrive of 0.15 V the square-law triode model overestimates the "
+                                       "VGA's HD3 at the bottom code, 7 times at tt (2.39 against 0.34 %) and 18 "
+                                       "times at slow (1.46 against 0.08 %)")
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+def test_bottom_hd3_against_ngspice(corner, tmp_path, ngspice_present):
+    figures = run_screen("vga_planned_point.toml")[0][corner]
+    simulated, _ = stack_at("vga_planned_point.toml", corner, tmp_path, bench="vga_stack_hd3.sp", bottom=True,
+                            extra={"amp": f"{figures['input_bottom_v']:.6g}"})
+    print(f"{corner}: screen {figures['hd3_bottom_pct']:.3f} %, ngspice {100 * simulated['h3'] / simulated['h1']:.3f} %")
+    assert figures["hd3_bottom_pct"] == pytest.approx(100 * simulated["h3"] / simulated["h1"], rel=0.35)
 
 
 def test_triode_vds_by_hand():

@@ -97,17 +97,37 @@ def vga_at(candidate, corner, code_current_ma):
     gain = equations.cascode_triode_gm_s(beta1, overdrive1, vds1, gm2) * load
     drop = current * load
     return {"gain_db": equations.db(gain), "vds1_v": vds1, "vdsat2_v": overdrive2, "vout_v": corner.vdd - drop,
-            "headroom_v": equations.stack_headroom_v(corner.vdd, drop, vds1, overdrive2), "load_ohm": load}
+            "headroom_v": equations.stack_headroom_v(corner.vdd, drop, vds1, overdrive2), "load_ohm": load,
+            "gain": gain, "beta1_a_per_v2": beta1, "overdrive1_v": overdrive1}
+
+
+def hd3_percent(point, amplitude_v):
+    """HD3 of one half at the operating point that vga_at gives, for a sine of amplitude_v on M1's gate.
+
+    The triode model takes M1's fitted square law without a mobility term, and M2's square law through its
+    overdrive at the point's current. Voltages are taken from each device's threshold, which the model
+    leaves out of the result. Raises ValueError where M1 leaves triode or turns off within the swing.
+    """
+    current = point["beta1_a_per_v2"] * (point["overdrive1_v"] * point["vds1_v"] - point["vds1_v"] ** 2 / 2)
+    return equations.triode_cascode_hd3_percent(
+        amplitude_v, gate_v=point["overdrive1_v"], cascode_gate_v=point["vds1_v"] + point["vdsat2_v"],
+        beta1_a_per_v2=point["beta1_a_per_v2"], vt1_v=0.0, beta2_a_per_v2=2 * current / point["vdsat2_v"] ** 2,
+        vt2_v=0.0)
 
 
 def screen(candidate, budget_db, margin_db=1.0, corners=None):
     """The candidate at every corner and at codes 0 and 7, with the reason for each rejection.
 
-    A row is missed here only by more than margin_db, since the screen drops candidates that
-    simulation would reject anyway.
+    A gain row is missed here only by more than margin_db, since the screen drops candidates that
+    simulation would reject anyway. The bottom code's HD3 is estimated at the input that gives the
+    thd_swing row's swing at the chain's output, 0.1 V peak on each side for 0.4 V pp differential. The
+    estimate is reported but rejects nothing, since the triode model overestimates HD3 several times at
+    the VGA's overdrive; only an input peak that turns M1 off for part of each period is a rejection.
+    Where the model cannot estimate HD3, the figure is None and hd3_bottom_note says why.
     """
     rows = spec.rows()
     top_min, bottom_max = rows["gain_top"]["min"], rows["gain_bottom"]["max"]
+    output_peak_v = rows["thd_swing"]["min"] / 4
     corners = corners or spec.corners(spec.load())
     figures, rejections = {}, []
     for corner in corners:
@@ -119,9 +139,11 @@ def screen(candidate, budget_db, margin_db=1.0, corners=None):
             continue
         gain_top = top["gain_db"] + budget_db[corner.name]
         gain_bottom = bottom["gain_db"] + budget_db[corner.name]
-        figures[corner.name] = {"gain_top_db": gain_top, "gain_bottom_db": gain_bottom,
-                                "headroom_v": top["headroom_v"], "vout_v": top["vout_v"],
-                                "vds1_top_v": top["vds1_v"], "vga_top_db": top["gain_db"]}
+        input_v = output_peak_v / 10 ** (gain_bottom / 20)
+        values = {"gain_top_db": gain_top, "gain_bottom_db": gain_bottom, "headroom_v": top["headroom_v"],
+                  "vout_v": top["vout_v"], "vds1_top_v": top["vds1_v"], "vga_top_db": top["gain_db"],
+                  "input_bottom_v": input_v, "hd3_bottom_pct": None, "hd3_bottom_note": ""}
+        figures[corner.name] = values
         if top["headroom_v"] < 0:
             rejections.append(f"{corner.name}: headroom, the VGA output sits at {top['vout_v']:.2f} V and the "
                               f"stack needs {top['vds1_v'] + top['vdsat2_v']:.2f} V at the top code")
@@ -131,4 +153,13 @@ def screen(candidate, budget_db, margin_db=1.0, corners=None):
             rejections.append(f"{corner.name}: gain_bottom, {gain_bottom:.1f} dB against at most {bottom_max:g} dB")
         if gain_bottom >= gain_top:
             rejections.append(f"{corner.name}: the gain does not rise from code 0 to code 7")
+        if input_v >= bottom["overdrive1_v"]:
+            rejections.append(f"{corner.name}: thd, the bottom code needs {input_v * 1e3:.0f} mV peak on M1's gate "
+                              f"for the thd_swing row, which turns M1 off below its overdrive of "
+                              f"{bottom['overdrive1_v'] * 1e3:.0f} mV")
+        else:
+            try:
+                values["hd3_bottom_pct"] = hd3_percent(bottom, input_v)
+            except ValueError as error:
+                values["hd3_bottom_note"] = f"not estimated: with {input_v * 1e3:.0f} mV peak on M1's gate {error}"
     return figures, rejections
