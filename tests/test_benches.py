@@ -7,7 +7,7 @@ from velum import netlist, ngspice, spec, stage
 from velum.design import DesignError
 
 
-@pytest.mark.parametrize("bench", netlist.BENCHES)
+@pytest.mark.parametrize("bench", netlist.STAGE_BENCHES)
 def test_bench_prints_the_figures_of_the_table(design, tmp_path, bench, ngspice_present):
     values, _ = stage.run_bench(bench, design, spec.corner("tt"), tmp_path)
     # device probes are not in the table
@@ -19,8 +19,9 @@ def test_bench_prints_the_figures_of_the_table(design, tmp_path, bench, ngspice_
 def test_every_bench_has_the_harness_once(design, bench):
     lines = netlist.render_bench(bench, design).splitlines()
     source, load, pad = (netlist.HARNESS[key] for key in ("rsource_ohm", "rload_ohm", "cpad_ff"))
+    reference = "iiref vdd iref " if bench in netlist.CHAIN_BENCHES else "iref vdd ibias "
     expected = [f"rsp sp inp {source}", f"rsn sn inn {source}", f"rlp vdd outp {load}", f"rln vdd outn {load}",
-                f"clp vdd outp {pad}f", f"cln vdd outn {pad}f", "xdut ", "vsup ", "iref ", ".option noopiter",
+                f"clp vdd outp {pad}f", f"cln vdd outn {pad}f", "xdut ", "vsup ", reference, ".option noopiter",
                 "vsp sp 0 ", "vsn sn 0 "]
     for start in expected:
         assert sum(line.startswith(start) for line in lines) == 1, start

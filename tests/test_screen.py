@@ -186,6 +186,14 @@ def test_bottom_hd3_against_ngspice(corner, tmp_path, ngspice_present):
     assert figures["hd3_bottom_pct"] == pytest.approx(100 * simulated["h3"] / simulated["h1"], rel=0.35)
 
 
+@pytest.mark.xfail(strict=True, reason="the screen puts the VGA's top-code gain of the hand sizing 2.6 dB under "
+                                       "the chain schematic at tt (10.9 against 13.5 dB), with M1 near the edge of "
+                                       "triode, so it rejects the hand sizing at fast for gain_top (12.8 dB against "
+                                       "16.2 dB on the schematic)")
+def test_screen_accepts_the_hand_sizing():
+    assert run_screen("vga_hand_sizing.toml")[1] == []
+
+
 def test_triode_vds_by_hand():
     # 1 mA at 0.2 V of overdrive and 0.1 A/V2: 0.2 - sqrt(0.04 - 0.02)
     assert equations.triode_vds_v(1e-3, 0.1, 0.2) == pytest.approx(0.2 - math.sqrt(0.02))

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import design, equations, netlist, ngspice, options, spec, stage
+from . import chain, design, equations, measure, netlist, ngspice, options, spec, stage
 
 
 def render(arguments):
@@ -79,6 +79,16 @@ def compare_options(arguments):
                   f"  {drawn['id_sigma_ma']:.3f} mA")
 
 
+def chain_table(arguments):
+    found = chain.table(arguments.runs)
+    text = chain.rst(found, arguments.source)
+    if arguments.output:
+        Path(arguments.output).write_text(text)
+        print(f"wrote {arguments.output}")
+    else:
+        print(text, end="")
+
+
 def build_parser():
     corners = [corner.name for corner in spec.corners(spec.load())]
     epilog = f"corners of the specification: {', '.join(corners)}"
@@ -118,6 +128,14 @@ def build_parser():
                          help="ngspice runs at once, at most the core count (default: 1)")
     command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=compare_options)
+
+    command = commands.add_parser("chain-table", help="tabulate the chain's ac and dc runs that sign-off left",
+                                  epilog=epilog)
+    command.add_argument("--runs", default="build/signoff/linear_driver/spec",
+                         help="sign-off's spec folder, holding ac/CORNER and dc/CORNER (default: %(default)s)")
+    command.add_argument("--source", required=True, help="the run that made the folder, named in the table")
+    command.add_argument("--output", help="file to write (default: standard output)")
+    command.set_defaults(run=chain_table)
     return parser
 
 
@@ -130,7 +148,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design.DesignError, spec.SpecError, ngspice.SimulationError) as error:
+    except (design.DesignError, spec.SpecError, ngspice.SimulationError, chain.ChainError,
+            measure.MeasureError) as error:
         print(f"velum-sizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

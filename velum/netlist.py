@@ -2,20 +2,29 @@ from pathlib import Path
 
 import jinja2
 
-from .design import DesignError, abba_row, main_driver_point, um
+from .design import DesignError, abba_row, bias_point, main_driver_point, predriver_point, um, vga_point
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ["main_driver"]
+CELLS = ["main_driver", "vga", "predriver", "bias", "linear_driver"]
+# subcircuits that each cell's netlist carries ahead of its own
+SUBCELLS = {"linear_driver": ["vga", "predriver", "main_driver", "bias"]}
 
-# figures printed by each bench, meas results included
+# figures printed by each stage bench of the main driver, meas results included
 # device probes (names starting with @) are left out, since the op bench prints one set per M5P group
-BENCHES = {
+STAGE_BENCHES = {
     "main_driver_ac": ("gain_db", "bw_hz", "top_db", "low_hz", "bw_ghz", "peaking_db", "low_mhz"),
     "main_driver_dc": ("idp_ma", "idn_ma"),
     "main_driver_tran": ("high", "low", "swing_vppd"),
     "main_driver_op": ("gain",),
     "main_driver_offset": ("vos_mv", "idp_ma", "idn_ma"),
 }
+
+# figures of the chain's benches, once for each gain code; the ac figures come from velum.measure
+CHAIN_BENCHES = {
+    "ac": ("gain_top_db", "gain_bottom_db", "gain_step_db", "bw_ghz", "peaking_db", "low_mhz"),
+    "dc": ("idd_ma",),
+}
+BENCHES = STAGE_BENCHES | CHAIN_BENCHES
 
 # off-chip side of every stage bench
 # the transient drive aims at 0.41 V pp out from the extracted 100 MHz gain of 6.3 dB at tt
@@ -32,13 +41,19 @@ def environment():
 def _values(design):
     point = main_driver_point(design)
     row = [{"side": side, "index": index} for side, index in abba_row(point["groups_per_side"])]
-    return {"d": point, "row": row, "harness": HARNESS}
+    values = {"d": point, "row": row, "harness": HARNESS}
+    if "vga" in design or "predriver" in design or "bias" in design:
+        values |= {"v": vga_point(design), "p": predriver_point(design), "b": bias_point(design)}
+    return values
 
 
 def render_cell(name, design):
     if name not in CELLS:
         raise DesignError(f"no template for cell {name}")
-    return environment().get_template(f"cells/{name}.spice.j2").render(**_values(design))
+    values = _values(design)
+    parts = [environment().get_template(f"cells/{cell}.spice.j2").render(**values)
+             for cell in SUBCELLS.get(name, []) + [name]]
+    return "\n".join(parts)
 
 
 def render_bench(name, design):

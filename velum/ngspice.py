@@ -75,8 +75,12 @@ def figures(output):
     return values
 
 
-def run(text, folder, timeout=600):
-    """Runs one deck in its own folder with one thread; returns the printed figures and the wall time."""
+def run(text, folder, timeout=600, repeated=False):
+    """Runs one deck in its own folder with one thread; returns the printed figures and the wall time.
+
+    A deck that prints a figure once for each gain code passes repeated=True; every other deck must print
+    each name once.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -97,7 +101,7 @@ def run(text, folder, timeout=600):
     if result.returncode or found:
         reason = found[0].strip() if found else f"exit status {result.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {reason}")
-    values = figures(output)
+    values = parse(output) if repeated else figures(output)
     bad = [name for name, numbers in values.items() if any(not math.isfinite(number) for number in numbers)]
     if not values or bad:
         raise SimulationError(f"ngspice printed no figure in {folder}" if not values else f"{', '.join(bad)} not finite")

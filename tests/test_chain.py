@@ -1,0 +1,198 @@
+import copy
+import math
+import re
+
+import pytest
+
+from conftest import ROOT
+from velum import chain, design as designs, measure, netlist
+from velum.design import DesignError
+
+
+def changed(design, table, **values):
+    point = copy.deepcopy(design)
+    point[table].update(values)
+    return point
+
+
+# design points of the rest of the chain
+@pytest.mark.parametrize("table, key, value", [("vga", "m1_fingers", 20.5), ("vga", "load_l_um", 61.5001),
+                                               ("predriver", "cc_w_um", "30"), ("bias", "m5_units", True),
+                                               ("bias", "iref_ua", 0)])
+def test_bad_chain_values_fail(design, table, key, value):
+    with pytest.raises(DesignError, match=re.escape(f"[{table}] {key}")):
+        netlist.render_cell("linear_driver", changed(design, table, **{key: value}))
+
+
+def test_missing_and_unknown_chain_keys_fail(design):
+    point = copy.deepcopy(design)
+    del point["predriver"]["m4_fingers"]
+    point["predriver"]["m5_fingers"] = 2
+    with pytest.raises(DesignError, match=r"missing \['m4_fingers'\], unknown \['m5_fingers'\]"):
+        netlist.render_cell("predriver", point)
+
+
+@pytest.mark.parametrize("fingers, refused", [(20, False), (21, True), (25, True)])
+def test_replica_needs_whole_fingers(design, fingers, refused):
+    point = changed(design, "vga", m1_fingers=fingers)
+    if refused:
+        with pytest.raises(DesignError, match="replica_ratio"):
+            designs.bias_point(point)
+    else:
+        designs.bias_point(point)
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("x") and ("sg13_lv_" in line):
+            name, *nodes = line.split()
+            sizes = dict(field.split("=") for field in line.split() if "=" in field)
+            found[name] = (nodes, sizes)
+    return found
+
+
+def test_top_cell_ports_and_stages(design):
+    text = netlist.render_cell("linear_driver", design)
+    assert ".subckt linear_driver inp inn outp outn gain[2] gain[1] gain[0] iref vdd vss" in text
+    for cell in ("vga", "predriver", "main_driver", "bias"):
+        assert text.count(f".subckt {cell} ") == 1
+
+
+def test_replica_is_the_vga_half_scaled(design):
+    text = netlist.render_cell("linear_driver", design)
+    found = devices(text)
+    vga, bias = design["vga"], design["bias"]
+    for device, replica in (("xm1p", "xm1r"), ("xm2p", "xm2r")):
+        full, scaled = found[device][1], found[replica][1]
+        assert scaled["l"] == full["l"]
+        assert int(full["ng"]) == bias["replica_ratio"] * int(scaled["ng"])
+        assert float(full["w"].rstrip("u")) == pytest.approx(bias["replica_ratio"] * float(scaled["w"].rstrip("u")))
+    assert vga["m1_fingers"] // bias["replica_ratio"] == int(found["xm1r"][1]["ng"])
+
+
+def test_dac_bit_weights(design):
+    found = devices(netlist.render_cell("bias", design))
+    unit = design["bias"]["dac_unit_w_um"]
+    for bit in range(3):
+        assert float(found[f"xmpdac{bit}"][1]["w"].rstrip("u")) == pytest.approx(unit * 2 ** bit)
+        # the switch takes the inverted bit
+        assert found[f"xmsw{bit}"][0][1] == f"gainb{bit}"
+        assert found[f"xmin{bit}"][0][1] == f"gain[{bit}]"
+
+
+# benches
+def code_blocks(text):
+    return re.findall(r"alterparam bit2 = (\d)\nalterparam bit1 = (\d)\nalterparam bit0 = (\d)\nreset\n", text)
+
+
+@pytest.mark.parametrize("bench", ["ac", "dc"])
+def test_every_code_once_in_order(design, bench):
+    blocks = code_blocks(netlist.render_bench(bench, design))
+    assert [int(high) * 4 + int(middle) * 2 + int(low) for high, middle, low in blocks] == list(range(8))
+
+
+def test_ac_bench_writes_one_sweep_a_code(design):
+    text = netlist.render_bench("ac", design)
+    assert [int(code) for code in re.findall(r"wrdata ac_code(\d)\.txt gain", text)] == list(range(8))
+    assert "ac dec 100 1e6 20e9" in text
+
+
+def test_dc_bench_prints_the_current_drawn(design):
+    text = netlist.render_bench("dc", design)
+    # the supply source carries the drawn current from + to -, so its own current is negative
+    assert text.count("let idd_ma = -i(vsup) * 1000") == 8
+
+
+# chain table
+def write_corner(folder, corner, gains, supply, pole_hz=5e9):
+    ac = folder / "ac" / corner
+    ac.mkdir(parents=True)
+    frequencies = [1e6 * 10 ** (step / 100) for step in range(431)]
+    for code, gain in enumerate(gains):
+        lines = [" frequency       gain"]
+        for frequency in frequencies:
+            value = gain - 10 * math.log10(1 + (frequency / pole_hz) ** 2) - \
+                10 * math.log10(1 + (5e6 / frequency) ** 2)
+            lines.append(f" {frequency:.8e} {value:.8e}")
+        (ac / f"ac_code{code}.txt").write_text("\n".join(lines) + "\n")
+    dc = folder / "dc" / corner
+    dc.mkdir(parents=True)
+    (dc / "run.log").write_text("".join(f"idd_ma = {value}\n" for value in supply))
+
+
+GAINS = [3.0 + 2 * code for code in range(8)]
+
+
+def test_chain_table_reads_sign_off_runs(tmp_path):
+    write_corner(tmp_path, "tt", GAINS, [20 + code / 10 for code in range(8)])
+    found = chain.table(tmp_path, ["tt"])["tt"]
+    assert found["gains_db"] == pytest.approx(GAINS, abs=0.02)
+    assert found["step_db"] == pytest.approx(2, abs=1e-3)
+    assert found["bw_ghz"] == pytest.approx(5 * math.sqrt(10 ** 0.3 - 1), rel=0.01)
+    assert found["idd_ma"][-1] == pytest.approx(20.7)
+
+
+@pytest.mark.parametrize("order", [("tt", "slow"), ("slow", "tt")])
+def test_margins_take_the_worst_corner_in_either_order(tmp_path, order):
+    write_corner(tmp_path, "tt", GAINS, [21] * 8, pole_hz=6e9)
+    # slow has the better gain at both ends, and the least step and the most current
+    write_corner(tmp_path, "slow", [2, 4, 6, 8, 10, 12, 17.5, 18], [24] * 8, pole_hz=4e9)
+    margins = chain.margins(chain.table(tmp_path, list(order)))
+    assert margins["gain_top"]["corner"] == "tt" and margins["gain_top"]["margin"] == pytest.approx(3, abs=0.02)
+    assert margins["gain_bottom"]["corner"] == "tt" and margins["gain_bottom"]["margin"] == pytest.approx(3, abs=0.02)
+    assert margins["supply"]["corner"] == "slow" and margins["supply"]["margin"] == pytest.approx(1)
+    assert margins["bandwidth"]["corner"] == "slow"
+    assert margins["gain_step"]["corner"] == "slow"
+
+
+@pytest.mark.parametrize("damage", ["no sweep", "seven currents", "no log"])
+def test_chain_table_fails_on_missing_runs(tmp_path, damage):
+    write_corner(tmp_path, "tt", GAINS, [20] * 8)
+    if damage == "no sweep":
+        (tmp_path / "ac" / "tt" / "ac_code3.txt").unlink()
+    elif damage == "seven currents":
+        (tmp_path / "dc" / "tt" / "run.log").write_text("idd_ma = 20\n" * 7)
+    else:
+        (tmp_path / "dc" / "tt" / "run.log").unlink()
+    with pytest.raises((chain.ChainError, measure.MeasureError)):
+        chain.table(tmp_path, ["tt"])
+
+
+def test_chain_table_command_fails_on_a_missing_folder(tmp_path, capsys):
+    from velum import cli
+    assert cli.main(["chain-table", "--runs", str(tmp_path / "none"), "--source", "nothing"]) == 1
+    assert "ac_code0.txt" in capsys.readouterr().err
+
+
+@pytest.fixture(scope="module")
+def chain_at_tt(tmp_path_factory):
+    from velum import ngspice, spec
+    if not __import__("shutil").which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    point = designs.load_design(ROOT / "designs" / "linear_driver.toml")
+    folder = tmp_path_factory.mktemp("chain")
+    cell = folder / "linear_driver.spice"
+    cell.write_text(netlist.render_cell("linear_driver", point))
+    results = {}
+    for bench in ("ac", "dc"):
+        text = netlist.render_bench(bench, point)
+        if bench == "ac":
+            # the deck itself prints nothing, so the runner gets one figure to read
+            text = text.replace(".endc", "let written = 1\nprint written\n.endc")
+        results[bench], _ = ngspice.run(ngspice.deck(bench, spec.corner("tt"), text, [cell]), folder / bench,
+                                        repeated=True)
+    return folder, results
+
+
+def test_chain_ac_post_script_prints_the_figures_of_the_table(chain_at_tt, capsys):
+    folder, _ = chain_at_tt
+    assert measure.main(["ac", str(folder / "ac")]) == 0
+    names = {line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()}
+    assert names == set(netlist.CHAIN_BENCHES["ac"])
+
+
+def test_chain_supply_rises_with_the_code(chain_at_tt):
+    supply = chain_at_tt[1]["dc"]["idd_ma"]
+    assert len(supply) == 8 and all(value > 0 for value in supply)
+    assert all(high > low for low, high in zip(supply, supply[1:]))

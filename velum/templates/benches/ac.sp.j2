@@ -1,0 +1,20 @@
+linear_driver chain bench, ac
+{% include "benches/harness.sp.j2" %}
+
+* {{ '%g' % harness.ac_v }} V differential
+vsp sp 0 dc 0 ac {{ '%g' % (harness.ac_v / 2) }}
+vsn sn 0 dc 0 ac {{ '%g' % (harness.ac_v / 2) }} 180
+
+.control
+set wr_singlescale
+set wr_vecnames
+{% for code in range(8) %}
+
+* code {{ code }}
+{% include "benches/set_code.sp.j2" %}
+ac dec 100 1e6 20e9
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+wrdata ac_code{{ code }}.txt gain
+{% endfor %}
+.endc
+.end
