@@ -79,8 +79,10 @@ each case by hand or with small device models.
      - high
      - The ``ac`` bench lists ``gain_bottom_db`` in ``as_printed``, and the supply current is
        printed as the positive current drawn.
-     - Not built yet. ``linear_driver:spec:gain_bottom`` and ``linear_driver:spec:supply`` are
-       pending.
+     - The ``ac`` bench's ``as_printed`` and the ``dc`` bench's ``-i(vsup)``
+       (``test_dc_bench_prints_the_current_drawn``, ``test_chain_supply_rises_with_the_code``).
+       Both rows are judged on the schematic, and ``linear_driver:spec:gain_bottom`` and
+       ``linear_driver:spec:supply`` stay pending until the chain has a layout.
    * - R7
      - The fault that halves the driver's width cannot fail the swing row, because the bench
        raises its input until the swing is reached.
@@ -103,7 +105,8 @@ each case by hand or with small device models.
      - medium
      - Each row gets a guard band in the search file, reset after each extraction from the
        schematic-to-extracted differences, and the design is sized once more.
-     - Not built yet. ``velum:optimiser:report`` is pending.
+     - The hand sizing's margins on the schematic are in the chapter Chain sizing. The search's
+       guard bands are not built yet, and ``velum:optimiser:report`` is pending.
    * - R10
      - The batch runner can hand a failed candidate the previous candidate's vectors, and a
        minimum over values with NaN depends on their order.
@@ -159,23 +162,25 @@ checked as far as the built parts allow.
        and the every-code rows see the same eight settings. The gain then falls from code 1
        to 2 and from 3 to 4, and no bench prints it. A drop from code 6 to 7 at ``slow``,
        where VGA headroom is least, would pass unseen too.
-     - not built yet
+     - met on the schematic
      - The chain's ``ac`` bench prints the smallest gain step between adjacent codes, listed in
        ``as_printed``, and a binding project row holds it above 0 dB at every corner.
-     - The pending row ``linear_driver:spec:gain_top``, until the chain's ``ac`` bench exists
+     - The row ``gain_step`` and ``test_gain_step_is_the_least_step``. The row is pending
+       (``linear_driver:spec:gain_step``) until the chain has a layout.
    * - S2
      - Every binding AC row looks at 100 MHz or above, so the area search can shrink the
        coupling capacitors and bias resistors until the high-pass corners approach 100 MHz.
        The bandwidth is measured from the lowered 100 MHz gain and still passes. The main
        driver alone shows it: a 6 um gate resistor moves its corner up more than fourfold while
        its 100 MHz gain barely moves.
-     - not built yet for the chain, printed for the main driver
+     - met on the schematic
      - The chain's ``ac`` bench prints the lower -3 dB frequency for every code. It is held to
        20 MHz, which three 10 MHz corners give, as a sizer constraint and a binding project
        row. The main driver's own corner is printed as ``main_driver_ac.low_mhz`` with a stretch
        row of 10 MHz.
-     - ``test_low_cutoff_follows_the_bias_resistor``; the stretch row ``driver_low_cutoff``;
-       the pending row ``linear_driver:spec:bandwidth`` for the chain
+     - ``test_low_cutoff_follows_the_bias_resistor``, the stretch row ``driver_low_cutoff``
+       and the row ``low_cutoff``, pending (``linear_driver:spec:low_cutoff``) until the chain
+       has a layout. The sizer constraint is not built yet.
 
 Findings on the landed main driver
 ----------------------------------

@@ -196,3 +196,14 @@ def test_chain_supply_rises_with_the_code(chain_at_tt):
     supply = chain_at_tt[1]["dc"]["idd_ma"]
     assert len(supply) == 8 and all(value > 0 for value in supply)
     assert all(high > low for low, high in zip(supply, supply[1:]))
+
+
+@pytest.mark.parametrize("code", [0, 7])
+def test_stage_gains_add_up_to_the_chain(tmp_path, code, ngspice_present):
+    from velum import spec
+    point = designs.load_design(ROOT / "designs" / "linear_driver.toml")
+    found = chain.stages(point, spec.corner("tt"), tmp_path)[code]
+    parts = [found[stage][0] for stage in netlist.STAGES if stage != "chain"]
+    assert sum(parts) == pytest.approx(found["chain"][0], abs=0.01)
+    falls = [found[stage][1] for stage in netlist.STAGES if stage != "chain"]
+    assert sum(falls) == pytest.approx(found["chain"][1], abs=0.01)

@@ -9,9 +9,10 @@ from conftest import ROOT
 DOCUMENTS = sorted((ROOT / "doc").glob("*.rst"))
 
 
-def parse(text):
+def parse(text, path=None):
     warnings = io.StringIO()
-    docutils.core.publish_doctree(text, settings_overrides={"report_level": docutils.utils.Reporter.INFO_LEVEL + 1,
+    # the source path lets an include directive find its file beside the document
+    docutils.core.publish_doctree(text, source_path=str(path) if path else None, settings_overrides={"report_level": docutils.utils.Reporter.INFO_LEVEL + 1,
                                                             "halt_level": docutils.utils.Reporter.SEVERE_LEVEL + 1,
                                                             "warning_stream": warnings})
     return warnings.getvalue()
@@ -23,7 +24,7 @@ def test_there_are_documents():
 
 @pytest.mark.parametrize("path", DOCUMENTS, ids=lambda path: path.name)
 def test_document_parses_cleanly(path):
-    assert parse(path.read_text()) == ""
+    assert parse(path.read_text(), path) == ""
 
 
 def test_a_broken_table_is_caught():

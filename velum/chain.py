@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import measure, ngspice, spec
+from . import measure, netlist, ngspice, spec
 
 
 class ChainError(ValueError):
@@ -73,7 +73,22 @@ def rst(found, source):
              "low_cutoff": "MHz"}
     for row, pick in margins(found).items():
         unit = units[row]
+        share = f" ({100 * pick['margin'] / abs(pick['limit']):.0f} %)" if pick["limit"] else ""
         lines.append(f"   * - ``{row}``\n     - ``{pick['corner']}``\n     - {pick['value']:.2f} {unit}\n"
-                     f"     - {pick['limit']:g} {unit}\n     - {pick['margin']:.2f} {unit} "
-                     f"({100 * pick['margin'] / abs(pick['limit']) if pick['limit'] else float('nan'):.0f} %)")
+                     f"     - {pick['limit']:g} {unit}\n     - {pick['margin']:.2f} {unit}{share}")
     return "\n".join(lines) + "\n"
+
+
+def stages(design, corner, folder):
+    """Gain of each stage at 100 MHz and its fall at 3 GHz, at codes 0 and 7, on the schematic."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "linear_driver.spice"
+    cell.write_text(netlist.render_cell("linear_driver", design))
+    values, _ = ngspice.run(ngspice.deck("chain_stages", corner, netlist.render_bench("chain_stages", design), [cell]),
+                            folder / "run")
+    missing = sorted(set(netlist.CHAIN_BENCHES["chain_stages"]) - set(values))
+    if missing:
+        raise ChainError(f"chain_stages did not print {', '.join(missing)}")
+    return {code: {stage: (values[f"{stage}_db_{code}"][0], values[f"{stage}_fall_db_{code}"][0])
+                   for stage in netlist.STAGES} for code in (0, 7)}

@@ -89,6 +89,17 @@ def chain_table(arguments):
         print(text, end="")
 
 
+def stage_gains(arguments):
+    point = design.load_design(arguments.design)
+    for name in arguments.corners:
+        found = chain.stages(point, spec.corner(name), Path(arguments.build) / "stages" / name)
+        print(f"{name}, schematic: gain at 100 MHz and its fall at 3 GHz, in dB")
+        print(f"  {'stage':16s} {'code 0':>7s} {'fall':>6s} {'code 7':>7s} {'fall':>6s}")
+        for stage in netlist.STAGES:
+            (low, low_fall), (top, top_fall) = found[0][stage], found[7][stage]
+            print(f"  {stage:16s} {low:7.2f} {low_fall:6.2f} {top:7.2f} {top_fall:6.2f}")
+
+
 def build_parser():
     corners = [corner.name for corner in spec.corners(spec.load())]
     epilog = f"corners of the specification: {', '.join(corners)}"
@@ -136,6 +147,14 @@ def build_parser():
     command.add_argument("--source", required=True, help="the run that made the folder, named in the table")
     command.add_argument("--output", help="file to write (default: standard output)")
     command.set_defaults(run=chain_table)
+
+    command = commands.add_parser("stages", help="gain of each stage of the chain's schematic at codes 0 and 7",
+                                  epilog=epilog)
+    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
+    command.add_argument("--corners", nargs="+", default=["tt"], choices=corners,
+                         help="corners to run at (default: tt)")
+    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
+    command.set_defaults(run=stage_gains)
     return parser
 
 

@@ -24,6 +24,9 @@ CHAIN_BENCHES = {
     "ac": ("gain_top_db", "gain_bottom_db", "gain_step_db", "bw_ghz", "peaking_db", "low_mhz"),
     "dc": ("idd_ma",),
 }
+STAGES = ("input", "vga", "coupling", "follower", "driver_coupling", "driver", "chain")
+CHAIN_BENCHES["chain_stages"] = tuple(f"{stage}_{kind}_{code}" for code in (0, 7) for stage in STAGES
+                                      for kind in ("db", "high", "fall_db"))
 BENCHES = STAGE_BENCHES | CHAIN_BENCHES
 
 # off-chip side of every stage bench

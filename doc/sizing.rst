@@ -1,0 +1,165 @@
+Chain sizing
+============
+
+``linear_driver`` is two identical halves of three AC-coupled stages and one shared bias cell.
+Each half is a triode-biased cascoded VGA (M1 under the cascode M2, into an ``rsil`` load), a
+source follower M3 with its sink M4, and the open-drain main driver M5 of its own chapter. The
+VGA inverts and so does the main driver, so ``outp`` follows ``inp``. Each stage is fed through
+a ``cap_cmim`` capacitor, and each gate is biased through an ``rppd`` resistor, so each stage
+sets its own operating point.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - ``inp``, ``inn``
+     - input
+     - Differential input, bottom plates of the VGA's coupling capacitors
+   * - ``outp``, ``outn``
+     - output
+     - Open drains of M5P and M5N, loaded off chip by 50 ohm to ``vdd``
+   * - ``gain[2]``, ``gain[1]``, ``gain[0]``
+     - input
+     - Gain code at 0 V or ``vdd``, code 7 the top code
+   * - ``iref``
+     - input
+     - Reference current of 100 uA, sunk by the block
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V and ground
+
+Bias and gain control
+---------------------
+
+``iref`` flows into a diode-connected ``sg13_lv_nmos`` and is mirrored 1:2 into a
+``sg13_lv_pmos`` diode. Every bias current is a count of ``sg13_lv_pmos`` units on that diode,
+all at L = 0.5 um.
+
+The gain DAC feeds the replica stack M1R and M2R, which is one tenth of a VGA half (two fingers
+of each device against twenty). Five DAC units are always on, and the bits switch 1, 2 and 4
+more units through ``sg13_lv_pmos`` switches driven by an inverter each. The replica current is
+therefore proportional to 5 + code, and M2R's gate, the cascode voltage of both halves, settles
+where M1R carries that current at M1's own gate voltage. Each half then carries ten times the
+replica current with M1 at the replica's drain voltage, so the code sets M1's depth in triode as
+a ratio of currents.
+
+M1's gate voltage comes from the diode M1B at four units, which puts M1 at 0.15 V of
+overdrive at ``tt``. M4's gate comes from the diode M4B at four units, and the main driver's
+replica takes 47 units, 618 uA at ``tt`` against its design value of 612 uA. M1B and M4B are
+single narrow fingers, whose threshold differs from that of the wide fingers they mirror, so
+their widths were set in simulation rather than by the width ratio.
+
+Sizing
+------
+
+The sizing starts from the main driver, whose gain and input capacitance are fixed in its own
+chapter, and works back. Its coupling capacitor in series with its gate loads the follower with
+about 1 pF, so the follower's output pole is one of the two poles that set the chain's
+bandwidth. The other is the VGA's output node, where the load resistance meets M2's drain,
+M3's gate and the load's own capacitance.
+
+- **VGA.** M1 is 118.2 um in 20 fingers at L = 0.13 um and M2 is 50 um. A narrower M2 keeps
+  the VGA node light, and at the top code its larger overdrive still leaves it saturated at
+  ``slow`` (0.37 V from drain to source against 0.23 V of saturation voltage on the schematic).
+  The load is 41 squares of ``rsil`` 1.5 um wide, for 1.84 mA at the top code at ``tt``. Its
+  drop is 0.53 V at ``tt``, more than the 0.44 V of the first review (R2), because M1 stays
+  shallower in triode than that review assumed and leaves M2 the headroom above. The
+  ``thd`` bench at ``slow`` must confirm that the 0.14 V left holds the VGA's swing.
+- **Code range.** The top code carries 12/5 of the bottom code's current, and M1's drain
+  voltage rises faster than the current near the edge of triode. The gain spans 14 dB from
+  code 0 to code 7, so both ``gain_top`` and ``gain_bottom`` hold at every corner with the spread
+  of the ``rsil`` load over the corners.
+- **Pre-driver.** The follower's gate is biased to ``vdd`` through ``rppd``, which leaves M4 the
+  most drain voltage. M3 is 96 um and M4 71 um at 2.36 mA a side at ``tt``. The follower loses
+  1.6 dB to its body effect and to the output conductances of M3 and M4.
+- **Coupling.** The VGA's input capacitors are 40 x 40 um and the follower's 30 x 30 um. With
+  the main driver's own, they put the lower -3 dB frequency at 5 to 8 MHz.
+- **Supply.** At the top code at ``fast`` the chain draws 23.8 mA, of which the two 50 ohm loads
+  take 13.3 mA. The pre-driver's current is the figure traded between ``supply`` and
+  ``bandwidth``.
+
+Stage gains
+-----------
+
+``velum-sizer stages designs/linear_driver.toml --corners tt slow fast slow_lowres fast_highres``
+runs the project's ``chain_stages`` bench on the schematic. The table below is its output on
+the design of commit ffc7fe8, at the top code. Each figure is the gain at 100 MHz and, in
+parentheses, its fall at 3 GHz, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - ``tt``
+     - ``slow``
+     - ``fast``
+     - ``slow_lowres``
+     - ``fast_highres``
+   * - Input coupling
+     - -0.77 (0.02)
+     - -0.68 (0.03)
+     - -0.88 (0.02)
+     - -0.67 (0.02)
+     - -0.89 (0.03)
+   * - VGA
+     - 13.53 (-0.64)
+     - 14.60 (-1.27)
+     - 12.18 (-0.32)
+     - 12.73 (-0.65)
+     - 14.22 (-0.73)
+   * - Coupling to the follower
+     - -0.37 (-0.04)
+     - -0.33 (-0.04)
+     - -0.43 (-0.05)
+     - -0.33 (-0.04)
+     - -0.43 (-0.05)
+   * - Follower
+     - -1.59 (-0.79)
+     - -1.63 (-0.86)
+     - -1.54 (-0.73)
+     - -1.63 (-0.86)
+     - -1.54 (-0.73)
+   * - Main driver's coupling
+     - -1.91 (0.04)
+     - -1.63 (0.03)
+     - -2.23 (0.05)
+     - -1.63 (0.03)
+     - -2.23 (0.04)
+   * - Main driver
+     - 8.48 (-0.16)
+     - 7.66 (-0.16)
+     - 9.08 (-0.16)
+     - 7.66 (-0.16)
+     - 9.08 (-0.16)
+   * - Chain
+     - 17.37 (-1.57)
+     - 17.99 (-2.26)
+     - 16.17 (-1.19)
+     - 16.13 (-1.66)
+     - 18.21 (-1.60)
+
+The VGA node dominates the fall at ``slow``, where ``rsil`` is highest. The corner screen
+(chapter Equations, section Corner screen) underestimates this VGA's top-code gain by 2.6 dB
+at ``tt`` and rejects the hand sizing at ``fast`` for ``gain_top``, a listed miss
+(``test_screen_accepts_the_hand_sizing``, strict xfail).
+
+Gain by code
+------------
+
+The table is written by ``velum-sizer chain-table`` from the ``ac`` and ``dc`` runs of
+``signoff run signoff/linear_driver.toml`` on the schematic. Gains are in dB at 100 MHz, the
+bandwidth is the least over the codes and the supply current the greatest. The gain rises with
+the code at every corner.
+
+.. include:: chain_table.rst
+
+Extraction will cost some of each margin (review finding R9). The rows with less than 1 dB or
+10 % to spare on the schematic are ``supply`` (4.9 % at ``fast``) and none other. The
+bandwidth has 15 % at ``slow``, and the main driver's own bandwidth fell by half on its
+extracted netlist.

@@ -6,10 +6,13 @@ open-drain main driver into 2 x 50 ohm) that meets the specification in
 `signoff/linear_driver.limits.toml`. It renders the cells and ngspice benches from the design
 point, draws the layout with the kit's KLayout PCells, and hands the result to sign-off.
 
-The main driver is built so far, through layout, extraction and sign-off, and is described in
-the manual's chapter Main driver (`doc/main_driver.rst`). The hand models, the device table
-and the corner screen of the VGA are in the chapter Equation layer (`doc/equations.rst`), and
-the design review's findings with what covers each are in `doc/design_review.rst`. Every item
+The main driver is built through layout, extraction and sign-off, and is described in the
+manual's chapter Main driver (`doc/main_driver.rst`). The rest of the chain (VGA, pre-driver,
+bias with the gain-code DAC, and the top cell `linear_driver`) is built as a hand-sized
+schematic, which sign-off holds to each row until it has a layout; its sizing and margins are
+in the chapter Chain sizing (`doc/sizing.rst`). The hand models, the device table and the
+corner screen of the VGA are in the chapter Equation layer (`doc/equations.rst`), and the
+design review's findings with what covers each are in `doc/design_review.rst`. Every item
 not built or not met yet is listed in `signoff/pending`, which `make test` prints, and every
 failing test case is a strict xfail that pytest lists with its reason.
 
@@ -21,6 +24,8 @@ failing test case is a strict xfail that pytest lists with its reason.
 | `make test` | installs, renders every netlist and bench, draws every layout, runs pytest, runs `signoff run signoff/linear_driver.toml` and prints `signoff/pending` |
 | `make build` | renders `build/netlist/*.spice` and `build/benches/*.sp` and draws `build/gds/*.gds` |
 | `.venv/bin/velum-sizer options designs/main_driver.options.toml --samples 200` | compares what-if variants of the main driver on its schematic |
+| `.venv/bin/velum-sizer stages designs/linear_driver.toml --corners tt slow` | prints the gain of each stage of the chain's schematic at codes 0 and 7 |
+| `.venv/bin/velum-sizer chain-table --source "..."` | tabulates the chain's gain by code, bandwidth, supply current and margins from the `ac` and `dc` runs that sign-off left |
 
 `velum-sizer --help` and the help of each command list the arguments and the corners of the
 specification.
@@ -37,10 +42,15 @@ the Makefile and `velum-sizer` alike), and the installed `signoff` command.
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, and CI accepts it while items are still being built.
 
-A row of the specification holds at every corner on the extracted netlist. A stretch row
-(`stretch = true`) is measured and printed the same way but gates nothing. The stage rows of
-the main driver are stretch rows with `cell = "main_driver"`, so its figures are printed
-before the chain exists.
+A row of the specification holds at every corner on the extracted netlist. Until
+`linear_driver` has a layout, sign-off also judges each row on its schematic, and that item
+must pass. A stretch row (`stretch = true`) is measured and printed the same way but gates
+nothing. The stage rows of the main driver are stretch rows with `cell = "main_driver"`.
+
+The chain's `ac` bench writes one sweep for each gain code, and its post script
+(`python -m velum.measure ac`) prints the gains, the bandwidth, the peaking, the lower -3 dB
+frequency and the least gain step between adjacent codes. Two rows of the project's own are
+binding: `gain_step` (above 0 dB) and `low_cutoff` (at most 20 MHz).
 
 ## CI
 
