@@ -89,7 +89,7 @@ Stage gains
 
 ``velum-sizer stages designs/linear_driver.toml --corners tt slow fast slow_lowres fast_highres``
 runs the project's ``chain_stages`` bench on the schematic. The table below is its output on
-the design of commit ffc7fe8, at the top code. Each figure is the gain at 100 MHz and, in
+commit b3a5df7, at the top code. Each figure is the gain at 100 MHz and, in
 parentheses, its fall at 3 GHz, in dB.
 
 .. list-table::
