@@ -207,3 +207,44 @@ def test_stage_gains_add_up_to_the_chain(tmp_path, code, ngspice_present):
     assert sum(parts) == pytest.approx(found["chain"][0], abs=0.01)
     falls = [found[stage][1] for stage in netlist.STAGES if stage != "chain"]
     assert sum(falls) == pytest.approx(found["chain"][1], abs=0.01)
+
+
+def test_thd_bench_runs_every_code_with_the_top_code_capped(design):
+    text = netlist.render_bench("thd", design)
+    blocks = code_blocks(text)
+    assert [int(high) * 4 + int(middle) * 2 + int(low) for high, middle, low in blocks] == list(range(8))
+    assert [int(code) for code in re.findall(r"wrdata thd_code(\d)\.txt out", text)] == list(range(8))
+    # the 80 mV pp cap stands only in the top code's block
+    top = text.split("* code 7:")[1]
+    assert top.count(f"> {netlist.THD['top_cap_vpp']}") == 2
+    assert text.split("* code 7:")[0].count(f"> {netlist.THD['top_cap_vpp']}") == 0
+    assert "tran 5p 6n 2n" in text and text.count("repeat 4") == 8
+
+
+def test_thd_window_is_whole_periods():
+    settle, stop = (float(netlist.THD[key].rstrip("n")) * 1e-9 for key in ("settle", "stop"))
+    periods = (stop - settle) * netlist.THD["hz"]
+    assert periods == pytest.approx(round(periods)) and round(periods) == 4
+
+
+def test_offset_bench_prints_one_value_a_sample(design):
+    text = netlist.render_bench("offset", design)
+    assert [int(code) for code in re.findall(r"print vos_code(\d)_mv", text)] == list(range(8))
+    assert text.count("print vos_mv\n") == 1
+    assert text.index("print vos_mv\n") > text.index("print vos_code7_mv")
+
+
+@pytest.mark.parametrize("weights, expected", [((3, -5, 1), -5.0), ((-3, 5, -1), 5.0), ((4, 1, -2), 5.0)])
+def test_offset_bench_keeps_the_largest_magnitude_with_its_sign(design, tmp_path, weights, expected,
+                                                                ngspice_present):
+    from velum import ngspice, spec
+    text = netlist.render_bench("offset", design)
+    # the chain is replaced by an output that moves by a known amount with each gain bit
+    low, middle, high = weights
+    stand_in = (f"boutp outp 0 v = 1e-3 * ({low} * v(g0) + {middle} * v(g1) + {high} * v(g2)) / {{vdd}}\n"
+                "voutn outn 0 0\nriref iref 0 1k\nrinp inp 0 1k\nrinn inn 0 1k\n")
+    lines = [stand_in if line.startswith("xdut ") else line for line in text.splitlines(keepends=True)]
+    values, _ = ngspice.run(ngspice.deck("offset", spec.corner("tt"), "".join(lines)), tmp_path)
+    by_code = [values[f"vos_code{code}_mv"][0] for code in range(8)]
+    assert by_code[1] == pytest.approx(low, abs=1e-6) and by_code[2] == pytest.approx(middle, abs=1e-6)
+    assert values["vos_mv"][0] == pytest.approx(expected, abs=1e-4)

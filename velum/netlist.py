@@ -23,6 +23,8 @@ STAGE_BENCHES = {
 CHAIN_BENCHES = {
     "ac": ("gain_top_db", "gain_bottom_db", "gain_step_db", "bw_ghz", "peaking_db", "low_mhz"),
     "dc": ("idd_ma",),
+    "thd": ("thd_pct", "swing_vppd", "drive_mvpp", "tries"),
+    "offset": ("vos_mv", *(f"vos_code{code}_mv" for code in range(8))),
 }
 STAGES = ("input", "vga", "coupling", "follower", "driver_coupling", "driver", "chain")
 CHAIN_BENCHES["chain_stages"] = tuple(f"{stage}_{kind}_{code}" for code in (0, 7) for stage in STAGES
@@ -32,6 +34,11 @@ BENCHES = STAGE_BENCHES | CHAIN_BENCHES
 # off-chip side of every stage bench
 # the transient drive aims at 0.41 V pp out from the extracted 100 MHz gain of 6.3 dB at tt
 HARNESS = {"rsource_ohm": 50, "rload_ohm": 50, "cpad_ff": 100, "ac_v": 1, "tran_mvpp": 198}
+
+# the chain's thd runs: 1 GHz, 2 ns of settling and 4 periods on a 1 ps grid, aimed at 0.41 V pp
+# and corrected into 0.40 to 0.42 V, with the top code's drive capped at 80 mV pp differential
+THD = {"hz": 1e9, "step": "5p", "settle": "2n", "stop": "6n", "aim_vpp": 0.41, "low_vpp": 0.40, "high_vpp": 0.42,
+       "top_cap_vpp": 0.08}
 
 
 def environment():
@@ -44,7 +51,7 @@ def environment():
 def _values(design):
     point = main_driver_point(design)
     row = [{"side": side, "index": index} for side, index in abba_row(point["groups_per_side"])]
-    values = {"d": point, "row": row, "harness": HARNESS}
+    values = {"d": point, "row": row, "harness": HARNESS, "thd": THD}
     if "vga" in design or "predriver" in design or "bias" in design:
         values |= {"v": vga_point(design), "p": predriver_point(design), "b": bias_point(design)}
     return values
