@@ -72,7 +72,9 @@ each case by hand or with small device models.
      - high
      - Aim at 0.41 V and correct up to three times until the swing is 0.40 to 0.42 V, and
        print the swing reached.
-     - Not built yet. ``linear_driver:spec:thd_swing`` is pending.
+     - The ``thd`` bench's level search (``test_thd_bench_runs_every_code_with_the_top_code_capped``)
+       and its printed swing. ``thd_swing`` is met on the schematic, and
+       ``linear_driver:spec:thd_swing`` stays pending until the chain has a layout.
    * - R6
      - ``gain_bottom`` printed negative at slow corners would fail a lone maximum, and
        ngspice's supply current is negative.
@@ -89,8 +91,9 @@ each case by hand or with small device models.
      - high
      - The top-code drive is capped at 80 mV pp differential, and the fault is three entries,
        failing ``thd``, ``thd_swing`` and ``gain_top``.
-     - Not built yet. The reasons of the pending rows ``thd``, ``thd_swing`` and ``gain_top``
-       name the fault.
+     - The cap stands in the ``thd`` bench, and the ``main_driver_width_halved_gain`` fault
+       fails ``gain_top`` on the schematic. The entries for ``thd`` and ``thd_swing`` are not
+       written yet, because ``thd`` still misses on the clean schematic; the pending rows say so.
    * - R8
      - CI time. Forty transients on the RC-extracted chain, repeated by the width faults, pass
        the budget of the fault phase.
@@ -98,7 +101,8 @@ each case by hand or with small device models.
      - One transient per code in the normal case, 2 ns of settling and 4 periods, and each
        fault rebuilds only its cell. The time of one extracted transient is measured in CI.
      - The README's CI table, with the stage transient timed by ``velum-sizer time-tran`` in
-       every CI run. The chain's THD bench is not built yet.
+       every CI run. On the schematic the first level misses the swing window at codes 0 to 2,
+       which then take a second transient.
    * - R9
      - The sizer works on schematics with no margin, and the metal of the driver's straps
        costs gain after extraction.

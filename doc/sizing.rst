@@ -159,6 +159,86 @@ the code at every corner.
 
 .. include:: chain_table.rst
 
+Distortion and offset
+---------------------
+
+The ``thd`` bench drives each code at 1 GHz with the level that its AC gain at 1 GHz gives
+for 0.41 V pp out, corrects the level up to three times until the swing lies between 0.40 and
+0.42 V, and caps the top code's drive at 80 mV pp. ``python -m velum.measure thd`` then takes
+harmonics 2 to 9 over the last 4 periods. The table gives THD in percent on the schematic, from
+``signoff run signoff/linear_driver.toml`` in ``.ci/run`` on a clean clone of commit d258d8e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - ``tt``
+     - 2.92
+     - 1.75
+     - 1.00
+     - 0.49
+     - 0.18
+     - 0.12
+     - 0.21
+     - 0.23
+   * - ``slow``
+     - 2.42
+     - 1.47
+     - 0.87
+     - 0.45
+     - 0.20
+     - 0.10
+     - 0.18
+     - 0.23
+   * - ``fast``
+     - 3.54
+     - 2.15
+     - 1.24
+     - 0.62
+     - 0.22
+     - 0.11
+     - 0.24
+     - 0.26
+   * - ``slow_lowres``
+     - 3.20
+     - 1.94
+     - 1.11
+     - 0.54
+     - 0.20
+     - 0.15
+     - 0.25
+     - 0.27
+   * - ``fast_highres``
+     - 2.65
+     - 1.60
+     - 0.94
+     - 0.49
+     - 0.20
+     - 0.08
+     - 0.17
+     - 0.21
+
+``thd`` misses at code 0 at every corner and at code 1 at ``fast``. The third harmonic makes
+almost all of it, and it comes from the VGA at the low codes, where M1 is deep in triode and
+the chain needs 258 mV pp of input at ``tt`` for 0.41 V out. The THD falls with the square of
+the input, so the bottom code needs about 2.5 dB more gain at ``fast``, while ``gain_bottom``
+leaves 1.9 dB at ``slow``. The hand sizing does not resolve this yet, and the row is pending with its best
+figure. The swing lies between 0.402 and 0.416 V at every code and corner.
+
+The ``offset`` bench runs an operating point at each code for each of 40 mismatch samples at
+``tt``. Sign-off's 3-sigma statistic takes one value a sample, so the bench prints the offset
+of the code with the largest magnitude, with its sign. In the first sample the codes differ by
+about 1 nV, because the coupling capacitors block every offset ahead of the main driver. The 3-sigma
+interval about the mean is -11.7 to 8.5 mV against 20 mV in the same run.
+
 Extraction will cost some of each margin (review finding R9). The rows with less than 1 dB or
 10 % to spare on the schematic are ``supply`` (4.9 % at ``fast``) and none other. The
 bandwidth has 15 % at ``slow``, and the main driver's own bandwidth fell by half on its

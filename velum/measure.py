@@ -25,8 +25,9 @@ def sweep_file(folder, code):
     return Path(folder) / f"ac_code{code}.txt"
 
 
-def read_sweep(path):
-    """Frequencies (Hz) and gains (dB) of one wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, scale, check):
+    """The two columns of a wrdata file written with wr_singlescale and wr_vecnames, the first named scale
+    and rising, each value finite; check then judges the whole file."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -37,26 +38,31 @@ def read_sweep(path):
         raise MeasureError(f"{path}: the file is empty")
 
     _, header = lines[0]
-    if len(header) != 2 or header[0] != "frequency":
-        raise MeasureError(f"{path}: the header is not two columns, frequency and the gain ({' '.join(header)})")
+    if len(header) != 2 or header[0] != scale:
+        raise MeasureError(f"{path}: the header is not two columns, {scale} and a value ({' '.join(header)})")
 
-    frequencies, gains = [], []
+    scales, values = [], []
     for number, fields in lines[1:]:
         if len(fields) != 2 or not all(NUMBER.fullmatch(field) for field in fields):
             raise MeasureError(f"{path}, line {number}: not two numbers ({' '.join(fields)})")
-        frequency, gain = (float(field) for field in fields)
-        if not (math.isfinite(frequency) and math.isfinite(gain)):
+        point, value = (float(field) for field in fields)
+        if not (math.isfinite(point) and math.isfinite(value)):
             raise MeasureError(f"{path}, line {number}: a value is not finite ({' '.join(fields)})")
-        if frequencies and frequency <= frequencies[-1]:
-            raise MeasureError(f"{path}, line {number}: the frequency does not rise ({fields[0]})")
-        frequencies.append(frequency)
-        gains.append(gain)
+        if scales and point <= scales[-1]:
+            raise MeasureError(f"{path}, line {number}: the {scale} does not rise ({fields[0]})")
+        scales.append(point)
+        values.append(value)
 
     try:
-        check_sweep(frequencies, gains)
+        check(scales, values)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
-    return frequencies, gains
+    return scales, values
+
+
+def read_sweep(path):
+    """Frequencies (Hz) and gains (dB) of one ac sweep."""
+    return read_columns(path, "frequency", check_sweep)
 
 
 def check_sweep(frequencies, gains):
@@ -160,37 +166,8 @@ def waveform_file(folder, code):
 
 
 def read_waveform(path):
-    """Times (s) and values of one wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read ({getattr(error, 'strerror', None) or error})") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: the file is empty")
-
-    _, header = lines[0]
-    if len(header) != 2 or header[0] != "time":
-        raise MeasureError(f"{path}: the header is not two columns, time and the output ({' '.join(header)})")
-
-    times, values = [], []
-    for number, fields in lines[1:]:
-        if len(fields) != 2 or not all(NUMBER.fullmatch(field) for field in fields):
-            raise MeasureError(f"{path}, line {number}: not two numbers ({' '.join(fields)})")
-        time, value = (float(field) for field in fields)
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise MeasureError(f"{path}, line {number}: a value is not finite ({' '.join(fields)})")
-        if times and time <= times[-1]:
-            raise MeasureError(f"{path}, line {number}: the time does not rise ({fields[0]})")
-        times.append(time)
-        values.append(value)
-
-    try:
-        check_waveform(times, values)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    return times, values
+    """Times (s) and values of one transient on a uniform grid."""
+    return read_columns(path, "time", check_waveform)
 
 
 def check_waveform(times, values):
