@@ -146,13 +146,15 @@ def test_margins_take_the_worst_corner_in_either_order(tmp_path, order):
     assert margins["gain_step"]["corner"] == "slow"
 
 
-@pytest.mark.parametrize("damage", ["no sweep", "seven currents", "no log"])
+@pytest.mark.parametrize("damage", ["no sweep", "seven currents", "no log", "nan current"])
 def test_chain_table_fails_on_missing_runs(tmp_path, damage):
     write_corner(tmp_path, "tt", GAINS, [20] * 8)
     if damage == "no sweep":
         (tmp_path / "ac" / "tt" / "ac_code3.txt").unlink()
     elif damage == "seven currents":
         (tmp_path / "dc" / "tt" / "run.log").write_text("idd_ma = 20\n" * 7)
+    elif damage == "nan current":
+        (tmp_path / "dc" / "tt" / "run.log").write_text("idd_ma = 20\n" * 7 + "idd_ma = nan\n")
     else:
         (tmp_path / "dc" / "tt" / "run.log").unlink()
     with pytest.raises((chain.ChainError, measure.MeasureError)):

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from . import measure, netlist, ngspice, spec
@@ -20,6 +21,8 @@ def corner_figures(runs, corner):
         raise ChainError(f"{log}: cannot be read ({error.strerror or error})") from None
     if len(supply) != len(gains):
         raise ChainError(f"{log}: {len(supply)} values of idd_ma for {len(gains)} gain codes")
+    if not all(math.isfinite(value) for value in supply):
+        raise ChainError(f"{log}: a value of idd_ma is not finite")
     return {
         "gains_db": gains,
         "step_db": min(high - low for low, high in zip(gains, gains[1:])),

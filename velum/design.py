@@ -46,30 +46,12 @@ MAIN_DRIVER_KEYS = {
 
 
 def main_driver_point(design):
-    point = design.get("main_driver")
-    if not isinstance(point, dict):
-        raise DesignError("the design has no [main_driver] table")
-    missing = sorted(set(MAIN_DRIVER_KEYS) - set(point))
-    unknown = sorted(set(point) - set(MAIN_DRIVER_KEYS))
-    if missing or unknown:
-        raise DesignError(f"[main_driver]: missing {missing}, unknown {unknown}")
-    for key, kind in MAIN_DRIVER_KEYS.items():
-        value = point[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
-            raise DesignError(f"[main_driver] {key} = {value!r} is not a {kind.__name__}")
-        if value <= 0:
-            raise DesignError(f"[main_driver] {key} = {value!r} must be positive")
-        if key.endswith("_um"):
-            try:
-                um(value)
-            except DesignError as error:
-                raise DesignError(f"[main_driver] {key}: {error}") from None
+    point = _point(design, "main_driver", MAIN_DRIVER_KEYS)
     if point["fingers_per_group"] % 2:
         raise DesignError(f"[main_driver] fingers_per_group = {point['fingers_per_group']} must be even, "
                           "so that neighbouring groups share a source strip")
     abba_row(point["groups_per_side"])
     return point
-
 
 # sizes of the rest of the chain; a device is fingers of finger_w_um each
 VGA_KEYS = {
