@@ -83,7 +83,7 @@ def test_dac_bit_weights(design):
 
 # benches
 def code_blocks(text):
-    return re.findall(r"alterparam bit2 = (\d)\nalterparam bit1 = (\d)\nalterparam bit0 = (\d)\nreset\n", text)
+    return re.findall(r"alter vbit2 dc = (\d)\nalter vbit1 dc = (\d)\nalter vbit0 dc = (\d)\n", text)
 
 
 @pytest.mark.parametrize("bench", ["ac", "dc"])
@@ -250,3 +250,105 @@ def test_offset_bench_keeps_the_largest_magnitude_with_its_sign(design, tmp_path
     by_code = [values[f"vos_code{code}_mv"][0] for code in range(8)]
     assert by_code[1] == pytest.approx(low, abs=1e-6) and by_code[2] == pytest.approx(middle, abs=1e-6)
     assert values["vos_mv"][0] == pytest.approx(expected, abs=1e-4)
+
+
+# the chain replaced by controlled sources of known gain; the gain bits set the code
+CODE_OF_BITS = "(v(g0) + 2 * v(g1) + 4 * v(g2)) / {vdd}"
+
+
+def with_stand_in(text, stand_in):
+    lines = [stand_in if line.startswith("xdut ") else line for line in text.splitlines(keepends=True)]
+    return "".join(lines)
+
+
+def test_noise_bench_integrates_the_sources_over_the_band(design, tmp_path, ngspice_present):
+    from velum import ngspice, spec
+    stand_in = (f"boutp outp 0 v = (1 + 0.25 * {CODE_OF_BITS}) * v(inp)\n"
+                f"boutn outn 0 v = (1 + 0.25 * {CODE_OF_BITS}) * v(inn)\n"
+                "riref iref 0 1k\n")
+    text = with_stand_in(netlist.render_bench("noise", design), stand_in)
+    values, _ = ngspice.run(ngspice.deck("noise", spec.corner("tt"), text), tmp_path)
+
+    # both 50 ohm sources, each seen through a gain of 2.75 at code 7, over 10 MHz to 10 GHz
+    kelvin = spec.corner("tt").temp + 273.15
+    density = 4 * 1.380649e-23 * kelvin * netlist.HARNESS["rsource_ohm"]
+    band = netlist.NOISE["stop_hz"] - netlist.NOISE["start_hz"]
+    expected_mv = 2.75 * math.sqrt(2 * density * band) * 1000
+    assert values["vn_out_mv"][0] == pytest.approx(expected_mv, rel=0.01)
+
+
+def test_cmrr_bench_takes_the_least_ratio_over_the_band_at_each_code(design, tmp_path, ngspice_present):
+    from velum import ngspice, spec
+    # each output takes the opposite input through a 1 GHz high-pass, so the ratio falls with frequency
+    stand_in = ("ebufp bp 0 inp 0 1\nebufn bn 0 inn 0 1\n"
+                "cxp bp xp 1p\nrxp xp 0 159.155\ncxn bn xn 1p\nrxn xn 0 159.155\n"
+                f"boutp outp 0 v = 2 * v(inp) + 0.2 * (1 + {CODE_OF_BITS}) * v(xn)\n"
+                f"boutn outn 0 v = 2 * v(inn) + 0.2 * (1 + {CODE_OF_BITS}) * v(xp)\n"
+                "riref iref 0 1k\n")
+    text = with_stand_in(netlist.render_bench("cmrr", design), stand_in)
+    values, _ = ngspice.run(ngspice.deck("cmrr", spec.corner("tt"), text), tmp_path, repeated=True)
+
+    # differential gain 2 - b H and common-mode gain 2 + b H, least at the top of the band
+    top = netlist.CMRR["stop_hz"] / 1e9
+    high_pass = 1j * top / (1 + 1j * top)
+    expected = [20 * math.log10(abs(2 - 0.2 * (1 + code) * high_pass) / abs(2 + 0.2 * (1 + code) * high_pass))
+                for code in range(8)]
+    assert values["cmrr_db"] == pytest.approx(expected, abs=0.01)
+
+
+# distortion of each stage
+def cubic_stage(gain, cubic, amplitude=0.1, phase=0.3, periods=4, per_period=200, hz=1e9):
+    """gain * (x + cubic * x^3) of a sine x, sampled over whole periods."""
+    times = [2e-9 + index / (hz * per_period) for index in range(periods * per_period + 1)]
+    inputs = [amplitude * math.sin(2 * math.pi * hz * (time - times[0]) + phase) for time in times]
+    return times, inputs, [gain * (x + cubic * x ** 3) for x in inputs]
+
+
+def hand_hd3_percent(cubic, amplitude):
+    # x^3 of a sine of amplitude A holds 3 A^3 / 4 at the fundamental and A^3 / 4 at the third harmonic
+    return 100 * cubic * amplitude ** 3 / 4 / (amplitude + 3 * cubic * amplitude ** 3 / 4)
+
+
+@pytest.mark.parametrize("gain", [3.0, -3.0])
+@pytest.mark.parametrize("cubic", [2.0, -2.0])
+def test_signed_third_harmonic_against_the_hand_value(gain, cubic):
+    times, _, values = cubic_stage(gain, cubic)
+    found = measure.signed_hd3_percent(measure.phasors(times, values, 1e9))
+    # an expanding stage reads positive, a compressing one negative, whether it inverts or not
+    assert found == pytest.approx(hand_hd3_percent(cubic, 0.1), rel=1e-6)
+
+
+def test_stage_shares_are_the_changes_of_the_third_harmonic():
+    times, inputs, vga = cubic_stage(-2.0, 3.0)
+    # the second stage compresses its own input, the vga's output of 0.2 V amplitude (0.2 x 1.0075)
+    _, _, predriver = cubic_stage(0.8, -0.5, amplitude=0.2 * (1 + 3 * 3.0 * 0.01 / 4))
+    shares = chain.distortion_shares({"input": (times, inputs), "vga": (times, vga),
+                                      "predriver": (times, [-value for value in predriver]),
+                                      "output": (times, [2 * value for value in predriver])})
+    assert shares["input"]["hd3_pct"] == pytest.approx(0, abs=1e-9)
+    assert shares["vga"]["share_pct"] == pytest.approx(hand_hd3_percent(3.0, 0.1), rel=1e-6)
+    assert shares["output"]["share_pct"] == pytest.approx(0, abs=1e-9)
+    assert shares["predriver"]["share_pct"] < 0
+    assert shares["vga"]["vppd"] == pytest.approx(2 * 2.0 * 0.1 * (1 + 3 * 3.0 * 0.01 / 4), rel=1e-6)
+
+
+def test_stage_shares_fail_on_a_missing_or_broken_waveform():
+    times, inputs, vga = cubic_stage(2.0, 1.0)
+    whole = {"input": (times, inputs), "vga": (times, vga), "predriver": (times, vga), "output": (times, vga)}
+    with pytest.raises(chain.ChainError, match="predriver"):
+        chain.distortion_shares({name: wave for name, wave in whole.items() if name != "predriver"})
+    with pytest.raises(chain.ChainError, match="vga.*whole number"):
+        chain.distortion_shares(whole | {"vga": (times[:-37], vga[:-37])})
+    with pytest.raises(chain.ChainError, match="output.*fundamental"):
+        chain.distortion_shares(whole | {"output": (times, [0.0] * len(times))})
+
+
+def test_thd_stages_bench_writes_every_node_at_both_codes(tmp_path, ngspice_present):
+    from velum import spec
+    point = designs.load_design(ROOT / "designs" / "linear_driver.toml")
+    found = chain.thd_stages(point, spec.corner("tt"), tmp_path)
+    for code in (0, 7):
+        assert [name for name in found[code] if name != "drive_mvpp"] == [name for name, _ in netlist.STAGE_NODES]
+        assert found[code]["drive_mvpp"] > 0
+    # the first level aims at 0.41 V pp without corrections, and the top code's drive is capped
+    assert found[7]["drive_mvpp"] <= 1000 * netlist.THD["top_cap_vpp"]

@@ -95,3 +95,63 @@ def stages(design, corner, folder):
         raise ChainError(f"chain_stages did not print {', '.join(missing)}")
     return {code: {stage: (values[f"{stage}_db_{code}"][0], values[f"{stage}_fall_db_{code}"][0])
                    for stage in netlist.STAGES} for code in (0, 7)}
+
+
+def distortion_shares(waveforms, fundamental_hz=measure.FUNDAMENTAL_HZ):
+    """THD and signed third harmonic at each stage node, and each stage's share of the third harmonic.
+
+    waveforms maps the names of netlist.STAGE_NODES, in that order, to (times, values). A stage's share is
+    the change of the signed third harmonic across it.
+    """
+    names = [name for name, _ in netlist.STAGE_NODES]
+    missing = [name for name in names if name not in waveforms]
+    if missing:
+        raise ChainError(f"no waveform of {missing[0]}")
+    found = {}
+    for name in names:
+        try:
+            phasors = measure.phasors(*waveforms[name], fundamental_hz)
+            amplitudes = [abs(phasor) for phasor in phasors]
+            found[name] = {"vppd": 2 * amplitudes[0], "thd_pct": measure.thd_percent(amplitudes),
+                           "hd3_pct": measure.signed_hd3_percent(phasors)}
+        except measure.MeasureError as error:
+            raise ChainError(f"{name}: {error}") from None
+    for earlier, later in zip(names, names[1:]):
+        found[later]["share_pct"] = found[later]["hd3_pct"] - found[earlier]["hd3_pct"]
+    return found
+
+
+def thd_stages(design, corner, folder):
+    """Distortion at each stage node at codes 0 and 7 on the schematic, one transient a code."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "linear_driver.spice"
+    cell.write_text(netlist.render_cell("linear_driver", design))
+    values, _ = ngspice.run(ngspice.deck("thd_stages", corner, netlist.render_bench("thd_stages", design), [cell]),
+                            folder / "run")
+    result = {}
+    for code in (0, 7):
+        if f"drive_mvpp_{code}" not in values:
+            raise ChainError(f"thd_stages did not print drive_mvpp_{code}")
+        waveforms = {name: measure.read_waveform(folder / "run" / f"stage_code{code}_{name}.txt")
+                     for name, _ in netlist.STAGE_NODES}
+        result[code] = distortion_shares(waveforms)
+        result[code]["drive_mvpp"] = values[f"drive_mvpp_{code}"][0]
+    return result
+
+
+def time_thd_transient(design, corner, folder, drive_vpp=0.28):
+    """Wall time of one ngspice run that holds a single thd transient at code 0, models loaded included."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "linear_driver.spice"
+    cell.write_text(netlist.render_cell("linear_driver", design))
+    bench = netlist.render_bench("thd", design)
+    head = bench[:bench.index(".control")]
+    thd = netlist.THD
+    control = (f".control\nalter @vsp[sin] = [ 0 {drive_vpp / 4:g} {thd['hz']:g} ]\n"
+               f"alter @vsn[sin] = [ 0 {-drive_vpp / 4:g} {thd['hz']:g} ]\n"
+               f"tran {thd['step']} {thd['stop']} {thd['settle']}\n"
+               "let out_vpp = vecmax(v(outp) - v(outn)) - vecmin(v(outp) - v(outn))\nprint out_vpp\n.endc\n.end\n")
+    values, seconds = ngspice.run(ngspice.deck("thd", corner, head + control, [cell]), folder / "run")
+    return values["out_vpp"][0], seconds

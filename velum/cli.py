@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import chain, design, equations, measure, netlist, ngspice, options, spec, stage
+from . import batch, benchmark, chain, design, equations, measure, netlist, ngspice, options, search, spec, stage
 
 
 def render(arguments):
@@ -46,7 +46,7 @@ def size(arguments):
 
 
 def time_tran(arguments):
-    """Times the stage transient on the schematic and on sign-off's extracted netlist."""
+    """Times the stage transient on the schematic and on sign-off's extracted netlist, and one chain thd transient."""
     extracted = Path(arguments.extracted)
     if not extracted.is_file():
         raise ngspice.SimulationError(f"{extracted} does not exist; run signoff first")
@@ -57,6 +57,9 @@ def time_tran(arguments):
                                           cell=cell)
         print(f"main_driver_tran at {corner.name} on the {label} netlist: {seconds:.2f} s, "
               f"swing {values['swing_vppd'][0]:.3f} V pp")
+    swing, seconds = chain.time_thd_transient(point, corner, Path(arguments.build) / "timing" / "thd")
+    print(f"one thd transient of linear_driver at {corner.name}, code 0, on the schematic netlist: {seconds:.2f} s, "
+          f"{swing:.3f} V pp out")
 
 
 def compare_options(arguments):
@@ -100,6 +103,38 @@ def stage_gains(arguments):
             print(f"  {stage:16s} {low:7.2f} {low_fall:6.2f} {top:7.2f} {top_fall:6.2f}")
 
 
+def stage_distortion(arguments):
+    point = design.load_design(arguments.design)
+    for name in arguments.corners:
+        found = chain.thd_stages(point, spec.corner(name), Path(arguments.build) / "thd_stages" / name)
+        for code in (0, 7):
+            print(f"{name}, code {code}, schematic, {found[code]['drive_mvpp']:.1f} mV pp in at the sources")
+            print(f"  {'node':10s} {'V pp':>6s} {'THD %':>6s} {'HD3 %':>7s} {'share %':>8s}")
+            for node, _ in netlist.STAGE_NODES:
+                figures = found[code][node]
+                share = f"{figures['share_pct']:8.3f}" if "share_pct" in figures else f"{'':8s}"
+                print(f"  {node:10s} {figures['vppd']:6.3f} {figures['thd_pct']:6.3f} {figures['hd3_pct']:7.3f} {share}")
+
+
+def benchmark_batches(arguments):
+    found = benchmark.run(arguments.search, arguments.count, arguments.seed, arguments.workers,
+                          Path(arguments.build) / "benchmark")
+    print(f"benchmark: {found['candidates']} candidates (seed {arguments.seed}) at {found['corners']} corners, "
+          f"short ac and dc benches, {arguments.workers} workers")
+    for label, key in (("once a point", "per_point_s"), ("in batches", "batch_s")):
+        print(f"  {label:13s} {found[key]:8.1f} s  {found['evaluations'] / found[key]:6.2f} evaluations/s")
+    print(f"  ratio of evaluation rates {found['ratio']:.2f}")
+    print(f"  largest relative difference between the two sets of figures {found['difference']:.3g}")
+    print(f"  runs that failed in batches {found['failed_runs']} of {found['runs']}, failed the same way once a point")
+    if found["difference"] >= 1e-6:
+        raise batch.BatchError(f"the figures differ by {found['difference']:.3g}, not below 1e-6")
+    if arguments.memory:
+        used = benchmark.memory(arguments.search, arguments.memory, arguments.seed, Path(arguments.build) / "benchmark")
+        print(f"  one ngspice process over {used['candidates']} candidates of the dc bench at tt: resident "
+              f"{used['first_kb']} kB after the first, {used['last_kb']} kB after the last "
+              f"({used['failed']} failed)")
+
+
 def build_parser():
     corners = [corner.name for corner in spec.corners(spec.load())]
     epilog = f"corners of the specification: {', '.join(corners)}"
@@ -119,7 +154,7 @@ def build_parser():
     command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=size)
 
-    command = commands.add_parser("time-tran", help="time one stage transient, schematic against extracted",
+    command = commands.add_parser("time-tran", help="time one stage transient, schematic against extracted, and one thd transient of the chain",
                                   epilog=epilog)
     command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
     command.add_argument("--extracted", default="build/signoff/linear_driver/netlists/main_driver.spice",
@@ -155,6 +190,27 @@ def build_parser():
                          help="corners to run at (default: tt)")
     command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=stage_gains)
+
+    command = commands.add_parser("thd-stages", help="distortion at each stage of the chain's schematic, codes 0 and 7",
+                                  epilog=epilog)
+    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
+    command.add_argument("--corners", nargs="+", default=["tt"], choices=corners,
+                         help="corners to run at (default: tt)")
+    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
+    command.set_defaults(run=stage_distortion)
+
+    command = commands.add_parser("benchmark", help="time the batch runner against one process a point",
+                                  epilog=epilog)
+    command.add_argument("--search", default="designs/linear_driver.search.toml",
+                         help="search file whose space the candidates are drawn from")
+    command.add_argument("--count", type=int, default=40, help="candidates drawn (default: 40)")
+    command.add_argument("--seed", type=int, default=1, help="seed of the draw (default: 1)")
+    command.add_argument("--workers", type=int, default=1,
+                         help="ngspice processes at once, at most the cores this process may use (default: 1)")
+    command.add_argument("--memory", type=int, default=0,
+                         help="also run this many candidates in one process and print its resident size (default: 0)")
+    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
+    command.set_defaults(run=benchmark_batches)
     return parser
 
 
@@ -168,7 +224,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (design.DesignError, spec.SpecError, ngspice.SimulationError, chain.ChainError,
-            measure.MeasureError) as error:
+            measure.MeasureError, batch.BatchError, search.SearchError) as error:
         print(f"velum-sizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -10,7 +10,9 @@ GRID_NM = 5
 
 
 def um(value):
-    """A length in um as an ngspice value, on the kit's 5 nm grid."""
+    """A length in um as an ngspice value, on the kit's 5 nm grid; a batch parameter renders as an expression."""
+    if hasattr(value, "expression"):
+        return value.expression(1e-6)
     exact = float(value) * 1000
     nanometres = round(exact)
     if nanometres <= 0 or nanometres % GRID_NM or abs(exact - nanometres) > 1e-6:

@@ -206,6 +206,11 @@ def whole_periods(times, fundamental_hz):
 
 def harmonics(times, values, fundamental_hz, count=HARMONICS):
     """Amplitudes of harmonics 1 to count, each from one DFT bin over whole periods of the fundamental."""
+    return [abs(phasor) for phasor in phasors(times, values, fundamental_hz, count)]
+
+
+def phasors(times, values, fundamental_hz, count=HARMONICS):
+    """Complex amplitudes of harmonics 1 to count, phase taken at the first sample."""
     if not (math.isfinite(fundamental_hz) and fundamental_hz > 0):
         raise MeasureError(f"the fundamental {fundamental_hz:g} Hz is not above zero")
     if count < 1:
@@ -224,8 +229,23 @@ def harmonics(times, values, fundamental_hz, count=HARMONICS):
         turns = [cmath.exp(-2j * math.pi * harmonic * fundamental_hz * (time - times[0])) for time in times[:samples]]
         terms = [value * turn for value, turn in zip(values, turns)]
         total = complex(math.fsum(term.real for term in terms), math.fsum(term.imag for term in terms))
-        amplitudes.append(2 * abs(total) / samples)
+        amplitudes.append(2 * total / samples)
     return amplitudes
+
+
+def signed_hd3_percent(found):
+    """Third harmonic in percent of the fundamental, negative where the waveform is compressed.
+
+    The third harmonic's phasor is taken against the cube of the fundamental's phase, which makes it real
+    for a memoryless cubic term, negative when the peaks are squashed. Only the real part is kept, so the
+    shares of cascaded stages add.
+    """
+    if len(found) < 3:
+        raise MeasureError(f"{len(found)} phasors, the fundamental and harmonics 2 and 3 are needed")
+    if not abs(found[0]) > 0:
+        raise MeasureError("the fundamental amplitude is 0, not above zero")
+    turn = found[0] / abs(found[0])
+    return 100 * (found[2] / turn ** 3).real / abs(found[0])
 
 
 def thd_percent(amplitudes):

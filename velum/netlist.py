@@ -25,10 +25,16 @@ CHAIN_BENCHES = {
     "dc": ("idd_ma",),
     "thd": ("thd_pct", "swing_vppd", "drive_mvpp", "tries"),
     "offset": ("vos_mv", *(f"vos_code{code}_mv" for code in range(8))),
+    "noise": ("vn_out_mv",),
+    "cmrr": ("cmrr_db",),
 }
 STAGES = ("input", "vga", "coupling", "follower", "driver_coupling", "driver", "chain")
 CHAIN_BENCHES["chain_stages"] = tuple(f"{stage}_{kind}_{code}" for code in (0, 7) for stage in STAGES
                                       for kind in ("db", "high", "fall_db"))
+# differential nodes of the thd_stages bench, from the chain's input to its output
+STAGE_NODES = (("input", ("inp", "inn")), ("vga", ("xdut.vgap", "xdut.vgan")), ("predriver", ("xdut.prep", "xdut.pren")),
+               ("output", ("outp", "outn")))
+CHAIN_BENCHES["thd_stages"] = ("drive_mvpp_0", "drive_mvpp_7")
 BENCHES = STAGE_BENCHES | CHAIN_BENCHES
 
 # off-chip side of every stage bench
@@ -40,6 +46,87 @@ HARNESS = {"rsource_ohm": 50, "rload_ohm": 50, "cpad_ff": 100, "ac_v": 1, "tran_
 THD = {"hz": 1e9, "step": "5p", "settle": "2n", "stop": "6n", "aim_vpp": 0.41, "low_vpp": 0.40, "high_vpp": 0.42,
        "top_cap_vpp": 0.08}
 
+# ac sweep of the chain's ac bench, and the coarser one of its short form for the batch benchmark
+AC = {"points": 100, "start": "1e6", "stop": "20e9"}
+SHORT_AC = AC | {"points": 10}
+
+# noise integrated over 10 MHz to 10 GHz at the top code, cmrr over 100 MHz to 3 GHz at each code
+NOISE = {"points": 20, "start_hz": 10e6, "stop_hz": 10e9}
+CMRR = {"points": 20, "start_hz": 100e6, "stop_hz": 3e9}
+
+
+class Sized:
+    """A number of the design that the batch form renders as an ngspice expression of .param names."""
+
+    def __init__(self, value, text):
+        self.value, self.text = value, text
+
+    @classmethod
+    def parameter(cls, key, value):
+        return cls(value, parameter_name(key))
+
+    def _apply(self, other, symbol, function, reverse=False):
+        other_value, other_text = (other.value, other.text) if isinstance(other, Sized) else (other, f"{other!r}")
+        if isinstance(other_value, bool) or not isinstance(other_value, (int, float)):
+            return NotImplemented
+        left, right = (other_text, self.text) if reverse else (self.text, other_text)
+        values = (other_value, self.value) if reverse else (self.value, other_value)
+        if symbol == "//":
+            return Sized(function(*values), f"floor({left} / {right})")
+        return Sized(function(*values), f"({left} {symbol} {right})")
+
+    def __mul__(self, other):
+        return self._apply(other, "*", lambda a, b: a * b)
+
+    def __rmul__(self, other):
+        return self._apply(other, "*", lambda a, b: a * b, reverse=True)
+
+    def __add__(self, other):
+        return self._apply(other, "+", lambda a, b: a + b)
+
+    def __radd__(self, other):
+        return self._apply(other, "+", lambda a, b: a + b, reverse=True)
+
+    def __sub__(self, other):
+        return self._apply(other, "-", lambda a, b: a - b)
+
+    def __rsub__(self, other):
+        return self._apply(other, "-", lambda a, b: a - b, reverse=True)
+
+    def __truediv__(self, other):
+        return self._apply(other, "/", lambda a, b: a / b)
+
+    def __rtruediv__(self, other):
+        return self._apply(other, "/", lambda a, b: a / b, reverse=True)
+
+    def __floordiv__(self, other):
+        return self._apply(other, "//", lambda a, b: a // b)
+
+    def __rfloordiv__(self, other):
+        return self._apply(other, "//", lambda a, b: a // b, reverse=True)
+
+    def expression(self, scale=1):
+        return f"{{{self.text} * {scale!r}}}" if scale != 1 else f"{{{self.text}}}"
+
+    def __str__(self):
+        return self.expression()
+
+    def __format__(self, spec):
+        raise TypeError(f"{self.text} is a batch parameter and has no fixed format")
+
+    def _steer(self, *_):
+        raise TypeError(f"{self.text} is a batch parameter and cannot steer the netlist")
+
+    __bool__ = __lt__ = __le__ = __gt__ = __ge__ = __mod__ = __rmod__ = __index__ = __int__ = _steer
+
+
+def parameter_name(key):
+    """The .param name of a design key such as vga.m1_fingers."""
+    table, _, name = key.partition(".")
+    if not table or not name or not all(part.isidentifier() for part in (table, name)):
+        raise DesignError(f"{key!r} is not a table and key of the design, such as vga.m1_fingers")
+    return f"{table}_{name}"
+
 
 def environment():
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
@@ -48,28 +135,55 @@ def environment():
     return env
 
 
-def _values(design):
-    point = main_driver_point(design)
-    row = [{"side": side, "index": index} for side, index in abba_row(point["groups_per_side"])]
-    values = {"d": point, "row": row, "harness": HARNESS, "thd": THD}
+# the template's short name of each table of the design
+TABLES = {"main_driver": "d", "vga": "v", "predriver": "p", "bias": "b"}
+
+
+def _values(design, batch=()):
+    values = {"d": main_driver_point(design), "harness": HARNESS, "thd": THD, "noise": NOISE, "cmrr": CMRR,
+              "stage_nodes": STAGE_NODES}
     if "vga" in design or "predriver" in design or "bias" in design:
         values |= {"v": vga_point(design), "p": predriver_point(design), "b": bias_point(design)}
+
+    # batch form: each key named becomes its .param, which alterparam can change
+    for key in batch:
+        parameter_name(key)
+        table, name = key.split(".")
+        short = TABLES.get(table)
+        if short not in values or name not in values[short]:
+            raise DesignError(f"{key} is not a number of the design")
+        values[short] = dict(values[short]) | {name: Sized.parameter(key, values[short][name])}
+
+    # the row's instance count follows the group count, which therefore cannot be a batch parameter
+    values["row"] = [{"side": side, "index": index} for side, index in abba_row(values["d"]["groups_per_side"])]
     return values
 
 
-def render_cell(name, design):
+def parameter_lines(design, batch):
+    """The .param line that sets each batch key to its value in design."""
+    lines = []
+    for key in batch:
+        table, name = key.split(".")
+        lines.append(f".param {parameter_name(key)}={design[table][name]!r}")
+    return "\n".join(lines) + "\n"
+
+
+def render_cell(name, design, batch=()):
+    """A cell's netlist, with sizes as numbers, or with the keys named in batch as .param expressions."""
     if name not in CELLS:
         raise DesignError(f"no template for cell {name}")
-    values = _values(design)
+    values = _values(design, batch)
     parts = [environment().get_template(f"cells/{cell}.spice.j2").render(**values)
              for cell in SUBCELLS.get(name, []) + [name]]
     return "\n".join(parts)
 
 
-def render_bench(name, design):
+def render_bench(name, design, batch=(), short=False):
+    """A bench deck; short gives the ac bench its coarse sweep."""
     if name not in BENCHES:
         raise DesignError(f"no bench {name}")
-    return environment().get_template(f"benches/{name}.sp.j2").render(**_values(design))
+    values = _values(design, batch) | {"ac": SHORT_AC if short else AC}
+    return environment().get_template(f"benches/{name}.sp.j2").render(**values)
 
 
 def _write(folder, names, suffix, render, design):

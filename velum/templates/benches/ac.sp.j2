@@ -12,7 +12,7 @@ set wr_vecnames
 
 * code {{ code }}
 {% include "benches/set_code.sp.j2" %}
-ac dec 100 1e6 20e9
+ac dec {{ ac.points }} {{ ac.start }} {{ ac.stop }}
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 wrdata ac_code{{ code }}.txt gain
 {% endfor %}

@@ -1,4 +1,3 @@
-alterparam bit2 = {{ code // 4 % 2 }}
-alterparam bit1 = {{ code // 2 % 2 }}
-alterparam bit0 = {{ code % 2 }}
-reset
+alter vbit2 dc = {{ code // 4 % 2 }}
+alter vbit1 dc = {{ code // 2 % 2 }}
+alter vbit0 dc = {{ code % 2 }}

@@ -1,10 +1,9 @@
 linear_driver chain bench, thd
 {% include "benches/harness.sp.j2" %}
 
-* differential drive of vin_pp volts peak to peak at the sources
-.param vin_pp=0.01
-vsp sp 0 dc 0 ac 0.5 sin(0 {vin_pp / 4} {{ '%g' % thd.hz }})
-vsn sn 0 dc 0 ac 0.5 180 sin(0 {-vin_pp / 4} {{ '%g' % thd.hz }})
+* differential drive at the sources, its amplitude set by alter before each transient
+vsp sp 0 dc 0 ac 0.5 sin(0 0 {{ '%g' % thd.hz }})
+vsn sn 0 dc 0 ac 0.5 180 sin(0 0 {{ '%g' % thd.hz }})
 
 .control
 set wr_singlescale
@@ -25,8 +24,10 @@ end
 set drive = $&drive_now
 set tries = 0
 repeat 4
-  alterparam vin_pp = $drive
-  reset
+  let amplitude_now = $drive / 4
+  set amplitude = $&amplitude_now
+  alter @vsp[sin] = [ 0 $amplitude {{ '%g' % thd.hz }} ]
+  alter @vsn[sin] = [ 0 -$amplitude {{ '%g' % thd.hz }} ]
   tran {{ thd.step }} {{ thd.stop }} {{ thd.settle }}
   linearize v(outp) v(outn)
   let out = v(outp) - v(outn)
