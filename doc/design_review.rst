@@ -117,14 +117,20 @@ each case by hand or with small device models.
      - medium
      - Every vector of a candidate is destroyed before the next one, a failed candidate fails
        every row, and a missing value or NaN counts as a miss.
-     - Not built yet. ``velum:optimiser:batch_runner`` and ``velum:optimiser:worst_corner``
-       are pending.
+     - ``test_failing_candidate_between_two_good_ones`` in ``tests/test_batch.py`` (a candidate
+       that breaks the netlist and one that aborts the analysis, each between two good ones
+       whose figures equal runs of their own), and ``tests/test_worst.py`` (unequal values in
+       both orders, NaN first and last). A failed candidate also leaves the circuit unparsed for
+       every later one in the same process, so the candidates after a failure run again in a
+       new process.
    * - R11
      - ``cmrr`` reads about 0 dB, because a pseudo-differential chain has equal common-mode and
        differential gain.
      - low
      - None now. It is a stretch row and gates nothing, and a rejection scheme is later work.
-     - The ``cmrr`` stretch row, printed once the chain's bench exists.
+     - The ``cmrr`` stretch row, printed by sign-off on the schematic: 1.1 to 1.6 dB over the
+       corners and codes in ``signoff run signoff/linear_driver.toml --only spec`` on the working
+       tree of commit eefffe4.
    * - R12
      - A change of gain code moves the VGA's output DC through a coupling capacitor with a long
        time constant, and no row covers it.

@@ -233,6 +233,64 @@ the input, so the bottom code needs about 2.5 dB more gain at ``fast``, while ``
 leaves 1.9 dB at ``slow``. The hand sizing does not resolve this yet, and the row is pending with its best
 figure. The swing lies between 0.402 and 0.416 V at every code and corner.
 
+Distortion by stage
+-------------------
+
+``velum-sizer thd-stages`` runs one transient a code at the level that the 1 GHz gain gives,
+without the ``thd`` bench's corrections, and takes the differential third harmonic at the
+chain's input and at the outputs of the VGA, the pre-driver and the main driver. The third
+harmonic is signed against the cube of the fundamental's phase, positive where a stage expands
+the peaks, so the shares of the stages add. The table gives code 0 at each corner from one run
+on commit eefffe4. The output lands at 0.45 to 0.46 V pp here, above the ``thd`` bench's window,
+so each figure is about 1.25 times what it is at 0.41 V.
+
+.. list-table:: Third harmonic at code 0, share of each stage in percent
+   :header-rows: 1
+
+   * - Corner
+     - In, mV pp
+     - VGA
+     - Pre-driver
+     - Main driver
+     - Output THD
+   * - ``tt``
+     - 285
+     - 3.48
+     - -0.32
+     - 0.24
+     - 3.41
+   * - ``slow``
+     - 261
+     - 2.88
+     - -0.28
+     - 0.20
+     - 2.82
+   * - ``fast``
+     - 327
+     - 4.29
+     - -0.37
+     - 0.24
+     - 4.16
+   * - ``slow_lowres``
+     - 320
+     - 3.82
+     - -0.37
+     - 0.26
+     - 3.74
+   * - ``fast_highres``
+     - 263
+     - 3.17
+     - -0.27
+     - 0.19
+     - 3.08
+
+The budget of design review finding R4 gave the VGA 0.8 %, the pre-driver 0.3 % and the main
+driver 0.5 % at the bottom code at ``slow_lowres``. The pre-driver and the main driver stay
+inside their lines, and the pre-driver's share has the opposite sign, so it cancels part of the
+rest. The VGA takes 4.8 times its line. Its third harmonic expands at code 0, where M1 carries
+the least current, and compresses at code 7 (-0.13 to -0.17 % at every corner in the same run),
+so the square-law picture of a compressing triode stage does not hold at the bottom code.
+
 The ``offset`` bench runs an operating point at each code for each of 40 mismatch samples at
 ``tt``. Sign-off's 3-sigma statistic takes one value a sample, so the bench prints the offset
 of the code with the largest magnitude, with its sign. In the first sample the codes differ by
