@@ -13,7 +13,11 @@ BEGIN = "velum_candidate"
 END = "velum_candidate_end"
 
 # figures each bench prints for one candidate, with the count of each (one a gain code)
-PRINTED = {"ac": {}, "dc": {"idd_ma": 8}, "thd": {"drive_mvpp": 8, "tries": 8}}
+PRINTED = {"ac": {}, "dc": {"idd_ma": 8}, "thd": {"drive_mvpp": 8, "tries": 8},
+           "main_driver_ac": dict.fromkeys(netlist.STAGE_BENCHES["main_driver_ac"], 1),
+           "main_driver_dc": dict.fromkeys(netlist.STAGE_BENCHES["main_driver_dc"], 1)}
+# the cell each bench runs on
+CELLS = {"main_driver_ac": "main_driver", "main_driver_dc": "main_driver"}
 # benches whose figures come from the files that the deck writes
 POST = {"ac": lambda folder: measure.ac_figures({code: measure.read_sweep(measure.sweep_file(folder, code))
                                                  for code in measure.CODES}),
@@ -125,8 +129,9 @@ def run_corner(bench, corner, design, keys, candidates, folder, short=False, on_
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    cell = folder / "linear_driver.spice"
-    cell.write_text(netlist.render_cell("linear_driver", design, keys))
+    name = CELLS.get(bench, "linear_driver")
+    cell = folder / f"{name}.spice"
+    cell.write_text(netlist.render_cell(name, design, keys))
     (folder / ".spiceinit").write_text(ngspice.spiceinit())
     for index in range(len(candidates)):
         (folder / f"c{index}").mkdir()

@@ -13,8 +13,9 @@ def per_point(bench, corner, point, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(ngspice.spiceinit())
-    cell = folder / "linear_driver.spice"
-    cell.write_text(netlist.render_cell("linear_driver", point))
+    name = batch.CELLS.get(bench, "linear_driver")
+    cell = folder / f"{name}.spice"
+    cell.write_text(netlist.render_cell(name, point))
     deck = folder / "run.sp"
     deck.write_text(ngspice.deck(bench, corner, netlist.render_bench(bench, point, short=True), [cell]))
     output = batch.run_process(deck, folder, timeout=600)

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import batch, benchmark, chain, design, equations, measure, netlist, ngspice, options, search, spec, stage
+from . import area, batch, benchmark, chain, design, equations, measure, netlist, ngspice, optimise, options, search, spec, stage, worst
 
 
 def render(arguments):
@@ -135,6 +135,33 @@ def benchmark_batches(arguments):
               f"({used['failed']} failed)")
 
 
+def optimise_search(arguments):
+    space = search.load(arguments.search)
+    settings = optimise.load_settings(arguments.search)
+    base = design.load_design(space.design)
+    hand_um2 = area.design_area(base, settings.cell)[0]
+    result = optimise.run(space, settings, Path(arguments.build) / "optimise", arguments.workers)
+    feasible = sum(1 for trial in result.trials if trial.feasible)
+    print(f"optimise: {len(result.trials)} evaluations (budget {settings.budget}, seed {settings.seed}) at "
+          f"{len(settings.corners)} corners, {feasible} feasible")
+    print(f"  hand sizing ({space.design}): {hand_um2:.0f} um2")
+    chosen = result.best or result.least_violating
+    if result.best:
+        print(f"  best: {result.best.area_um2:.0f} um2, trial {result.best.number}; first feasible after "
+              f"{result.first_feasible} evaluations, best after {result.best_found}")
+    else:
+        print(f"  no trial meets every row; the least violating, trial {chosen.number}, is infeasible: {chosen.reason}")
+    for key, value in chosen.candidate.items():
+        print(f"    {key} = {value}")
+    for row in settings.rows:
+        pick = chosen.picks.get(row["name"])
+        if pick:
+            print(f"    {row['name']:12s} {pick.value:9.4g} {row.get('unit', ''):4s} at {pick.corner}, code {pick.code}, "
+                  f"margin {pick.margin:.3g} (guard {settings.guards[row['name']]:g})")
+    if not result.best:
+        raise optimise.OptimiseError("the search ended with no feasible point")
+
+
 def build_parser():
     corners = [corner.name for corner in spec.corners(spec.load())]
     epilog = f"corners of the specification: {', '.join(corners)}"
@@ -211,6 +238,15 @@ def build_parser():
                          help="also run this many candidates in one process and print its resident size (default: 0)")
     command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=benchmark_batches)
+
+    command = commands.add_parser("optimise", help="search the smallest area that meets every row of the search file",
+                                  epilog=epilog)
+    command.add_argument("search", nargs="?", default="designs/linear_driver.search.toml",
+                         help="search file with its [optimiser] table (default: designs/linear_driver.search.toml)")
+    command.add_argument("--workers", type=int, default=1,
+                         help="ngspice processes at once, at most the cores this process may use (default: 1)")
+    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
+    command.set_defaults(run=optimise_search)
     return parser
 
 
@@ -224,7 +260,8 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (design.DesignError, spec.SpecError, ngspice.SimulationError, chain.ChainError,
-            measure.MeasureError, batch.BatchError, search.SearchError) as error:
+            measure.MeasureError, batch.BatchError, search.SearchError, optimise.OptimiseError, area.AreaError,
+            worst.WorstError) as error:
         print(f"velum-sizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -62,7 +62,7 @@ def load(path):
         table = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SearchError(f"{path}: {error}") from None
-    unknown = sorted(set(table) - {"design", "variable"})
+    unknown = sorted(set(table) - {"design", "variable", "optimiser"})
     if unknown:
         raise SearchError(f"{path}: unknown keys {unknown}")
     if not isinstance(table.get("design"), str):

@@ -1,0 +1,142 @@
+import dataclasses
+import math
+
+import pytest
+
+from conftest import CASES, ROOT
+from velum import batch, optimise, search, worst
+
+GRID_CASE = CASES / "grid_search.toml"
+
+
+@pytest.fixture
+def in_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def grid_and_search(tmp_path, seed=None):
+    space = search.load(GRID_CASE)
+    settings = optimise.load_settings(GRID_CASE)
+    if seed is not None:
+        settings = dataclasses.replace(settings, seed=seed)
+    workers = min(2, batch.usable_cores())
+    found = optimise.grid(space, settings, tmp_path / "grid", workers)
+    feasible = [trial.area_um2 for trial in found.trials if trial.feasible]
+    assert feasible, "the grid case has no feasible point"
+    result = optimise.run(space, settings, tmp_path / "search", workers)
+    assert settings.budget < len(found.trials) / 2
+    assert len(result.trials) <= settings.budget
+    return min(feasible), len(found.trials), result, settings
+
+
+def check_within_five_percent(grid_best, grid_size, result, settings):
+    best = result.best.area_um2 if result.best else math.inf
+    print(f"grid: best area {grid_best:.1f} um2 over {grid_size} points; optimiser (seed {settings.seed}): "
+          f"best area {best:.1f} um2 after {len(result.trials)} evaluations, first feasible at "
+          f"{result.first_feasible}, best at {result.best_found}")
+    assert best <= 1.05 * grid_best, \
+        f"the optimiser's best area {best:.1f} um2 is not within 5 % of the grid's best {grid_best:.1f} um2"
+
+
+def test_grid_search_acceptance(tmp_path, in_root, ngspice_present):
+    check_within_five_percent(*grid_and_search(tmp_path))
+
+
+@pytest.mark.xfail(strict=True, reason="with seed 5 and 36 evaluations the search stops at 3189 um2 against the "
+                                       "grid's 2739 um2, 16 % over, on the same case that seeds 1 to 4 solve")
+def test_grid_search_with_seed_5(tmp_path, in_root, ngspice_present):
+    check_within_five_percent(*grid_and_search(tmp_path, seed=5))
+
+
+# trials without simulation
+def trial(number, area_um2, constraints):
+    found = optimise.Trial(number, {}, area_um2, constraints=list(constraints))
+    found.reason = "" if max(constraints) <= 0 else "missed"
+    return found
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_feasible_area_is_the_best_in_either_order(order):
+    trials = [trial(0, 2000.0, [-0.1]), trial(1, 1800.0, [-0.2])]
+    trials = [trials[index] for index in order]
+    result = optimise.summarise(trials)
+    assert result.best.area_um2 == 1800.0
+    assert result.best_found == trials.index(result.best) + 1 and result.first_feasible == 1
+
+
+def test_an_infeasible_smaller_area_is_never_the_best():
+    result = optimise.summarise([trial(0, 1000.0, [0.01]), trial(1, 3000.0, [-0.5]), trial(2, 500.0, [2.0])])
+    assert result.best.area_um2 == 3000.0 and result.first_feasible == 2
+
+
+def test_equal_areas_keep_the_earlier_trial():
+    result = optimise.summarise([trial(0, 1000.0, [-0.1]), trial(1, 1000.0, [-0.3])])
+    assert result.best.number == 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_an_infeasible_population_reports_the_least_violating_trial(order):
+    trials = [trial(0, 900.0, [0.3, -1.0]), trial(1, 1500.0, [0.05, 0.02])]
+    result = optimise.summarise([trials[index] for index in order])
+    assert result.best is None and result.first_feasible is None
+    assert result.least_violating.number == 1 and not result.least_violating.feasible
+
+
+GAIN = {"name": "gain_top", "figure": "ac.gain_top_db", "min": 14}
+
+
+@pytest.mark.parametrize("value, guard, met", [(14.5, 0.5, True), (14.5 - 1e-9, 0.5, False), (14.0, 0.0, True),
+                                               (13.99, 0.0, False)])
+def test_constraint_just_past_the_guard_band(value, guard, met):
+    pick = worst.worst(GAIN, {"tt": [value]}, ["tt"])
+    assert (optimise.constraint(pick, GAIN, guard) <= 0) is met
+
+
+def test_constraint_of_a_missing_value_is_infinite():
+    pick = worst.worst(GAIN, {"tt": [math.nan]}, ["tt"])
+    assert optimise.constraint(pick, GAIN, 0.7) == math.inf
+
+
+# search files
+def write(tmp_path, optimiser):
+    text = GRID_CASE.read_text().split("[optimiser]")[0].replace('design = "designs/linear_driver.toml"',
+                                                                   f'design = "{ROOT / "designs" / "linear_driver.toml"}"')
+    path = tmp_path / "search.toml"
+    path.write_text(text + optimiser)
+    return path
+
+
+GOOD = ('[optimiser]\nengine = "pymoo"\nseed = 1\nbudget = 20\npopulation = 10\ncorners = ["tt"]\n'
+        'benches = ["ac", "dc"]\nrows = ["gain_top", "supply"]\n[optimiser.guard]\ngain_top = 0.7\nsupply = 0.5\n')
+
+
+def test_search_file_with_sign_off_rows_loads(tmp_path):
+    settings = optimise.load_settings(write(tmp_path, GOOD))
+    assert [row["name"] for row in settings.rows] == ["gain_top", "supply"]
+    assert settings.guards == {"gain_top": 0.7, "supply": 0.5} and settings.cell == "linear_driver"
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda text: text.replace('engine = "pymoo"', 'engine = "annealing"'), "engine"),
+    (lambda text: text.replace("seed = 1", "seed = 1.5"), "seed"),
+    (lambda text: text.replace("budget = 20", "budget = 5"), "population <= budget"),
+    (lambda text: text.replace('corners = ["tt"]', 'corners = ["nokit_tt"]'), "corners"),
+    (lambda text: text.replace('"ac", "dc"', '"ac", "noise"'), "benches"),
+    (lambda text: text.replace('"gain_top", "supply"', '"gain_top", "nosuch"'), "rows must name"),
+    (lambda text: text.replace('"gain_top", "supply"', '"gain_top", "thd"'), "needs the bench 'thd'"),
+    (lambda text: text.replace('"gain_top", "supply"', '"gain_top", "peaking"'), "stretch"),
+    (lambda text: text.replace("supply = 0.5\n", ""), "guard band for exactly"),
+    (lambda text: text.replace("supply = 0.5", "supply = -0.5"), "negative"),
+    (lambda text: text.replace("seed = 1\n", ""), "misses \\['seed'\\]"),
+    (lambda text: text.replace("[optimiser]\n", "[optimiser]\ncolour = 1\n"), "unknown keys"),
+    (lambda text: "", "no \\[optimiser\\] table"),
+    (lambda text: text + "[[optimiser\n", "search.toml"),
+])
+def test_garbled_search_file_fails(tmp_path, change, match):
+    with pytest.raises(optimise.OptimiseError, match=match):
+        optimise.load_settings(write(tmp_path, change(GOOD)))
+
+
+def test_missing_search_file_fails(tmp_path):
+    with pytest.raises(optimise.OptimiseError, match="nosuch.toml"):
+        optimise.load_settings(tmp_path / "nosuch.toml")

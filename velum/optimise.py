@@ -1,0 +1,244 @@
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from . import area, batch, design as designs, search, spec, worst
+
+ENGINES = ("pymoo",)
+OPTIMISER_KEYS = {"engine", "seed", "budget", "population", "corners", "benches", "cell", "rows", "row", "guard"}
+
+
+class OptimiseError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Settings:
+    engine: str
+    seed: int
+    budget: int
+    population: int
+    corners: tuple
+    benches: tuple
+    cell: str
+    rows: tuple
+    guards: dict
+
+
+@dataclass
+class Trial:
+    """One evaluated candidate: its sizes, area, the pick of each row and the normalised constraints.
+
+    A constraint is at most zero where the row is met with its guard band to spare. reason is empty for a
+    feasible trial, and otherwise says why it was rejected.
+    """
+    number: int
+    candidate: dict
+    area_um2: float = math.nan
+    picks: dict = field(default_factory=dict)
+    constraints: list = field(default_factory=list)
+    reason: str = ""
+
+    @property
+    def feasible(self):
+        return not self.reason
+
+
+def _number(value, what, kind=(int, float)):
+    if isinstance(value, bool) or not isinstance(value, kind) or (isinstance(value, float) and not math.isfinite(value)):
+        raise OptimiseError(f"{what} = {value!r} is not a {'whole number' if kind is int else 'number'}")
+    return value
+
+
+def load_settings(path):
+    """The [optimiser] table of a search file, with its rows resolved against the sign-off configuration."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text()).get("optimiser")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise OptimiseError(f"{path}: {error}") from None
+    if not isinstance(table, dict):
+        raise OptimiseError(f"{path}: no [optimiser] table")
+    unknown = sorted(set(table) - OPTIMISER_KEYS)
+    if unknown:
+        raise OptimiseError(f"{path}: [optimiser] has unknown keys {unknown}")
+    missing = sorted({"engine", "seed", "budget", "population", "corners", "benches", "guard"} - set(table))
+    if missing:
+        raise OptimiseError(f"{path}: [optimiser] misses {missing}")
+
+    if table["engine"] not in ENGINES:
+        raise OptimiseError(f"{path}: engine {table['engine']!r} is not one of {', '.join(ENGINES)}")
+    seed = _number(table["seed"], f"{path}: seed", int)
+    budget = _number(table["budget"], f"{path}: budget", int)
+    population = _number(table["population"], f"{path}: population", int)
+    if not 2 <= population <= budget:
+        raise OptimiseError(f"{path}: needs 2 <= population <= budget, not {population} and {budget}")
+
+    known = {corner.name: corner for corner in spec.corners(spec.load())}
+    corners = table["corners"]
+    if not isinstance(corners, list) or not corners or any(name not in known for name in corners):
+        raise OptimiseError(f"{path}: corners must list corners of the specification ({', '.join(known)})")
+    benches = table["benches"]
+    if not isinstance(benches, list) or not benches or any(name not in batch.PRINTED for name in benches):
+        raise OptimiseError(f"{path}: benches must list benches of the batch runner ({', '.join(batch.PRINTED)})")
+
+    # rows named from sign-off, or written out in the file for a case of its own
+    if ("rows" in table) == ("row" in table):
+        raise OptimiseError(f"{path}: give either rows (names of sign-off rows) or [[optimiser.row]] entries")
+    if "rows" in table:
+        signed = spec.rows()
+        names = table["rows"]
+        if not isinstance(names, list) or not names or any(name not in signed for name in names):
+            raise OptimiseError(f"{path}: rows must name rows of the sign-off configuration")
+        rows = tuple(signed[name] for name in names)
+    else:
+        rows = tuple(table["row"]) if isinstance(table["row"], list) else ()
+        if not rows:
+            raise OptimiseError(f"{path}: no [[optimiser.row]]")
+    for row in rows:
+        try:
+            worst.bounds(row)
+        except worst.WorstError as error:
+            raise OptimiseError(f"{path}: {error}") from None
+        bench = str(row.get("figure", "")).partition(".")[0]
+        if bench not in benches:
+            raise OptimiseError(f"{path}: row {row['name']} needs the bench {bench!r}, which is not listed")
+        if row.get("stretch"):
+            raise OptimiseError(f"{path}: row {row['name']} is a stretch row and binds nothing")
+
+    guards = table["guard"]
+    names = {row["name"] for row in rows}
+    if not isinstance(guards, dict) or set(guards) != names:
+        raise OptimiseError(f"{path}: [optimiser.guard] must give a guard band for exactly the rows {sorted(names)}")
+    for name, value in guards.items():
+        if _number(value, f"{path}: guard {name}") < 0:
+            raise OptimiseError(f"{path}: guard {name} is negative")
+    return Settings(table["engine"], seed, budget, population, tuple(corners), tuple(benches),
+                    table.get("cell", "linear_driver"), rows, dict(guards))
+
+
+def constraint(pick, row, guard):
+    """Normalised shortfall of a row's pick against its limit less the guard band; at most zero is met."""
+    if not math.isfinite(pick.margin):
+        return math.inf
+    return (guard - pick.margin) / worst.scale(row)
+
+
+def objective(trial):
+    """What the search minimises: the summed device and resistor footprint."""
+    return trial.area_um2
+
+
+def evaluate(space, settings, base, candidates, folder, workers=1, first_number=0):
+    """Trials of the candidates: area, then every bench at every corner through the batch runner."""
+    trials = []
+    for offset, candidate in enumerate(candidates):
+        trial = Trial(first_number + offset, candidate)
+        try:
+            point = search.apply(base, candidate)
+            trial.area_um2 = area.design_area(point, settings.cell)[0]
+        except (designs.DesignError, area.AreaError) as error:
+            trial.reason = f"design: {error}"
+        trials.append(trial)
+
+    runnable = [trial for trial in trials if not trial.reason]
+    corners = [spec.corner(name) for name in settings.corners]
+    if runnable:
+        outcomes = {bench: batch.run(bench, corners, base, space.keys, [trial.candidate for trial in runnable],
+                                     Path(folder), workers) for bench in settings.benches}
+        for index, trial in enumerate(runnable):
+            by_corner = {corner.name: {bench: outcomes[bench][corner.name][index] for bench in settings.benches}
+                         for corner in corners}
+            trial.picks = worst.worst_of_outcomes(settings.rows, by_corner, list(settings.corners))
+            trial.constraints = [constraint(trial.picks[row["name"]], row, settings.guards[row["name"]])
+                                 for row in settings.rows]
+            missed = [row["name"] for row, value in zip(settings.rows, trial.constraints) if value > 0]
+            if missed:
+                trial.reason = "missed " + ", ".join(missed)
+    for trial in trials:
+        if not trial.constraints:
+            trial.constraints = [math.inf] * len(settings.rows)
+    return trials
+
+
+@dataclass
+class Result:
+    trials: list
+    best: Trial = None
+    first_feasible: int = None
+    best_found: int = None
+
+    @property
+    def least_violating(self):
+        """The trial whose worst constraint is least, reported when no trial is feasible."""
+        return min(self.trials, key=lambda trial: (max(trial.constraints), trial.number)) if self.trials else None
+
+
+def summarise(trials):
+    """The best feasible trial (least objective, earlier on a tie) and the counts to the first and the best."""
+    result = Result(trials)
+    for count, trial in enumerate(trials, 1):
+        if not trial.feasible:
+            continue
+        if result.first_feasible is None:
+            result.first_feasible = count
+        if result.best is None or objective(trial) < objective(result.best):
+            result.best, result.best_found = trial, count
+    return result
+
+
+def grid(space, settings, folder, workers=1):
+    """Every point of the search space, evaluated in one batch."""
+    base = designs.load_design(space.design)
+    counts = [variable.count for variable in space.variables]
+    total = math.prod(counts)
+    if total > settings.budget * 100:
+        raise OptimiseError(f"the grid holds {total} points, too many to run exhaustively")
+    indices = numpy.stack(numpy.meshgrid(*[numpy.arange(count) for count in counts], indexing="ij"), -1).reshape(-1, len(counts))
+    candidates = [{variable.key: variable.value(int(step)) for variable, step in zip(space.variables, row)}
+                  for row in indices]
+    return summarise(evaluate(space, settings, base, candidates, folder, workers))
+
+
+def run(space, settings, folder, workers=1):
+    """The constrained genetic search, one population a batch, until the budget of evaluations is spent."""
+    from pymoo.algorithms.soo.nonconvex.ga import GA
+    from pymoo.core.problem import Problem
+    from pymoo.operators.crossover.sbx import SBX
+    from pymoo.operators.mutation.pm import PM
+    from pymoo.operators.repair.rounding import RoundingRepair
+    from pymoo.operators.sampling.rnd import IntegerRandomSampling
+    from pymoo.termination import get_termination
+
+    base = designs.load_design(space.design)
+    counts = numpy.array([variable.count for variable in space.variables])
+    problem = Problem(n_var=len(counts), n_obj=1, n_ieq_constr=len(settings.rows), xl=numpy.zeros(len(counts)),
+                      xu=counts - 1, vtype=int)
+    algorithm = GA(pop_size=settings.population, sampling=IntegerRandomSampling(),
+                   crossover=SBX(prob=0.9, eta=3.0, vtype=float, repair=RoundingRepair()),
+                   mutation=PM(eta=3.0, vtype=float, repair=RoundingRepair()), eliminate_duplicates=True)
+    algorithm.setup(problem, termination=get_termination("n_eval", settings.budget), seed=settings.seed, verbose=False)
+
+    trials, seen = [], {}
+    while algorithm.has_next() and len(trials) < settings.budget:
+        population = algorithm.ask()
+        steps = [tuple(int(step) for step in row) for row in population.get("X")]
+        fresh = [row for row in dict.fromkeys(steps) if row not in seen][:settings.budget - len(trials)]
+        candidates = [{variable.key: variable.value(step) for variable, step in zip(space.variables, row)}
+                      for row in fresh]
+        for row, trial in zip(fresh, evaluate(space, settings, base, candidates, Path(folder) / f"batch{len(trials)}",
+                                               workers, len(trials))):
+            seen[row] = trial
+            trials.append(trial)
+
+        # a candidate cut by the budget is given an infinite violation, so it is never taken as a result
+        values = [seen.get(row) for row in steps]
+        population.set("F", numpy.array([[objective(trial) if trial and math.isfinite(trial.area_um2) else math.inf]
+                                         for trial in values]),
+                       "G", numpy.array([trial.constraints if trial else [math.inf] * len(settings.rows)
+                                         for trial in values]))
+        algorithm.tell(infills=population)
+    return summarise(trials)
