@@ -5,10 +5,11 @@ from pathlib import Path
 
 import numpy
 
-from . import area, batch, design as designs, search, spec, worst
+from . import area, batch, design as designs, screen, search, spec, worst
 
 ENGINES = ("pymoo",)
-OPTIMISER_KEYS = {"engine", "seed", "budget", "population", "corners", "benches", "cell", "rows", "row", "guard"}
+OPTIMISER_KEYS = {"engine", "seed", "budget", "population", "corners", "benches", "cell", "rows", "row", "guard",
+                  "screen_margin_db", "budget_file"}
 
 
 class OptimiseError(ValueError):
@@ -26,6 +27,8 @@ class Settings:
     cell: str
     rows: tuple
     guards: dict
+    screen_margin_db: float = None
+    budget_file: str = ""
 
 
 @dataclass
@@ -116,8 +119,16 @@ def load_settings(path):
     for name, value in guards.items():
         if _number(value, f"{path}: guard {name}") < 0:
             raise OptimiseError(f"{path}: guard {name} is negative")
+    # the equation screen, for the whole chain only, drops a candidate that misses a gain row by more than its margin
+    margin = table.get("screen_margin_db")
+    if margin is not None:
+        if _number(margin, f"{path}: screen_margin_db") <= 0:
+            raise OptimiseError(f"{path}: screen_margin_db must be above zero")
+        if table.get("cell", "linear_driver") != "linear_driver" or not isinstance(table.get("budget_file"), str):
+            raise OptimiseError(f"{path}: the screen needs the cell linear_driver and a budget_file of the stages "
+                                "after the VGA")
     return Settings(table["engine"], seed, budget, population, tuple(corners), tuple(benches),
-                    table.get("cell", "linear_driver"), rows, dict(guards))
+                    table.get("cell", "linear_driver"), rows, dict(guards), margin, table.get("budget_file", ""))
 
 
 def constraint(pick, row, guard):
@@ -135,6 +146,8 @@ def objective(trial):
 def evaluate(space, settings, base, candidates, folder, workers=1, first_number=0):
     """Trials of the candidates: area, then every bench at every corner through the batch runner."""
     trials = []
+    corners = [spec.corner(name) for name in settings.corners]
+    budget_db = screen.load_budget(settings.budget_file) if settings.screen_margin_db is not None else None
     for offset, candidate in enumerate(candidates):
         trial = Trial(first_number + offset, candidate)
         try:
@@ -142,10 +155,14 @@ def evaluate(space, settings, base, candidates, folder, workers=1, first_number=
             trial.area_um2 = area.design_area(point, settings.cell)[0]
         except (designs.DesignError, area.AreaError) as error:
             trial.reason = f"design: {error}"
+        if not trial.reason and settings.screen_margin_db is not None:
+            _, rejections = screen.screen(screen.candidate_of_design(point), budget_db, settings.screen_margin_db,
+                                          corners)
+            if rejections:
+                trial.reason = "screen: " + "; ".join(rejections)
         trials.append(trial)
 
     runnable = [trial for trial in trials if not trial.reason]
-    corners = [spec.corner(name) for name in settings.corners]
     if runnable:
         outcomes = {bench: batch.run(bench, corners, base, space.keys, [trial.candidate for trial in runnable],
                                      Path(folder), workers) for bench in settings.benches}

@@ -163,3 +163,32 @@ def screen(candidate, budget_db, margin_db=1.0, corners=None):
             except ValueError as error:
                 values["hd3_bottom_note"] = f"not estimated: with {input_v * 1e3:.0f} mV peak on M1's gate {error}"
     return figures, rejections
+
+
+# M1's overdrive at tt from the M1B diode of the hand sizing, against which other replicas are scaled
+REFERENCE_OVERDRIVE_V = 0.15
+REFERENCE_M1B = {"m1b_units": 4, "m1b_finger_w_um": 2.83, "m1b_fingers": 1, "punit_w_um": 3}
+
+
+def candidate_of_design(design):
+    """The VGA half of a design point as a screen candidate, with currents from the bias cell's ratios.
+
+    The reference reaches the pmos diode through the iref mirror, and each DAC unit and each M1B unit
+    mirrors that diode by width. M1's overdrive scales with the square root of M1B's current over its
+    width, from 0.15 V at the hand sizing's M1B.
+    """
+    from .design import bias_point, vga_point
+    vga, bias = vga_point(design), bias_point(design)
+    diode_ua = bias["iref_ua"] * bias["nmirror_fingers"] / bias["nref_fingers"]
+    per_um_ua = diode_ua / (bias["punit_w_um"] * bias["pref_units"])
+    unit_ma = per_um_ua * bias["dac_unit_w_um"] * bias["replica_ratio"] / 1000
+
+    def m1b_density(point):
+        return point["m1b_units"] * point["punit_w_um"] / (point["m1b_finger_w_um"] * point["m1b_fingers"])
+
+    overdrive = REFERENCE_OVERDRIVE_V * math.sqrt(m1b_density(bias) / m1b_density(REFERENCE_M1B))
+    return VgaCandidate(current_top_ma=unit_ma * (bias["dac_base_units"] + 7),
+                        current_bottom_ma=unit_ma * bias["dac_base_units"],
+                        m1_w_um=vga["m1_finger_w_um"] * vga["m1_fingers"], m1_l_um=vga["m1_l_um"],
+                        m2_w_um=vga["m2_finger_w_um"] * vga["m2_fingers"], m2_l_um=vga["m2_l_um"],
+                        m1_overdrive_v=overdrive, load_squares=vga["load_l_um"] / vga["load_w_um"])
