@@ -1,9 +1,9 @@
 linear_driver chain bench, dc
 {% include "benches/harness.sp.j2" %}
 
-* The operating point is held to a relative tolerance of 1e-6 rather than the default 1e-3, so that the
+* The operating point is held to a relative tolerance of 1e-8 rather than the default 1e-3, so that the
 * figures repeat to 1e-6 whether the sizes are numbers or batch parameters.
-.option reltol=1e-6
+.option reltol=1e-8
 
 vsp sp 0 dc 0
 vsn sn 0 dc 0
