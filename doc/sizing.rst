@@ -49,7 +49,7 @@ where M1R carries that current at M1's own gate voltage. Each half then carries 
 replica current with M1 at the replica's drain voltage, so the code sets M1's depth in triode as
 a ratio of currents.
 
-M1's gate voltage comes from the diode M1B at four units, which puts M1 at 0.15 V of
+M1's gate voltage comes from the diode M1B at four units, which puts M1 at 0.2 V of
 overdrive at ``tt``. M4's gate comes from the diode M4B at four units, and the main driver's
 replica takes 47 units, 618 uA at ``tt`` against its design value of 612 uA. M1B and M4B are
 single narrow fingers, whose threshold differs from that of the wide fingers they mirror, so
@@ -64,23 +64,24 @@ about 1 pF, so the follower's output pole is one of the two poles that set the c
 bandwidth. The other is the VGA's output node, where the load resistance meets M2's drain,
 M3's gate and the load's own capacitance.
 
-- **VGA.** M1 is 118.2 um in 20 fingers at L = 0.13 um and M2 is 50 um. A narrower M2 keeps
-  the VGA node light, and at the top code its larger overdrive still leaves it saturated at
-  ``slow`` (0.37 V from drain to source against 0.23 V of saturation voltage on the schematic).
-  The load is 41 squares of ``rsil`` 1.5 um wide, for 1.84 mA at the top code at ``tt``. Its
-  drop is 0.53 V at ``tt``, more than the 0.44 V of the first review (R2), because M1 stays
-  shallower in triode than that review assumed and leaves M2 the headroom above. The
-  ``thd`` bench at ``slow`` must confirm that the 0.14 V left holds the VGA's swing.
+- **VGA.** M1 is 62.4 um in 20 fingers at L = 0.13 um and M2 is 75 um in 30 fingers. The load
+  is 40.5 squares of ``rsil`` 1.5 um wide, for 1.76 mA at the top code at ``tt``. Its drop is
+  0.50 V at ``tt``, more than the 0.44 V of the first review (R2), because M1 stays shallower in
+  triode than that review assumed. At the top code at ``slow`` M2 keeps 0.29 V from drain to
+  source against 0.21 V of saturation voltage on the schematic.
 - **Code range.** The top code carries 12/5 of the bottom code's current, and M1's drain
-  voltage rises faster than the current near the edge of triode. The gain spans 14 dB from
-  code 0 to code 7, so both ``gain_top`` and ``gain_bottom`` hold at every corner with the spread
-  of the ``rsil`` load over the corners.
+  voltage rises faster than the current near the edge of triode. The gain spans about 10 dB
+  from code 0 to code 7, so both ``gain_top`` and ``gain_bottom`` hold at every corner with the
+  spread of the ``rsil`` load over the corners. Near the top code the replica's cascode voltage
+  reaches 0.95 V and the DAC's ``sg13_lv_pmos`` sources lose headroom, so the top code carries
+  1.76 mA rather than the 1.9 mA that the DAC sets, and the least step between codes is 0.5 dB.
 - **Pre-driver.** The follower's gate is biased to ``vdd`` through ``rppd``, which leaves M4 the
-  most drain voltage. M3 is 96 um and M4 71 um at 2.36 mA a side at ``tt``. The follower loses
-  1.6 dB to its body effect and to the output conductances of M3 and M4.
+  most drain voltage. M3 is 60 um and M4 71 um at 2.31 mA a side at ``tt``. M3's gate-drain
+  overlap is the largest single capacitance on the VGA node, so M3 is no wider than the
+  follower's own bandwidth needs.
 - **Coupling.** The VGA's input capacitors are 40 x 40 um and the follower's 30 x 30 um. With
   the main driver's own, they put the lower -3 dB frequency at 5 to 8 MHz.
-- **Supply.** At the top code at ``fast`` the chain draws 23.8 mA, of which the two 50 ohm loads
+- **Supply.** At the top code at ``fast`` the chain draws 23.5 mA, of which the two 50 ohm loads
   take 13.3 mA. The pre-driver's current is the figure traded between ``supply`` and
   ``bandwidth``.
 
