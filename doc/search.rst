@@ -89,4 +89,61 @@ trial is feasible, the least violating one is reported as infeasible and the com
 Results
 -------
 
-Figures of the benchmark and of the chain's search go here with the runs that made them.
+``velum-sizer benchmark --count 40 --workers 2 --memory 200`` draws 40 candidates with seed 1,
+runs the short ``ac`` bench (10 points a decade) and the ``dc`` bench at all five corners once a
+point and once in batches, and compares the two sets of figures. The table is from one run on a
+clean clone of commit 4ba03b5, held to two cores with ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Once a point, 400 processes
+     - 190.6 s, 1.05 evaluations/s
+   * - In batches, 10 processes
+     - 139.9 s, 1.43 evaluations/s
+   * - Ratio of evaluation rates
+     - 1.36
+   * - Largest relative difference of the figures
+     - 1.4e-8
+   * - Resident size of one process over 200 candidates of ``dc`` at ``tt``
+     - 19708 kB after the first, 21564 kB after the last
+
+The ratio falls far short of 10. A fresh ngspice process with the kit's models starts in about
+0.3 s, and ``reset`` rebuilds the circuit in 0.1 to 0.2 s, because every instance of the kit's
+MOS subcircuit includes the kit's parameter library and is expanded again. Ten copies of the
+chain in one deck cost 0.14 s more each than one copy, so the expansion, not the model load,
+is the larger part of a start, and ``alterparam`` needs it for every candidate. The operating
+points with gmin stepping, which the ``rppd`` model needs at ``fast``, take most of the rest.
+On one corner (``tt``) the ratio was 1.10 for batches of 2, 1.46 for 10, 1.54 for 20 and 1.58
+for 40 candidates, from a script run on commit 4b0e926 that is not kept. The resident size grew
+by 1.9 MB over 200 candidates.
+
+``velum-sizer optimise --workers 2`` on commit 028c660, with the search file's seed 1 and budget
+of 300 evaluations, ended at a point feasible at every corner with its guard bands. The first
+feasible point came after 252 evaluations and the best after 279, and 4 of the 300 trials were
+feasible. That search started from the VGA as first sized, before the resizing for distortion.
+
+.. list-table:: The chain's search against the hand sizing it started from
+   :header-rows: 1
+
+   * - Point
+     - Summed area
+     - Least margin
+   * - Hand sizing of commit 028c660
+     - 9888 um2
+     -
+   * - Search, trial 278
+     - 9299 um2
+     - ``gain_top`` 0.79 dB at ``slow_lowres`` (guard 0.7 dB)
+
+The search judged ``ac`` and ``dc`` only. Its point has not been run through ``thd`` or
+``offset``, and it is not adopted into the design point.
+
+The grid-search acceptance (``test_grid_search_acceptance``) searches the main driver's finger
+width against its coupling capacitor's width, judged on the stage's own benches at ``tt`` and
+``slow_lowres`` with limits of the case's own, over a grid of 81 points. With seed 3 and 36
+evaluations the search reaches the grid's best, 2738.5 um2 (run of ``pytest -s`` on commit
+d99b55d). With seed 5 it stops at 3189 um2, 16 % over, a listed miss
+(``test_grid_search_with_seed_5``).

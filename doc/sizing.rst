@@ -90,7 +90,7 @@ Stage gains
 
 ``velum-sizer stages designs/linear_driver.toml --corners tt slow fast slow_lowres fast_highres``
 runs the project's ``chain_stages`` bench on the schematic. The table below is its output on
-commit b3a5df7, at the top code. Each figure is the gain at 100 MHz and, in
+commit 4b0e926, at the top code. Each figure is the gain at 100 MHz and, in
 parentheses, its fall at 3 GHz, in dB.
 
 .. list-table::
@@ -103,29 +103,29 @@ parentheses, its fall at 3 GHz, in dB.
      - ``slow_lowres``
      - ``fast_highres``
    * - Input coupling
-     - -0.77 (0.02)
-     - -0.68 (0.03)
-     - -0.88 (0.02)
-     - -0.67 (0.02)
-     - -0.89 (0.03)
+     - -0.40 (0.01)
+     - -0.36 (0.02)
+     - -0.45 (0.01)
+     - -0.35 (0.01)
+     - -0.46 (0.02)
    * - VGA
-     - 13.53 (-0.64)
-     - 14.60 (-1.27)
-     - 12.18 (-0.32)
-     - 12.73 (-0.65)
-     - 14.22 (-0.73)
+     - 12.39 (-0.72)
+     - 13.63 (-1.41)
+     - 11.17 (-0.39)
+     - 11.48 (-0.73)
+     - 13.42 (-0.83)
    * - Coupling to the follower
-     - -0.37 (-0.04)
-     - -0.33 (-0.04)
-     - -0.43 (-0.05)
-     - -0.33 (-0.04)
-     - -0.43 (-0.05)
+     - -0.25 (-0.04)
+     - -0.22 (-0.04)
+     - -0.29 (-0.04)
+     - -0.22 (-0.03)
+     - -0.29 (-0.04)
    * - Follower
-     - -1.59 (-0.79)
-     - -1.63 (-0.86)
-     - -1.54 (-0.73)
-     - -1.63 (-0.86)
-     - -1.54 (-0.73)
+     - -1.66 (-0.96)
+     - -1.72 (-1.06)
+     - -1.62 (-0.88)
+     - -1.72 (-1.06)
+     - -1.61 (-0.88)
    * - Main driver's coupling
      - -1.91 (0.04)
      - -1.63 (0.03)
@@ -139,16 +139,17 @@ parentheses, its fall at 3 GHz, in dB.
      - 7.66 (-0.16)
      - 9.08 (-0.16)
    * - Chain
-     - 17.37 (-1.57)
-     - 17.99 (-2.26)
-     - 16.17 (-1.19)
-     - 16.13 (-1.66)
-     - 18.21 (-1.60)
+     - 16.64 (-1.82)
+     - 17.36 (-2.61)
+     - 15.65 (-1.41)
+     - 15.22 (-1.93)
+     - 17.91 (-1.85)
 
 The VGA node dominates the fall at ``slow``, where ``rsil`` is highest. The corner screen
 (chapter Equations, section Corner screen) underestimates this VGA's top-code gain by 2.6 dB
-at ``tt`` and rejects the hand sizing at ``fast`` for ``gain_top``, a listed miss
-(``test_screen_accepts_the_hand_sizing``, strict xfail).
+at ``tt`` for the VGA as first sized (M1 at 0.15 V of overdrive, ``tests/cases/vga_hand_sizing.toml``)
+and rejects it at ``fast`` for ``gain_top``, a listed miss (``test_screen_accepts_the_hand_sizing``,
+strict xfail).
 
 Gain by code
 ------------
@@ -241,9 +242,10 @@ Distortion by stage
 without the ``thd`` bench's corrections, and takes the differential third harmonic at the
 chain's input and at the outputs of the VGA, the pre-driver and the main driver. The third
 harmonic is signed against the cube of the fundamental's phase, positive where a stage expands
-the peaks, so the shares of the stages add. The table gives code 0 at each corner from one run
-on commit eefffe4. The output lands at 0.45 to 0.46 V pp here, above the ``thd`` bench's window,
-so each figure is about 1.25 times what it is at 0.41 V.
+the peaks, so the shares of the stages add. The first table gives code 0 at each corner for the
+VGA as first sized (M1 at 0.15 V of overdrive), from one run on commit eefffe4. The output lands
+at 0.45 to 0.46 V pp there, above the ``thd`` bench's window, so each figure is about 1.25 times
+what it is at 0.41 V.
 
 .. list-table:: Third harmonic at code 0, share of each stage in percent
    :header-rows: 1
@@ -291,6 +293,63 @@ inside their lines, and the pre-driver's share has the opposite sign, so it canc
 rest. The VGA takes 4.8 times its line. Its third harmonic expands at code 0, where M1 carries
 the least current, and compresses at code 7 (-0.13 to -0.17 % at every corner in the same run),
 so the square-law picture of a compressing triode stage does not hold at the bottom code.
+
+At code 0 M1 sits deep in triode with the least current, so M2 is weak against M1's channel
+conductance and the gate swing is large against M1's overdrive. Over the designs tried, the
+product of code 0's THD and the square of its linear gain stayed nearly constant for a given M1
+overdrive and ratio of M1's conductance to M2's transconductance, and fell from about 5.7 to
+about 3.5 at ``fast`` when M1 went to 0.2 V of overdrive with narrower fingers (3.12 um) and M2
+to 30 fingers. The ``rsil`` spread keeps code 0's gain at ``fast`` about 2 dB below its worst
+corner for ``gain_bottom``, so a lower THD at ``fast`` costs margin on ``gain_bottom``. A wider M2
+costs about 0.6 GHz of bandwidth for each doubling, and M3 went from 16 to 10 fingers to win back
+the VGA node's bandwidth. The second table is the resized chain, from one run on commit 4b0e926,
+where the output lands at 0.42 to 0.43 V pp.
+
+.. list-table:: Third harmonic at code 0 after resizing, share of each stage in percent
+   :header-rows: 1
+
+   * - Corner
+     - In, mV pp
+     - VGA
+     - Pre-driver
+     - Main driver
+     - Output THD
+   * - ``tt``
+     - 247
+     - 1.432
+     - -0.158
+     - 0.100
+     - 1.389
+   * - ``slow``
+     - 229
+     - 1.252
+     - -0.148
+     - 0.077
+     - 1.197
+   * - ``fast``
+     - 280
+     - 1.739
+     - -0.180
+     - 0.099
+     - 1.667
+   * - ``slow_lowres``
+     - 282
+     - 1.639
+     - -0.193
+     - 0.113
+     - 1.582
+   * - ``fast_highres``
+     - 223
+     - 1.291
+     - -0.135
+     - 0.066
+     - 1.231
+
+The VGA still takes about twice its line of R4, and the row holds because the pre-driver's share
+cancels part of it and the output lands close to 0.41 V. More margin needs the VGA's gain to
+track the load, for example through an ``rsil`` resistor in series with the M1B diode, so that
+M1's overdrive follows the load's sheet resistance and the 2 dB spread of code 0's gain
+closes. That change is not simulated.
 
 The ``offset`` bench runs an operating point at each code for each of 40 mismatch samples at
 ``tt``. Sign-off's 3-sigma statistic takes one value a sample, so the bench prints the offset
