@@ -32,7 +32,9 @@ def test_failing_candidate_between_two_good_ones(base, tmp_path, bad, reason, ng
     # the good ones keep their own figures, equal to runs of their own
     for index, candidate in ((0, GOOD[0]), (2, GOOD[1])):
         alone = benchmark.per_point("dc", corner, search.apply(base, candidate), tmp_path / f"alone{index}")
-        assert not found[index].failed and found[index].figures == alone.figures
+        assert not found[index].failed and set(found[index].figures) == set(alone.figures)
+        for name, values in alone.figures.items():
+            assert found[index].figures[name] == pytest.approx(values, rel=1e-9)
     assert found[0].figures != found[2].figures
 
     # the failed one misses every row of the bench

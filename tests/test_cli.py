@@ -14,9 +14,9 @@ CORNERS = [corner.name for corner in spec.corners(spec.load())]
 
 
 def test_size_reports_each_figure_against_its_row(design, tmp_path, capsys, ngspice_present):
-    assert cli.main(["size", DESIGN, "--build", str(tmp_path)]) == 0
+    assert cli.main(["main-driver", DESIGN, "--build", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "Schematic of main_driver at tt" in lines[1]
+    assert "Schematic of main_driver at tt" in lines[0]
 
     # cap_cmim is 1.5 fF/um2 over its area, with a small perimeter term
     point = design["main_driver"]
@@ -33,7 +33,7 @@ def test_size_reports_each_figure_against_its_row(design, tmp_path, capsys, ngsp
 
 def test_missing_ngspice_gives_one_line(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
-    assert cli.main(["size", DESIGN, "--build", str(tmp_path)]) == 1
+    assert cli.main(["main-driver", DESIGN, "--build", str(tmp_path)]) == 1
     assert capsys.readouterr().err == "velum-sizer: ngspice is not installed\n"
 
 
@@ -74,7 +74,7 @@ def test_unwritable_build_folder_gives_one_line(tmp_path, capsys):
 def test_every_argument_has_help_and_every_command_lists_the_corners():
     parser = cli.build_parser()
     commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
-    assert set(commands.choices) == {"render", "size", "time-tran", "options", "chain-table", "stages", "thd-stages", "benchmark", "optimise"}
+    assert set(commands.choices) == {"render", "main-driver", "size", "time-tran", "options", "chain-table", "stages", "thd-stages", "benchmark"}
     for name, command in commands.choices.items():
         for action in command._actions:
             assert action.help, f"{name}: {action.dest} has no help"

@@ -146,18 +146,21 @@ def test_missing_search_file_fails(tmp_path):
 def test_design_maps_onto_the_screen_candidate(in_root):
     from velum import design, screen
     found = screen.candidate_of_design(design.load_design(ROOT / "designs" / "linear_driver.toml"))
-    # 5 and 12 units of 15.8 uA at tt, ten times over; the case file holds the schematic's 0.91 and 1.84 mA
+    # 5 and 12 units of 15.8 uA at tt, ten times over
     assert found.current_bottom_ma == pytest.approx(0.792, rel=1e-3)
     assert found.current_top_ma == pytest.approx(1.9, rel=1e-3)
-    assert (found.m1_w_um, found.m2_w_um, found.load_squares, found.m1_overdrive_v) == (118.2, 50, 41, 0.15)
+    assert (found.m1_w_um, found.m2_w_um, found.load_squares) == pytest.approx((62.4, 75, 40.5))
+    # M1B at 1.7 um against 2.83 um for 0.15 V
+    assert found.m1_overdrive_v == pytest.approx(0.15 * math.sqrt(2.83 / 1.7), rel=1e-9)
 
 
 def test_m1b_at_four_times_the_current_doubles_the_overdrive(in_root):
     from velum import design, screen
     point = design.load_design(ROOT / "designs" / "linear_driver.toml")
+    before = screen.candidate_of_design(point).m1_overdrive_v
     # four times the units on the same width
     point["bias"]["m1b_units"] = 4 * point["bias"]["m1b_units"]
-    assert screen.candidate_of_design(point).m1_overdrive_v == pytest.approx(0.3, rel=1e-3)
+    assert screen.candidate_of_design(point).m1_overdrive_v == pytest.approx(2 * before, rel=1e-9)
 
 
 def test_screen_drops_a_candidate_before_any_simulation(in_root, tmp_path, monkeypatch):
@@ -165,9 +168,7 @@ def test_screen_drops_a_candidate_before_any_simulation(in_root, tmp_path, monke
     settings = optimise.load_settings(ROOT / "designs" / "linear_driver.search.toml")
     base = __import__("velum.design", fromlist=["load_design"]).load_design(space.design)
     starved = {variable.key: base[variable.key.split(".")[0]][variable.key.split(".")[1]] for variable in space.variables}
-    starved["bias.dac_unit_w_um"] = 2.5
-    starved["bias.dac_base_units"] = 3
-    starved["vga.load_l_um"] = 40.0
+    starved.update({"bias.dac_unit_w_um": 2.5, "bias.dac_base_units": 3, "vga.load_l_um": 40.0, "vga.m2_fingers": 10})
 
     def no_simulation(*arguments, **keywords):
         raise AssertionError("a screened candidate reached the batch runner")
@@ -176,3 +177,13 @@ def test_screen_drops_a_candidate_before_any_simulation(in_root, tmp_path, monke
     found = optimise.evaluate(space, settings, base, [starved], tmp_path)[0]
     assert found.reason.startswith("screen: ") and "gain_top" in found.reason
     assert found.constraints == [math.inf] * len(settings.rows)
+
+
+def test_a_candidate_the_screen_cannot_place_is_left_to_simulation(in_root):
+    from velum import design, screen
+    # the hand sizing's top code asks more of M1 than the square law carries in triode
+    candidate = screen.candidate_of_design(design.load_design(ROOT / "designs" / "linear_driver.toml"))
+    budget_db = screen.load_budget(ROOT / "designs" / "linear_driver.budget.toml")
+    figures, rejections = screen.screen(candidate, budget_db, 3.0, strict=False)
+    assert rejections == [] and all(entry["note"].startswith("not estimated") for entry in figures.values())
+    assert screen.screen(candidate, budget_db, 3.0)[1]

@@ -229,3 +229,20 @@ def test_cascode_triode_gm_by_hand():
 def test_cascode_triode_gm_outside_triode_fails(vds1):
     with pytest.raises(ValueError):
         equations.cascode_triode_gm_s(0.1, 0.2, vds1, 0.02)
+
+
+def test_current_between_table_overdrives_by_hand():
+    overdrives = devices.sizing_overdrives_v("tt")
+    low, high = overdrives[0], overdrives[1]
+    # at a table point the table's own current, halfway the mean of the square roots, squared
+    assert screen.current_a_per_um("tt", low) == pytest.approx(devices.id_a_per_um("tt", low), rel=1e-12)
+    middle = (math.sqrt(devices.id_a_per_um("tt", low)) + math.sqrt(devices.id_a_per_um("tt", high))) / 2
+    assert screen.current_a_per_um("tt", (low + high) / 2) == pytest.approx(middle ** 2, rel=1e-12)
+    assert screen.overdrive_v("tt", middle ** 2) == pytest.approx((low + high) / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("side", [0, -1])
+def test_current_outside_the_table_is_refused(side):
+    overdrives = devices.sizing_overdrives_v("tt")
+    with pytest.raises(ValueError, match="outside"):
+        screen.current_a_per_um("tt", overdrives[side] + (-0.01 if side == 0 else 0.01))

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -25,12 +26,11 @@ SIZE_FIGURES = [
 ]
 
 
-def size(arguments):
+def main_driver_report(arguments):
     point = design.load_design(arguments.design)
     rows = spec.rows()
     result = stage.main_driver_check(point, spec.corner("tt"), Path(arguments.build) / "size" / "main_driver")
     result |= {"hand_db": equations.db(result["hand_gain"]), "sim_db": equations.db(result["sim_gain"])}
-    print("The search is not built yet, so this reports the hand-sized main driver.")
     print(f"Schematic of main_driver at tt, from {arguments.design}:")
     for label, key, unit, form, row in SIZE_FIGURES:
         if row is None:
@@ -135,15 +135,35 @@ def benchmark_batches(arguments):
               f"({used['failed']} failed)")
 
 
-def optimise_search(arguments):
+def progress_line(trials, settings):
+    feasible = [trial for trial in trials if trial.feasible]
+    best = min((optimise.objective(trial) for trial in feasible), default=None)
+    best_text = f"{best:.0f} um2" if best is not None else "none yet"
+    filled = round(30 * len(trials) / settings.budget)
+    line = (f"[{'#' * filled}{'.' * (30 - filled)}] {len(trials)}/{settings.budget} evaluations, "
+            f"{len(feasible)} feasible, best {best_text}")
+    if sys.stderr.isatty():
+        print(f"\r{line}", end="", file=sys.stderr, flush=True)
+    else:
+        print(line, file=sys.stderr, flush=True)
+
+
+def size_search(arguments):
     space = search.load(arguments.search)
     settings = optimise.load_settings(arguments.search)
+    if arguments.engine:
+        settings = dataclasses.replace(settings, engine=arguments.engine)
     base = design.load_design(space.design)
     hand_um2 = area.design_area(base, settings.cell)[0]
-    result = optimise.run(space, settings, Path(arguments.build) / "optimise", arguments.workers)
+    folder = Path(arguments.build) / "size"
+    journal_path = Path(arguments.journal) if arguments.journal else folder / f"journal-{settings.engine}.jsonl"
+    result = optimise.run(space, settings, folder / "runs", arguments.workers, journal_path, progress_line)
+    if sys.stderr.isatty():
+        print(file=sys.stderr)
+
     feasible = sum(1 for trial in result.trials if trial.feasible)
-    print(f"optimise: {len(result.trials)} evaluations (budget {settings.budget}, seed {settings.seed}) at "
-          f"{len(settings.corners)} corners, {feasible} feasible")
+    print(f"size: {len(result.trials)} evaluations (budget {settings.budget}, seed {settings.seed}, {settings.engine}) "
+          f"at {len(settings.corners)} corners, {feasible} feasible; journal {journal_path}")
     print(f"  hand sizing ({space.design}): {hand_um2:.0f} um2")
     chosen = result.best or result.least_violating
     if result.best:
@@ -156,7 +176,7 @@ def optimise_search(arguments):
     for row in settings.rows:
         pick = chosen.picks.get(row["name"])
         if pick:
-            print(f"    {row['name']:12s} {pick.value:9.4g} {row.get('unit', ''):4s} at {pick.corner}, code {pick.code}, "
+            print(f"    {row['name']:16s} {pick.value:9.4g} {row.get('unit', ''):4s} at {pick.corner}, code {pick.code}, "
                   f"margin {pick.margin:.3g} (guard {settings.guards[row['name']]:g})")
     if not result.best:
         raise optimise.OptimiseError("the search ended with no feasible point")
@@ -175,11 +195,11 @@ def build_parser():
                          help="folder that receives netlist/ and benches/ (default: build)")
     command.set_defaults(run=render)
 
-    command = commands.add_parser("size", help="size the chain (for now, report the hand-sized main driver at tt)",
+    command = commands.add_parser("main-driver", help="report the hand-sized main driver at tt against its rows",
                                   epilog=epilog)
     command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
     command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
-    command.set_defaults(run=size)
+    command.set_defaults(run=main_driver_report)
 
     command = commands.add_parser("time-tran", help="time one stage transient, schematic against extracted, and one thd transient of the chain",
                                   epilog=epilog)
@@ -239,14 +259,17 @@ def build_parser():
     command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=benchmark_batches)
 
-    command = commands.add_parser("optimise", help="search the smallest area that meets every row of the search file",
+    command = commands.add_parser("size", help="search the smallest area that meets every row of the search file",
                                   epilog=epilog)
     command.add_argument("search", nargs="?", default="designs/linear_driver.search.toml",
                          help="search file with its [optimiser] table (default: designs/linear_driver.search.toml)")
+    command.add_argument("--engine", choices=optimise.ENGINES, help="engine in place of the search file's own")
+    command.add_argument("--journal", help="journal of trials, read first and appended to "
+                                           "(default: BUILD/size/journal-ENGINE.jsonl)")
     command.add_argument("--workers", type=int, default=1,
                          help="ngspice processes at once, at most the cores this process may use (default: 1)")
-    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
-    command.set_defaults(run=optimise_search)
+    command.add_argument("--build", default="build", help="folder for the ngspice runs and the results (default: build)")
+    command.set_defaults(run=size_search)
     return parser
 
 

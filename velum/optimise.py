@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy
 
-from . import area, batch, design as designs, screen, search, spec, worst
+from . import area, batch, design as designs, journal, screen, search, spec, worst
 
-ENGINES = ("pymoo",)
+ENGINES = ("pymoo", "optuna")
 OPTIMISER_KEYS = {"engine", "seed", "budget", "population", "corners", "benches", "cell", "rows", "row", "guard",
                   "screen_margin_db", "budget_file"}
 
@@ -157,7 +157,7 @@ def evaluate(space, settings, base, candidates, folder, workers=1, first_number=
             trial.reason = f"design: {error}"
         if not trial.reason and settings.screen_margin_db is not None:
             _, rejections = screen.screen(screen.candidate_of_design(point), budget_db, settings.screen_margin_db,
-                                          corners)
+                                          corners, strict=False)
             if rejections:
                 trial.reason = "screen: " + "; ".join(rejections)
         trials.append(trial)
@@ -220,8 +220,45 @@ def grid(space, settings, folder, workers=1):
     return summarise(evaluate(space, settings, base, candidates, folder, workers))
 
 
-def run(space, settings, folder, workers=1):
-    """The constrained genetic search, one population a batch, until the budget of evaluations is spent."""
+def run(space, settings, folder, workers=1, journal_path=None, progress=None):
+    """The search with the engine of the settings, one batch of candidates at a time, until the budget of
+    evaluations is spent.
+
+    With a journal, every trial is appended to it as soon as its batch ends, and a journal left by the same
+    search is read first: its trials are taken as they stand and never run again.
+    """
+    base = designs.load_design(space.design)
+    done = journal.start(journal_path, space.path, settings.engine, settings.seed) if journal_path else []
+    known = dict(done)
+    trials = [trial for _, trial in done]
+
+    def evaluate_steps(rows):
+        """Trials of the rows, running only those not known yet, within the budget."""
+        fresh = [row for row in dict.fromkeys(rows) if row not in known][:settings.budget - len(trials)]
+        if fresh:
+            candidates = [{variable.key: variable.value(step) for variable, step in zip(space.variables, row)}
+                          for row in fresh]
+            found = evaluate(space, settings, base, candidates, Path(folder) / f"batch{len(trials)}", workers,
+                             len(trials))
+            for row, trial in zip(fresh, found):
+                if journal_path:
+                    journal.append(journal_path, journal.trial_record(trial, row))
+                known[row] = trial
+                trials.append(trial)
+            if progress:
+                progress(trials, settings)
+        return [known.get(row) for row in rows]
+
+    if progress and trials:
+        progress(trials, settings)
+    engines = {"pymoo": _run_pymoo, "optuna": _run_optuna}
+    engines[settings.engine](space, settings, evaluate_steps, trials, journal_path)
+    return summarise(trials)
+
+
+def _run_pymoo(space, settings, evaluate_steps, trials, journal_path):
+    """pymoo's genetic algorithm on the variables' steps; a journal is replayed by asking the same populations
+    again, since the algorithm is deterministic for its seed and the results it is told."""
     from pymoo.algorithms.soo.nonconvex.ga import GA
     from pymoo.core.problem import Problem
     from pymoo.operators.crossover.sbx import SBX
@@ -230,7 +267,6 @@ def run(space, settings, folder, workers=1):
     from pymoo.operators.sampling.rnd import IntegerRandomSampling
     from pymoo.termination import get_termination
 
-    base = designs.load_design(space.design)
     counts = numpy.array([variable.count for variable in space.variables])
     problem = Problem(n_var=len(counts), n_obj=1, n_ieq_constr=len(settings.rows), xl=numpy.zeros(len(counts)),
                       xu=counts - 1, vtype=int)
@@ -239,23 +275,79 @@ def run(space, settings, folder, workers=1):
                    mutation=PM(eta=3.0, vtype=float, repair=RoundingRepair()), eliminate_duplicates=True)
     algorithm.setup(problem, termination=get_termination("n_eval", settings.budget), seed=settings.seed, verbose=False)
 
-    trials, seen = [], {}
     while algorithm.has_next() and len(trials) < settings.budget:
         population = algorithm.ask()
-        steps = [tuple(int(step) for step in row) for row in population.get("X")]
-        fresh = [row for row in dict.fromkeys(steps) if row not in seen][:settings.budget - len(trials)]
-        candidates = [{variable.key: variable.value(step) for variable, step in zip(space.variables, row)}
-                      for row in fresh]
-        for row, trial in zip(fresh, evaluate(space, settings, base, candidates, Path(folder) / f"batch{len(trials)}",
-                                               workers, len(trials))):
-            seen[row] = trial
-            trials.append(trial)
+        rows = [tuple(int(step) for step in row) for row in population.get("X")]
+        values = evaluate_steps(rows)
 
         # a candidate cut by the budget is given an infinite violation, so it is never taken as a result
-        values = [seen.get(row) for row in steps]
         population.set("F", numpy.array([[objective(trial) if trial and math.isfinite(trial.area_um2) else math.inf]
                                          for trial in values]),
                        "G", numpy.array([trial.constraints if trial else [math.inf] * len(settings.rows)
                                          for trial in values]))
         algorithm.tell(infills=population)
-    return summarise(trials)
+
+
+# Optuna's constraints must be finite, so a missing row stands at this violation
+OPTUNA_MISS = 1e9
+
+
+def _run_optuna(space, settings, evaluate_steps, trials, journal_path):
+    """Optuna's TPE sampler with constraints, asked and told in batches of the population size. The study is kept
+    in Optuna's journal storage beside the project's journal, so the sampler resumes with what it was told."""
+    import optuna
+    from optuna.storages import JournalStorage
+    from optuna.storages.journal import JournalFileBackend
+    from optuna.trial import TrialState
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    sampler = optuna.samplers.TPESampler(seed=settings.seed)
+    if journal_path:
+        study_path = Path(f"{journal_path}.optuna")
+        check_optuna_journal(study_path)
+        storage = JournalStorage(JournalFileBackend(str(study_path)))
+    else:
+        storage = None
+    study = optuna.create_study(study_name="velum", storage=storage, load_if_exists=True, direction="minimize",
+                                sampler=sampler)
+    digest = journal.search_digest(space.path)
+    if study.user_attrs.get("sha256", digest) != digest:
+        raise journal.JournalError(f"{study_path}: written by another search; move it aside to start afresh")
+    study.set_user_attr("sha256", digest)
+
+    # trials asked but never told before a stop are closed, and their candidates come back through the cache
+    for stale in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
+        study.tell(stale.number, state=TrialState.FAIL)
+
+    asked = 0
+    while len(trials) < settings.budget and asked < 20 * settings.budget:
+        batch = [study.ask() for _ in range(settings.population)]
+        asked += len(batch)
+        rows = [tuple(trial.suggest_int(variable.key, 0, variable.count - 1) for variable in space.variables)
+                for trial in batch]
+        values = evaluate_steps(rows)
+        for trial, value in zip(batch, values):
+            if value is None or not math.isfinite(value.area_um2):
+                study.tell(trial, state=TrialState.FAIL)
+                continue
+            for row, constraint in zip(settings.rows, value.constraints):
+                trial.set_constraint(row["name"], min(constraint, OPTUNA_MISS))
+            study.tell(trial, objective(value))
+
+
+def check_optuna_journal(path):
+    """Refuses an Optuna journal with a line that is not a JSON operation, which Optuna might skip or misread."""
+    import json
+    if not path.exists():
+        return
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise journal.JournalError(f"{path}: cannot be read ({error})") from None
+    for number, line in enumerate(lines, 1):
+        try:
+            record = json.loads(line)
+        except json.JSONDecodeError:
+            record = None
+        if not isinstance(record, dict) or "op_code" not in record:
+            raise journal.JournalError(f"{path}, line {number}: not an Optuna journal operation")

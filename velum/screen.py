@@ -71,6 +71,19 @@ def overdrive_v(corner, current_a_per_um):
                      f"({overdrives[0]:g} to {overdrives[-1]:g} V)")
 
 
+def current_a_per_um(corner, overdrive):
+    """Current per um of sg13_lv_nmos at L = 0.13 um at an overdrive, the square root of the table's currents
+    interpolated linearly between its overdrives, as overdrive_v does the other way; outside the table is refused."""
+    overdrives = devices.sizing_overdrives_v(corner)
+    for index in range(len(overdrives) - 1):
+        low, high = overdrives[index], overdrives[index + 1]
+        if low <= overdrive <= high:
+            roots = [math.sqrt(devices.id_a_per_um(corner, value)) for value in (low, high)]
+            return (roots[0] + (overdrive - low) / (high - low) * (roots[1] - roots[0])) ** 2
+    raise ValueError(f"an overdrive of {overdrive:g} V is outside the device table's overdrives "
+                     f"({overdrives[0]:g} to {overdrives[-1]:g} V)")
+
+
 def vga_at(candidate, corner, code_current_ma):
     """Gain, M1's drain voltage and the stack's headroom of one half at one corner and one code.
 
@@ -83,7 +96,7 @@ def vga_at(candidate, corner, code_current_ma):
     """
     if candidate.m1_l_um != 0.13 or candidate.m2_l_um != 0.13:
         raise ValueError("the screen's device table holds sg13_lv_nmos at L = 0.13 um only")
-    measured1 = devices.id_a_per_um("tt", candidate.m1_overdrive_v) * candidate.m1_w_um
+    measured1 = current_a_per_um("tt", candidate.m1_overdrive_v) * candidate.m1_w_um
     overdrive1 = overdrive_v(corner.name, measured1 / candidate.m1_w_um)
     conductance = devices.gds_per_a(NMOS, corner.name, candidate.m1_l_um)
     edge1 = measured1 / (1 + conductance * (devices.MEASURED_VDS_V - overdrive1))
@@ -115,7 +128,7 @@ def hd3_percent(point, amplitude_v):
         vt2_v=0.0)
 
 
-def screen(candidate, budget_db, margin_db=1.0, corners=None):
+def screen(candidate, budget_db, margin_db=1.0, corners=None, strict=True):
     """The candidate at every corner and at codes 0 and 7, with the reason for each rejection.
 
     A gain row is missed here only by more than margin_db, since the screen drops candidates that
@@ -123,7 +136,8 @@ def screen(candidate, budget_db, margin_db=1.0, corners=None):
     thd_swing row's swing at the chain's output, 0.1 V peak on each side for 0.4 V pp differential. The
     estimate is reported but rejects nothing, since the triode model overestimates HD3 several times at
     the VGA's overdrive; only an input peak that turns M1 off for part of each period is a rejection.
-    Where the model cannot estimate HD3, the figure is None and hd3_bottom_note says why.
+    Where the model cannot estimate HD3, the figure is None and hd3_bottom_note says why. A corner where
+    the models cannot place the candidate at all is a rejection, or with strict off a note under that corner.
     """
     rows = spec.rows()
     top_min, bottom_max = rows["gain_top"]["min"], rows["gain_bottom"]["max"]
@@ -135,7 +149,11 @@ def screen(candidate, budget_db, margin_db=1.0, corners=None):
             top = vga_at(candidate, corner, candidate.current_top_ma)
             bottom = vga_at(candidate, corner, candidate.current_bottom_ma)
         except ValueError as error:
-            rejections.append(f"{corner.name}: {error}")
+            # outside the models' range; with strict off this is a note and leaves the candidate to simulation
+            if strict:
+                rejections.append(f"{corner.name}: {error}")
+            else:
+                figures[corner.name] = {"note": f"not estimated: {error}"}
             continue
         gain_top = top["gain_db"] + budget_db[corner.name]
         gain_bottom = bottom["gain_db"] + budget_db[corner.name]
