@@ -31,8 +31,10 @@ test: build
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 	$(BIN)/velum-sizer time-tran $(DESIGN)
 
+# the search writes its report into doc/ and leaves the design point as committed
+WORKERS ?= 2
 size: $(BIN)/.installed
-	$(BIN)/velum-sizer size $(DESIGN)
+	$(BIN)/velum-sizer size designs/linear_driver.search.toml --workers $(WORKERS) --report doc
 
 clean:
 	rm -rf build

@@ -109,8 +109,9 @@ each case by hand or with small device models.
      - medium
      - Each row gets a guard band in the search file, reset after each extraction from the
        schematic-to-extracted differences, and the design is sized once more.
-     - The hand sizing's margins on the schematic are in the chapter Chain sizing. The search's
-       guard bands are not built yet, and ``velum:optimiser:report`` is pending.
+     - The hand sizing's margins on the schematic are in the chapter Hand sizing. The search
+       file holds a guard band for each row of the search (chapter Search). They are first
+       estimates, since no layout of the chain exists yet to measure the extraction's cost.
    * - R10
      - The batch runner can hand a failed candidate the previous candidate's vectors, and a
        minimum over values with NaN depends on their order.

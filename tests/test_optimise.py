@@ -187,3 +187,94 @@ def test_a_candidate_the_screen_cannot_place_is_left_to_simulation(in_root):
     figures, rejections = screen.screen(candidate, budget_db, 3.0, strict=False)
     assert rejections == [] and all(entry["note"].startswith("not estimated") for entry in figures.values())
     assert screen.screen(candidate, budget_db, 3.0)[1]
+
+
+# engines, journals and resuming
+def test_both_engines_reach_a_feasible_point_on_the_grid_case(tmp_path, in_root, ngspice_present):
+    space = search.load(GRID_CASE)
+    found = {}
+    for engine in optimise.ENGINES:
+        settings = dataclasses.replace(optimise.load_settings(GRID_CASE), engine=engine)
+        result = optimise.run(space, settings, tmp_path / engine, min(2, batch.usable_cores()))
+        assert result.best is not None, engine
+        found[engine] = result
+        print(f"{engine}: best area {result.best.area_um2:.1f} um2 after {len(result.trials)} evaluations, first "
+              f"feasible at {result.first_feasible}, best at {result.best_found}")
+
+
+def journal_lines(path):
+    return path.read_text().splitlines()
+
+
+def test_a_killed_search_resumes_with_nothing_lost_or_run_twice(tmp_path, in_root, ngspice_present):
+    import os
+    import signal
+    import subprocess
+    import sys
+    import time
+    from velum import journal
+    killed = tmp_path / "killed.jsonl"
+    command = [sys.executable, "-m", "velum.cli", "size", str(GRID_CASE), "--journal", str(killed),
+               "--build", str(tmp_path / "build"), "--workers", "1"]
+    process = subprocess.Popen(command, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, start_new_session=True)
+
+    # stop it once the first batch is in the journal, while the second one runs
+    for _ in range(6000):
+        if killed.exists() and len(journal_lines(killed)) > 1 or process.poll() is not None:
+            break
+        time.sleep(0.01)
+    os.killpg(process.pid, signal.SIGKILL)
+    process.wait()
+    before = journal_lines(killed)
+    assert 1 < len(before) < 37, "the search was not stopped partway"
+
+    assert subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL).returncode == 0
+    after = journal_lines(killed)
+    print(f"trials in the journal: {len(before) - 1} when stopped, {len(after) - 1} after resuming")
+    assert after[:len(before)] == before
+    records = journal.read(killed)
+    assert [trial.number for _, trial in records] == list(range(36))
+    assert len({steps for steps, _ in records}) == 36
+
+    # the same trials as a search that was never stopped
+    whole = tmp_path / "whole.jsonl"
+    optimise.run(search.load(GRID_CASE), optimise.load_settings(GRID_CASE), tmp_path / "whole", 1, whole)
+    assert journal_lines(whole) == after
+
+
+def test_a_garbled_journal_is_refused_and_left_untouched(tmp_path, in_root):
+    from velum import journal
+    space, settings = search.load(GRID_CASE), optimise.load_settings(GRID_CASE)
+    path = tmp_path / "journal.jsonl"
+    journal.start(path, GRID_CASE, settings.engine, settings.seed)
+    path.write_text(path.read_text() + '{"number": 0, "steps": [1, 2], "candid\n')
+    text = path.read_text()
+    with pytest.raises(journal.JournalError, match="line 2: not a trial record"):
+        optimise.run(space, settings, tmp_path / "runs", 1, path)
+    assert path.read_text() == text
+
+
+def test_a_journal_of_another_search_is_refused_and_left_untouched(tmp_path, in_root):
+    from velum import journal
+    space, settings = search.load(GRID_CASE), optimise.load_settings(GRID_CASE)
+    other = tmp_path / "other.toml"
+    other.write_text(GRID_CASE.read_text().replace("seed = 3", "seed = 4"))
+    path = tmp_path / "journal.jsonl"
+    journal.start(path, other, settings.engine, settings.seed)
+    text = path.read_text()
+    with pytest.raises(journal.JournalError, match="another search"):
+        optimise.run(space, settings, tmp_path / "runs", 1, path)
+    assert path.read_text() == text
+
+
+def test_a_garbled_optuna_journal_is_refused_and_left_untouched(tmp_path, in_root):
+    from velum import journal
+    space = search.load(GRID_CASE)
+    settings = dataclasses.replace(optimise.load_settings(GRID_CASE), engine="optuna")
+    path = tmp_path / "journal.jsonl"
+    journal.start(path, GRID_CASE, settings.engine, settings.seed)
+    study = tmp_path / "journal.jsonl.optuna"
+    study.write_text('{"op_code": 0, "worker_id": "x"}\nnot json\n')
+    with pytest.raises(journal.JournalError, match="line 2: not an Optuna journal operation"):
+        optimise.run(space, settings, tmp_path / "runs", 1, path)
+    assert study.read_text() == '{"op_code": 0, "worker_id": "x"}\nnot json\n'

@@ -1,10 +1,12 @@
 import argparse
 import dataclasses
 import os
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from . import area, batch, benchmark, chain, design, equations, measure, netlist, ngspice, optimise, options, search, spec, stage, worst
+from . import area, batch, benchmark, chain, design, equations, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
 
 
 def render(arguments):
@@ -178,8 +180,45 @@ def size_search(arguments):
         if pick:
             print(f"    {row['name']:16s} {pick.value:9.4g} {row.get('unit', ''):4s} at {pick.corner}, code {pick.code}, "
                   f"margin {pick.margin:.3g} (guard {settings.guards[row['name']]:g})")
+    # results beside the journal, and the report as a chapter of the manual when asked for
+    label = arguments.label or f"``velum-sizer size {arguments.search}`` on {source_revision()}"
+    outputs = [(folder, "report.rst", "trials.csv", "search.png")]
+    if arguments.report:
+        outputs.append((Path(arguments.report), "sizing.rst", "search_trials.csv", "search.png"))
+    for where, rst_name, csv_name, png_name in outputs:
+        where.mkdir(parents=True, exist_ok=True)
+        report.write_csv(result.trials, settings, where / csv_name)
+        report.plot(where / csv_name, where / png_name, settings)
+        report.write_rst(result, settings, arguments.search, label, where / rst_name, csv_name, png_name)
+    (folder / "best.toml").write_text(report.best_point_toml(chosen.candidate, arguments.search))
+    print(f"  wrote {folder / 'best.toml'}, {folder / 'trials.csv'}, {folder / 'search.png'} and {folder / 'report.rst'}"
+          + (f", and the report into {arguments.report}" if arguments.report else ""))
     if not result.best:
         raise optimise.OptimiseError("the search ended with no feasible point")
+
+
+def source_revision():
+    """The commit of the working tree, marked when files differ from it, or 'an unversioned tree'."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "an unversioned tree"
+    return f"commit {commit.stdout.strip()}" + (" with uncommitted changes" if status.stdout.strip() else "")
+
+
+def adopt_point(arguments):
+    try:
+        table = tomllib.loads(Path(arguments.point).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise report.ReportError(f"{arguments.point}: {error}") from None
+    candidate = {f"{name}.{key}": value for name, values in table.items() if isinstance(values, dict)
+                 for key, value in values.items()}
+    if not candidate:
+        raise report.ReportError(f"{arguments.point}: no table of the design point")
+    report.adopt(arguments.design, candidate)
+    print(f"adopted {len(candidate)} values of {arguments.point} into {arguments.design}")
 
 
 def build_parser():
@@ -269,7 +308,16 @@ def build_parser():
     command.add_argument("--workers", type=int, default=1,
                          help="ngspice processes at once, at most the cores this process may use (default: 1)")
     command.add_argument("--build", default="build", help="folder for the ngspice runs and the results (default: build)")
+    command.add_argument("--report", help="also write the report, its CSV and its plot into this folder, "
+                                          "as sizing.rst, search_trials.csv and search.png (for example doc)")
+    command.add_argument("--label", help="the run named in the report (default: the command and the commit)")
     command.set_defaults(run=size_search)
+
+    command = commands.add_parser("adopt", help="copy a point of the search into the design point", epilog=epilog)
+    command.add_argument("point", help="TOML of the point by table, such as build/size/best.toml")
+    command.add_argument("--design", default="designs/linear_driver.toml",
+                         help="design point to change (default: designs/linear_driver.toml)")
+    command.set_defaults(run=adopt_point)
     return parser
 
 
@@ -284,7 +332,7 @@ def main(argv=None):
         arguments.run(arguments)
     except (design.DesignError, spec.SpecError, ngspice.SimulationError, chain.ChainError,
             measure.MeasureError, batch.BatchError, search.SearchError, optimise.OptimiseError, area.AreaError,
-            worst.WorstError) as error:
+            worst.WorstError, report.ReportError, journal.JournalError) as error:
         print(f"velum-sizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -1,5 +1,5 @@
-Chain sizing
-============
+Hand sizing
+===========
 
 ``linear_driver`` is two identical halves of three AC-coupled stages and one shared bias cell.
 Each half is a triode-biased cascoded VGA (M1 under the cascode M2, into an ``rsil`` load), a

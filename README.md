@@ -10,7 +10,9 @@ The main driver is built through layout, extraction and sign-off, and is describ
 manual's chapter Main driver (`doc/main_driver.rst`). The rest of the chain (VGA, pre-driver,
 bias with the gain-code DAC, and the top cell `linear_driver`) is built as a hand-sized
 schematic, which sign-off holds to each row until it has a layout; its sizing and margins are
-in the chapter Chain sizing (`doc/sizing.rst`). The hand models, the device table and the
+in the chapter Hand sizing (`doc/hand_sizing.rst`). The search of the whole chain, its batch
+runner and its benchmark are in the chapter Search (`doc/search.rst`), and the report of the
+last `make size` is the chapter Search report (`doc/sizing.rst`, generated). The hand models, the device table and the
 corner screen of the VGA are in the chapter Equation layer (`doc/equations.rst`), and the
 design review's findings with what covers each are in `doc/design_review.rst`. Every item
 not built or not met yet is listed in `signoff/pending`, which `make test` prints, and every
@@ -20,7 +22,9 @@ failing test case is a strict xfail that pytest lists with its reason.
 
 | Command | Does |
 |---|---|
-| `make size` | installs the Python packages into `.venv`, then reports the hand-sized main driver at `tt` from `designs/linear_driver.toml`, each figure against its row, until the search is built |
+| `make size` | installs the Python packages into `.venv`, then searches `designs/linear_driver.search.toml` with a progress line (evaluations, feasible trials, best area), writes the best point, the journal, the CSV of every trial and the report to `build/size/`, and the report, CSV and plot into `doc/`; a killed run resumes from its journal, and `designs/linear_driver.toml` is left as committed |
+| `.venv/bin/velum-sizer adopt build/size/best.toml` | copies the best point into `designs/linear_driver.toml`, changing only its own lines |
+| `.venv/bin/velum-sizer main-driver designs/linear_driver.toml` | reports the hand-sized main driver at `tt`, each figure against its row |
 | `make test` | installs, renders every netlist and bench, draws every layout, runs pytest, runs `signoff run signoff/linear_driver.toml` and prints `signoff/pending` |
 | `make build` | renders `build/netlist/*.spice` and `build/benches/*.sp` and draws `build/gds/*.gds` |
 | `.venv/bin/velum-sizer options designs/main_driver.options.toml --samples 200` | compares what-if variants of the main driver on its schematic |
