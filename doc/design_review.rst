@@ -39,7 +39,10 @@ each case by hand or with small device models.
        the screen checks the stack's headroom at every corner. The loads stay ``rsil``.
      - ``test_headroom_rejects_the_earlier_point_at_slow``,
        ``test_headroom_accepts_the_planned_drop`` and, against an operating point at ``slow``,
-       ``test_headroom_against_ngspice_at_slow``. ``gain_top`` and ``thd`` are pending.
+       ``test_headroom_against_ngspice_at_slow``. The hand sizing's drop is 0.50 V at ``tt``,
+       above the plan's 0.44 V, and M2 keeps 0.29 V from drain to source against 0.21 V of
+       saturation voltage at ``slow`` on the schematic. ``gain_top`` and ``thd`` are met on the
+       schematic at ``slow`` and stay pending until the chain has a layout.
    * - R3
      - The bottom-code spread from an absolute control voltage. M1's drain voltage is a small
        difference of two gate voltages, so the bottom-code gain moves by 7 to 13 dB over the
@@ -63,9 +66,12 @@ each case by hand or with small device models.
      - The triode model against ngspice (``tests/test_equations_distortion.py``). In the kit
        a deeper triode lowers HD3 only a little, and at a low gate voltage the model
        overestimates it (a listed miss). At the VGA's planned overdrive the screen's estimate
-       is 7 times high (``test_bottom_hd3_against_ngspice``, a listed miss), so the VGA's split
-       must be checked in simulation.
-       ``thd`` is pending.
+       is 7 times high (``test_bottom_hd3_against_ngspice``, a listed miss), so the split was
+       checked in simulation with ``velum-sizer thd-stages`` (chapter Hand sizing, section
+       Distortion by stage). The VGA took 4.8 times its line at first and about twice it after
+       resizing, while the pre-driver's share has the opposite sign. ``thd`` is met on the
+       schematic (1.57 % at ``fast``, CI run of commit 81b01e4), and
+       ``linear_driver:spec:thd`` stays pending until the chain has a layout.
    * - R5
      - The THD level search. One proportional correction of the input level always lands just
        under 0.4 V of swing, so ``thd_swing`` fails on a clean design.
@@ -91,18 +97,20 @@ each case by hand or with small device models.
      - high
      - The top-code drive is capped at 80 mV pp differential, and the fault is three entries,
        failing ``thd``, ``thd_swing`` and ``gain_top``.
-     - The cap stands in the ``thd`` bench, and the ``main_driver_width_halved_gain`` fault
-       fails ``gain_top`` on the schematic. The entries for ``thd`` and ``thd_swing`` are not
-       written yet, because ``thd`` still misses on the clean schematic; the pending rows say so.
+     - The cap stands in the ``thd`` bench, and the three faults ``main_driver_width_halved_gain``,
+       ``main_driver_width_halved_thd`` and ``main_driver_width_halved_swing`` fail
+       ``gain_top``, ``thd`` and ``thd_swing`` on the schematic (faults group of the CI run of
+       commit 81b01e4).
    * - R8
      - CI time. Forty transients on the RC-extracted chain, repeated by the width faults, pass
        the budget of the fault phase.
      - medium
      - One transient per code in the normal case, 2 ns of settling and 4 periods, and each
        fault rebuilds only its cell. The time of one extracted transient is measured in CI.
-     - The README's CI table, with the stage transient timed by ``velum-sizer time-tran`` in
-       every CI run. On the schematic the first level misses the swing window at codes 0 to 2,
-       which then take a second transient.
+     - The README's CI table, with the stage transient and one transient of the chain's
+       ``thd`` bench timed by ``velum-sizer time-tran`` in every CI run. On the schematic the
+       first level misses the swing window at the lowest codes, which then take a second
+       transient. The extracted chain is not timed, since it has no layout yet.
    * - R9
      - The sizer works on schematics with no margin, and the metal of the driver's straps
        costs gain after extraction.

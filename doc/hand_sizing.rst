@@ -168,7 +168,7 @@ The ``thd`` bench drives each code at 1 GHz with the level that its AC gain at 1
 for 0.41 V pp out, corrects the level up to three times until the swing lies between 0.40 and
 0.42 V, and caps the top code's drive at 80 mV pp. ``python -m velum.measure thd`` then takes
 harmonics 2 to 9 over the last 4 periods. The table gives THD in percent on the schematic, from
-``signoff run signoff/linear_driver.toml`` in ``.ci/run`` on a clean clone of commit d258d8e.
+``signoff run signoff/linear_driver.toml`` in ``.ci/run`` on a clean clone of commit 81b01e4.
 
 .. list-table::
    :header-rows: 1
@@ -183,57 +183,55 @@ harmonics 2 to 9 over the last 4 periods. The table gives THD in percent on the 
      - 6
      - 7
    * - ``tt``
-     - 2.92
-     - 1.75
-     - 1.00
-     - 0.49
-     - 0.18
-     - 0.12
-     - 0.21
-     - 0.23
-   * - ``slow``
-     - 2.42
-     - 1.47
-     - 0.87
-     - 0.45
+     - 1.31
+     - 0.63
      - 0.20
-     - 0.10
-     - 0.18
+     - 0.11
+     - 0.22
+     - 0.25
+     - 0.22
+     - 0.21
+   * - ``slow``
+     - 1.13
+     - 0.57
+     - 0.21
+     - 0.09
+     - 0.17
+     - 0.22
+     - 0.22
      - 0.23
    * - ``fast``
-     - 3.54
-     - 2.15
-     - 1.24
-     - 0.62
-     - 0.22
-     - 0.11
+     - 1.57
+     - 0.75
      - 0.24
-     - 0.26
-   * - ``slow_lowres``
-     - 3.20
-     - 1.94
-     - 1.11
-     - 0.54
-     - 0.20
-     - 0.15
+     - 0.12
      - 0.25
-     - 0.27
+     - 0.28
+     - 0.25
+     - 0.22
+   * - ``slow_lowres``
+     - 1.49
+     - 0.72
+     - 0.24
+     - 0.14
+     - 0.25
+     - 0.28
+     - 0.26
+     - 0.24
    * - ``fast_highres``
-     - 2.65
-     - 1.60
-     - 0.94
-     - 0.49
+     - 1.17
+     - 0.57
      - 0.20
      - 0.08
-     - 0.17
-     - 0.21
+     - 0.18
+     - 0.22
+     - 0.20
+     - 0.19
 
-``thd`` misses at code 0 at every corner and at code 1 at ``fast``. The third harmonic makes
-almost all of it, and it comes from the VGA at the low codes, where M1 is deep in triode and
-the chain needs 258 mV pp of input at ``tt`` for 0.41 V out. The THD falls with the square of
-the input, so the bottom code needs about 2.5 dB more gain at ``fast``, while ``gain_bottom``
-leaves 1.9 dB at ``slow``. The hand sizing does not resolve this yet, and the row is pending with its best
-figure. The swing lies between 0.402 and 0.416 V at every code and corner.
+The worst code is code 0 at every corner, where the chain takes the largest input, and the worst
+corner is ``fast`` at 1.57 % against 2 %. The swing lies between 0.406 and 0.417 V at every code
+and corner in the same run. Before the VGA was resized (M1 at 0.15 V of overdrive), code 0 missed
+at every corner, with 3.54 % at ``fast`` in the run of commit d258d8e.
 
 Distortion by stage
 -------------------
@@ -357,7 +355,38 @@ of the code with the largest magnitude, with its sign. In the first sample the c
 about 1 nV, because the coupling capacitors block every offset ahead of the main driver. The 3-sigma
 interval about the mean is -11.7 to 8.5 mV against 20 mV in the same run.
 
-Extraction will cost some of each margin (review finding R9). The rows with less than 1 dB or
-10 % to spare on the schematic are ``supply`` (4.9 % at ``fast``) and none other. The
-bandwidth has 15 % at ``slow``, and the main driver's own bandwidth fell by half on its
-extracted netlist.
+Noise and common-mode rejection
+-------------------------------
+
+The ``noise`` bench integrates the differential output noise at the top code over 10 MHz to
+10 GHz, with the 50 ohm sources and loads noisy as well as the chain. The ``cmrr`` bench runs each
+code twice, with differential drive and with both sources in phase, and takes the least ratio of
+the differential gain to the common-mode gain over 100 MHz to 3 GHz. Both are stretch rows.
+
+.. list-table:: Stretch rows on the schematic, from the run of commit 81b01e4
+   :header-rows: 1
+
+   * - Row
+     - Over the corners and codes
+     - Limit
+   * - ``noise``
+     - 0.87 to 1.09 mV rms, 0.97 mV at ``tt``
+     - none
+   * - ``cmrr``
+     - 0.92 to 1.92 dB
+     - at least 20 dB, missed
+   * - ``peaking``
+     - 0.002 to 0.012 dB
+     - at most 1 dB
+
+``cmrr`` stays near 0 dB because each half amplifies its own input whatever the other does, as
+design review finding R11 expects.
+
+Margins
+-------
+
+Extraction will cost some of each margin (review finding R9). In the run of commit 81b01e4 the
+rows with less than 1 dB or 10 % to spare on the schematic are ``gain_bottom`` (0.56 dB at
+``fast_highres``), ``bandwidth`` (8 % at ``slow``), ``supply`` (6 % at ``fast``) and
+``gain_step`` (0.51 dB at ``slow_lowres``). ``thd`` keeps 21 % at ``fast``. The main driver's own
+bandwidth fell by half on its extracted netlist.

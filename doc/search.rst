@@ -78,13 +78,47 @@ infinity, whatever its position. The search's constraint for a row is the guard 
 margin, over the larger bound's magnitude (1 for a bound at 0), so a row is met with its guard
 band to spare when the constraint is at most zero.
 
-Engine
+Engines
+-------
+
+Two engines search the steps of the variables as integers, and the search file's ``engine``
+chooses one (``velum-sizer size --engine`` overrides it). pymoo's genetic algorithm ranks
+feasibility first and evaluates each population as one batch a corner. Optuna's TPE sampler takes
+the same constraints, one for each row, and is asked and told in batches of the population size.
+A candidate seen before is never run again, and the budget counts the candidates run. The result
+is the feasible trial with the least area, the earlier one on a tie. When no trial is feasible,
+the least violating one is reported as infeasible and the command fails.
+
+Variables not in the search file keep the design point's values: the bias mirrors and the gate
+replicas, the lengths, the gate bias resistors, the VGA's input capacitors, the M4 sink and the
+main driver's group count, which sets how many instances its row holds.
+
+Journal and resuming
+--------------------
+
+``velum-sizer size`` appends every trial to a journal as soon as its batch ends, by default
+``build/size/journal-ENGINE.jsonl``. Its first line names the search file with the SHA-256 of its
+text, the engine and the seed. A run that finds a journal reads it first and takes its trials as
+they stand. pymoo is deterministic for its seed and the results it is told, so it replays the
+same populations from the journal and goes on where the journal ends. Optuna keeps its study in
+its own journal storage beside the project's journal (``.optuna`` added to its name), and a trial
+that was asked but never told before a stop is closed as failed, while its candidate comes back
+from the project's journal if it had been run. A journal with a line that does not read as a
+trial, or one written by another search file, engine or seed, is refused with its file and line
+named and is left as it is.
+
+Report
 ------
 
-pymoo's genetic algorithm searches the steps of the variables as integers, with feasibility ranked
-first. Each population is evaluated as one batch a corner, and a candidate seen before is not run
-again. The result is the feasible trial with the least area, the earlier one on a tie. When no
-trial is feasible, the least violating one is reported as infeasible and the command fails.
+At the end of a run ``size`` writes the best point (``best.toml``), a CSV of every trial with its
+variables, area, verdict, the reason for a rejection (the screen, a failed simulation or the
+rows it missed) and every row's worst value, corner, code and margin, a plot of the area against
+the worst normalised margin of each trial, and the report as a chapter of the manual, all in
+``build/size/``. With ``--report doc``, which ``make size`` passes, the report, its CSV and its
+plot also go into ``doc/`` as the chapter Search report (``doc/sizing.rst``),
+``doc/search_trials.csv`` and ``doc/search.png``. The design point stays as committed until
+``velum-sizer adopt build/size/best.toml`` copies a point into it, changing only that point's own
+lines.
 
 Results
 -------

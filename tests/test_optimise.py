@@ -29,17 +29,26 @@ def grid_and_search(tmp_path, seed=None):
     return min(feasible), len(found.trials), result, settings
 
 
-def check_within_five_percent(grid_best, grid_size, result, settings):
+def check_within_five_percent(grid_best, grid_size, result, settings, capsys=None):
     best = result.best.area_um2 if result.best else math.inf
-    print(f"grid: best area {grid_best:.1f} um2 over {grid_size} points; optimiser (seed {settings.seed}): "
+    show(capsys, f"grid: best area {grid_best:.1f} um2 over {grid_size} points; optimiser (seed {settings.seed}): "
           f"best area {best:.1f} um2 after {len(result.trials)} evaluations, first feasible at "
           f"{result.first_feasible}, best at {result.best_found}")
     assert best <= 1.05 * grid_best, \
         f"the optimiser's best area {best:.1f} um2 is not within 5 % of the grid's best {grid_best:.1f} um2"
 
 
-def test_grid_search_acceptance(tmp_path, in_root, ngspice_present):
-    check_within_five_percent(*grid_and_search(tmp_path))
+def show(capsys, text):
+    """Prints past pytest's capture, so that CI's log holds the figure."""
+    if capsys is None:
+        print(text)
+        return
+    with capsys.disabled():
+        print(f"\n{text}")
+
+
+def test_grid_search_acceptance(tmp_path, in_root, capsys, ngspice_present):
+    check_within_five_percent(*grid_and_search(tmp_path), capsys)
 
 
 @pytest.mark.xfail(strict=True, reason="with seed 5 and 36 evaluations the search stops at 3189 um2 against the "
@@ -190,7 +199,7 @@ def test_a_candidate_the_screen_cannot_place_is_left_to_simulation(in_root):
 
 
 # engines, journals and resuming
-def test_both_engines_reach_a_feasible_point_on_the_grid_case(tmp_path, in_root, ngspice_present):
+def test_both_engines_reach_a_feasible_point_on_the_grid_case(tmp_path, in_root, capsys, ngspice_present):
     space = search.load(GRID_CASE)
     found = {}
     for engine in optimise.ENGINES:
@@ -198,15 +207,15 @@ def test_both_engines_reach_a_feasible_point_on_the_grid_case(tmp_path, in_root,
         result = optimise.run(space, settings, tmp_path / engine, min(2, batch.usable_cores()))
         assert result.best is not None, engine
         found[engine] = result
-        print(f"{engine}: best area {result.best.area_um2:.1f} um2 after {len(result.trials)} evaluations, first "
-              f"feasible at {result.first_feasible}, best at {result.best_found}")
+        show(capsys, f"{engine}: best area {result.best.area_um2:.1f} um2 after {len(result.trials)} evaluations, "
+                     f"first feasible at {result.first_feasible}, best at {result.best_found}")
 
 
 def journal_lines(path):
     return path.read_text().splitlines()
 
 
-def test_a_killed_search_resumes_with_nothing_lost_or_run_twice(tmp_path, in_root, ngspice_present):
+def test_a_killed_search_resumes_with_nothing_lost_or_run_twice(tmp_path, in_root, capsys, ngspice_present):
     import os
     import signal
     import subprocess
@@ -230,7 +239,7 @@ def test_a_killed_search_resumes_with_nothing_lost_or_run_twice(tmp_path, in_roo
 
     assert subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL).returncode == 0
     after = journal_lines(killed)
-    print(f"trials in the journal: {len(before) - 1} when stopped, {len(after) - 1} after resuming")
+    show(capsys, f"trials in the journal: {len(before) - 1} when stopped, {len(after) - 1} after resuming")
     assert after[:len(before)] == before
     records = journal.read(killed)
     assert [trial.number for _, trial in records] == list(range(36))
@@ -278,3 +287,19 @@ def test_a_garbled_optuna_journal_is_refused_and_left_untouched(tmp_path, in_roo
     with pytest.raises(journal.JournalError, match="line 2: not an Optuna journal operation"):
         optimise.run(space, settings, tmp_path / "runs", 1, path)
     assert study.read_text() == '{"op_code": 0, "worker_id": "x"}\nnot json\n'
+
+
+def test_adopt_command_changes_only_the_point_s_own_lines(tmp_path, in_root):
+    from velum import cli, report
+    design = tmp_path / "design.toml"
+    original = (ROOT / "designs" / "linear_driver.toml").read_text()
+    design.write_text(original)
+    point = tmp_path / "best.toml"
+    point.write_text(report.best_point_toml({"vga.load_l_um": 58.5, "bias.dac_base_units": 6}))
+    assert cli.main(["adopt", str(point), "--design", str(design)]) == 0
+    changed = [(old, new) for old, new in zip(original.splitlines(), design.read_text().splitlines()) if old != new]
+    assert changed == [("load_l_um = 60.75", "load_l_um = 58.5"), ("dac_base_units = 5", "dac_base_units = 6")]
+    point.write_text("[vga]\nnosuch = 1\n")
+    before = design.read_text()
+    assert cli.main(["adopt", str(point), "--design", str(design)]) == 1
+    assert design.read_text() == before

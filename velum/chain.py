@@ -82,14 +82,19 @@ def rst(found, source):
     return "\n".join(lines) + "\n"
 
 
-def stages(design, corner, folder):
-    """Gain of each stage at 100 MHz and its fall at 3 GHz, at codes 0 and 7, on the schematic."""
+def run_on_schematic(name, design, corner, folder, bench=None):
+    """A bench of the chain on its schematic in its own folder; the printed figures and the wall time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "linear_driver.spice"
     cell.write_text(netlist.render_cell("linear_driver", design))
-    values, _ = ngspice.run(ngspice.deck("chain_stages", corner, netlist.render_bench("chain_stages", design), [cell]),
-                            folder / "run")
+    text = netlist.render_bench(name, design) if bench is None else bench
+    return ngspice.run(ngspice.deck(name, corner, text, [cell]), folder / "run")
+
+
+def stages(design, corner, folder):
+    """Gain of each stage at 100 MHz and its fall at 3 GHz, at codes 0 and 7, on the schematic."""
+    values, _ = run_on_schematic("chain_stages", design, corner, folder)
     missing = sorted(set(netlist.CHAIN_BENCHES["chain_stages"]) - set(values))
     if missing:
         raise ChainError(f"chain_stages did not print {', '.join(missing)}")
@@ -124,11 +129,7 @@ def distortion_shares(waveforms, fundamental_hz=measure.FUNDAMENTAL_HZ):
 def thd_stages(design, corner, folder):
     """Distortion at each stage node at codes 0 and 7 on the schematic, one transient a code."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = folder / "linear_driver.spice"
-    cell.write_text(netlist.render_cell("linear_driver", design))
-    values, _ = ngspice.run(ngspice.deck("thd_stages", corner, netlist.render_bench("thd_stages", design), [cell]),
-                            folder / "run")
+    values, _ = run_on_schematic("thd_stages", design, corner, folder)
     result = {}
     for code in (0, 7):
         if f"drive_mvpp_{code}" not in values:
@@ -142,10 +143,6 @@ def thd_stages(design, corner, folder):
 
 def time_thd_transient(design, corner, folder, drive_vpp=0.28):
     """Wall time of one ngspice run that holds a single thd transient at code 0, models loaded included."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = folder / "linear_driver.spice"
-    cell.write_text(netlist.render_cell("linear_driver", design))
     bench = netlist.render_bench("thd", design)
     head = bench[:bench.index(".control")]
     thd = netlist.THD
@@ -153,5 +150,5 @@ def time_thd_transient(design, corner, folder, drive_vpp=0.28):
                f"alter @vsn[sin] = [ 0 {-drive_vpp / 4:g} {thd['hz']:g} ]\n"
                f"tran {thd['step']} {thd['stop']} {thd['settle']}\n"
                "let out_vpp = vecmax(v(outp) - v(outn)) - vecmin(v(outp) - v(outn))\nprint out_vpp\n.endc\n.end\n")
-    values, seconds = ngspice.run(ngspice.deck("thd", corner, head + control, [cell]), folder / "run")
+    values, seconds = run_on_schematic("thd", design, corner, folder, head + control)
     return values["out_vpp"][0], seconds

@@ -269,21 +269,15 @@ def build_parser():
     command.add_argument("--output", help="file to write (default: standard output)")
     command.set_defaults(run=chain_table)
 
-    command = commands.add_parser("stages", help="gain of each stage of the chain's schematic at codes 0 and 7",
-                                  epilog=epilog)
-    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
-    command.add_argument("--corners", nargs="+", default=["tt"], choices=corners,
-                         help="corners to run at (default: tt)")
-    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
-    command.set_defaults(run=stage_gains)
-
-    command = commands.add_parser("thd-stages", help="distortion at each stage of the chain's schematic, codes 0 and 7",
-                                  epilog=epilog)
-    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
-    command.add_argument("--corners", nargs="+", default=["tt"], choices=corners,
-                         help="corners to run at (default: tt)")
-    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
-    command.set_defaults(run=stage_distortion)
+    for name, words, run in (("stages", "gain of each stage of the chain's schematic at codes 0 and 7", stage_gains),
+                             ("thd-stages", "distortion at each stage of the chain's schematic, codes 0 and 7",
+                              stage_distortion)):
+        command = commands.add_parser(name, help=words, epilog=epilog)
+        command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
+        command.add_argument("--corners", nargs="+", default=["tt"], choices=corners,
+                             help="corners to run at (default: tt)")
+        command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
+        command.set_defaults(run=run)
 
     command = commands.add_parser("benchmark", help="time the batch runner against one process a point",
                                   epilog=epilog)

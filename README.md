@@ -66,15 +66,18 @@ within 60 minutes on two cores.
 
 | CI step | Budget on two cores | Measured |
 |---|---|---|
-| install (apt-get, then `make install`) | 4 min | 6 s and 60 s |
-| build (netlists, layouts) | 3 min | 6 s |
-| pytest | 8 min | 74 s |
-| signoff run, checks | 25 min | spec 180 s, drc 27 s, pex 12 s, lvs 2 s, as each group printed |
-| signoff run, faults | 18 min | 24 s for three faults |
+| install (apt-get, then `make install`) | 4 min | 6 s and 66 s |
+| build (netlists, layouts) | 3 min | 7 s |
+| pytest | 8 min | 214 s |
+| signoff run, checks | 25 min | spec 157 s, drc 30 s, pex 4 s, lvs 2 s, as each group printed |
+| signoff run, faults | 18 min | 220 s for six faults |
 
-The measured column is from one run of `.ci/run` on a clean clone of commit d258d8e with an
-empty HOME, held to two cores with `taskset -c 0,1`; `make test` took 295 s and the whole
-`signoff run` 206 s. The chain's benches run on its schematic there, since `linear_driver` has
-no layout yet. In the same run `velum-sizer time-tran`, which `make test` runs after sign-off,
-timed one stage transient (`main_driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`,
-one thread) at 1.23 s on the schematic of `main_driver` and 8.09 s on its RC-extracted netlist.
+The measured column is from one run of `.ci/run` on a clean clone of commit 81b01e4 with an
+empty HOME, held to two cores with `taskset -c 0,1` while two searches ran on other cores of
+the same machine; `make test` took 614 s and the whole `signoff run` 379 s. The chain's benches
+run on its schematic there, since `linear_driver` has no layout yet. In the same run
+`velum-sizer time-tran`, which `make test` runs after sign-off, timed one stage transient
+(`main_driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`, one thread) at 1.79 s on the
+schematic of `main_driver` and 8.68 s on its RC-extracted netlist, and one ngspice run holding a
+single transient of the chain's `thd` bench (code 0, `tt`, models loaded included) at 2.79 s on
+the schematic. The `thd` bench runs 8 to 16 such transients a corner.
