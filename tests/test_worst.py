@@ -103,3 +103,8 @@ def test_a_row_of_a_bench_not_run_fails():
                                 {"tt": {"ac": outcome(gain_top_db=[15.0])}}, ["tt"])
     with pytest.raises(worst.WorstError, match="not bench.name"):
         worst.worst_of_outcomes([{"name": "thd", "figure": "thd_pct", "max": 2}], {"tt": {}}, ["tt"])
+
+
+def test_code_is_the_index_among_several_values_and_none_for_one():
+    assert worst.worst(GAIN, {"tt": [15.0, 14.5]}, ["tt"]).code == 1
+    assert worst.worst(GAIN, {"tt": [14.5]}, ["tt"]).code is None

@@ -178,7 +178,8 @@ def size_search(arguments):
     for row in settings.rows:
         pick = chosen.picks.get(row["name"])
         if pick:
-            print(f"    {row['name']:16s} {pick.value:9.4g} {row.get('unit', ''):4s} at {pick.corner}, code {pick.code}, "
+            code = f", code {pick.code}" if pick.code is not None else ""
+            print(f"    {row['name']:16s} {pick.value:9.4g} {row.get('unit', ''):4s} at {pick.corner}{code}, "
                   f"margin {pick.margin:.3g} (guard {settings.guards[row['name']]:g})")
     # results beside the journal, and the report as a chapter of the manual when asked for
     label = arguments.label or f"``velum-sizer size {arguments.search}`` on {source_revision()}"

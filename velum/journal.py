@@ -100,7 +100,8 @@ def read(path, expected=None):
             trial = Trial(int(record["number"]), dict(record["candidate"]), _float(record["area_um2"], where),
                           reason=str(record["reason"]))
             trial.constraints = [_float(value, where) for value in record["constraints"]]
-            trial.picks = {name: Pick(name, _float(pick["value"], where), str(pick["corner"]), int(pick["code"]),
+            trial.picks = {name: Pick(name, _float(pick["value"], where), str(pick["corner"]),
+                                      None if pick["code"] is None else int(pick["code"]),
                                       _float(pick["margin"], where), str(pick["reason"]))
                            for name, pick in record["picks"].items()}
             step = tuple(int(value) for value in record["steps"])

@@ -19,6 +19,12 @@ class ReportError(ValueError):
 
 FIXED = ("number", "area_um2", "feasible", "reason", "failure")
 PICK_FIELDS = ("value", "corner", "code", "margin")
+# the code of a figure printed once a corner, which names its own code
+ONE_VALUE = "-"
+
+
+def code_text(code):
+    return ONE_VALUE if code is None else str(code)
 FIGURE_INCHES = (6.4, 4.0)
 FIGURE_DPI = 100
 
@@ -61,7 +67,7 @@ def write_csv(trials, settings, path):
             if pick is None:
                 line += [""] * len(PICK_FIELDS)
             else:
-                line += [_number(pick.value), pick.corner, str(pick.code), _number(pick.margin)]
+                line += [_number(pick.value), pick.corner, code_text(pick.code), _number(pick.margin)]
         lines.append(line)
 
     path = Path(path)
@@ -142,7 +148,7 @@ def read_csv(path):
             if not all(found):
                 raise ReportError(f"{where}: row {row} is only partly filled in")
             try:
-                code = int(found[2])
+                code = None if found[2] == ONE_VALUE else int(found[2])
             except ValueError:
                 raise ReportError(f"{where}: code {found[2]!r} of row {row} is not a whole number") from None
             picks[row] = {"value": _float(found[0], where), "corner": found[1], "code": code,
@@ -309,7 +315,7 @@ def write_rst(result, settings, search_path, run_label, path, csv_name, png_name
         if pick.reason:
             value += f" ({_text(pick.reason)})"
         margin = _quantity(pick.margin, unit, ".3g") if math.isfinite(pick.margin) else "no margin"
-        table.append([f"``{name}``", value, f"``{pick.corner}``", pick.code, margin, guard])
+        table.append([f"``{name}``", value, f"``{pick.corner}``", code_text(pick.code), margin, guard])
     lines += _table(f"Worst value of each row over corners and codes, {status}",
                     ["Row", "Worst value", "Corner", "Code", "Margin", "Guard band"], table)
 

@@ -11,6 +11,8 @@ class Pick:
     """The value of a row with the least margin, where it came from, and its margin in the row's unit.
 
     A missing or non-finite value is a miss with a margin of minus infinity, and reason says what was wrong.
+    code is the index of the value among its corner's values, one a gain code, or None where the corner has
+    one value only (a figure such as gain_top_db that names its own code).
     """
     row: str
     value: float
@@ -75,10 +77,12 @@ def worst(row, results, corners):
     for corner in corners:
         values = results.get(corner)
         if not values:
-            return Pick(row["name"], math.nan, corner, -1, -math.inf, f"no value at {corner}")
-        for code, value in enumerate(values):
+            return Pick(row["name"], math.nan, corner, None, -math.inf, f"no value at {corner}")
+        for index, value in enumerate(values):
+            code = index if len(values) > 1 else None
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                return Pick(row["name"], math.nan, corner, code, -math.inf, f"{value!r} at {corner}, code {code}")
+                where = f"{corner}, code {code}" if code is not None else corner
+                return Pick(row["name"], math.nan, corner, code, -math.inf, f"{value!r} at {where}")
             found = margin(row, value)
             if pick is None or found < pick.margin:
                 pick = Pick(row["name"], value, corner, code, found)
