@@ -138,7 +138,7 @@ PSP reports the intrinsic gate capacitance (``cgg``) apart from the overlap capa
 high-pass corner at 100 MHz and the 100 fF pad load are left out, since each changes the gain
 by less than 0.02 dB.
 
-The values below are from the schematic's operating point (``velum-sizer size`` at ``tt``, and
+The values below are from the schematic's operating point (``velum-sizer main-driver`` at ``tt``, and
 the same calculation at ``slow_lowres``). The test ``test_schematic_gain_against_hand_calculation``
 runs it at ``tt`` and holds the two gains to 10 %.
 

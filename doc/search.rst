@@ -154,8 +154,9 @@ On one corner (``tt``) the ratio was 1.10 for batches of 2, 1.46 for 10, 1.54 fo
 for 40 candidates, from a script run on commit 4b0e926 that is not kept. The resident size grew
 by 1.9 MB over 200 candidates.
 
-``velum-sizer optimise --workers 2`` on commit 028c660, with the search file's seed 1 and budget
-of 300 evaluations, ended at a point feasible at every corner with its guard bands. The first
+``velum-sizer optimise --workers 2`` (the command that ``size`` has since replaced) on commit
+028c660, with pymoo, the search file's seed 1 and a budget of 300 evaluations, ended at a point
+feasible at every corner with its guard bands. The first
 feasible point came after 252 evaluations and the best after 279, and 4 of the 300 trials were
 feasible. That search started from the VGA as first sized, before the resizing for distortion.
 
@@ -175,9 +176,38 @@ feasible. That search started from the VGA as first sized, before the resizing f
 The search judged ``ac`` and ``dc`` only. Its point has not been run through ``thd`` or
 ``offset``, and it is not adopted into the design point.
 
+After the VGA was resized, the two engines ran the chain's search with the same seed (1) and
+budget (300) on commit 81b01e4, each with ``velum-sizer size --workers 2``.
+
+.. list-table:: The two engines on the chain
+   :header-rows: 1
+
+   * - Engine
+     - Feasible trials
+     - First feasible
+     - Best
+   * - pymoo
+     - 0 of 300
+     - none
+     - none; the least violating trial misses ``gain_top``'s guard band
+   * - Optuna
+     - 33 of 300
+     - after 166 evaluations
+     - 8798 um2 after 298 evaluations, against 9814 um2 for the hand sizing
+
+The search file has named Optuna since. ``make size`` on a clean clone of commit ff392c6 ran
+that search again with the same figures (33 feasible trials, the first after 166 evaluations,
+the best at 8798 um2 after 298) and wrote the chapter Search report with its CSV and plot. Its
+point has not been run through ``thd`` or ``offset`` and is not adopted into the design point. The pymoo run was a ``make size`` on a clean clone that
+was killed with 60 trials in its journal and run again. It went on from trial 60 to 300, with
+no trial lost or run twice. ``test_a_killed_search_resumes_with_nothing_lost_or_run_twice``
+does the same on the grid case below and also compares the resumed journal with that of an
+uninterrupted search.
+
 The grid-search acceptance (``test_grid_search_acceptance``) searches the main driver's finger
 width against its coupling capacitor's width, judged on the stage's own benches at ``tt`` and
 ``slow_lowres`` with limits of the case's own, over a grid of 81 points. With seed 3 and 36
-evaluations the search reaches the grid's best, 2738.5 um2 (run of ``pytest -s`` on commit
-d99b55d). With seed 5 it stops at 3189 um2, 16 % over, a listed miss
+evaluations pymoo reaches the grid's best, 2738.5 um2, and Optuna reaches it too with the same
+budget (``test_both_engines_reach_a_feasible_point_on_the_grid_case``; both tests print their
+figures in CI). With seed 5 pymoo stops at 3189 um2, 16 % over, a listed miss
 (``test_grid_search_with_seed_5``).

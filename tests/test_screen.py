@@ -186,10 +186,10 @@ def test_bottom_hd3_against_ngspice(corner, tmp_path, ngspice_present):
     assert figures["hd3_bottom_pct"] == pytest.approx(100 * simulated["h3"] / simulated["h1"], rel=0.35)
 
 
-@pytest.mark.xfail(strict=True, reason="the screen puts the VGA's top-code gain of the hand sizing 2.6 dB under "
-                                       "the chain schematic at tt (10.9 against 13.5 dB), with M1 near the edge of "
-                                       "triode, so it rejects the hand sizing at fast for gain_top (12.8 dB against "
-                                       "16.2 dB on the schematic)")
+@pytest.mark.xfail(strict=True, reason="the screen puts the VGA's top-code gain of the first hand sizing (M1 at "
+                                       "0.15 V of overdrive) 2.6 dB under the chain schematic at tt (10.9 against "
+                                       "13.5 dB), with M1 near the edge of triode, so it rejects that sizing at fast "
+                                       "for gain_top (12.8 dB against 16.2 dB on the schematic)")
 def test_screen_accepts_the_hand_sizing():
     assert run_screen("vga_hand_sizing.toml")[1] == []
 

@@ -182,7 +182,7 @@ def size_search(arguments):
             print(f"    {row['name']:16s} {pick.value:9.4g} {row.get('unit', ''):4s} at {pick.corner}{code}, "
                   f"margin {pick.margin:.3g} (guard {settings.guards[row['name']]:g})")
     # results beside the journal, and the report as a chapter of the manual when asked for
-    label = arguments.label or f"``velum-sizer size {arguments.search}`` on {source_revision()}"
+    label = arguments.label or f"velum-sizer size {arguments.search} on {source_revision()}"
     outputs = [(folder, "report.rst", "trials.csv", "search.png")]
     if arguments.report:
         outputs.append((Path(arguments.report), "sizing.rst", "search_trials.csv", "search.png"))

@@ -36,7 +36,7 @@ failing test case is a strict xfail that pytest lists with its reason.
 `velum-sizer --help` and the help of each command list the arguments and the corners of the
 specification.
 
-The Python packages (numpy, scipy, optuna, pymoo, jinja2, gdstk, klayout, and pytest and
+The Python packages (numpy, scipy, optuna, pymoo, jinja2, gdstk, klayout, matplotlib, and pytest and
 docutils for the tests) come from PyPI. The flow also needs what the machine image provides:
 ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`, for
 the Makefile and `velum-sizer` alike), and the installed `signoff` command.
