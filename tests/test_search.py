@@ -70,3 +70,22 @@ def test_step_outside_the_range_fails():
     assert [variable.value(index) for index in range(variable.count)] == [10, 20, 30, 40]
     with pytest.raises(search.SearchError):
         variable.value(4)
+
+
+def test_a_variable_that_a_bench_writes_is_refused(tmp_path):
+    # the main driver's benches write their bias current into their own source line
+    with pytest.raises(search.SearchError, match="main_driver_ac uses a variable"):
+        search.load(write(tmp_path, '[[variable]]\nkey = "main_driver.ibias_ua"\nlow = 500\nhigh = 700\nstep = 10\n'))
+
+
+def test_a_number_that_is_no_length_keeps_its_steps():
+    variable = search.Variable("main_driver.ibias_ua", 500.0, 700.0, 0.1)
+    assert variable.value(3) == 500.3 and variable.value(2000) == 700.0
+
+
+def test_a_garbled_design_file_fails_with_its_name(tmp_path):
+    from velum.design import DesignError, load_design
+    path = tmp_path / "design.toml"
+    path.write_bytes(b"\xff\xfe[vga]\n")
+    with pytest.raises(DesignError, match="design.toml"):
+        load_design(path)

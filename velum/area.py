@@ -1,12 +1,12 @@
 import functools
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from .design import read_toml
 from .netlist import render_cell
 
 TABLE = Path(__file__).parent / "data" / "pcell_boxes.toml"
@@ -117,11 +117,7 @@ def _models(table, path):
 def load(path=TABLE):
     """A fitted footprint model of each kind from the PCell table, by kind."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise AreaError(f"{path}: {error}") from None
-    return _models(table, path)
+    return _models(read_toml(path, AreaError), path)
 
 
 @functools.cache

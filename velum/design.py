@@ -31,13 +31,17 @@ def abba_row(groups_per_side):
     return row
 
 
-def load_design(path):
+def read_toml(path, error=None):
+    """A TOML file as a table; a missing, unreadable or garbled file raises error (DesignError by default)."""
     path = Path(path)
     try:
-        design = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
-    return design
+        return tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as found:
+        raise (error or DesignError)(f"{path}: {found}") from None
+
+
+def load_design(path):
+    return read_toml(path)
 
 
 MAIN_DRIVER_KEYS = {

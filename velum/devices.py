@@ -1,7 +1,8 @@
 import functools
 import math
-import tomllib
 from pathlib import Path
+
+from .design import read_toml
 
 TABLE = Path(__file__).parent / "data" / "devices.toml"
 
@@ -73,11 +74,7 @@ def _index(table, path):
 def load(path=TABLE):
     """The device table, checked and indexed by corner, device, length, overdrive and resistor."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise DeviceError(f"{path}: {error}") from None
-    return _index(table, path)
+    return _index(read_toml(path, DeviceError), path)
 
 
 @functools.cache

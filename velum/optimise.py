@@ -1,5 +1,4 @@
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -59,10 +58,7 @@ def _number(value, what, kind=(int, float)):
 def load_settings(path):
     """The [optimiser] table of a search file, with its rows resolved against the sign-off configuration."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text()).get("optimiser")
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise OptimiseError(f"{path}: {error}") from None
+    table = designs.read_toml(path, OptimiseError).get("optimiser")
     if not isinstance(table, dict):
         raise OptimiseError(f"{path}: no [optimiser] table")
     unknown = sorted(set(table) - OPTIMISER_KEYS)

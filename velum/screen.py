@@ -3,7 +3,7 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from . import devices, equations, spec
-from .design import DesignError, load_design
+from .design import DesignError, bias_point, load_design, vga_point
 
 NMOS = "sg13_lv_nmos"
 
@@ -183,7 +183,7 @@ def screen(candidate, budget_db, margin_db=1.0, corners=None, strict=True):
     return figures, rejections
 
 
-# M1's overdrive at tt from the M1B diode of the hand sizing, against which other replicas are scaled
+# M1's overdrive at tt, set in simulation, with the M1B diode of the first hand sizing; other replicas scale from it
 REFERENCE_OVERDRIVE_V = 0.15
 REFERENCE_M1B = {"m1b_units": 4, "m1b_finger_w_um": 2.83, "m1b_fingers": 1, "punit_w_um": 3}
 
@@ -193,9 +193,8 @@ def candidate_of_design(design):
 
     The reference reaches the pmos diode through the iref mirror, and each DAC unit and each M1B unit
     mirrors that diode by width. M1's overdrive scales with the square root of M1B's current over its
-    width, from 0.15 V at the hand sizing's M1B.
+    width, from 0.15 V at the first hand sizing's M1B.
     """
-    from .design import bias_point, vga_point
     vga, bias = vga_point(design), bias_point(design)
     diode_ua = bias["iref_ua"] * bias["nmirror_fingers"] / bias["nref_fingers"]
     per_um_ua = diode_ua / (bias["punit_w_um"] * bias["pref_units"])

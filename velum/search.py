@@ -1,6 +1,5 @@
 import copy
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy
 
 from . import netlist
 from .design import (BIAS_KEYS, DesignError, GRID_NM, MAIN_DRIVER_KEYS, PREDRIVER_KEYS, VGA_KEYS, bias_point,
-                     load_design, main_driver_point, predriver_point, vga_point)
+                     load_design, main_driver_point, predriver_point, read_toml, vga_point)
 
 
 class SearchError(ValueError):
@@ -40,8 +39,10 @@ class Variable:
             raise SearchError(f"{self.key}: step {index} lies outside 0 to {self.count - 1}")
         if self.integer:
             return self.low + index * self.step
-        # lengths stay on the kit's grid
-        return round((self.low + index * self.step) * 1000 / GRID_NM) * GRID_NM / 1000
+        if self.key.endswith("_um"):
+            return round((self.low + index * self.step) * 1000 / GRID_NM) * GRID_NM / 1000
+        # other numbers are cleared of the sum's rounding only
+        return float(f"{self.low + index * self.step:.12g}")
 
 
 @dataclass(frozen=True)
@@ -58,10 +59,7 @@ class Space:
 def load(path):
     """The search file: the design point it starts from and its variables, each checked against that point."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SearchError(f"{path}: {error}") from None
+    table = read_toml(path, SearchError)
     unknown = sorted(set(table) - {"design", "variable", "optimiser"})
     if unknown:
         raise SearchError(f"{path}: unknown keys {unknown}")
@@ -107,6 +105,11 @@ def load(path):
         raise SearchError(f"{path}: {repeated[0]} is listed twice")
     try:
         netlist.render_cell("linear_driver", design, keys)
+        # a bench that writes a size into its own lines would not follow alterparam
+        for bench in netlist.BENCHES:
+            if netlist.render_bench(bench, design, keys) != netlist.render_bench(bench, design):
+                raise SearchError(f"{path}: the bench {bench} uses a variable in its own lines, so the batch form "
+                                  "cannot change it")
     except (DesignError, TypeError) as error:
         raise SearchError(f"{path}: the netlist cannot take these variables as parameters ({error})") from None
     return Space(path, design_path, tuple(variables))

@@ -1,7 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .design import read_toml
 
 LIMITS = Path(__file__).parent.parent / "signoff" / "linear_driver.limits.toml"
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
@@ -22,11 +23,7 @@ class Corner:
 
 
 def load(path=LIMITS):
-    path = Path(path)
-    try:
-        return tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SpecError(f"{path}: {error}") from None
+    return read_toml(path, SpecError)
 
 
 def corners(table):
