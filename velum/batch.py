@@ -61,11 +61,11 @@ def candidate_block(index, candidate, keys, body):
     return lines
 
 
-def batch_deck(bench, corner, design, keys, candidates, first, cell, short=False):
+def batch_deck(bench, corner, design, keys, candidates, first, cell, short=False, includes=()):
     """A deck that runs the bench on candidates[first:] one after another, with the models loaded once."""
     head, body = control_body(netlist.render_bench(bench, design, keys, short))
     lines = [f"{bench} batch", ngspice.header(corner).rstrip("\n"), netlist.parameter_lines(design, keys).rstrip("\n"),
-             f".include {Path(cell).resolve()}", *head[1:], ".control"]
+             *(f".include {Path(path).resolve()}" for path in (*includes, cell)), *head[1:], ".control"]
     for index in range(first, len(candidates)):
         lines += candidate_block(index, candidates[index], keys, body)
     lines += [".endc", ".end"]
@@ -118,10 +118,12 @@ def judge_output(bench, text, folder):
     return Outcome(figures=figures)
 
 
-def run_corner(bench, corner, design, keys, candidates, folder, short=False, on_line=None, timeout=3600):
+def run_corner(bench, corner, design, keys, candidates, folder, short=False, on_line=None, timeout=3600,
+               wiring=False):
     """Every candidate at one corner, in as few ngspice processes as crashes allow; one Outcome each.
 
-    on_line, when given, is called with each line of output and the process id while ngspice runs.
+    on_line, when given, is called with each line of output and the process id while ngspice runs. With wiring,
+    every cell of the netlist carries the wiring estimate, whose capacitances follow the batch parameters.
     """
     if bench not in PRINTED:
         raise BatchError(f"the batch runner has no figures listed for the bench {bench}")
@@ -131,7 +133,16 @@ def run_corner(bench, corner, design, keys, candidates, folder, short=False, on_
     folder.mkdir(parents=True)
     name = CELLS.get(bench, "linear_driver")
     cell = folder / f"{name}.spice"
-    cell.write_text(netlist.render_cell(name, design, keys))
+    includes = []
+    if wiring:
+        from . import estimate
+
+        wired = {name, *netlist.SUBCELLS.get(name, [])}
+        includes.append(folder / "wiring.spice")
+        estimate.write_include(design, includes[0], wired, keys)
+        cell.write_text(netlist.render_cell(name, design, keys, wiring=wired))
+    else:
+        cell.write_text(netlist.render_cell(name, design, keys))
     (folder / ".spiceinit").write_text(ngspice.spiceinit())
     for index in range(len(candidates)):
         (folder / f"c{index}").mkdir()
@@ -139,7 +150,7 @@ def run_corner(bench, corner, design, keys, candidates, folder, short=False, on_
     outcomes, first, process = [None] * len(candidates), 0, 0
     while first < len(candidates):
         deck = folder / f"run{process}.sp"
-        deck.write_text(batch_deck(bench, corner, design, keys, candidates, first, cell, short))
+        deck.write_text(batch_deck(bench, corner, design, keys, candidates, first, cell, short, includes))
         output = run_process(deck, folder, timeout, on_line)
         (folder / f"run{process}.out").write_text(output)
         blocks, open_index = split_blocks(output)
@@ -201,7 +212,7 @@ def usable_cores():
     return len(os.sched_getaffinity(0))
 
 
-def run(bench, corners, design, keys, candidates, folder, workers=1, short=False):
+def run(bench, corners, design, keys, candidates, folder, workers=1, short=False, wiring=False):
     """Every candidate at every corner, one process a corner, up to workers corners at once."""
     cores = usable_cores()
     if not 1 <= workers <= cores:
@@ -209,7 +220,7 @@ def run(bench, corners, design, keys, candidates, folder, workers=1, short=False
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=min(workers, len(corners))) as pool:
         futures = {corner.name: pool.submit(run_corner, bench, corner, design, keys, candidates,
-                                            folder / bench / corner.name, short)
+                                            folder / bench / corner.name, short, wiring=wiring)
                    for corner in corners}
         return {name: future.result() for name, future in futures.items()}
 

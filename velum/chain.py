@@ -152,3 +152,194 @@ def time_thd_transient(design, corner, folder, drive_vpp=0.28):
                "let out_vpp = vecmax(v(outp) - v(outn)) - vecmin(v(outp) - v(outn))\nprint out_vpp\n.endc\n.end\n")
     values, seconds = run_on_schematic("thd", design, corner, folder, head + control)
     return values["out_vpp"][0], seconds
+
+
+# margin that the design point keeps beyond each binding row's limit on the assembled chain, in the row's unit
+TARGETS = {"gain_top": 0.5, "gain_bottom": 0.5, "bandwidth": 0.3, "thd": 0.2, "thd_swing": 0.0, "supply": 0.5,
+           "gain_step": 0.0, "low_cutoff": 0.0}
+# rows printed beside them, which gate nothing
+PRINTED_ROWS = ("peaking",)
+CHECK_BENCHES = ("ac", "dc", "thd")
+
+
+def subckt_ports(text, name):
+    """The ports of .subckt name in a netlist, or None when it has no such subcircuit."""
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return [field for field in fields[2:] if "=" not in field]
+    return None
+
+
+def read_extracted(design, cells):
+    """Each drawn cell's extracted netlist by name, each checked against its schematic's ports."""
+    found = {}
+    for cell, path in cells.items():
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise ChainError(f"{path}: cannot be read ({getattr(error, 'strerror', None) or error}); write it with "
+                             f"signoff extract signoff/linear_driver.toml {cell}") from None
+        ports = subckt_ports(text, cell)
+        wanted = subckt_ports(netlist.render_cell(cell, design), cell)
+        if ports is None:
+            raise ChainError(f"{path}: no .subckt {cell}")
+        if ports != wanted:
+            raise ChainError(f"{path}: .subckt {cell} has the ports {' '.join(ports)}, the schematic "
+                             f"{' '.join(wanted)}")
+        found[cell] = text
+    return found
+
+
+def check_rows():
+    """The binding rows that the check judges and the rows it only prints, from the sign-off configuration."""
+    rows = spec.rows()
+    missing = [name for name in (*TARGETS, *PRINTED_ROWS) if name not in rows]
+    if missing:
+        raise ChainError(f"no row named {missing[0]} in {spec.CONFIG}")
+    return [rows[name] for name in (*TARGETS, *PRINTED_ROWS)]
+
+
+def run_bench(bench, design, corner, folder, netlists, timeout):
+    """One chain bench at one corner on the given netlists, as a batch.Outcome."""
+    from . import batch
+
+    folder = Path(folder)
+    deck = ngspice.deck(bench, corner, netlist.render_bench(bench, design), netlists)
+    try:
+        ngspice.run(deck, folder, timeout=timeout, repeated=True)
+    except ngspice.SimulationError as error:
+        return batch.Outcome(failed=str(error))
+    return batch.judge_output(bench, (folder / "run.out").read_text(), folder)
+
+
+def netlists(design, extracted, folder):
+    """The files of each netlist that the check compares: the schematic, the schematic with the wiring estimate
+    on every cell as the search sees it, and the assembled chain with the drawn cells extracted and the
+    estimate on the rest."""
+    from . import estimate
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = {"linear_driver", *netlist.SUBCELLS["linear_driver"]}
+    files = {}
+    for label, wired, replaced in (("schematic", set(), {}), ("estimated", cells, {}),
+                                   ("assembled", cells - set(extracted), extracted)):
+        path = folder / f"linear_driver_{label}.spice"
+        path.write_text(netlist.render_cell("linear_driver", design, wiring=wired, replaced=replaced))
+        files[label] = [path]
+        if wired:
+            wiring = folder / f"wiring_{label}.spice"
+            estimate.write_include(design, wiring, wired)
+            files[label].insert(0, wiring)
+    return files
+
+
+def check(design, extracted, corners, folder, workers=1, timeout=3600):
+    """Outcomes of the ac, dc and thd benches by netlist, corner and bench."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    folder = Path(folder)
+    files = netlists(design, extracted, folder)
+    jobs = [(label, corner, bench) for label in files for bench in CHECK_BENCHES for corner in corners]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {job: pool.submit(run_bench, job[2], design, job[1], folder / job[0] / job[2] / job[1].name,
+                                    files[job[0]], timeout) for job in jobs}
+    outcomes = {label: {corner.name: {} for corner in corners} for label in files}
+    for (label, corner, bench), future in futures.items():
+        outcomes[label][corner.name][bench] = future.result()
+    return outcomes
+
+
+def judge_check(outcomes, rows):
+    """Each row's worst pick by netlist, and the rows whose assembled margin falls short of its target."""
+    from . import worst
+
+    picks = {label: worst.worst_of_outcomes(rows, by_corner, list(by_corner)) for label, by_corner in outcomes.items()}
+    short = [row["name"] for row in rows if row["name"] in TARGETS
+             and not picks["assembled"][row["name"]].margin >= TARGETS[row["name"]]]
+    return picks, short
+
+
+def corner_summary(outcome_by_bench):
+    """One corner's figures over the codes: gains at codes 0 and 7, the worst of each other figure."""
+    def values(bench, name):
+        return outcome_by_bench[bench].figures.get(name, [math.nan])
+
+    def pick(function, bench, name):
+        found = values(bench, name)
+        return math.nan if any(not math.isfinite(value) for value in found) else function(found)
+
+    return {"gain_bottom_db": pick(min, "ac", "gain_bottom_db"), "gain_top_db": pick(min, "ac", "gain_top_db"),
+            "bw_ghz": pick(min, "ac", "bw_ghz"), "peaking_db": pick(max, "ac", "peaking_db"),
+            "gain_step_db": pick(min, "ac", "gain_step_db"), "low_mhz": pick(max, "ac", "low_mhz"),
+            "idd_ma": pick(max, "dc", "idd_ma"), "thd0_pct": values("thd", "thd_pct")[0],
+            "thd_pct": pick(max, "thd", "thd_pct"), "swing_vppd": pick(min, "thd", "swing_vppd")}
+
+
+SUMMARY = (("gain_bottom_db", "Gain code 0", "dB", ".2f"), ("gain_top_db", "Gain code 7", "dB", ".2f"),
+           ("gain_step_db", "Least step", "dB", ".2f"), ("bw_ghz", "Bandwidth", "GHz", ".2f"),
+           ("peaking_db", "Peaking", "dB", ".3f"), ("low_mhz", "Low cutoff", "MHz", ".1f"),
+           ("idd_ma", "Supply", "mA", ".2f"), ("thd0_pct", "THD code 0", "%", ".2f"),
+           ("thd_pct", "THD", "%", ".2f"), ("swing_vppd", "Swing", "V", ".3f"))
+
+
+def describe(pick, row):
+    if not math.isfinite(pick.value):
+        return f"failed: {pick.reason}"
+    code = f", code {pick.code}" if pick.code is not None else ""
+    return f"{pick.value:.4g} {row.get('unit', '')} at {pick.corner}{code}, margin {pick.margin:+.3g}"
+
+
+def optimism(picks, row):
+    """How much more margin the search's netlist shows than the assembled chain, in the row's unit."""
+    return picks["estimated"][row].margin - picks["assembled"][row].margin
+
+
+def check_text(outcomes, rows, picks, short):
+    lines = []
+    for row in rows:
+        target = f"target {TARGETS[row['name']]:g}" if row["name"] in TARGETS else "printed only"
+        lines.append(f"{row['name']:12s} {target}, the search's netlist over the assembled chain "
+                     f"{optimism(picks, row['name']):+.3g}")
+        for label in picks:
+            lines.append(f"  {label:10s} {describe(picks[label][row['name']], row)}")
+    for label, by_corner in outcomes.items():
+        lines.append(f"\n{label}: by corner, the worst over the codes")
+        lines.append(f"  {'corner':13s}" + "".join(f"{title:>12s}" for _, title, _, _ in SUMMARY))
+        for corner, by_bench in by_corner.items():
+            summary = corner_summary(by_bench)
+            lines.append(f"  {corner:13s}" + "".join(f"{format(summary[key], form):>12s}" for key, _, _, form in SUMMARY))
+    lines.append("")
+    lines.append(f"rows short of their targets on the assembled chain: {', '.join(short)}" if short else
+                 "every binding row meets its target on the assembled chain")
+    return "\n".join(lines) + "\n"
+
+
+def check_rst(outcomes, rows, picks, source):
+    lines = [f".. generated by velum-sizer chain-check from {source}", "",
+             ".. list-table:: Worst value of each row over corners and codes, with its margin to the limit",
+             "   :header-rows: 1", "", "   * - Row\n     - Limit\n     - Target\n     - Search over assembled\n"
+             + "".join(f"     - {label.capitalize()}\n" for label in picks).rstrip("\n")]
+    for row in rows:
+        limit = " to ".join(f"{row[key]:g}" for key in ("min", "max") if key in row)
+        limit = (f"at least {row['min']:g}" if "max" not in row else
+                 f"at most {row['max']:g}" if "min" not in row else limit) + f" {row.get('unit', '')}"
+        target = f"{TARGETS[row['name']]:g}" if row["name"] in TARGETS else "printed"
+        cells = [f"``{row['name']}``", limit.strip(), target, f"{optimism(picks, row['name']):+.3g}"]
+        for label in picks:
+            pick = picks[label][row["name"]]
+            code = f", code {pick.code}" if pick.code is not None else ""
+            cells.append(f"{pick.value:.4g} at ``{pick.corner}``{code} ({pick.margin:+.3g})"
+                         if math.isfinite(pick.value) else "failed")
+        lines.append("   * - " + "\n     - ".join(cells))
+    for label, by_corner in outcomes.items():
+        lines += ["", f".. list-table:: {label.capitalize()}: each corner's worst over the codes",
+                  "   :header-rows: 1", "",
+                  "   * - Corner\n" + "".join(f"     - {title} ({unit})\n" for _, title, unit, _ in SUMMARY).rstrip("\n")]
+        for corner, by_bench in by_corner.items():
+            summary = corner_summary(by_bench)
+            lines.append("   * - " + "\n     - ".join([f"``{corner}``"] + [format(summary[key], form)
+                                                                            for key, _, _, form in SUMMARY]))
+    return "\n".join(lines) + "\n"

@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import area, batch, benchmark, chain, design, equations, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
+from . import area, layout, batch, benchmark, chain, design, equations, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
 
 
 def render(arguments):
@@ -92,6 +92,31 @@ def chain_table(arguments):
         print(f"wrote {arguments.output}")
     else:
         print(text, end="")
+
+
+def chain_check(arguments):
+    point = design.load_design(arguments.design)
+    # signoff extract writes each drawn cell into build/extracted
+    cells = {cell: Path(arguments.build) / "extracted" / f"{cell}.spice" for cell in layout.CELLS}
+    for entry in arguments.extracted or []:
+        cell, separator, path = entry.partition("=")
+        if not separator or cell not in netlist.SUBCELLS["linear_driver"]:
+            raise chain.ChainError(f"--extracted {entry}: give CELL=PATH for a cell of linear_driver")
+        cells[cell] = path
+    extracted = chain.read_extracted(point, cells)
+    corners = [spec.corner(name) for name in arguments.corners]
+    workers = min(arguments.workers, os.cpu_count() or 1)
+    outcomes = chain.check(point, extracted, corners, Path(arguments.build) / "chain_check", workers)
+    rows = chain.check_rows()
+    picks, short = chain.judge_check(outcomes, rows)
+    print(f"chain check of {arguments.design}: {', '.join(sorted(extracted))} extracted, the rest on its schematic "
+          f"with the wiring estimate")
+    print(chain.check_text(outcomes, rows, picks, short), end="")
+    if arguments.rst:
+        Path(arguments.rst).write_text(chain.check_rst(outcomes, rows, picks, arguments.source))
+        print(f"wrote {arguments.rst}")
+    if short:
+        raise chain.ChainError(f"the assembled chain misses the target of {', '.join(short)}")
 
 
 def stage_gains(arguments):
@@ -269,6 +294,19 @@ def build_parser():
     command.add_argument("--source", required=True, help="the run that made the folder, named in the table")
     command.add_argument("--output", help="file to write (default: standard output)")
     command.set_defaults(run=chain_table)
+
+    command = commands.add_parser("chain-check", help="run the ac, dc and thd benches on the schematic and on the chain "
+                                  "assembled from the extracted cells and the wiring estimate", epilog=epilog)
+    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
+    command.add_argument("--extracted", action="append", metavar="CELL=PATH",
+                         help="extracted netlist of a cell in place of BUILD/extracted/CELL.spice (repeatable)")
+    command.add_argument("--corners", nargs="+", default=corners, choices=corners,
+                         help="corners to run at (default: all of the specification)")
+    command.add_argument("--workers", type=int, default=1, help="ngspice runs at once (default: 1)")
+    command.add_argument("--build", default="build", help="folder of extracted/ and of the runs (default: build)")
+    command.add_argument("--rst", help="also write the tables as reStructuredText into this file")
+    command.add_argument("--source", default="velum-sizer chain-check", help="the run named in the written tables")
+    command.set_defaults(run=chain_check)
 
     for name, words, run in (("stages", "gain of each stage of the chain's schematic at codes 0 and 7", stage_gains),
                              ("thd-stages", "distortion at each stage of the chain's schematic, codes 0 and 7",

@@ -8,7 +8,7 @@ from . import area, batch, design as designs, journal, screen, search, spec, wor
 
 ENGINES = ("pymoo", "optuna")
 OPTIMISER_KEYS = {"engine", "seed", "budget", "population", "corners", "benches", "cell", "rows", "row", "guard",
-                  "screen_margin_db", "budget_file"}
+                  "screen_margin_db", "budget_file", "wiring"}
 
 
 class OptimiseError(ValueError):
@@ -28,6 +28,7 @@ class Settings:
     guards: dict
     screen_margin_db: float = None
     budget_file: str = ""
+    wiring: bool = False
 
 
 @dataclass
@@ -123,8 +124,13 @@ def load_settings(path):
         if table.get("cell", "linear_driver") != "linear_driver" or not isinstance(table.get("budget_file"), str):
             raise OptimiseError(f"{path}: the screen needs the cell linear_driver and a budget_file of the stages "
                                 "after the VGA")
+    # every cell of the searched netlist carries the wiring estimate of its plan
+    wiring = table.get("wiring", False)
+    if not isinstance(wiring, bool):
+        raise OptimiseError(f"{path}: wiring must be true or false, not {wiring!r}")
     return Settings(table["engine"], seed, budget, population, tuple(corners), tuple(benches),
-                    table.get("cell", "linear_driver"), rows, dict(guards), margin, table.get("budget_file", ""))
+                    table.get("cell", "linear_driver"), rows, dict(guards), margin, table.get("budget_file", ""),
+                    wiring)
 
 
 def constraint(pick, row, guard):
@@ -161,7 +167,7 @@ def evaluate(space, settings, base, candidates, folder, workers=1, first_number=
     runnable = [trial for trial in trials if not trial.reason]
     if runnable:
         outcomes = {bench: batch.run(bench, corners, base, space.keys, [trial.candidate for trial in runnable],
-                                     Path(folder), workers) for bench in settings.benches}
+                                     Path(folder), workers, wiring=settings.wiring) for bench in settings.benches}
         for index, trial in enumerate(runnable):
             by_corner = {corner.name: {bench: outcomes[bench][corner.name][index] for bench in settings.benches}
                          for corner in corners}
