@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import area, batch, benchmark, chain, design, equations, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
+from . import area, batch, benchmark, chain, design, equations, estimate, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
 
 
 def render(arguments):
@@ -62,6 +62,25 @@ def time_tran(arguments):
     swing, seconds = chain.time_thd_transient(point, corner, Path(arguments.build) / "timing" / "thd")
     print(f"one thd transient of linear_driver at {corner.name}, code 0, on the schematic netlist: {seconds:.2f} s, "
           f"{swing:.3f} V pp out")
+
+
+def estimate_wiring(arguments):
+    point = design.load_design(arguments.design)
+    found = estimate.estimate(point)
+    extracted = estimate.read_extracted(arguments.compare) if arguments.compare else None
+    path = estimate.write_include(point, arguments.out, netlist.CELLS, source=arguments.design)
+    print(f"wrote {path}")
+    print(f"estimated wiring capacitance to vss from the floorplans, {arguments.design}")
+    for cell in netlist.CELLS:
+        print(f"  {cell}")
+        for net, value in found[cell].items():
+            print(f"    {net:10s} {value:7.2f} fF")
+    if extracted:
+        print(f"main_driver, estimate against {arguments.compare}")
+        print(f"  {'net':8s} {'estimate':>9s} {'extracted':>10s} {'ratio':>6s}")
+        for net in estimate.COMPARED:
+            ours, theirs = found["main_driver"][net], extracted[net]
+            print(f"  {net:8s} {ours:6.2f} fF {theirs:7.2f} fF {ours / theirs:6.3f}")
 
 
 def compare_options(arguments):
@@ -250,6 +269,16 @@ def build_parser():
     command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=time_tran)
 
+    command = commands.add_parser("estimate", help="write the wiring include of every cell and print each net's "
+                                  "estimated capacitance", epilog=epilog)
+    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
+    command.add_argument("--out", default="build/estimate/wiring.spice",
+                         help="SPICE include to write (default: %(default)s)")
+    command.add_argument("--compare", metavar="EXTRACTED",
+                         help="extracted main_driver netlist, such as build/extracted/main_driver.spice, to print "
+                              "beside the estimate net by net")
+    command.set_defaults(run=estimate_wiring)
+
     command = commands.add_parser("options", help="compare what-if variants of the main driver on its schematic",
                                   epilog=epilog)
     command.add_argument("variants", help="TOML file of [[variant]] tables, each a name and changes to [main_driver]")
@@ -327,7 +356,7 @@ def main(argv=None):
         arguments.run(arguments)
     except (design.DesignError, spec.SpecError, ngspice.SimulationError, chain.ChainError,
             measure.MeasureError, batch.BatchError, search.SearchError, optimise.OptimiseError, area.AreaError,
-            worst.WorstError, report.ReportError, journal.JournalError) as error:
+            worst.WorstError, report.ReportError, journal.JournalError, estimate.EstimateError) as error:
         print(f"velum-sizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -139,23 +139,35 @@ def environment():
 TABLES = {"main_driver": "d", "vga": "v", "predriver": "p", "bias": "b"}
 
 
-def _values(design, batch=()):
-    values = {"d": main_driver_point(design), "harness": HARNESS, "thd": THD, "noise": NOISE, "cmrr": CMRR,
-              "stage_nodes": STAGE_NODES}
+def design_tables(design, batch=()):
+    """The checked tables of the design by name, with the keys named in batch as Sized parameters."""
+    tables = {"main_driver": main_driver_point(design)}
     if "vga" in design or "predriver" in design or "bias" in design:
-        values |= {"v": vga_point(design), "p": predriver_point(design), "b": bias_point(design)}
+        tables |= {"vga": vga_point(design), "predriver": predriver_point(design), "bias": bias_point(design)}
 
     # batch form: each key named becomes its .param, which alterparam can change
     for key in batch:
         parameter_name(key)
         table, name = key.split(".")
-        short = TABLES.get(table)
-        if short not in values or name not in values[short]:
+        if table not in tables or name not in tables[table]:
             raise DesignError(f"{key} is not a number of the design")
-        values[short] = dict(values[short]) | {name: Sized.parameter(key, values[short][name])}
+        tables[table] = dict(tables[table]) | {name: Sized.parameter(key, tables[table][name])}
+    return tables
+
+
+def _values(design, batch=(), wiring=()):
+    values = {TABLES[table]: point for table, point in design_tables(design, batch).items()}
+    values |= {"harness": HARNESS, "thd": THD, "noise": NOISE, "cmrr": CMRR, "stage_nodes": STAGE_NODES}
 
     # the row's instance count follows the group count, which therefore cannot be a batch parameter
     values["row"] = [{"side": side, "index": index} for side, index in abba_row(values["d"]["groups_per_side"])]
+
+    # nets of each cell's estimated wiring instance, for the cells named in wiring
+    from . import estimate
+    unknown = sorted(set(wiring) - set(CELLS))
+    if unknown:
+        raise DesignError(f"no wiring estimate for {', '.join(unknown)}; cells are {', '.join(CELLS)}")
+    values["wiring"] = {cell: estimate.NETS[cell] for cell in wiring}
     return values
 
 
@@ -168,11 +180,15 @@ def parameter_lines(design, batch):
     return "\n".join(lines) + "\n"
 
 
-def render_cell(name, design, batch=()):
-    """A cell's netlist, with sizes as numbers, or with the keys named in batch as .param expressions."""
+def render_cell(name, design, batch=(), wiring=()):
+    """A cell's netlist, with sizes as numbers, or with the keys named in batch as .param expressions.
+
+    Each cell named in wiring, the cell itself or one of its subcells, gains an instance of its estimated
+    wiring (CELL_wiring, written by velum.estimate.write_include), which the deck must include.
+    """
     if name not in CELLS:
         raise DesignError(f"no template for cell {name}")
-    values = _values(design, batch)
+    values = _values(design, batch, wiring)
     parts = [environment().get_template(f"cells/{cell}.spice.j2").render(**values)
              for cell in SUBCELLS.get(name, []) + [name]]
     return "\n".join(parts)

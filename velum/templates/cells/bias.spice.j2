@@ -31,4 +31,9 @@ xm4b vb4 vb4 vss vss sg13_lv_nmos w={{ um(b.m4b_finger_w_um * b.m4b_fingers) }} 
 
 * feed of the main driver's replica
 xmp5 ib5 pref vdd vdd sg13_lv_pmos w={{ um(b.punit_w_um * b.m5_units) }} l={{ um(b.l_um) }} ng={{ b.m5_units }}
+{% if "bias" in wiring %}
+
+* estimated wiring
+xwiring {{ wiring["bias"] | join(" ") }} vss bias_wiring
+{% endif %}
 .ends bias

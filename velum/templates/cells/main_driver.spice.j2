@@ -18,4 +18,9 @@ xm5{{ group.side }}_{{ group.index }} out{{ group.side }} g{{ group.side }} vss 
 * row-end dummies
 xmdl vss vss vss vss sg13_lv_nmos w={{ um(d.finger_w_um * d.dummy_fingers) }} l={{ um(d.l_um) }} ng={{ d.dummy_fingers }}
 xmdr vss vss vss vss sg13_lv_nmos w={{ um(d.finger_w_um * d.dummy_fingers) }} l={{ um(d.l_um) }} ng={{ d.dummy_fingers }}
+{% if "main_driver" in wiring %}
+
+* estimated wiring
+xwiring {{ wiring["main_driver"] | join(" ") }} vss main_driver_wiring
+{% endif %}
 .ends main_driver

@@ -16,4 +16,9 @@ xm3n vdd g3n outn vss sg13_lv_nmos w={{ um(p.m3_finger_w_um * p.m3_fingers) }} l
 * M4 sinks
 xm4p outp vb4 vss vss sg13_lv_nmos w={{ um(p.m4_finger_w_um * p.m4_fingers) }} l={{ um(p.m4_l_um) }} ng={{ p.m4_fingers }}
 xm4n outn vb4 vss vss sg13_lv_nmos w={{ um(p.m4_finger_w_um * p.m4_fingers) }} l={{ um(p.m4_l_um) }} ng={{ p.m4_fingers }}
+{% if "predriver" in wiring %}
+
+* estimated wiring
+xwiring {{ wiring["predriver"] | join(" ") }} vss predriver_wiring
+{% endif %}
 .ends predriver

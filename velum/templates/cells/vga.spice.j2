@@ -18,4 +18,9 @@ xm2n outn vcas d1n vss sg13_lv_nmos w={{ um(v.m2_finger_w_um * v.m2_fingers) }} 
 * loads
 xrlp vdd outp vss rsil w={{ um(v.load_w_um) }} l={{ um(v.load_l_um) }} b=0
 xrln vdd outn vss rsil w={{ um(v.load_w_um) }} l={{ um(v.load_l_um) }} b=0
+{% if "vga" in wiring %}
+
+* estimated wiring
+xwiring {{ wiring["vga"] | join(" ") }} vss vga_wiring
+{% endif %}
 .ends vga

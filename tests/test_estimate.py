@@ -1,0 +1,339 @@
+import copy
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import CASES, ROOT
+from velum import cli, estimate, netlist, ngspice, search, spec
+from velum.design import DesignError
+from velum.estimate import EstimateError, Gap, Piece
+
+KIT = CASES / "estimate_kit"
+MAGIC = KIT / "ihp-sg13g2" / "libs.tech" / "magic"
+DESIGN = ROOT / "designs" / "linear_driver.toml"
+SEARCH = ROOT / "designs" / "linear_driver.search.toml"
+
+
+def kit_copy(tmp_path, file=None, old=None, new=None):
+    """The reduced kit in tmp_path, with old replaced by new in one of its files."""
+    root = tmp_path / "kit"
+    shutil.copytree(KIT, root)
+    if file:
+        path = root / "ihp-sg13g2" / "libs.tech" / "magic" / file
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new))
+    return root
+
+
+# technology files
+
+def test_kit_layers_come_from_magic_nominal_style():
+    layers = estimate.read_layers()
+    assert list(layers) == list(estimate.LAYERS)
+    top = layers["TopMetal1"]
+    assert (top.magic, top.area, top.perimeter, top.sidewall, top.offset) == ("metal6", 5.649, 37.383, 162.172, 0.343)
+    metal1 = layers["Metal1"]
+    assert (metal1.area, metal1.perimeter, metal1.sidewall, metal1.offset) == (35.015, 39.585, 28.735, -0.057)
+    assert layers["Metal5"].area == 7.136
+
+
+def test_reduced_kit_skips_other_styles_and_the_mim_estimate():
+    layers = estimate.read_layers(KIT)
+    assert {name: (layer.area, layer.perimeter) for name, layer in layers.items()} == {
+        "Metal1": (30.0, 40.0), "Metal2": (31.0, 41.0), "Metal3": (32.0, 42.0), "Metal4": (33.0, 43.0),
+        "Metal5": (34.0, 44.0), "TopMetal1": (35.0, 45.0)}
+    assert (layers["TopMetal1"].magic, layers["TopMetal1"].sidewall) == ("metal6", 25.0)
+    assert (layers["Metal3"].sidewall, layers["Metal3"].offset) == (22.0, 0.0)
+    assert layers["Metal1"].offset == -0.05
+
+
+@pytest.mark.parametrize("file", ["ihp-sg13g2.tech", "ihp-sg13g2-extract.tech"])
+def test_missing_technology_file_fails(tmp_path, file):
+    root = kit_copy(tmp_path)
+    (root / "ihp-sg13g2" / "libs.tech" / "magic" / file).unlink()
+    with pytest.raises(EstimateError, match=re.escape(file)):
+        estimate.read_layers(root)
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(EstimateError, match="ihp-sg13g2.tech"):
+        estimate.read_layers(tmp_path / "nokit")
+
+
+@pytest.mark.parametrize("old, new", [
+    (" defaultareacap     allm6 metal6 35.0", " defaultareacap     allm6 metal6 3.5.0"),
+    (" defaultperimeter   allm2 metal2 41.0", " defaultperimeter   allm2 metal2 -41.0"),
+    (" defaultsidewall    allm1 metal1 20.0 -0.05", " defaultsidewall    allm1 metal1 20.0 nan"),
+    (" defaultareacap     allm3 metal3 32.0", " defaultareacap     allm3 metal3 32.0 1.0"),
+])
+def test_garbled_value_fails(tmp_path, old, new):
+    root = kit_copy(tmp_path, "ihp-sg13g2-extract.tech", old, new)
+    with pytest.raises(EstimateError, match=r"extract\.tech:\d+"):
+        estimate.read_layers(root)
+
+
+def test_layer_without_a_route_fails(tmp_path):
+    root = kit_copy(tmp_path, "ihp-sg13g2.tech", "routing m6\tTopMetal1\n", "")
+    with pytest.raises(EstimateError, match="no routing layer TopMetal1"):
+        estimate.read_layers(root)
+
+
+@pytest.mark.parametrize("old, new, count", [
+    (" defaultareacap     allm6 metal6 35.0\n", "", 0),
+    (" defaultperimeter   allm5 metal5 44.0\n", " defaultperimeter   allm5 metal5 44.0\n"
+                                               " defaultperimeter   allm5 metal5 45.0\n", 2),
+])
+def test_layer_without_exactly_one_term_fails(tmp_path, old, new, count):
+    root = kit_copy(tmp_path, "ihp-sg13g2-extract.tech", old, new)
+    with pytest.raises(EstimateError, match=f"{count} default"):
+        estimate.read_layers(root)
+
+
+# capacitance of pieces and nets
+
+def test_wire_is_area_and_perimeter():
+    layers = estimate.read_layers()
+    # 100 um by 2 um of Metal3: 200 um2 at 11.994 aF/um2 and 204 um at 31.352 aF/um
+    assert estimate.net_ff([Piece("Metal3", 100, 2)], layers) == pytest.approx((200 * 11.994 + 204 * 31.352) / 1000)
+    assert estimate.net_ff([Piece("Metal3", 100, 2, 3)], layers) == pytest.approx(3 * (200 * 11.994 + 204 * 31.352) / 1000)
+
+
+def test_gap_is_sidewall_over_space():
+    layers = estimate.read_layers()
+    # Magic's sidewall term: 40.981 aF/um over the space plus its offset of -0.033 um
+    assert estimate.net_ff([Gap("Metal2", 10, 0.25)], layers) == pytest.approx(10 * 40.981 / (0.25 - 0.033) / 1000)
+    with pytest.raises(EstimateError, match="not past Metal2's sidewall offset"):
+        estimate.net_ff([Gap("Metal2", 10, 0.03)], layers)
+
+
+def test_hand_value_of_a_main_driver_plate(design):
+    side = design["main_driver"]["cc_w_um"] + 1.2
+    assert design["main_driver"]["cc_l_um"] + 1.2 == side
+    # the Metal5 plate, 0.6 um past the 38 um MIM, and its 1 um gap to the other plate
+    hand = (side * side * 7.136 + 4 * side * 27.527 + side * 53.129 / (1.0 + 0.021)) / 1000
+    assert hand == pytest.approx(17.32, abs=0.01)
+    assert estimate.estimate(design, ["main_driver"])["main_driver"]["inn"] == pytest.approx(hand, rel=1e-12)
+
+
+def test_chain_run_grows_with_the_vga(design):
+    # the vga pair runs from the middle of the vga to the middle of the pre-driver, so 10 um more of
+    # the vga's capacitor lengthens it by 5 um
+    longer = copy.deepcopy(design)
+    longer["vga"]["cin_l_um"] += 10
+    per_um = (1.0 * 8.948 + 2 * 29.083 + 49.526 / (1.0 + 0.004)) / 1000
+    grown = estimate.estimate(longer)["linear_driver"]["vgap"] - estimate.estimate(design)["linear_driver"]["vgap"]
+    assert grown == pytest.approx(5 * per_um, rel=1e-9)
+
+
+@pytest.mark.parametrize("table, key, cell, net", [
+    ("main_driver", "cc_l_um", "main_driver", "gp"),
+    ("main_driver", "finger_w_um", "main_driver", "outp"),
+    ("vga", "m1_fingers", "vga", "d1p"),
+    ("vga", "m2_fingers", "vga", "outn"),
+    ("predriver", "m3_finger_w_um", "predriver", "outp"),
+    ("predriver", "cc_w_um", "predriver", "inn"),
+    ("bias", "m5_units", "bias", "ib5"),
+])
+def test_net_grows_with_its_sizing(design, table, key, cell, net):
+    larger = copy.deepcopy(design)
+    larger[table][key] *= 2
+    before = estimate.estimate(design, [cell])[cell][net]
+    assert estimate.estimate(larger, [cell])[cell][net] > 1.05 * before
+
+
+def test_every_net_is_planned_and_positive(design):
+    found = estimate.estimate(design)
+    assert list(found) == netlist.CELLS
+    for cell, nets in found.items():
+        assert tuple(nets) == estimate.NETS[cell]
+        assert all(value > 0 for value in nets.values()), cell
+
+
+def test_unknown_cell_fails(design):
+    with pytest.raises(EstimateError, match="no floorplan for nokit"):
+        estimate.estimate(design, ["nokit"])
+
+
+def test_design_without_the_chain_fails(design):
+    with pytest.raises(EstimateError, match=r"lacks \[bias\], \[predriver\], \[vga\]$"):
+        estimate.estimate({"main_driver": design["main_driver"]}, ["main_driver"])
+
+
+# batch form
+
+def batch_keys():
+    return search.load(SEARCH).keys
+
+
+def test_batch_form_gives_the_number_form(design):
+    keys = batch_keys()
+    numbers, batch = estimate.estimate(design), estimate.estimate(design, batch=keys)
+    parameters = {netlist.parameter_name(key): design[key.split(".")[0]][key.split(".")[1]] for key in keys}
+    sized = 0
+    for cell, nets in numbers.items():
+        for net, value in nets.items():
+            found = batch[cell][net]
+            if isinstance(found, netlist.Sized):
+                sized += 1
+                assert found.value == pytest.approx(value, rel=1e-12), (cell, net)
+                # the rendered expression holds only names, numbers, + - * / and parentheses
+                assert re.fullmatch(r"[\w.+\-*/() ]+", found.text)
+                assert eval(found.text, {"__builtins__": {}}, parameters) == pytest.approx(value, rel=1e-12)
+            else:
+                assert found == pytest.approx(value, rel=1e-12), (cell, net)
+    assert sized >= 20
+
+
+def test_batch_include_follows_alterparam(design, tmp_path, ngspice_present):
+    keys = ["main_driver.cc_w_um", "vga.m1_fingers"]
+    (tmp_path / "wiring.spice").write_text(estimate.include_text(design, ["main_driver", "vga"], keys))
+    lines = ["wiring in batch form", netlist.parameter_lines(design, keys).rstrip(), ".include wiring.spice",
+             f"xdrv {' '.join(estimate.NETS['main_driver'])} 0 main_driver_wiring",
+             f"xvga {' '.join('v' + net for net in estimate.NETS['vga'])} 0 vga_wiring"]
+    lines += [f"r{net} {net} 0 1k" for net in estimate.NETS["main_driver"]]
+    lines += [f"rv{net} v{net} 0 1k" for net in estimate.NETS["vga"]]
+    probe = "print @c.xdrv.cgp[capacitance] @c.xvga.cd1p[capacitance]"
+    lines += [".control", "op", probe, "alterparam main_driver_cc_w_um = 40", "alterparam vga_m1_fingers = 30",
+              "reset", "op", probe, ".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    printed = ngspice.parse(result.stdout)
+
+    changed = copy.deepcopy(design)
+    changed["main_driver"]["cc_w_um"], changed["vga"]["m1_fingers"] = 40, 30
+    for index, point in enumerate((design, changed)):
+        found = estimate.estimate(point, ["main_driver", "vga"])
+        assert printed["@c.xdrv.cgp[capacitance]"][index] == pytest.approx(found["main_driver"]["gp"] * 1e-15, rel=1e-6)
+        assert printed["@c.xvga.cd1p[capacitance]"][index] == pytest.approx(found["vga"]["d1p"] * 1e-15, rel=1e-6)
+
+
+# include and netlists
+
+def test_include_names_its_design_point_and_holds_every_net(design, tmp_path):
+    path = estimate.write_include(design, tmp_path / "wiring.spice", netlist.CELLS, source="designs/linear_driver.toml")
+    text = path.read_text()
+    first = text.splitlines()[0]
+    assert re.fullmatch(r"\* generated by velum\.estimate from the design point designs/linear_driver\.toml "
+                        r"\(sha256 [0-9a-f]{12}\)", first)
+    for cell in netlist.CELLS:
+        block = re.search(rf"^\.subckt {cell}_wiring (.*)\n((?:.*\n)*?)\.ends {cell}_wiring$", text, re.M)
+        assert block and block[1].split() == [*estimate.NETS[cell], "vss"]
+        elements = [line.split() for line in block[2].splitlines()]
+        assert [words[1:3] for words in elements] == [[net, "vss"] for net in estimate.NETS[cell]]
+        assert all(re.fullmatch(r"\d+(\.\d+)?(e-?\d+)?f", words[3]) for words in elements)
+
+    changed = copy.deepcopy(design)
+    changed["vga"]["cin_w_um"] += 1
+    assert estimate.include_text(changed, ["vga"]).splitlines()[0] != estimate.include_text(design, ["vga"]).splitlines()[0]
+
+
+def test_signoff_form_carries_no_wiring(design):
+    for cell in netlist.CELLS:
+        plain = netlist.render_cell(cell, design)
+        assert plain == netlist.render_cell(cell, design, wiring=())
+        assert "wiring" not in plain
+
+
+@pytest.mark.parametrize("wiring", [netlist.CELLS, ["vga", "predriver", "bias", "linear_driver"], ["main_driver"]])
+def test_wiring_only_adds_its_instances(design, wiring):
+    block = re.compile(r"\n\* estimated wiring\nxwiring (.*) vss (\w+)_wiring\n")
+    for cell in netlist.CELLS:
+        wired = netlist.render_cell(cell, design, wiring=wiring)
+        found = block.findall(wired)
+        cells = netlist.SUBCELLS.get(cell, []) + [cell]
+        assert sorted(name for _, name in found) == sorted(name for name in cells if name in wiring)
+        assert all(nets.split() == list(estimate.NETS[name]) for nets, name in found)
+        assert block.sub("", wired) == netlist.render_cell(cell, design)
+
+
+def test_unknown_wiring_cell_fails(design):
+    with pytest.raises(DesignError, match="no wiring estimate for nokit"):
+        netlist.render_cell("vga", design, wiring={"nokit"})
+
+
+def test_wired_chain_keeps_its_operating_point(design, tmp_path, ngspice_present):
+    corner = spec.corner("tt")
+    currents = {}
+    for label, wiring in (("plain", ()), ("wired", netlist.CELLS)):
+        folder = tmp_path / label
+        folder.mkdir()
+        cell = folder / "linear_driver.spice"
+        cell.write_text(netlist.render_cell("linear_driver", design, wiring=wiring))
+        files = [estimate.write_include(design, folder / "wiring.spice", wiring), cell] if wiring else [cell]
+        values, _ = ngspice.run(ngspice.deck("dc", corner, netlist.render_bench("dc", design), files), folder / "run",
+                                repeated=True)
+        currents[label] = values["idd_ma"]
+    assert len(currents["wired"]) == 8
+    assert currents["wired"] == pytest.approx(currents["plain"], rel=1e-6)
+
+
+# extraction
+
+def test_extracted_nets_sum_their_pieces_and_couplings():
+    found = estimate.read_extracted(CASES / "extracted_small.spice")
+    assert found == pytest.approx({"gp": 12, "gn": 6, "outp": 21, "outn": 31, "inp": 7.5, "inn": 6.5, "ibias": 3.25})
+
+
+def test_garbled_capacitor_line_fails():
+    with pytest.raises(EstimateError, match=r"extracted_garbled\.spice:8: cannot read"):
+        estimate.read_extracted(CASES / "extracted_garbled.spice")
+
+
+def test_net_missing_from_the_extraction_fails():
+    with pytest.raises(EstimateError, match="no capacitor on ibias"):
+        estimate.read_extracted(CASES / "extracted_missing_net.spice")
+
+
+def test_unreadable_capacitance_fails(tmp_path):
+    path = tmp_path / "main_driver.spice"
+    path.write_text((CASES / "extracted_small.spice").read_text().replace("C1 gp vss 10f", "C1 gp vss ten"))
+    with pytest.raises(EstimateError, match=r":6: 'ten' is not a capacitance"):
+        estimate.read_extracted(path)
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(EstimateError, match="main_driver.spice"):
+        estimate.read_extracted(tmp_path / "main_driver.spice")
+
+
+def test_estimate_against_extraction(design):
+    """Each compared net of the drawn main driver within a factor that a doubled or halved wire breaks."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not installed")
+    gds = ROOT / "build" / "gds" / "main_driver.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing; make build draws it")
+    result = subprocess.run(["signoff", "extract", "signoff/linear_driver.toml", "main_driver"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    extracted = estimate.read_extracted(ROOT / "build" / "extracted" / "main_driver.spice")
+    found = estimate.estimate(design, ["main_driver"])["main_driver"]
+    print(f"\n{'net':8s} {'estimate':>9s} {'extracted':>10s} {'ratio':>6s}")
+    ratios = {}
+    for net in estimate.COMPARED:
+        ratios[net] = found[net] / extracted[net]
+        print(f"{net:8s} {found[net]:6.2f} fF {extracted[net]:7.2f} fF {ratios[net]:6.3f}")
+    assert all(0.67 <= ratio <= 1.5 for ratio in ratios.values()), ratios
+
+
+def test_estimate_command_writes_and_compares(tmp_path, capsys):
+    out = tmp_path / "wiring.spice"
+    assert cli.main(["estimate", str(DESIGN), "--out", str(out), "--compare", str(CASES / "extracted_small.spice")]) == 0
+    printed = capsys.readouterr().out
+    assert out.read_text().startswith("* generated by velum.estimate from the design point ")
+    assert re.search(r"^  vga\n    inp +\d+\.\d\d fF$", printed, re.M)
+    compared = re.findall(r"^  (\w+) +[\d.]+ fF +([\d.]+) fF +[\d.]+$", printed, re.M)
+    assert compared == [("gp", "12.00"), ("gn", "6.00"), ("outp", "21.00"), ("outn", "31.00"), ("inp", "7.50"),
+                        ("inn", "6.50"), ("ibias", "3.25")]
+
+
+def test_estimate_command_refuses_a_garbled_extraction(tmp_path, capsys):
+    arguments = ["estimate", str(DESIGN), "--out", str(tmp_path / "wiring.spice"),
+                 "--compare", str(CASES / "extracted_garbled.spice")]
+    assert cli.main(arguments) == 1
+    assert "cannot read the capacitor line" in capsys.readouterr().err
+    assert not (tmp_path / "wiring.spice").exists()

@@ -1,0 +1,679 @@
+import functools
+import hashlib
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import area, ngspice
+from .area import spice_value
+from .layout import tech
+from .netlist import CELLS, Sized, design_tables
+
+
+class EstimateError(ValueError):
+    pass
+
+
+# kit layers that carry wiring, by the kit's name
+LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+MAGIC = Path(ngspice.KIT, "libs.tech", "magic")
+TECH = f"{ngspice.KIT}.tech"
+EXTRACT = f"{ngspice.KIT}-extract.tech"
+
+# terms of the extraction that the estimate takes, each with the count of numbers it needs
+TERMS = {"defaultareacap": 1, "defaultperimeter": 1, "defaultsidewall": 2}
+
+
+@dataclass(frozen=True)
+class Layer:
+    """Capacitance terms of one metal in Magic's nominal extraction style, in aF/um2 and aF/um."""
+    name: str
+    magic: str
+    area: float
+    perimeter: float
+    sidewall: float
+    offset: float
+
+
+# technology files
+
+def _lines(path):
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise EstimateError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].rstrip()
+        if line.strip():
+            yield number, line
+
+
+def _sections(path):
+    """Lines of each top-level section of a Magic technology file, by section name."""
+    sections, current = {}, None
+    for number, line in _lines(path):
+        word = line.split()[0]
+        if current is None:
+            # an include names another file and opens no section
+            if not line[0].isspace() and word != "include":
+                current = word
+                sections.setdefault(current, [])
+        elif word == "end" and not line[0].isspace():
+            current = None
+        else:
+            sections[current].append((number, line))
+    return sections
+
+
+def _types(path, sections):
+    """Plane and every name of each tile type, by each of its names."""
+    found = {}
+    for number, line in sections.get("types", []):
+        words = line.split()
+        if len(words) != 2:
+            raise EstimateError(f"{path}:{number}: cannot read the type line {line.strip()!r}")
+        plane, names = words[0].lstrip("-"), words[1].split(",")
+        for name in names:
+            found[name] = (plane, set(names))
+    return found
+
+
+def _aliases(sections):
+    return {line.split()[0]: line.split()[1].split(",") for _, line in sections.get("aliases", [])
+            if len(line.split()) == 2}
+
+
+def _expand(names, aliases, seen=()):
+    """Type names of a comma list, aliases resolved, without Magic's * and /plane marks."""
+    found = set()
+    for name in names:
+        name = name.lstrip("*").split("/")[0]
+        if name in aliases and name not in seen:
+            found |= _expand(aliases[name], aliases, seen + (name,))
+        else:
+            found.add(name)
+    return found
+
+
+def _nominal_terms(path):
+    """The capacitance lines of the nominal variant: (keyword, types, plane, numbers, line number)."""
+    sections = _sections(path)
+    if "extract" not in sections:
+        raise EstimateError(f"{path}: no extract section")
+    nominal, found = True, []
+    for number, line in sections["extract"]:
+        words = line.split()
+        if words[0] == "variants":
+            variants = "".join(words[1:]).split(",")
+            nominal = "()" in variants or "*" in variants
+        elif words[0] in TERMS and nominal:
+            found.append((words[0], words[1].split(","), words[2] if len(words) > 2 else "", words[3:], number))
+    return found
+
+
+def _number(text, where, positive=True):
+    try:
+        value = float(text)
+    except ValueError:
+        raise EstimateError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value) or (positive and value <= 0):
+        raise EstimateError(f"{where}: {text!r} is not a {'positive ' if positive else ''}finite number")
+    return value
+
+
+def read_layers(root=None):
+    """Capacitance terms of each wiring layer from Magic's technology files of the kit under root (PDK_ROOT)."""
+    folder = Path(root or ngspice.kit_root()) / MAGIC
+    tech_path, extract_path = folder / TECH, folder / EXTRACT
+    sections = _sections(tech_path)
+    types, aliases = _types(tech_path, sections), _aliases(sections)
+
+    # the LEF section names the Magic type of each kit layer, such as m6 for TopMetal1
+    routing = {}
+    for _, line in sections.get("lef", []):
+        words = line.split()
+        if words[0] == "routing" and len(words) >= 3:
+            for name in words[2:]:
+                routing[name] = words[1]
+    terms = _nominal_terms(extract_path)
+
+    layers = {}
+    for name in LAYERS:
+        if name not in routing:
+            raise EstimateError(f"{tech_path}: no routing layer {name} in the lef section")
+        if routing[name] not in types:
+            raise EstimateError(f"{tech_path}: {name} is routed on {routing[name]}, which is no tile type")
+        plane, names = types[routing[name]]
+        values = {}
+        for keyword, count in TERMS.items():
+            matches = [(words, number) for word, listed, on, words, number in terms
+                       if word == keyword and on == plane and _expand(listed, aliases) & names]
+            if len(matches) != 1:
+                raise EstimateError(f"{extract_path}: {len(matches)} {keyword} lines of the nominal style for "
+                                    f"{name} ({plane}), not one")
+            words, number = matches[0]
+            where = f"{extract_path}:{number}"
+            if not 1 <= len(words) <= count:
+                raise EstimateError(f"{where}: {keyword} of {name} takes {count} number(s), not {len(words)}")
+            values[keyword] = [_number(words[0], where)] + [_number(word, where, False) for word in words[1:]]
+        sidewall = values["defaultsidewall"] + [0.0]
+        layers[name] = Layer(name, plane, values["defaultareacap"][0], values["defaultperimeter"][0],
+                             sidewall[0], sidewall[1])
+    return layers
+
+
+@functools.cache
+def _kit_layers(root):
+    return read_layers(root)
+
+
+# pieces of a net
+
+@dataclass(frozen=True)
+class Piece:
+    """count rectangles of a layer, length by width in um: a wire, strip, bus or plate."""
+    layer: str
+    length: object
+    width: object
+    count: object = 1
+
+
+@dataclass(frozen=True)
+class Gap:
+    """count runs of length um where the net faces another net on the same layer, space um apart."""
+    layer: str
+    length: object
+    space: object
+    count: object = 1
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    """Pieces of each net of a cell, and the cell's width and height in um."""
+    nets: dict
+    width: object
+    height: object
+
+
+def _value(number):
+    return number.value if isinstance(number, Sized) else number
+
+
+def piece_af(piece, layers):
+    """Capacitance of a piece to vss in aF: area and fringe of a Piece, sidewall coupling of a Gap."""
+    if piece.layer not in layers:
+        raise EstimateError(f"no layer {piece.layer}; layers are {', '.join(layers)}")
+    layer = layers[piece.layer]
+    if isinstance(piece, Gap):
+        if min(_value(piece.length), _value(piece.count)) < 0:
+            raise EstimateError(f"{piece} has a negative size")
+        if _value(piece.space) + layer.offset <= 0:
+            raise EstimateError(f"{piece}: the space is not past {piece.layer}'s sidewall offset of {layer.offset} um")
+        return _times(piece.count, piece.length * layer.sidewall / (piece.space + layer.offset))
+    if min(_value(piece.length), _value(piece.width), _value(piece.count)) < 0:
+        raise EstimateError(f"{piece} has a negative size")
+    return _times(piece.count, piece.length * piece.width * layer.area
+                  + 2 * (piece.length + piece.width) * layer.perimeter)
+
+
+def _times(count, value):
+    return value if not isinstance(count, Sized) and count == 1 else count * value
+
+
+def net_ff(pieces, layers):
+    """Capacitance of a net to vss in fF; a Sized expression when any size is a batch parameter."""
+    terms = [piece_af(piece, layers) for piece in pieces]
+    fixed = sum(term for term in terms if not isinstance(term, Sized))
+    sized = [term for term in terms if isinstance(term, Sized)]
+    total = (sized[0] + fixed if fixed else sized[0]) if sized else fixed
+    for term in sized[1:]:
+        total = total + term
+    return total / 1000
+
+
+# the kit's PCells, from the footprint model of velum.area
+
+@functools.cache
+def _fit(kind):
+    return tuple(round(value, 4) for value in area.load()[kind].width)
+
+
+def pitch(kind, length):
+    """Gate pitch of a mos PCell in um for a gate length in um."""
+    _, per_gate, per_length = _fit(kind)
+    return per_gate + per_length * length
+
+
+def plate(side):
+    """Metal5 bottom plate of a cap_cmim in um for its side in um."""
+    fixed, per_side = _fit("cmim")[:2]
+    return fixed + per_side * side
+
+
+# drawing of the main driver, as velum.layout.main_driver places it
+STRIP_W = 0.3
+M1_STRIP = 0.25
+M2_STRAP = 0.26
+BAR_GAP = 0.22
+GATE_BAR = 1.2
+TOP_INSET = 0.1
+PLATE_GAP = 1.0
+DROP = 2.6
+LANDING = 1.8
+HEAD_LANDING = 0.8
+
+
+def main_driver_plan(point):
+    """Wiring of the drawn main driver, taken from the layout's plan: every piece on a signal or bias net.
+
+    Coordinates follow the plan, with the row's bottom at y = 0 and its first strip at x = 0. Bus and line
+    widths are left unrounded, and the right-hand column is set by the row and replica, which are wider than
+    the coupling capacitors at the design point.
+    """
+    finger_w, fingers, groups = point["finger_w_um"], point["fingers_per_group"], point["groups_per_side"]
+    dummies, replica_fingers, replica_w = point["dummy_fingers"], point["replica_fingers"], point["replica_finger_w_um"]
+    gate_pitch = pitch("nmos", point["l_um"])
+    gates = 2 * dummies + 2 * groups * fingers
+    drains = groups * fingers / 2
+    out_w = point["drain_current_ma"] / tech.CURRENT_DENSITY[3]
+    bias_w = point["ibias_ua"] / 1000 / tech.CURRENT_DENSITY[1] + 0.1
+    plate_w, plate_l = plate(point["cc_w_um"]), plate(point["cc_l_um"])
+    top_w, top_l = point["cc_w_um"] - 2 * TOP_INSET, point["cc_l_um"] - 2 * TOP_INSET
+
+    # vertical plan
+    bias_y, tap_top = -3.12, -1.92
+    outn_top = finger_w + 0.8 + out_w
+    outp_top = outn_top + 0.3 + out_w
+    gn_plate_bottom = outp_top + 0.8
+    gp_plate_bottom = gn_plate_bottom + plate_l + PLATE_GAP
+    gp_drop = (-0.82 - LANDING / 2 - 0.4, gp_plate_bottom + 0.7 + 1.5)
+    gn_drop = (finger_w + 0.82 - LANDING / 2 - 0.4, bias_y + point["rb_l_um"] + 0.56 + 0.9)
+
+    # horizontal plan: the tie ends past the replica, each resistor column and drop lies beyond it
+    tap_right = (gates + replica_fingers) * gate_pitch + 2.01
+    gp_column, gn_column = -2.0, tap_right + 1.4
+    last_gp = (dummies + 2 * groups * fingers - 1) * gate_pitch + (STRIP_W + gate_pitch) / 2
+    first_gn = (dummies + fingers) * gate_pitch + (STRIP_W + gate_pitch) / 2
+
+    # drain strips, straps and buses of each side
+    # outn's bus is nearer the row; the upper strap of either side meets the other side's across a group edge
+    nets = {}
+    reach = {"outn": outn_top - finger_w, "outp": outp_top - finger_w}
+    bus = {"outn": (2 * groups * fingers - 2 * fingers - 2) * gate_pitch + 0.6,
+           "outp": (2 * groups * fingers - 2) * gate_pitch + 0.6}
+    for net in ("outp", "outn"):
+        nets[net] = [
+            Piece("Metal1", finger_w, M1_STRIP, drains),
+            Gap("Metal1", finger_w, gate_pitch - M1_STRIP, 2 * drains),
+            Gap("Metal1", M1_STRIP, BAR_GAP, 2 * drains),
+            Piece("Metal2", outp_top if net == "outp" else outn_top, M2_STRAP, drains),
+            Gap("Metal2", finger_w, gate_pitch - M2_STRAP, 2 * drains),
+            Gap("Metal2", reach["outn"], 2 * gate_pitch - M2_STRAP, groups),
+            Piece("Metal3", bus[net], out_w),
+            Gap("Metal3", bus["outn"], 0.3),
+        ]
+
+    # coupling capacitors stacked over the row, gn's below gp's
+    for net in ("inp", "inn"):
+        nets[net] = [Piece("Metal5", plate_w, plate_l), Gap("Metal5", plate_w, PLATE_GAP)]
+
+    # gate nets: top plate, TopMetal1 drop and strap, via stacks, and the Metal1 bar along the row
+    # gp's bar runs from its landing left of the row to its last gate along the tie, gn's from its first gate
+    # to its landing right of the row; gp's drop climbs past gn's capacitor
+    shared = [Piece("TopMetal1", top_w, top_l), Gap("TopMetal1", top_w, PLATE_GAP + 2 * (0.6 + TOP_INSET)),
+              Piece("TopMetal1", 7.2, DROP), Piece("TopMetal1", 4.0, LANDING)]
+    shared += [Piece(f"Metal{level}", LANDING, LANDING) for level in (2, 3, 4, 5)]
+    shared += [Piece(f"Metal{level}", HEAD_LANDING, HEAD_LANDING) for level in (2, 3, 4, 5)]
+    gp_landing = gp_column - 0.9 - DROP / 2 - LANDING / 2
+    gn_landing = gn_column + 0.9 + DROP / 2 + LANDING / 2
+    nets["gp"] = shared + [
+        Piece("TopMetal1", gp_drop[1] - gp_drop[0], DROP),
+        Gap("TopMetal1", top_l, 0.7 - (gp_column - 0.9)),
+        Piece("Metal1", last_gp + 0.13 - gp_landing, GATE_BAR),
+        Gap("Metal1", last_gp + 0.5, 0.5),
+        Gap("Metal1", M1_STRIP, BAR_GAP, dummies + 2 * groups * fingers),
+    ]
+    nets["gn"] = shared + [
+        Piece("TopMetal1", gn_drop[1] - gn_drop[0], DROP),
+        Piece("Metal1", gn_landing - first_gn + 0.13, GATE_BAR),
+        Gap("Metal1", M1_STRIP, BAR_GAP, dummies + 2 * groups * fingers - fingers),
+    ]
+
+    # ibias: the line under the tie from one resistor to the other, the replica diode and the port
+    replica_drains = replica_fingers / 2
+    nets["ibias"] = [
+        Piece("Metal1", gn_column - gp_column, bias_w),
+        Gap("Metal1", tap_right + 0.14, tap_top - 0.5 - (bias_y + bias_w / 2)),
+        Piece("Metal1", replica_w, M1_STRIP, replica_drains),
+        Gap("Metal1", replica_w, gate_pitch - M1_STRIP, replica_fingers),
+        Piece("Metal2", replica_w - bias_y + bias_w / 2, M2_STRAP, replica_drains),
+        Gap("Metal2", replica_w - bias_y, gate_pitch - M2_STRAP, replica_fingers),
+        Piece("Metal1", replica_fingers * gate_pitch + 0.2, GATE_BAR),
+        Gap("Metal1", replica_fingers * gate_pitch, 0.5),
+        Piece("Metal1", 1.42, M1_STRIP, replica_drains),
+        Gap("Metal1", M1_STRIP, BAR_GAP, replica_drains + 1),
+        Piece("Metal2", 0.8, 0.8),
+    ]
+    width = gn_landing + 0.4 - (gp_landing - 0.4)
+    height = gp_plate_bottom + plate_l - (bias_y - 0.4)
+    return Floorplan(nets, width, height)
+
+
+# the planned cells, drawn in the main driver's manner
+# every pair sits mirror-symmetric, so both halves of a net carry the same pieces
+SIGNAL_BAR = GATE_BAR
+BIAS_BAR = 0.5
+BUS_GAP = 0.3
+ROW_TO_BUS = 0.8
+TAP_GAP = 0.5
+DIFFUSION_BREAK = 0.6
+# a column beside the capacitors: a drop, a gate resistor or a load
+COLUMN = 3.0
+# a drop from a plate lying over its device rows: landing, overlap and the strap's half width
+SHORT_DROP = LANDING + 0.4 + 1.5
+RUN_W = 0.5
+# vga buses for 1.8 mA a side, predriver buses for 2.3 mA, at 2 mA/um on Metal3
+VGA_BUS = 1.0
+FOLLOWER_BUS = 1.2
+# space between device rows of the bias cell, and between the bias cell and the stages
+ROW_SPACE = 4.0
+CELL_GAP = 4.0
+# two chain nets side by side on Metal4
+PAIR_W = 1.0
+PAIR_SPACE = 1.0
+
+
+def strips(count, finger_w, gate_pitch, faces, reach, over_finger=False):
+    """Source or drain strips of one net in a device row: Metal1 over the finger, Metal2 to a bus reach um away.
+
+    faces counts strip sides that face a strip of another net, one for each finger of the device.
+    """
+    pieces = [Piece("Metal1", finger_w, M1_STRIP, count), Gap("Metal1", finger_w, gate_pitch - M1_STRIP, faces),
+              Gap("Metal1", M1_STRIP, BAR_GAP, count)]
+    if over_finger:
+        return pieces + [Piece("Metal2", finger_w + reach, M2_STRAP, count),
+                         Gap("Metal2", finger_w, gate_pitch - M2_STRAP, faces)]
+    return pieces + [Piece("Metal2", reach, M2_STRAP, count)]
+
+
+def gate_bar(length, bar_w, facing, tap=None):
+    """A Metal1 gate bar facing strip ends, and the substrate tie along tap um of it."""
+    pieces = [Piece("Metal1", length, bar_w), Gap("Metal1", M1_STRIP, BAR_GAP, facing)]
+    return pieces if tap is None else pieces + [Gap("Metal1", tap, TAP_GAP)]
+
+
+def coupling_plates(w, l):
+    """Bottom and top plates of one cap_cmim of a side-by-side pair, with the top plate's drop to its gate."""
+    side = plate(w)
+    enclosure = (side - w) / 2
+    bottom = [Piece("Metal5", side, plate(l)), Gap("Metal5", plate(l), PLATE_GAP)]
+    top = [Piece("TopMetal1", w - 2 * TOP_INSET, l - 2 * TOP_INSET),
+           Gap("TopMetal1", l - 2 * TOP_INSET, PLATE_GAP + 2 * (enclosure + TOP_INSET)),
+           Piece("TopMetal1", SHORT_DROP, DROP), Piece("TopMetal1", COLUMN + 1.0, DROP),
+           Piece("TopMetal1", 4.0, LANDING)]
+    top += [Piece(f"Metal{level}", LANDING, LANDING) for level in (2, 3, 4, 5)]
+    top += [Piece(f"Metal{level}", HEAD_LANDING, HEAD_LANDING) for level in (2, 3, 4, 5)]
+    return bottom, top
+
+
+def vga_plan(v):
+    """VGA: M1P/M1N interleaved ABBA in one row and M2P/M2N in the row above, each with a dummy at both ends.
+
+    M2's groups, two a side, each sit on their own diffusion with sources at both ends. The d1 buses run
+    between the rows and the output buses above M2, on Metal3. The input capacitors sit side by side over
+    the rows, P left and N right, each with its drop, gate resistor and load in three columns at its outer edge.
+    """
+    m1, m2 = v["m1_fingers"], v["m2_fingers"]
+    pitch1, pitch2 = pitch("nmos", v["m1_l_um"]), pitch("nmos", v["m2_l_um"])
+    row1 = (2 * m1 + 2) * pitch1 + STRIP_W
+    row2 = (2 * m2 + 2) * pitch2 + 4 * STRIP_W + 3 * DIFFUSION_BREAK
+    width = 2 * plate(v["cin_w_um"]) + PLATE_GAP + 6 * COLUMN
+    height = plate(v["cin_l_um"])
+    reach = ROW_TO_BUS + 1.5 * VGA_BUS + BUS_GAP / 2
+    bottom, top = coupling_plates(v["cin_w_um"], v["cin_l_um"])
+    d1_bus = (row1 + row2) / 2
+
+    nets = {}
+    for side in ("p", "n"):
+        nets[f"in{side}"] = bottom
+        nets[f"g1{side}"] = top + gate_bar((width + row1) / 2 - 2.5 * COLUMN, SIGNAL_BAR, 2 * m1 + 3, row1)
+    for side in ("p", "n"):
+        nets[f"d1{side}"] = (strips(m1 / 2, v["m1_finger_w_um"], pitch1, m1, reach)
+                             + strips(m2 / 2 + 2, v["m2_finger_w_um"], pitch2, m2, reach + BAR_GAP + BIAS_BAR)
+                             + [Piece("Metal3", d1_bus, VGA_BUS), Gap("Metal3", d1_bus, BUS_GAP)])
+    for side in ("p", "n"):
+        nets[f"out{side}"] = (strips(m2 / 2, v["m2_finger_w_um"], pitch2, m2, reach)
+                              + [Piece("Metal3", row2, VGA_BUS), Gap("Metal3", row2, BUS_GAP),
+                                 Piece("Metal3", (width - row2) / 2 - COLUMN / 2, VGA_BUS)])
+
+    # gate resistors end on vb1 along the bottom edge; the cascode bar is common to both sides
+    nets["vb1"] = [Piece("Metal2", width - 3 * COLUMN, RUN_W)]
+    nets["vcas"] = gate_bar(row2, BIAS_BAR, 2 * m2 + 6) + [Piece("Metal2", height / 2, RUN_W)]
+    return Floorplan(nets, width, height)
+
+
+def predriver_plan(p):
+    """Pre-driver: M3P/M3N interleaved ABBA with drains on vdd at the shared strips, M4P/M4N likewise below
+    with sources on vss, the output buses between the rows on Metal3.
+
+    A follower strip carries more than Metal1 takes, so its Metal2 strap runs over the finger as in the main
+    driver. The coupling capacitors sit side by side over the rows, each with its drop and gate resistor in
+    two columns at its outer edge.
+    """
+    m3, m4 = p["m3_fingers"], p["m4_fingers"]
+    pitch3, pitch4 = pitch("nmos", p["m3_l_um"]), pitch("nmos", p["m4_l_um"])
+    row3 = (2 * m3 + 2) * pitch3 + STRIP_W
+    row4 = (2 * m4 + 2) * pitch4 + STRIP_W
+    width = 2 * plate(p["cc_w_um"]) + PLATE_GAP + 4 * COLUMN
+    height = plate(p["cc_l_um"])
+    reach = ROW_TO_BUS + 1.5 * FOLLOWER_BUS + BUS_GAP / 2
+    bottom, top = coupling_plates(p["cc_w_um"], p["cc_l_um"])
+    out_bus = (row3 + row4) / 2
+
+    nets = {}
+    for side in ("p", "n"):
+        nets[f"in{side}"] = bottom
+        nets[f"g3{side}"] = top + gate_bar((width + row3) / 2 - 1.5 * COLUMN, SIGNAL_BAR, 2 * m3 + 3, row3)
+    for side in ("p", "n"):
+        nets[f"out{side}"] = (strips(m3 / 2, p["m3_finger_w_um"], pitch3, m3, reach + BAR_GAP + SIGNAL_BAR, True)
+                              + strips(m4 / 2, p["m4_finger_w_um"], pitch4, m4, reach, True)
+                              + [Piece("Metal3", out_bus, FOLLOWER_BUS), Gap("Metal3", out_bus, BUS_GAP)])
+    nets["vb4"] = gate_bar(row4, BIAS_BAR, 2 * m4 + 3, row4) + [Piece("Metal2", height / 2, RUN_W)]
+    return Floorplan(nets, width, height)
+
+
+def bias_plan(b, v, p):
+    """Bias: one pmos row of every source on pref, each bit's switch beside its source, and under it the shorter
+    nmos row of the reference, the gate replicas and the replica stack, with the inverters at its end.
+
+    Every source of the pmos row shares its vdd strips, so a device of n fingers has (n + 1) / 2 drain strips,
+    exact for odd n and half a strip over for even n. Each output leaves the rows on a Metal2 run.
+    """
+    length = b["l_um"]
+    pmos_pitch, nmos_pitch = pitch("pmos", length), pitch("nmos", length)
+    logic_pitch = pitch("nmos", b["logic_l_um"])
+    m1_pitch, m2_pitch, m4_pitch = pitch("nmos", v["m1_l_um"]), pitch("nmos", v["m2_l_um"]), pitch("nmos", p["m4_l_um"])
+    units = (b["pref_units"] + b["dac_base_units"] + 7 + b["m1b_units"] + b["m4b_units"] + b["m5_units"])
+    pmos_row = (units + 2) * pmos_pitch + 3 * (logic_pitch + DIFFUSION_BREAK) + STRIP_W
+    m1r, m2r = v["m1_fingers"] / b["replica_ratio"], v["m2_fingers"] / b["replica_ratio"]
+    unit_w, dac_w = b["punit_w_um"], b["dac_unit_w_um"]
+    reference = (b["nref_fingers"] + b["nmirror_fingers"]) * nmos_pitch
+    m1_gates = (b["m1b_fingers"] + m1r) * m1_pitch + DIFFUSION_BREAK
+    across = Piece("Metal2", ROW_SPACE + unit_w, RUN_W)
+
+    def drains(fingers, finger_w, gate_pitch):
+        return strips((fingers + 1) / 2, finger_w, gate_pitch, fingers, ROW_TO_BUS)
+
+    nets = {
+        "iref": (drains(b["nref_fingers"], b["nref_finger_w_um"], nmos_pitch)
+                 + gate_bar(reference, BIAS_BAR, b["nref_fingers"] + b["nmirror_fingers"] + 2, reference)),
+        "pref": (drains(b["pref_units"], unit_w, pmos_pitch)
+                 + drains(b["nmirror_fingers"], b["nref_finger_w_um"], nmos_pitch)
+                 + gate_bar(pmos_row, BIAS_BAR, units + 3, pmos_row) + [across]),
+    }
+    for bit in range(3):
+        nets[f"dac{bit}"] = (drains(2 ** bit, dac_w, pmos_pitch)
+                             + [Piece("Metal1", (2 ** bit + 1) * pmos_pitch, M1_STRIP)])
+    for bit in range(3):
+        nets[f"gainb{bit}"] = (drains(1, b["inverter_n_w_um"], logic_pitch) + drains(1, b["inverter_p_w_um"], logic_pitch)
+                               + gate_bar(logic_pitch, BIAS_BAR, 2) + [across])
+    for bit in range(3):
+        nets[f"gain[{bit}]"] = gate_bar(2 * logic_pitch, BIAS_BAR, 4) + [across]
+    nets["sr"] = (strips(m2r / 2 + 1, v["m2_finger_w_um"], m2_pitch, m2r, ROW_TO_BUS)
+                  + strips(m1r / 2, v["m1_finger_w_um"], m1_pitch, m1r, ROW_TO_BUS))
+    nets["vb1"] = (drains(b["m1b_units"], unit_w, pmos_pitch) + drains(b["m1b_fingers"], b["m1b_finger_w_um"], m1_pitch)
+                   + gate_bar(m1_gates, BIAS_BAR, b["m1b_fingers"] + m1r + 2, m1_gates)
+                   + [across])
+    nets["vcas"] = (drains(b["dac_base_units"], dac_w, pmos_pitch)
+                    + [Piece("Metal1", b["switch_w_um"], M1_STRIP, 3),
+                       Piece("Metal2", (b["dac_base_units"] + 7) * pmos_pitch + 3 * logic_pitch, RUN_W)]
+                    + drains(m2r, v["m2_finger_w_um"], m2_pitch)
+                    + gate_bar(m2r * m2_pitch, BIAS_BAR, m2r + 1, m2r * m2_pitch) + [across])
+    nets["vb4"] = (drains(b["m4b_units"], unit_w, pmos_pitch) + drains(b["m4b_fingers"], b["m4b_finger_w_um"], m4_pitch)
+                   + gate_bar(b["m4b_fingers"] * m4_pitch, BIAS_BAR, b["m4b_fingers"] + 1, b["m4b_fingers"] * m4_pitch)
+                   + [across])
+    nets["ib5"] = drains(b["m5_units"], unit_w, pmos_pitch) + [Piece("Metal2", b["m5_units"] * pmos_pitch, RUN_W)]
+    width = pmos_row
+    height = 2 * ROW_SPACE + unit_w + dac_w
+    return Floorplan(nets, width, height)
+
+
+def linear_driver_plan(cells):
+    """Chain: the vga, the pre-driver under it and the bias cell at the bottom stand in one column, the main
+    driver beside the column on the right. The column is as wide as the vga.
+
+    The vga pair runs down to the pre-driver's capacitors and the pre-driver pair across to the main driver's,
+    each centre to centre on Metal4 with its two nets side by side. The bias nets leave the top of the bias
+    cell on Metal2: vb4 to the pre-driver just above it, vb1 and vcas past the pre-driver to the bottom of the
+    vga, and ib5 across to the main driver's ibias port at its far corner.
+    """
+    vga, predriver, driver = cells["vga"], cells["predriver"], cells["main_driver"]
+    nets = {}
+    for side in ("p", "n"):
+        run = (vga.height + predriver.height) / 2 + CELL_GAP
+        nets[f"vga{side}"] = [Piece("Metal4", run, PAIR_W), Gap("Metal4", run, PAIR_SPACE)]
+    for side in ("p", "n"):
+        run = (vga.width + driver.width) / 2 + CELL_GAP
+        nets[f"pre{side}"] = [Piece("Metal4", run, PAIR_W), Gap("Metal4", run, PAIR_SPACE)]
+    nets["vb1"] = [Piece("Metal2", predriver.height + 2 * CELL_GAP, RUN_W)]
+    nets["vcas"] = [Piece("Metal2", predriver.height + 2 * CELL_GAP, RUN_W)]
+    nets["vb4"] = [Piece("Metal2", CELL_GAP, RUN_W)]
+    nets["ib5"] = [Piece("Metal2", vga.width / 2 + CELL_GAP + driver.width, RUN_W)]
+    width = vga.width + CELL_GAP + driver.width
+    height = vga.height + predriver.height + cells["bias"].height + 2 * CELL_GAP
+    return Floorplan(nets, width, height)
+
+
+# nets of each cell's wiring subcircuit, in port order
+NETS = {
+    "main_driver": ("inp", "inn", "gp", "gn", "outp", "outn", "ibias"),
+    "vga": ("inp", "inn", "g1p", "g1n", "d1p", "d1n", "outp", "outn", "vb1", "vcas"),
+    "predriver": ("inp", "inn", "g3p", "g3n", "outp", "outn", "vb4"),
+    "bias": ("iref", "pref", "dac0", "dac1", "dac2", "gainb0", "gainb1", "gainb2", "gain[0]", "gain[1]", "gain[2]",
+             "sr", "vb1", "vcas", "vb4", "ib5"),
+    "linear_driver": ("vgap", "vgan", "prep", "pren", "vb1", "vcas", "vb4", "ib5"),
+}
+# nets of main_driver that the extraction is compared on
+COMPARED = ("gp", "gn", "outp", "outn", "inp", "inn", "ibias")
+
+
+def floorplans(design, batch=()):
+    """The floorplan of every cell, sizes from the design with the keys named in batch as Sized parameters."""
+    tables = design_tables(design, batch)
+    missing = sorted({"vga", "predriver", "bias"} - set(tables))
+    if missing:
+        raise EstimateError(f"the design lacks {', '.join(f'[{table}]' for table in missing)}")
+    plans = {"main_driver": main_driver_plan(tables["main_driver"]), "vga": vga_plan(tables["vga"]),
+             "predriver": predriver_plan(tables["predriver"]),
+             "bias": bias_plan(tables["bias"], tables["vga"], tables["predriver"])}
+    plans["linear_driver"] = linear_driver_plan(plans)
+    for cell, found in plans.items():
+        if set(found.nets) != set(NETS[cell]):
+            raise EstimateError(f"the floorplan of {cell} plans {', '.join(found.nets)}, not {', '.join(NETS[cell])}")
+        plans[cell] = Floorplan({net: found.nets[net] for net in NETS[cell]}, found.width, found.height)
+    return plans
+
+
+def estimate(design, cells=CELLS, batch=(), layers=None):
+    """Wiring capacitance to vss in fF of each net of each cell named, by cell and net."""
+    unknown = sorted(set(cells) - set(NETS))
+    if unknown:
+        raise EstimateError(f"no floorplan for {', '.join(unknown)}; cells are {', '.join(NETS)}")
+    layers = layers or _kit_layers(str(ngspice.kit_root()))
+    plans = floorplans(design, batch)
+    return {cell: {net: net_ff(pieces, layers) for net, pieces in plans[cell].nets.items()} for cell in cells}
+
+
+# the spice include
+
+def design_label(design, source=None):
+    """The design point named in the include: its file when given, and a digest of its values."""
+    digest = hashlib.sha256(json.dumps(design, sort_keys=True).encode()).hexdigest()[:12]
+    return f"{source} (sha256 {digest})" if source else f"sha256 {digest}"
+
+
+def _element(net):
+    return "c" + re.sub(r"\W", "_", net)
+
+
+def include_text(design, cells, batch=(), source=None, layers=None):
+    found = estimate(design, cells, batch, layers)
+    lines = [f"* generated by velum.estimate from the design point {design_label(design, source)}"]
+    if batch:
+        lines.append(f"* batch parameters: {', '.join(batch)}")
+    lines.append("* estimated wiring capacitance of each net to vss, from the cells' floorplans")
+    for cell in cells:
+        lines += ["", f".subckt {cell}_wiring {' '.join(NETS[cell])} vss"]
+        for net, value in found[cell].items():
+            text = value.expression(1e-15) if isinstance(value, Sized) else f"{value:.6g}f"
+            lines.append(f"{_element(net)} {net} vss {text}")
+        lines.append(f".ends {cell}_wiring")
+    return "\n".join(lines) + "\n"
+
+
+def write_include(design, path, cells, batch=(), source=None):
+    """Writes one CELL_wiring subcircuit for each cell named, for render_cell(..., wiring=cells)."""
+    path = Path(path)
+    text = include_text(design, cells, batch, source)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# the extracted netlist
+
+def read_extracted(path, nets=COMPARED):
+    """Extracted capacitance in fF of each net named, summed over every C element on any of its pieces
+    (NET or NET__*), coupling to other nets included; a C between two pieces of one net loads nothing.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise EstimateError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+    totals = dict.fromkeys(nets, 0.0)
+    seen = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        if len(words) != 4:
+            raise EstimateError(f"{path}:{number}: cannot read the capacitor line {line.strip()!r}")
+        try:
+            farad = spice_value(words[3])
+        except ValueError:
+            raise EstimateError(f"{path}:{number}: {words[3]!r} is not a capacitance") from None
+        if not math.isfinite(farad) or farad < 0:
+            raise EstimateError(f"{path}:{number}: {words[3]!r} is not a capacitance")
+        first, second = (node.lower().split("__")[0] for node in words[1:3])
+        if first == second:
+            continue
+        for net in {first, second} & set(nets):
+            totals[net] += farad * 1e15
+            seen.add(net)
+    missing = [net for net in nets if net not in seen]
+    if missing:
+        raise EstimateError(f"{path}: no capacitor on {', '.join(missing)}")
+    return totals
