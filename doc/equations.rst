@@ -286,3 +286,170 @@ W 2, L 1                   0.6 V  5.5    0.75  1.06           1.05
 W 100, L 0.13              0.5 V  13.1   2.0   1.13           0.47
 5 x W 20, L 0.13           0.5 V  13.1   2.0   0.92           0.66
 =========================  =====  =====  ====  =============  ==============
+
+Wiring estimate
+---------------
+
+``velum.estimate`` gives the wiring capacitance of every net of each cell, lumped to ``vss``, so
+that the search and the chain check see the bandwidth that layout costs before each cell is
+drawn. The main driver's pieces follow its drawn plan in ``velum.layout.main_driver``. The other
+cells have no layout yet, and each follows a floorplan written down in one function of the
+module (``vga_plan``, ``predriver_plan``, ``bias_plan`` and ``linear_driver_plan``). Device
+capacitances are left to the models. The kit's ``cap_cmim`` model holds only the capacitance
+between its plates, so the Metal5 bottom plate counts on the bottom-plate net and the TopMetal1
+top plate on the gate net.
+
+``velum-sizer estimate DESIGN`` writes the SPICE include (``build/estimate/wiring.spice`` by
+default) and prints each net by cell. The include holds one ``CELL_wiring`` subcircuit a cell,
+with a capacitor from each net to ``vss``, and its first line names ``velum.estimate`` and the
+design point. ``netlist.render_cell(name, design, batch, wiring)`` adds an instance of
+``CELL_wiring`` to each cell named in ``wiring``, and ``estimate.write_include(design, path,
+cells, batch)`` writes the matching include. Without ``wiring`` the netlist renders exactly as
+sign-off reads it.
+
+Layer terms
+~~~~~~~~~~~
+
+The capacitance terms come from Magic's technology files of the kit under ``PDK_ROOT``. The
+``lef`` section of ``ihp-sg13g2.tech`` names the Magic type of each kit layer (TopMetal1 is
+``m6``, on the ``metal6`` plane), and the nominal style of ``ihp-sg13g2-extract.tech`` gives its
+``defaultareacap``, ``defaultperimeter`` and ``defaultsidewall``. A missing file, a layer without
+exactly one term of each kind, or a term that is not a positive finite number (only the sidewall
+offset may be negative) raises ``EstimateError``.
+
+=========  ===========  =============  =================  =============  ===============
+Layer      Magic plane  Area (aF/um2)  Perimeter (aF/um)  Sidewall (aF)  Sidewall offset
+=========  ===========  =============  =================  =============  ===============
+Metal1     metal1       35.015         39.585             28.735         -0.057 um
+Metal2     metal2       18.180         34.798             40.981         -0.033 um
+Metal3     metal3       11.994         31.352             37.679         -0.045 um
+Metal4     metal4       8.948          29.083             49.526         0.004 um
+Metal5     metal5       7.136          27.527             53.129         0.021 um
+TopMetal1  metal6       5.649          37.383             162.172        0.343 um
+=========  ===========  =============  =================  =============  ===============
+
+A piece of ``n`` rectangles, each ``l`` by ``w``, adds :math:`n (l w C_a + 2 (l + w) C_p)`. Where
+a net runs beside another net on the same layer over a length ``l`` at a space ``s``, it adds
+Magic's sidewall term :math:`l C_s / (s + s_0)`, which is lumped to ``vss`` as well. The sidewall
+terms carry most of every strip net. In a device row a Metal1 strip faces strips of other nets
+0.26 um away, 141 aF per um on each side against 40 aF per um of fringe, and 72 % of the main
+driver's ``outp`` is such coupling.
+
+Every length is a sum, difference, product or quotient of design values, so the same formulas
+give a number at a design point and an ngspice expression of the ``.param`` names when the
+search makes a size a batch parameter. ``test_batch_form_gives_the_number_form`` holds both
+forms equal over every search variable, and ``test_batch_include_follows_alterparam`` reads the
+capacitances back from ngspice after ``alterparam`` and ``reset``.
+
+Floorplans
+~~~~~~~~~~
+
+The planned cells are drawn in the main driver's manner. Every source and drain strip carries
+0.25 um of Metal1 over its finger at the PCell's gate pitch (0.38 um plus the gate length), and a
+0.26 um Metal2 strap to its bus. Gate bars are Metal1, 0.22 um past the strip ends, 1.2 um wide
+on signal gates and 0.5 um on bias gates. Buses are Metal3, 0.3 um apart. Each pair of
+capacitors sits side by side, plates 1 um apart, over its device rows, and each top plate
+reaches its gate bar through a 2.6 um TopMetal1 drop with a via stack. Both halves of a pair are
+mirror images, so ``p`` and ``n`` nets carry the same pieces.
+
+==================  ===============================================================================
+Cell                Floorplan
+==================  ===============================================================================
+``main_driver``     as drawn: the ABBA row with Metal2 straps over every drain, the Metal3 buses
+                    above it (outn nearer), the two capacitors stacked over the row (gn's below),
+                    the gate resistors and TopMetal1 drops in columns left and right, and the
+                    ``ibias`` line under the substrate tie
+``vga``             M1P/M1N interleaved ABBA in one row, M2P/M2N in the row above in two groups a
+                    side, each on its own diffusion; the d1 buses between the rows and the output
+                    buses above M2 (1 um, for 1.8 mA a side); the input capacitors over the rows,
+                    with a drop, a gate resistor and a load in three 3 um columns at each outer edge
+``predriver``       M3P/M3N interleaved ABBA with drains on ``vdd``, M4P/M4N below with sources on
+                    ``vss``, the output buses between the rows (1.2 um, for 2.3 mA); follower strips
+                    carry Metal2 over the finger, since a strip takes more than Metal1 carries;
+                    the coupling capacitors over the rows, a drop and a gate resistor at each edge
+``bias``            one pmos row of every source on ``pref`` with each bit's switch beside its
+                    source, the shorter nmos row of the reference, gate replicas, replica stack and
+                    inverters under it; each output leaves the rows on a 0.5 um Metal2 run
+``linear_driver``   the vga, the pre-driver and the bias cell in one column, the main driver beside
+                    it; the two stage pairs run centre to centre on Metal4, 1 um wide and 1 um
+                    apart, and each bias net on Metal2 from the top of the bias cell to the cell it
+                    feeds
+==================  ===============================================================================
+
+Estimate at the design point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are printed by ``velum-sizer estimate designs/linear_driver.toml --compare
+build/extracted/main_driver.spice`` on commit 2476d11, after ``make build`` and ``signoff extract
+signoff/linear_driver.toml main_driver``. Both halves of every pair read the same, and each row
+gives the ``p`` net.
+
+=================  =========  ============  ==========================================================
+Cell               Net        Wiring (fF)   Largest part
+=================  =========  ============  ==========================================================
+``main_driver``    inp, inn   17.32         Metal5 plate of the coupling capacitor
+``main_driver``    gp         35.59         TopMetal1 top plate and the 60 um drop past gn's capacitor
+``main_driver``    gn         29.24         TopMetal1 top plate
+``main_driver``    outp       109.41        drain strips and straps beside the source strips
+``main_driver``    outn       104.77        drain strips and straps beside the source strips
+``main_driver``    ibias      27.35         replica straps and the line beside the substrate tie
+``vga``            inp        18.79         Metal5 plate of the input capacitor
+``vga``            g1p        30.21         TopMetal1 top plate, the gate bar along M1's row
+``vga``            d1p        40.30         M1's drain and M2's source strips
+``vga``            outp       28.08         M2's drain strips, the bus and its run to the load
+``vga``            vb1        7.31          run between the gate resistors
+``vga``            vcas       7.95          M2's gate bar
+``predriver``      inp        12.01         Metal5 plate of the coupling capacitor
+``predriver``      g3p        20.82         TopMetal1 top plate
+``predriver``      outp       59.97         M3's source and M4's drain strips with Metal2 over them
+``predriver``      vb4        4.18          M4's gate bar
+``bias``           pref       17.14         gate bar of the pmos row
+``bias``           ib5        20.08         drains of the 47 units feeding the main driver's replica
+``bias``           vcas       6.79          dac base drains, switch drains and M2R
+``bias``           sr         3.26          replica stack's middle strips
+``bias``           vb1        3.34          M1B and the M1 replica's gates
+``bias``           vb4        3.01          M4B
+``bias``           iref       2.44          reference diode
+``bias``           dac0 to 2  0.84, 1.35,   bit sources and their switches
+                              2.36
+``bias``           gainb0     1.39          each inverter's output to its switch
+``bias``           gain[0]    0.90          each inverter's gates
+``linear_driver``  vgap       4.74          Metal4 run from the vga to the pre-driver
+``linear_driver``  prep       9.35          Metal4 run from the pre-driver to the main driver
+``linear_driver``  vb1, vcas  3.12          Metal2 runs past the pre-driver to the vga
+``linear_driver``  vb4        0.35          Metal2 run to the pre-driver
+``linear_driver``  ib5        8.29          Metal2 run to the main driver's ``ibias``
+=================  =========  ============  ==========================================================
+
+A node of the chain sums the cells that it crosses. The VGA output (``vgap``) carries 28.08 +
+4.74 + 12.01 = 44.83 fF, the follower output (``prep``) 59.97 + 9.35 + 17.32 = 86.64 fF, and
+``vcas`` 7.95 + 3.12 + 6.79 = 17.86 fF. These are well above the per-side figures of the plan's
+chain budget (VGA output 25 fF, M1/M2 node 15 fF, M1 and M3 gates 6 fF each, follower output
+20 fF), mostly through the strip-to-strip coupling and the top plates.
+
+Estimate against the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted figure of a net sums every capacitor of Magic's RC extraction on any of its pieces
+(``NET`` or ``NET__*``), coupling to other nets included, since the estimate lumps both to
+``vss``. A capacitor between two pieces of one net loads nothing and is left out.
+``test_estimate_against_extraction`` runs the extraction and holds every ratio between 0.67 and
+1.5, which a doubled or halved wire breaks.
+
+=======  ==============  ===============  =====
+Net      Estimate (fF)   Extracted (fF)   Ratio
+=======  ==============  ===============  =====
+gp       35.59           39.51            0.901
+gn       29.24           34.18            0.855
+outp     109.41          93.85            1.166
+outn     104.77          90.26            1.161
+inp      17.32           19.59            0.884
+inn      17.32           21.00            0.825
+ibias    27.35           27.37            0.999
+=======  ==============  ===============  =====
+
+The extraction couples each gate to its own capacitor's bottom plate (3.04 fF from ``gp`` to
+``inp``, 3.24 fF from ``gn`` to ``inn``) along the top plate's edge, which neither the estimate
+nor the capacitor model holds, and ``inn`` a further 1.1 fF to ``outp``'s bus at its plate's
+lower edge. The drains read 16 to 17 % high. The estimate keeps the full fringe to the substrate
+on every strip side, also where the side faces a neighbour.

@@ -13,7 +13,7 @@ schematic, which sign-off holds to each row until it has a layout; its sizing an
 in the chapter Hand sizing (`doc/hand_sizing.rst`). The search of the whole chain, its batch
 runner and its benchmark are in the chapter Search (`doc/search.rst`), and the report of the
 last `make size` is the chapter Search report (`doc/sizing.rst`, generated). The hand models, the device table and the
-corner screen of the VGA are in the chapter Equation layer (`doc/equations.rst`), and the
+corner screen of the VGA and the wiring estimate are in the chapter Equation layer (`doc/equations.rst`), and the
 design review's findings with what covers each are in `doc/design_review.rst`. Every item
 not built or not met yet is listed in `signoff/pending`, which `make test` prints, and every
 failing test case is a strict xfail that pytest lists with its reason.
@@ -31,6 +31,7 @@ failing test case is a strict xfail that pytest lists with its reason.
 | `.venv/bin/velum-sizer stages designs/linear_driver.toml --corners tt slow` | prints the gain of each stage of the chain's schematic at codes 0 and 7 |
 | `.venv/bin/velum-sizer thd-stages designs/linear_driver.toml --corners slow_lowres` | prints the THD and the signed third harmonic at the output of each stage at codes 0 and 7, and each stage's share |
 | `.venv/bin/velum-sizer benchmark --count 40 --workers 2 --memory 200` | draws candidates from `designs/linear_driver.search.toml` and times the short `ac` and `dc` benches run once a point against the batch runner |
+| `.venv/bin/velum-sizer estimate designs/linear_driver.toml` | writes the estimated wiring of every cell as a SPICE include (`build/estimate/wiring.spice`) and prints each net's capacitance; `--compare build/extracted/main_driver.spice` prints the main driver's estimate beside its extraction |
 | `.venv/bin/velum-sizer chain-table --source "..."` | tabulates the chain's gain by code, bandwidth, supply current and margins from the `ac` and `dc` runs that sign-off left |
 
 `velum-sizer --help` and the help of each command list the arguments and the corners of the
