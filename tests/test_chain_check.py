@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from velum import chain, netlist
+from velum import chain, design as designs, netlist
 from velum.batch import Outcome
 
 
@@ -96,3 +96,22 @@ def test_extracted_netlist_must_exist_and_match_the_ports(design, tmp_path):
     good = tmp_path / "good.spice"
     good.write_text(f"* extracted\n.subckt main_driver {ports}\n.ends\n")
     assert "main_driver" in chain.read_extracted(design, {"main_driver": good})
+
+
+def test_a_replaced_subcell_stands_in_place_of_its_template(design):
+    extracted = "* extracted by Magic\n.subckt main_driver inp inn outp outn ibias vss\nX0 outp gp vss vss sg13_lv_nmos\n.ends\n"
+    text = netlist.render_cell("linear_driver", design, wiring={"vga", "predriver", "bias", "linear_driver"},
+                               replaced={"main_driver": extracted})
+    assert text.count(".subckt main_driver ") == 1 and "X0 outp gp vss vss sg13_lv_nmos" in text
+    assert "main_driver_wiring" not in text and "vga_wiring" in text
+    plain = netlist.render_cell("linear_driver", design)
+    assert plain.replace(netlist.render_cell("main_driver", design), extracted) != plain
+
+
+@pytest.mark.parametrize("wiring, replaced, message", [
+    ((), {"linear_driver": ""}, "not a subcell"),
+    ({"main_driver"}, {"main_driver": ".subckt main_driver\n.ends\n"}, "cannot also carry"),
+])
+def test_replacing_a_cell_that_cannot_be_replaced_fails(design, wiring, replaced, message):
+    with pytest.raises(designs.DesignError, match=message):
+        netlist.render_cell("linear_driver", design, wiring=wiring, replaced=replaced)

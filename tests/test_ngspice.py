@@ -48,6 +48,15 @@ def test_nothing_printed_fails(tmp_path, ngspice_present):
         ngspice.run(ngspice.deck("silent", TT, DIVIDER.replace("print half\n", "")), tmp_path)
 
 
+def test_a_deck_that_writes_only_files_may_print_nothing(tmp_path, ngspice_present):
+    values, _ = ngspice.run(ngspice.deck("silent", TT, DIVIDER.replace("print half\n", "")), tmp_path, files_only=True)
+    assert values == {}
+    # its errors still fail it
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(ngspice.deck("broken", TT, DIVIDER.replace("print half\n", "nosuchcommand\n")), tmp_path,
+                    files_only=True)
+
+
 def test_not_a_number_fails(tmp_path, ngspice_present):
     bench = DIVIDER.replace("print half", "print half\necho gain_db = nan")
     with pytest.raises(ngspice.SimulationError, match="gain_db not finite"):

@@ -208,7 +208,7 @@ def run_bench(bench, design, corner, folder, netlists, timeout):
     folder = Path(folder)
     deck = ngspice.deck(bench, corner, netlist.render_bench(bench, design), netlists)
     try:
-        ngspice.run(deck, folder, timeout=timeout, repeated=True)
+        ngspice.run(deck, folder, timeout=timeout, repeated=True, files_only=bench in batch.POST)
     except ngspice.SimulationError as error:
         return batch.Outcome(failed=str(error))
     return batch.judge_output(bench, (folder / "run.out").read_text(), folder)

@@ -180,16 +180,25 @@ def parameter_lines(design, batch):
     return "\n".join(lines) + "\n"
 
 
-def render_cell(name, design, batch=(), wiring=()):
+def render_cell(name, design, batch=(), wiring=(), replaced=None):
     """A cell's netlist, with sizes as numbers, or with the keys named in batch as .param expressions.
 
     Each cell named in wiring, the cell itself or one of its subcells, gains an instance of its estimated
-    wiring (CELL_wiring, written by velum.estimate.write_include), which the deck must include.
+    wiring (CELL_wiring, written by velum.estimate.write_include), which the deck must include. replaced maps a
+    subcell to a netlist of its own, such as its extraction, which stands in place of its template.
     """
     if name not in CELLS:
         raise DesignError(f"no template for cell {name}")
+    replaced = replaced or {}
+    stray = sorted(set(replaced) - set(SUBCELLS.get(name, [])))
+    if stray:
+        raise DesignError(f"{stray[0]} is not a subcell of {name} and cannot be replaced")
+    both = sorted(set(replaced) & set(wiring))
+    if both:
+        raise DesignError(f"{both[0]} is replaced and cannot also carry the wiring estimate")
     values = _values(design, batch, wiring)
-    parts = [environment().get_template(f"cells/{cell}.spice.j2").render(**values)
+    parts = [replaced[cell].rstrip("\n") + "\n" if cell in replaced else
+             environment().get_template(f"cells/{cell}.spice.j2").render(**values)
              for cell in SUBCELLS.get(name, []) + [name]]
     return "\n".join(parts)
 

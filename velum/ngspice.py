@@ -75,11 +75,12 @@ def figures(output):
     return values
 
 
-def run(text, folder, timeout=600, repeated=False):
+def run(text, folder, timeout=600, repeated=False, files_only=False):
     """Runs one deck in its own folder with one thread; returns the printed figures and the wall time.
 
     A deck that prints a figure once for each gain code passes repeated=True; every other deck must print
-    each name once.
+    each name once. A deck whose figures all go into files, such as the chain's ac bench, passes files_only=True
+    and may print none.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -103,6 +104,6 @@ def run(text, folder, timeout=600, repeated=False):
         raise SimulationError(f"ngspice failed in {folder}: {reason}")
     values = parse(output) if repeated else figures(output)
     bad = [name for name, numbers in values.items() if any(not math.isfinite(number) for number in numbers)]
-    if not values or bad:
+    if (not values and not files_only) or bad:
         raise SimulationError(f"ngspice printed no figure in {folder}" if not values else f"{', '.join(bad)} not finite")
     return values, seconds
