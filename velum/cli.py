@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import area, batch, benchmark, chain, design, equations, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
+from . import area, batch, benchmark, chain, design, equations, margins, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
 
 
 def render(arguments):
@@ -116,6 +116,21 @@ def stage_distortion(arguments):
                 figures = found[code][node]
                 share = f"{figures['share_pct']:8.3f}" if "share_pct" in figures else f"{'':8s}"
                 print(f"  {node:10s} {figures['vppd']:6.3f} {figures['thd_pct']:6.3f} {figures['hd3_pct']:7.3f} {share}")
+
+
+def saturation_margins(arguments):
+    point = design.load_design(arguments.design)
+    for name in arguments.corners:
+        found = margins.corner_margins(point, spec.corner(name), Path(arguments.build) / "margins" / name)
+        nodes = found["nodes"]
+        print(f"{name}, schematic: vds - vdsat at codes {' and '.join(str(code) for code in netlist.MARGIN_CODES)}, "
+              f"least first, in V (vsd for pmos); vcas {nodes['vcas_0']:.3f} V and {nodes['vcas_7']:.3f} V")
+        for line in margins.table_lines(found["entries"]):
+            print(line)
+        worst = margins.least(found["entries"])
+        below = sum(entry["mark"] == "below zero" for entry in found["entries"])
+        print(f"  least judged margin {worst['margin']:+.3f} V ({worst['device']}, code {worst['code']}), "
+              f"{below} below zero")
 
 
 def benchmark_batches(arguments):
@@ -280,6 +295,14 @@ def build_parser():
         command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
         command.set_defaults(run=run)
 
+    command = commands.add_parser("margins", help="saturation margin of every bias, VGA and sink device of the "
+                                                  "chain's schematic at codes 0 and 7", epilog=epilog)
+    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
+    command.add_argument("--corners", nargs="+", default=["tt"], choices=corners,
+                         help="corners to run at (default: tt)")
+    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
+    command.set_defaults(run=saturation_margins)
+
     command = commands.add_parser("benchmark", help="time the batch runner against one process a point",
                                   epilog=epilog)
     command.add_argument("--search", default="designs/linear_driver.search.toml",
@@ -327,7 +350,7 @@ def main(argv=None):
         arguments.run(arguments)
     except (design.DesignError, spec.SpecError, ngspice.SimulationError, chain.ChainError,
             measure.MeasureError, batch.BatchError, search.SearchError, optimise.OptimiseError, area.AreaError,
-            worst.WorstError, report.ReportError, journal.JournalError) as error:
+            worst.WorstError, report.ReportError, journal.JournalError, margins.MarginError) as error:
         print(f"velum-sizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

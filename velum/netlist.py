@@ -35,6 +35,35 @@ CHAIN_BENCHES["chain_stages"] = tuple(f"{stage}_{kind}_{code}" for code in (0, 7
 STAGE_NODES = (("input", ("inp", "inn")), ("vga", ("xdut.vgap", "xdut.vgan")), ("predriver", ("xdut.prep", "xdut.pren")),
                ("output", ("outp", "outn")))
 CHAIN_BENCHES["thd_stages"] = ("drive_mvpp_0", "drive_mvpp_7")
+
+# devices of the margins bench: name, instance under the chain, type, role and the gain bit that turns it on
+# A triode device is printed with its mark and never judged, and a switched unit is off at a code without its bit.
+MARGIN_DEVICES = (
+    ("mnref", "xbias.xmnref", "nmos", "diode", None),
+    ("mnmir", "xbias.xmnmir", "nmos", "source", None),
+    ("mpref", "xbias.xmpref", "pmos", "diode", None),
+    ("mpbase", "xbias.xmpbase", "pmos", "source", None),
+    *((f"mpdac{bit}", f"xbias.xmpdac{bit}", "pmos", "source", bit) for bit in range(3)),
+    *((f"msw{bit}", f"xbias.xmsw{bit}", "pmos", "triode", bit) for bit in range(3)),
+    ("m2r", "xbias.xm2r", "nmos", "diode", None),
+    ("m1r", "xbias.xm1r", "nmos", "triode", None),
+    ("mp1b", "xbias.xmp1b", "pmos", "source", None),
+    ("m1b", "xbias.xm1b", "nmos", "diode", None),
+    ("mp4b", "xbias.xmp4b", "pmos", "source", None),
+    ("m4b", "xbias.xm4b", "nmos", "diode", None),
+    ("mp5", "xbias.xmp5", "pmos", "source", None),
+    ("m1", "xvga.xm1p", "nmos", "triode", None),
+    ("m2", "xvga.xm2p", "nmos", "cascode", None),
+    ("m4", "xpre.xm4p", "nmos", "source", None),
+    ("m5r", "xdrv.xm5r", "nmos", "diode", None),
+)
+MARGIN_CODES = (0, 7)
+MARGIN_QUANTITIES = ("vds", "vdsat", "margin", "ids", "gm")
+MARGIN_NODES = (("vdd", "vdd"), ("vcas", "xdut.vcas"))
+CHAIN_BENCHES["margins"] = tuple(
+    name for code in MARGIN_CODES
+    for name in (*(f"{node}_{code}" for node, _ in MARGIN_NODES),
+                 *(f"{quantity}_{device[0]}_{code}" for device in MARGIN_DEVICES for quantity in MARGIN_QUANTITIES)))
 BENCHES = STAGE_BENCHES | CHAIN_BENCHES
 
 # off-chip side of every stage bench
@@ -141,7 +170,8 @@ TABLES = {"main_driver": "d", "vga": "v", "predriver": "p", "bias": "b"}
 
 def _values(design, batch=()):
     values = {"d": main_driver_point(design), "harness": HARNESS, "thd": THD, "noise": NOISE, "cmrr": CMRR,
-              "stage_nodes": STAGE_NODES}
+              "stage_nodes": STAGE_NODES, "margin_devices": MARGIN_DEVICES, "margin_codes": MARGIN_CODES,
+              "margin_nodes": MARGIN_NODES}
     if "vga" in design or "predriver" in design or "bias" in design:
         values |= {"v": vga_point(design), "p": predriver_point(design), "b": bias_point(design)}
 
