@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import area, batch, benchmark, chain, design, equations, margins, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
+from . import area, batch, benchmark, bias_options, chain, design, equations, margins, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
 
 
 def render(arguments):
@@ -131,6 +131,33 @@ def saturation_margins(arguments):
         below = sum(entry["mark"] == "below zero" for entry in found["entries"])
         print(f"  least judged margin {worst['margin']:+.3f} V ({worst['device']}, code {worst['code']}), "
               f"{below} below zero")
+
+
+def compare_bias(arguments):
+    point = design.load_design(arguments.design)
+    _, variants = bias_options.load_variants(arguments.variants, point)
+    workers = min(arguments.workers, os.cpu_count() or 1)
+    results = bias_options.evaluate(variants, Path(arguments.build) / "bias_options", workers)
+    corner, code = bias_options.HEADROOM_CORNER, bias_options.HEADROOM_CODE
+    gain_corners = bias_options.GAIN_CORNERS
+    print(f"bias variants of {arguments.variants} on the schematic; margins in mV at {corner}, code {code}, "
+          "supply the most over corners and codes")
+    print(f"{'variant':28s} {'dac':>13s} {'cascode':>8s} {'dac, worst corner':>18s} {'supply':>17s} "
+          + " ".join(f"{'step ' + name:>17s}" for name in gain_corners) + f" {'bias area':>10s}")
+    for name, _ in variants:
+        found = bias_options.summary(results[name])
+        print(f"{name:28s} {found['dac_mv']:+6.0f} {found['dac_device']:6s} {found['cascode_mv']:+8.0f} "
+              f"{found['worst_dac_mv']:+6.0f} {found['worst_dac_corner']:11s} "
+              f"{found['supply_ma']:6.2f} mA {found['supply_corner']:5s} {found['supply_code']} "
+              + " ".join(f"{found['steps_db'][name]:14.2f} dB" for name in gain_corners)
+              + f" {found['bias_um2']:6.0f} um2")
+    print("\ngain at 100 MHz by code in dB, and the least bandwidth over the codes")
+    print(f"{'variant':28s} {'corner':13s} " + " ".join(f"{code:>6d}" for code in measure.CODES) + f" {'bw':>9s}")
+    for name, _ in variants:
+        for corner in gain_corners:
+            figures = results[name]["ac"][corner]
+            print(f"{name:28s} {corner:13s} " + " ".join(f"{gain:6.2f}" for gain in figures["gains_db"])
+                  + f" {figures['bw_ghz']:5.2f} GHz")
 
 
 def benchmark_batches(arguments):
@@ -302,6 +329,17 @@ def build_parser():
                          help="corners to run at (default: tt)")
     command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
     command.set_defaults(run=saturation_margins)
+
+    command = commands.add_parser("bias-options", help="compare what-if variants of the bias cell by saturation "
+                                                       "margin, supply current, gain step and area", epilog=epilog)
+    command.add_argument("variants", help="TOML file of [base] tables and [[variant]] tables, each a name and "
+                                          "changes to [bias]")
+    command.add_argument("--design", default="designs/linear_driver.toml",
+                         help="design point that [base] and the variants change (default: %(default)s)")
+    command.add_argument("--workers", type=int, default=1,
+                         help="ngspice runs at once, at most the core count (default: 1)")
+    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
+    command.set_defaults(run=compare_bias)
 
     command = commands.add_parser("benchmark", help="time the batch runner against one process a point",
                                   epilog=epilog)

@@ -31,6 +31,7 @@ failing test case is a strict xfail that pytest lists with its reason.
 | `.venv/bin/velum-sizer stages designs/linear_driver.toml --corners tt slow` | prints the gain of each stage of the chain's schematic at codes 0 and 7 |
 | `.venv/bin/velum-sizer thd-stages designs/linear_driver.toml --corners slow_lowres` | prints the THD and the signed third harmonic at the output of each stage at codes 0 and 7, and each stage's share |
 | `.venv/bin/velum-sizer margins designs/linear_driver.toml --corners slow fast` | prints vds - vdsat of every bias, VGA and sink device of the chain's schematic at codes 0 and 7, least first, marking each current source or cascode below zero |
+| `.venv/bin/velum-sizer bias-options designs/bias.options.toml --workers 2` | compares what-if variants of `[bias]` on the chain's schematic: DAC and cascode margin at `slow`, code 7, the most supply current over corners and codes, the least gain step at `slow_lowres` and `fast_highres`, the gain by code and the bias cell's device area |
 | `.venv/bin/velum-sizer benchmark --count 40 --workers 2 --memory 200` | draws candidates from `designs/linear_driver.search.toml` and times the short `ac` and `dc` benches run once a point against the batch runner |
 | `.venv/bin/velum-sizer chain-table --source "..."` | tabulates the chain's gain by code, bandwidth, supply current and margins from the `ac` and `dc` runs that sign-off left |
 
