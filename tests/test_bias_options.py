@@ -65,3 +65,13 @@ def test_summary_fails_without_a_corner_it_judges(kind, corner):
     del figures[kind][corner]
     with pytest.raises(margins.MarginError, match=corner):
         bias_options.summary(figures)
+
+
+def test_gain_by_code_agrees_with_the_stage_bench(design, tmp_path, ngspice_present):
+    from velum import chain, spec
+    figures = bias_options._job(("ac", design, "tt", tmp_path / "ac"))
+    stages = chain.stages(design, spec.corner("tt"), tmp_path / "stages")
+    # the stage bench measures the same chain through its own sweep and meas
+    assert figures["gains_db"][0] == pytest.approx(stages[0]["chain"][0], abs=0.02)
+    assert figures["gains_db"][7] == pytest.approx(stages[7]["chain"][0], abs=0.02)
+    assert len(figures["gains_db"]) == 8 and 3 < figures["bw_ghz"] < 20
