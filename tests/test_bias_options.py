@@ -75,3 +75,18 @@ def test_gain_by_code_agrees_with_the_stage_bench(design, tmp_path, ngspice_pres
     assert figures["gains_db"][0] == pytest.approx(stages[0]["chain"][0], abs=0.02)
     assert figures["gains_db"][7] == pytest.approx(stages[7]["chain"][0], abs=0.02)
     assert len(figures["gains_db"]) == 8 and 3 < figures["bw_ghz"] < 20
+
+
+def test_evaluate_files_each_run_under_its_variant_and_corner(design, tmp_path, monkeypatch):
+    from velum import spec
+    wider = {**design, "bias": design["bias"] | {"switch_w_um": 8}}
+    # each run returns what it was asked for, so a result filed under the wrong variant or corner shows
+    monkeypatch.setattr(bias_options, "_job", lambda job: (job[0], job[1]["bias"]["switch_w_um"], job[2]))
+    results = bias_options.evaluate([("narrow", design), ("wide", wider)], tmp_path, workers=2)
+    corners = [corner.name for corner in spec.corners(spec.load())]
+    for name, width in (("narrow", 2), ("wide", 8)):
+        assert set(results[name]["margins"]) == set(results[name]["dc"]) == set(corners)
+        assert set(results[name]["ac"]) == set(bias_options.GAIN_CORNERS)
+        for kind in ("margins", "dc", "ac"):
+            assert all(value == (kind, width, corner) for corner, value in results[name][kind].items())
+    assert results["wide"]["bias_um2"] > results["narrow"]["bias_um2"]

@@ -142,21 +142,21 @@ def compare_bias(arguments):
     gain_corners = bias_options.GAIN_CORNERS
     print(f"bias variants of {arguments.variants} on the schematic; margins in mV at {corner}, code {code}, "
           "supply the most over corners and codes")
-    print(f"{'variant':28s} {'dac':>13s} {'cascode':>8s} {'dac, worst corner':>18s} {'supply':>17s} "
+    print(f"{'variant':30s} {'dac':>13s} {'cascode':>8s} {'dac, worst corner':>18s} {'supply':>17s} "
           + " ".join(f"{'step ' + name:>17s}" for name in gain_corners) + f" {'bias area':>10s}")
     for name, _ in variants:
         found = bias_options.summary(results[name])
-        print(f"{name:28s} {found['dac_mv']:+6.0f} {found['dac_device']:6s} {found['cascode_mv']:+8.0f} "
+        print(f"{name:30s} {found['dac_mv']:+6.0f} {found['dac_device']:6s} {found['cascode_mv']:+8.0f} "
               f"{found['worst_dac_mv']:+6.0f} {found['worst_dac_corner']:11s} "
               f"{found['supply_ma']:6.2f} mA {found['supply_corner']:5s} {found['supply_code']} "
               + " ".join(f"{found['steps_db'][name]:14.2f} dB" for name in gain_corners)
               + f" {found['bias_um2']:6.0f} um2")
     print("\ngain at 100 MHz by code in dB, and the least bandwidth over the codes")
-    print(f"{'variant':28s} {'corner':13s} " + " ".join(f"{code:>6d}" for code in measure.CODES) + f" {'bw':>9s}")
+    print(f"{'variant':30s} {'corner':13s} " + " ".join(f"{code:>6d}" for code in measure.CODES) + f" {'bw':>9s}")
     for name, _ in variants:
         for corner in gain_corners:
             figures = results[name]["ac"][corner]
-            print(f"{name:28s} {corner:13s} " + " ".join(f"{gain:6.2f}" for gain in figures["gains_db"])
+            print(f"{name:30s} {corner:13s} " + " ".join(f"{gain:6.2f}" for gain in figures["gains_db"])
                   + f" {figures['bw_ghz']:5.2f} GHz")
 
 
