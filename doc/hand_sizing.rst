@@ -382,6 +382,219 @@ the differential gain to the common-mode gain over 100 MHz to 3 GHz. Both are st
 ``cmrr`` stays near 0 dB because each half amplifies its own input whatever the other does, as
 design review finding R11 expects.
 
+Saturation margins
+------------------
+
+The ``margins`` bench runs one operating point at code 0 and one at code 7 and prints, for every
+device of the bias cell except the gain-code inverters, for M1 and M2 of one VGA half, for M4 of one
+pre-driver half and for the main driver's replica M5R, the drain-source voltage (source-drain for
+``sg13_lv_pmos``), the PSP model's saturation voltage ``vdss`` and their difference.
+``velum-sizer margins`` prints them by corner, least margin first, and marks each current source,
+cascode or diode below zero. The gain-code switches, M1 and its replica M1R are meant to be in
+triode, so their margin is printed with that mark and not judged, and a switched DAC unit whose
+bit is clear is marked off.
+
+The table gives the margin in mV at the two limiting corners, from
+``velum-sizer margins designs/linear_driver.toml --corners tt slow fast slow_lowres fast_highres``
+on commit 611cddd. The last two columns are the same design point with M2 at 20 fingers and a
+53.6 um load, the VGA that the chain is moving to, from the operating points of the
+``bias-options`` run below (its first variant). The bias cell holds no resistor, so
+``slow_lowres`` and ``fast_highres`` repeat the bias figures of ``slow`` and ``fast``.
+
+.. list-table:: vds - vdsat in mV on the schematic
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - ``slow``, 0
+     - ``slow``, 7
+     - ``fast``, 0
+     - ``fast``, 7
+     - M2 at 20, ``slow``, 7
+     - M2 at 20, ``fast``, 7
+   * - MPBASE, five base units
+     - source
+     - +332
+     - +3
+     - +431
+     - +75
+     - -14
+     - +52
+   * - MPDAC0, bit 0
+     - source
+     - off
+     - -23
+     - off
+     - +55
+     - -39
+     - +34
+   * - MPDAC1, bit 1
+     - source
+     - off
+     - -47
+     - off
+     - +37
+     - -61
+     - +16
+   * - MPDAC2, bit 2
+     - source
+     - off
+     - -86
+     - off
+     - +3
+     - -98
+     - -15
+   * - M2
+     - cascode
+     - +642
+     - +87
+     - +765
+     - +273
+     - +169
+     - +318
+   * - M1
+     - triode
+     - -154
+     - +54
+     - -147
+     - +97
+     - +37
+     - +83
+   * - Least of the others
+     -
+     - +276 (M4)
+     - +276 (M4)
+     - +249 (MNREF)
+     - +249 (MNREF)
+     - +276 (M4)
+     - +249 (MNREF)
+   * - ``vcas``, V
+     -
+     - 0.623
+     - 0.953
+     - 0.562
+     - 0.917
+     - 0.970
+     - 0.940
+
+At ``slow``, code 7, the replica puts ``vcas`` at 0.95 V, which leaves the base units 0.247 V
+against 0.244 V of saturation voltage, and each switched unit less by its switch's drop (26 to 90
+mV). The replica then carries 168.7 uA, where twelve units at code 0's drain voltage would carry
+191 uA. ``vcas`` at the top code is M1's drain voltage plus M2's gate-source voltage in the VGA
+itself (0.253 V and 0.717 V at ``slow`` with M2 at 20 fingers), both set by the VGA's operating
+point at that code. No sizing of the replica in ``[bias]`` can lower it without lowering the VGA's
+current, and ``replica_ratio`` only scales the replica and the DAC together.
+
+The options were compared with
+``velum-sizer bias-options designs/bias.options.toml --workers 2`` on commit 611cddd, each a change
+to ``[bias]`` on the VGA with M2 at 20 fingers. The margins are at ``slow``, code 7, the supply is
+the most over every corner and code (``fast``, code 7, in every row), and the gains are at 100 MHz
+on the chain's schematic as of that commit, whose main driver has no cross-coupled capacitors, so
+the rows are compared with each other. The area is the summed device footprint of the bias cell.
+
+.. list-table:: Variants of the bias cell
+   :header-rows: 1
+
+   * - Variant
+     - DAC, mV
+     - M2, mV
+     - Supply, mA
+     - Least step ``slow_lowres``, dB
+     - Least step ``fast_highres``, dB
+     - Code 7 at ``slow_lowres``, dB
+     - Bias area, um2
+   * - as committed
+     - -98
+     - +169
+     - 23.46
+     - 0.53
+     - 0.67
+     - 13.87
+     - 310
+   * - units 2 wide
+     - -77
+     - +129
+     - 24.09
+     - 0.52
+     - 0.70
+     - 14.26
+     - 531
+   * - units 3 wide
+     - -69
+     - +110
+     - 24.41
+     - 0.52
+     - 0.71
+     - 14.43
+     - 752
+   * - L = 0.75 um
+     - -119
+     - +191
+     - 22.73
+     - 0.50
+     - 0.59
+     - 13.62
+     - 381
+   * - L = 0.2 um
+     - -41
+     - +169
+     - 25.10
+     - 0.72
+     - 0.88
+     - 14.02
+     - 226
+   * - switches 4 wide
+     - -62
+     - +138
+     - 23.49
+     - 0.46
+     - 0.65
+     - 14.08
+     - 336
+   * - units 2, switches 4 wide
+     - -42
+     - +97
+     - 24.12
+     - 0.49
+     - 0.67
+     - 14.45
+     - 557
+   * - L = 0.2 um, switches 4 wide
+     - +4
+     - +143
+     - 25.13
+     - 0.66
+     - 0.81
+     - 14.23
+     - 252
+   * - the same, 43 feed units, M4B 2.2 um
+     - +4
+     - +143
+     - 23.65
+     - 0.66
+     - 0.81
+     - 13.95
+     - 244
+
+Wider units at the same current lower the saturation voltage, but the current they then deliver
+raises ``vcas`` with it, so three times the width still leaves -69 mV. They also lower the PMOS
+reference's gate voltage, which raises the drain voltage of the NMOS mirror that feeds it and,
+through its output conductance, every bias current (the driver's feed by 3.1 % at ``tt`` at twice
+the width), so the supply rises by 0.63 mA at twice and 0.95 mA at three times the width. A shorter
+unit moves every current the same way and more at ``fast`` than at ``tt``: at L = 0.2 um the
+driver's feed is 6.9 % high at ``tt`` and 9.6 % at ``fast``, from the operating points of the same
+run. With the feed cut to 43 units and M4B
+widened to 2.2 um the DAC holds +4 mV for 0.19 mA more, but the driver's feed is then 1.9 % low at
+``tt`` and 3.0 % low at ``slow``, and code 0 at ``fast_highres`` gains 0.29 dB toward the
+``gain_bottom`` limit. Wider switches remove most of the switches' drop, but the current they
+let through raises ``vcas``, so at four times the width the bit-2 units gain 36 mV and the base
+units lose 25 mV. The cascode M2 keeps at least 97 mV in every variant.
+
+No variant reaches saturation with no more supply current. With every DAC unit saturated the least
+step rises by only 0.13 dB at ``slow_lowres`` and 0.14 dB at ``fast_highres``, so the small step
+from code 6 to 7 is set mostly by the VGA, whose M1 is out of triode at the top code (+37 mV at
+``slow``, +83 mV at ``fast``). ``[bias]`` is left as committed.
+
 Margins
 -------
 
