@@ -153,3 +153,24 @@ def test_relative_difference_sees_a_lone_failure_and_a_changed_figure():
         pytest.approx(0.001, rel=1e-3)
     assert benchmark.relative_difference(same, batch.Outcome(failed="x")) == math.inf
     assert benchmark.relative_difference(batch.Outcome(failed="x"), same) == math.inf
+
+
+def test_wired_batch_equals_the_estimated_netlist_run_once_a_point(base, tmp_path, ngspice_present):
+    from velum import chain, estimate
+
+    corner = spec.corner("tt")
+    wired = batch.run_corner("ac", corner, base, KEYS, GOOD, tmp_path / "batch", wiring=True)
+    plain = batch.run_corner("ac", corner, base, KEYS, GOOD[:1], tmp_path / "plain")
+    cells = {"linear_driver", *netlist.SUBCELLS["linear_driver"]}
+    for index, candidate in enumerate(GOOD):
+        point = search.apply(base, candidate)
+        folder = tmp_path / f"alone{index}"
+        folder.mkdir()
+        estimate.write_include(point, folder / "wiring.spice", cells)
+        (folder / "cell.spice").write_text(netlist.render_cell("linear_driver", point, wiring=cells))
+        alone = chain.run_bench("ac", point, corner, folder / "run", [folder / "wiring.spice", folder / "cell.spice"], 600)
+        assert not wired[index].failed and not alone.failed
+        for name, values in alone.figures.items():
+            assert wired[index].figures[name] == pytest.approx(values, rel=1e-6)
+    # the estimate slows the chain
+    assert max(wired[0].figures["bw_ghz"]) < min(plain[0].figures["bw_ghz"])

@@ -123,6 +123,8 @@ def test_search_file_with_sign_off_rows_loads(tmp_path):
     settings = optimise.load_settings(write(tmp_path, GOOD))
     assert [row["name"] for row in settings.rows] == ["gain_top", "supply"]
     assert settings.guards == {"gain_top": 0.7, "supply": 0.5} and settings.cell == "linear_driver"
+    assert settings.wiring is False
+    assert optimise.load_settings(write(tmp_path, GOOD.replace("[optimiser]\n", "[optimiser]\nwiring = true\n"))).wiring
 
 
 @pytest.mark.parametrize("change, match", [
@@ -139,6 +141,7 @@ def test_search_file_with_sign_off_rows_loads(tmp_path):
     (lambda text: text.replace("seed = 1\n", ""), "misses \\['seed'\\]"),
     (lambda text: text.replace("[optimiser]\n", "[optimiser]\ncolour = 1\n"), "unknown keys"),
     (lambda text: "", "no \\[optimiser\\] table"),
+    (lambda text: text.replace("[optimiser]\n", "[optimiser]\nwiring = 1\n"), "wiring must be true or false"),
     (lambda text: text + "[[optimiser\n", "search.toml"),
 ])
 def test_garbled_search_file_fails(tmp_path, change, match):
