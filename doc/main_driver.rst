@@ -6,7 +6,9 @@ The main driver is the last stage of each half of ``linear_driver``. Each side i
 is AC-coupled through a ``cap_cmim`` capacitor, and the gate is biased through an ``rppd``
 resistor from the diode-connected replica M5R, which carries the current fed into ``ibias``.
 The output bias current is therefore set by the replica ratio alone, and the output offset
-comes from the M5P/M5N pair.
+comes from the M5P/M5N pair. A second ``cap_cmim`` runs from each gate to the opposite output
+(``xcnp`` from ``gp`` to ``outn``, ``xcnn`` from ``gn`` to ``outp``) and cancels the gate-drain
+capacitance of M5 that the stage's gain multiplies.
 
 Ports
 -----
@@ -77,9 +79,26 @@ rest on the runs of Hand calculation and Choice of sizing.
    * - Gate resistor
      - 0.5 x 36 um, about 18.5 kohm
      - ``rppd`` at 260 ohm/sq, 72 squares
+   * - Neutralising capacitor
+     - 14 x 14 um, 296 fF at ``tt``
+     - ``cap_cmim`` from each gate to the opposite output. That output swings in phase with
+       the gate, so the capacitor takes Cn (A - 1) off the gate while the drain overlap adds
+       Cgd,ov (1 + A). At this size it cancels nearly all of the Miller term of the stage
 
-The top plate of each coupling capacitor is on the gate, so that the bottom plate's
-capacitance to the substrate loads the driving stage and not the divider.
+The top plate of each coupling and neutralising capacitor is on the gate, so that the bottom
+plate's capacitance to the substrate loads the driving stage or the output and not the gate.
+
+The neutralising capacitors are there for the chain's bandwidth. The pre-driver is a source
+follower whose output drives the gate of M5 through the coupling capacitor, so the
+Miller-multiplied gate capacitance loads it. On the chain's schematic the least bandwidth over
+the gain codes at ``slow`` rises from 3.23 GHz to 4.55 GHz, and the greatest peaking at any
+corner and code is 0.019 dB (``signoff sim signoff/linear_driver.toml ac --corner X`` at the
+five corners, on commit 219aab9 and on this design point). The gain returned across the
+coupling capacitor raises the chain's gain by 1.5 to 1.9 dB at both the top and the bottom
+code, and the least step between codes does not change. With the VGA as sized in Hand sizing,
+the bottom-code gain then exceeds its 6 dB row at ``tt``, ``slow`` and ``fast_highres`` on the
+schematic (7.31 dB at ``fast_highres``, against 5.44 dB before), so the VGA must give that gain
+back.
 
 Testbenches
 -----------
@@ -130,13 +149,14 @@ load in parallel with the output resistance,
 
 .. math::
 
-   A = \frac{C_c}{C_c + C_{gate}} \, g_m \, (R_L \parallel r_o),
-   \qquad C_{gate} = C_{gg} + C_{gs,ov} + C_{gd,ov} \, (1 + g_m (R_L \parallel r_o)).
+   A = \frac{C_c}{C_c + C_{gate}} \, A_v, \qquad A_v = g_m \, (R_L \parallel r_o),
+   \qquad C_{gate} = C_{gg} + C_{gs,ov} + C_{gd,ov} \, (1 + A_v) + C_n \, (1 - A_v).
 
 PSP reports the intrinsic gate capacitance (``cgg``) apart from the overlap capacitances
 (``cgsol``, ``cgdol``), so the drain overlap is multiplied by the stage gain (Miller) here. The
-high-pass corner at 100 MHz and the 100 fF pad load are left out, since each changes the gain
-by less than 0.02 dB.
+neutralising capacitor Cn is read from the operating point of ``xcnp``, as the coupling
+capacitor is from ``xccp``. The high-pass corner at 100 MHz and the 100 fF pad load are left
+out, since each changes the gain by less than 0.02 dB.
 
 The values below are from the schematic's operating point (``velum-sizer main-driver`` at ``tt``, and
 the same calculation at ``slow_lowres``). The test ``test_schematic_gain_against_hand_calculation``
@@ -161,9 +181,15 @@ runs it at ``tt`` and holds the two gains to 10 %.
    * - Cgg, intrinsic
      - 81 fF
      - 77 fF
-   * - Gate capacitance with overlaps
+   * - Gate capacitance with overlaps, without Cn
      - 529 fF
      - 492 fF
+   * - Neutralising capacitor
+     - 296 fF
+     - 326 fF
+   * - Gate capacitance with Cn
+     - 42 fF
+     - 23 fF
    * - Coupling capacitor
      - 2.172 pF
      - 2.389 pF
@@ -171,17 +197,20 @@ runs it at ``tt`` and holds the two gains to 10 %.
      - 8.44 dB
      - 7.74 dB
    * - Coupling divider
-     - -1.89 dB
-     - -1.63 dB
+     - -0.17 dB
+     - -0.08 dB
    * - Gain, hand calculation
-     - 2.126 (6.55 dB)
-     - 2.023 (6.12 dB)
+     - 2.594 (8.28 dB)
+     - 2.416 (7.66 dB)
    * - Gain, ngspice
-     - 2.123 (6.54 dB)
-     - 2.020 (6.11 dB)
+     - 2.588 (8.26 dB)
+     - 2.411 (7.64 dB)
 
-The two agree within 0.2 %. The coupling divider remains the largest loss of the stage,
-because the drain overlap is multiplied by 1 + gm (RL parallel with ro).
+The two agree within 0.2 %. Without the neutralising capacitor the coupling divider cost
+1.89 dB at ``tt`` and 1.63 dB at ``slow_lowres``, the largest loss of the stage, and the
+schematic's gain was 6.54 dB and 6.11 dB. With it the gate keeps under a tenth of its Miller
+capacitance. By the same model a capacitor above 322 fF at ``tt`` (529 fF over A - 1) would
+make the gate capacitance negative, so the size leaves little room upward.
 
 The lower -3 dB frequency of the stage is 1 / (2 pi Rb (Cc + Cgate)). The ``main_driver_ac``
 bench prints it as ``low_mhz``. With a 6 um gate resistor the corner rises more than fourfold
@@ -281,9 +310,10 @@ pair and enlarges the capacitor less. It gains 0.93 dB at ``slow_lowres`` on the
 pre-driver with about 140 fF more per side, which the chain's budget for the pre-driver node
 must carry.
 
-A capacitor from each output to the opposite gate, and a cascode on M5, were also considered.
-The first costs stage bandwidth, and the second costs offset and the headroom of M5 at
-``slow``, so neither is used. Neither is in the options file.
+These runs predate the neutralising capacitors, so no variant has them. A capacitor from each
+output to the opposite gate costs the stage's own bandwidth and was first left out for that
+reason. It is now used for the chain's bandwidth (Sizing). A cascode on M5 costs offset and
+the headroom of M5 at ``slow``, so it is not used.
 
 Mismatch
 --------
@@ -295,8 +325,8 @@ instances matters more than their area.
 
 The schematic draws one length per finger group and one for the whole replica. Magic extracts
 every finger as an instance of its own, so the extracted netlist that sign-off simulates draws
-one length per finger. The extracted figures are therefore lower than the schematic's, and
-the schematic's are an upper bound.
+one length per finger. The extracted offset is therefore lower than the schematic's, and the
+schematic's is an upper bound.
 
 The ``main_driver_offset`` bench takes the operating point with the harness's sources and
 loads, and prints the differential output offset ``vos_mv`` and the current of each side,
@@ -308,39 +338,54 @@ for N from 1 to 40. Its rows are stretch rows of ``main_driver``. ``driver_offse
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
    * - Figure, seeds 1 to 40
      - Extracted
      - Schematic
+     - Without Cn, extracted
+     - Without Cn, schematic
      - Landed, extracted
      - Landed, schematic
    * - Offset, mean
+     - 0.38 mV
+     - 0.31 mV
      - 1.44 mV
      - 0.64 mV
      - -1.06 mV
      - 1.61 mV
    * - Offset, 3 sigma about the mean
+     - 9.21 mV
+     - 9.38 mV
      - 8.79 mV
      - 10.26 mV
      - 11.04 mV
      - 16.63 mV
    * - Current per side, least
+     - 6.30 mA
+     - 6.23 mA
      - 6.19 mA
      - 6.20 mA
      - 5.77 mA
      - 6.05 mA
    * - Current per side, greatest
+     - 6.91 mA
+     - 6.83 mA
      - 6.79 mA
      - 6.90 mA
      - 7.43 mA
      - 7.09 mA
 
-The extracted figures are from ``signoff run signoff/linear_driver.toml`` and the schematic
-ones from ``signoff sim signoff/linear_driver.toml main_driver_offset --schematic --samples
-40``, both on the design point. The landed columns are the same two runs on the cell as first
-landed with this bench added. The current rows are met on the extracted netlist, with little
-to spare at the low end, and missed on the schematic.
+The first two columns are from ``signoff sim signoff/linear_driver.toml main_driver_offset
+--samples 40`` on the extracted netlist and from the same command with ``--schematic``, both
+on the design point. The columns without Cn are from ``signoff run signoff/linear_driver.toml``
+and the same schematic command on the design point before the neutralising capacitors were
+added, and the landed columns are the same two runs on the cell as first landed with this bench
+added. The neutralising capacitors carry mismatch draws of their own, which shifts the random
+numbers of every sample, so the figures moved although the pair did not change. The offset
+row is met in every column. The current rows are missed by two samples of ``outp`` and one of
+``outn`` on the schematic, and by one sample of ``outn`` on the extracted netlist (6.905 mA
+against at most 6.825 mA).
 
 Narrower replica fingers save bias current but draw a larger threshold spread each. The last
 row of the options table shows no lower sigma for twelve fingers of 1.5 um. A replica of longer channel gives more area at the same current,
@@ -352,19 +397,50 @@ Layout
 ------
 
 The cell is drawn with the kit's SG13_dev PCells, from the same design point and with the
-row order of ``velum.design.abba_row``. The transistor row is one diffusion: a dummy, sixteen
-groups in ABBA order, and a dummy, with neighbouring groups sharing their end source strips. The
-replica sits at the right end of the row, and a ``ptap1`` strip runs under the whole row. The two
-capacitors are stacked over the row, the N side first, and the gate resistors stand upright at
-both ends of the row. Every port is labelled on metal in the top cell (``vss``, ``outp`` and
-``outn`` on Metal3, ``inp`` and ``inn`` on the Metal5 bottom plates, ``ibias`` on Metal2).
+row order of ``velum.design.abba_row``. The P side lies above the transistor row's horizontal
+centre line and the N side below it. Every part outside the row is planned once for the P side
+and drawn again mirrored about that line for the N side, so both gate nets and both output nets
+have the same layers, lengths and neighbours. Only the group order of the ABBA row is not
+mirrored: a P group under the ``gp`` bar faces an N group under the ``gn`` bar.
 
-Each top plate reaches its gate bar through a TopMetal1 drop beside the resistor column and
-one via stack of 4 x 4 cuts, and the gate bars are Metal1 1.2 um wide. The first drawing of
-this sizing ran a 0.8 um Metal2 strap from the resistor's upper head down to a 0.26 um gate
-bar, and the N side's bar ran 47 um to a column beyond the capacitors. Sign-off runs of these
-intermediate drawings, which are not kept, gave a bandwidth of 6.6 GHz, then 8.1 GHz with the
-wider bars. The present drawing gives the figures under Results after extraction.
+The transistor row is one diffusion: a dummy, sixteen groups in ABBA order, and a dummy, with
+neighbouring groups sharing their end source strips, and a ``ptap1`` strip at each end. The two
+coupling capacitors lie over the row, 0.6 um apart across the centre line, so the row with its
+gate bars and buses sits under their bottom plates. A 1.2 um gap beside them holds one via
+stack for each gate net. Past the gap, the two neutralising capacitors lie over the replica,
+which is centred on the line, and the two gate resistors stand in the same column, the P one
+rising from the replica and the N one falling from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Net
+     - Route, P side (the N side is its mirror image)
+   * - ``gp``
+     - Poly bars above the P groups, a Metal1 bar 1.2 um wide over the whole row, Metal2 past
+       the last group to the via stack in the gap, and a TopMetal1 bridge over both top plates.
+       The resistor's far head reaches the coupling capacitor's top plate through a TopMetal1 pad
+       at the top of the cell
+   * - ``outn``
+     - The N drain straps rise on Metal2 over the ``gp`` bar to a Metal3 bus above the row,
+       which spans the whole row and runs on to a via stack onto the bottom plate of the P side's
+       neutralising capacitor
+   * - ``vss``
+     - Metal3 bus over the middle of the row, reached by every source strip and both ties,
+       and a narrower Metal3 strip on to the replica's sources
+   * - ``ibias``
+     - Metal1 bars above and below the replica, which tie its gates and drains, and a spine
+       through both resistor heads with the pin between them
+   * - ``inp``
+     - The coupling capacitor's bottom plate
+
+The dummy gates are tied to their end strips above and below the gate bars. Every port is
+labelled on metal in the top cell (``vss``, ``outp`` and ``outn`` on Metal3 at the left ends of
+their buses, ``inp`` and ``inn`` on the Metal5 bottom plates, ``ibias`` on Metal2). The bounding
+box is 55.6 x 79.0 um, 4392 um2, against 4933 um2 (50.2 x 98.4 um) for the drawing of the same
+cell without neutralising capacitors, where the capacitors were stacked over the row and the
+devices lay beside them.
 
 Wires that carry DC current are sized to the kit's maximum DC current densities at 105 C,
 which ``velum.layout.tech`` holds: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.3 mA per
@@ -380,7 +456,7 @@ of the design point and refuses a drain strip that would carry more than its str
      - Metal and width
    * - ``vss`` bus
      - both sides
-     - Metal3, 6.6 um, over the lower part of the row
+     - Metal3, 6.6 um, over the row
    * - ``outp`` and ``outn`` buses
      - one side
      - Metal3, 3.4 um each
@@ -394,9 +470,9 @@ of the design point and refuses a drain strip that would carry more than its str
    * - Source strip to ``vss`` bus
      - 0.41 mA
      - 16 Via2
-   * - ``ibias`` line to the replica
-     - 0.61 mA
-     - Metal1, 0.72 um
+   * - ``ibias`` bars and spine
+     - 0.31 mA
+     - Metal1, 0.4 um, since the current splits at the pin between the two bars
 
 The drawing code is the package ``velum.layout``. ``velum.layout.main_driver.plan`` places
 every part from the design point and the measured extents of the PCells and needs no PCell
@@ -410,48 +486,193 @@ are kept in ``velum.layout.tech``.
 Results after extraction
 ------------------------
 
-From ``signoff run signoff/linear_driver.toml`` on the extracted netlist (Magic, ``rc``), at
-the five corners of the specification. The rows are stretch rows with ``cell = "main_driver"``.
-The landed column is the same run on the cell as first landed.
+The figures below are from ``signoff sim signoff/linear_driver.toml BENCH --corner X`` for the
+benches ``main_driver_ac``, ``main_driver_dc`` and ``main_driver_tran`` at the five corners of
+the specification, on the netlist that sign-off extracts (Magic, ``rc``). The columns without
+Cn are the same runs on commit 219aab9, the design point before the neutralising capacitors
+with its drawing of 4933 um2, and the other columns are the design point of this chapter.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 27 27
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Gain, without Cn
+     - Gain
+     - Bandwidth, without Cn
+     - Bandwidth
+     - Low cutoff, without Cn
+     - Low cutoff
+   * - ``tt``
+     - 6.34 dB
+     - 8.10 dB
+     - 10.88 GHz
+     - 4.09 GHz
+     - 3.14 MHz
+     - 3.84 MHz
+   * - ``slow``
+     - 5.91 dB
+     - 7.48 dB
+     - 10.71 GHz
+     - 3.98 GHz
+     - 2.65 MHz
+     - 3.17 MHz
+   * - ``fast``
+     - 6.48 dB
+     - 8.33 dB
+     - 11.08 GHz
+     - 4.27 GHz
+     - 3.76 MHz
+     - 4.64 MHz
+   * - ``slow_lowres``
+     - 5.91 dB
+     - 7.48 dB
+     - 10.71 GHz
+     - 3.98 GHz
+     - 3.23 MHz
+     - 3.86 MHz
+   * - ``fast_highres``
+     - 6.48 dB
+     - 8.34 dB
+     - 11.07 GHz
+     - 4.27 GHz
+     - 3.08 MHz
+     - 3.81 MHz
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Current outp / outn, without Cn
+     - Current outp / outn
+     - Swing, without Cn
+     - Swing
+   * - ``tt``
+     - 6.55 / 6.56 mA
+     - 6.54 / 6.54 mA
+     - 0.400 V
+     - 0.494 V
+   * - ``slow``
+     - 6.46 / 6.47 mA
+     - 6.45 / 6.44 mA
+     - 0.381 V
+     - 0.461 V
+   * - ``fast``
+     - 6.64 / 6.65 mA
+     - 6.63 / 6.62 mA
+     - 0.406 V
+     - 0.506 V
+   * - ``slow_lowres``
+     - 6.46 / 6.47 mA
+     - 6.45 / 6.44 mA
+     - 0.381 V
+     - 0.461 V
+   * - ``fast_highres``
+     - 6.64 / 6.65 mA
+     - 6.63 / 6.62 mA
+     - 0.406 V
+     - 0.506 V
+
+The stage gains 1.76 dB at ``tt`` and 1.57 dB at ``slow_lowres``, and extraction costs
+0.16 dB at both corners against the schematic's gain under Hand calculation. The peaking stays
+under 0.004 dB at every corner. The swing is driven from the same 198 mV pp, so it rises with
+the gain. The stage's own bandwidth falls to about 4 GHz, because each neutralising capacitor
+loads its output with about Cn (1 + 1/A), 410 fF at ``tt``, while the bench's 50 ohm source
+leaves little of the Miller capacitance at the gate to matter. In the chain the gate is driven
+by the follower, where the cancelled capacitance sets the bandwidth (Sizing).
+
+The stretch rows of the cell compare as follows. The landed column is the same runs on the
+cell as first landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 19 20 19
 
    * - Figure
      - Limit (stretch)
      - Landed
+     - Without Cn
      - Design point
    * - Gain at 100 MHz, ``tt``
      - at least 6.9 dB
      - 5.32 dB
      - 6.34 dB
+     - 8.10 dB
    * - Gain at 100 MHz, ``slow_lowres``
      - at least 6.9 dB
      - 4.87 dB
      - 5.91 dB
+     - 7.48 dB
    * - Bandwidth
      - at least 6 GHz
      - 9.01 to 9.10 GHz
      - 10.70 to 11.08 GHz
+     - 3.98 to 4.27 GHz
    * - Current per side
      - at most 7 mA
      - 6.57 to 6.79 mA
      - 6.46 to 6.65 mA
+     - 6.44 to 6.63 mA
    * - Low cutoff
      - at most 10 MHz
      - 4.06 to 5.68 MHz
      - 2.65 to 3.76 MHz
+     - 3.17 to 4.64 MHz
    * - Swing at 1 GHz from 198 mV pp
      - none
      - not run at this drive
-     - 0.381 to 0.406 V, 0.400 V at ``tt``
+     - 0.381 to 0.406 V
+     - 0.461 to 0.506 V
    * - Area
      - none
      - 3196 um2 (68.0 x 47.0 um)
      - 4933 um2 (50.2 x 98.4 um)
+     - 4392 um2 (55.6 x 79.0 um)
 
-The stage gains 1.02 dB at ``tt`` and 1.04 dB at ``slow_lowres`` for 1737 um2. Extraction
-costs 0.20 dB at both corners against the schematic's gain under Hand calculation. The gain
-row's limit predates this sizing and is still missed. The swing row's drive is aimed at
-0.41 V from the extracted 100 MHz gain at ``tt``.
+The gain row is now met. The bandwidth row's limit was written for the stage without
+neutralisation and is missed for the reason above. The areas are the figure
+``main_driver.area_um2`` of ``signoff run signoff/linear_driver.toml --only drc,lvs,pex``, in
+which DRC, LVS and extraction of the cell pass.
+
+The capacitance of each gate and output net below is the sum of every capacitor of the
+extracted netlist on any piece of the net, from ``signoff extract signoff/linear_driver.toml
+main_driver`` on the same two drawings. The total includes the coupling to other nets, and the
+part to ``vss`` is given apart. ``test_drawn_driver_halves_balance`` runs the same extraction
+on the GDS that ``make build`` draws, sums the nets with ``velum.extracted``, and holds each
+pair within 5 % of the larger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Net
+     - Total, without Cn
+     - To ``vss``, without Cn
+     - Total
+     - To ``vss``
+   * - ``gp``
+     - 39.5 fF
+     - 27.4 fF
+     - 36.7 fF
+     - 19.8 fF
+   * - ``gn``
+     - 34.2 fF
+     - 18.4 fF
+     - 36.2 fF
+     - 19.4 fF
+   * - ``outp``
+     - 93.9 fF
+     - 78.9 fF
+     - 99.3 fF
+     - 84.4 fF
+   * - ``outn``
+     - 90.3 fF
+     - 75.7 fF
+     - 99.1 fF
+     - 84.2 fF
+
+The gate nets differed by 13.5 % of the larger and the outputs by 3.8 %. In the mirrored
+drawing they differ by 1.3 % and 0.2 %. Each output carries 5.5 to 8.4 fF more to ``vss``
+than before, and 4.3 to 5.4 fF more coupling to the bottom plate of the coupling capacitor over
+its bus.

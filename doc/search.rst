@@ -206,8 +206,11 @@ uninterrupted search.
 
 The grid-search acceptance (``test_grid_search_acceptance``) searches the main driver's finger
 width against its coupling capacitor's width, judged on the stage's own benches at ``tt`` and
-``slow_lowres`` with limits of the case's own, over a grid of 81 points. With seed 3 and 36
-evaluations pymoo reaches the grid's best, 2738.5 um2, and Optuna reaches it too with the same
-budget (``test_both_engines_reach_a_feasible_point_on_the_grid_case``; both tests print their
-figures in CI). With seed 5 pymoo stops at 3189 um2, 16 % over, a listed miss
-(``test_grid_search_with_seed_5``).
+``slow_lowres`` with limits of the case's own, over a grid of 81 points. The case has a design
+point of its own, the design point with neutralising capacitors of the least size the kit
+allows (1.2 x 1.2 um), because the 14 x 14 um capacitors load the outputs and leave no grid point
+above the case's bandwidth limit. With seed 3 and 36 evaluations pymoo reaches the grid's best,
+2750.0 um2, and Optuna reaches it too with the same budget
+(``test_both_engines_reach_a_feasible_point_on_the_grid_case``; both tests print their figures
+in CI). Seeds 1, 2 and 4 reach it as well. With seed 5 pymoo stops at 2985 um2, 9 % over, a
+listed miss (``test_grid_search_with_seed_5``).

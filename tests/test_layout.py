@@ -12,6 +12,7 @@ from velum import netlist, ngspice
 from velum.design import load_design
 from velum.layout import CELLS, LayoutError, tech
 from velum.layout import main_driver
+from velum.layout.draw import box_tuple, mirrored
 
 DESIGN = ROOT / "designs" / "linear_driver.toml"
 
@@ -124,3 +125,12 @@ def test_drain_strap_limit(drawn, current, refused):
             planned(drawn, drain_current_ma=current)
     else:
         planned(drawn, drain_current_ma=current)
+
+
+def test_halves_mirror_each_other(drawn):
+    plan = planned(drawn)
+    axis = plan.axis
+    assert plan.outline.bottom + plan.outline.top == pytest.approx(2 * axis)
+    for first, second in (("outp", "outn"), ("inn", "inp")):
+        assert box_tuple(plan.pins[first][1]) == pytest.approx(box_tuple(mirrored(plan.pins[second][1], axis)))
+    assert plan.outp_bus == pytest.approx((2 * axis - plan.outn_bus[1], 2 * axis - plan.outn_bus[0]))

@@ -51,8 +51,8 @@ def test_grid_search_acceptance(tmp_path, in_root, capsys, ngspice_present):
     check_within_five_percent(*grid_and_search(tmp_path), capsys)
 
 
-@pytest.mark.xfail(strict=True, reason="with seed 5 and 36 evaluations the search stops at 3189 um2 against the "
-                                       "grid's 2739 um2, 16 % over, on the same case that seeds 1 to 4 solve")
+@pytest.mark.xfail(strict=True, reason="with seed 5 and 36 evaluations the search stops at 2985 um2 against the "
+                                       "grid's 2750 um2, 9 % over, on the same case that seeds 1 to 4 solve")
 def test_grid_search_with_seed_5(tmp_path, in_root, ngspice_present):
     check_within_five_percent(*grid_and_search(tmp_path, seed=5))
 

@@ -57,6 +57,6 @@ def test_too_few_or_broken_samples_fail(samples):
 def test_seeds_reproduce_signoff_on_the_schematic(tmp_path, ngspice_present):
     point = load_design(CASES / "main_driver_point.toml")
     result = options.evaluate([("point", point)], tmp_path, samples=40, workers=2)["point"]["mismatch"]
-    assert result["vos_3sigma_mv"] == pytest.approx(10.257, rel=0.01)
-    assert (result["id_low_ma"], result["id_high_ma"]) == (pytest.approx(6.198, abs=0.002),
-                                                           pytest.approx(6.902, abs=0.002))
+    assert result["vos_3sigma_mv"] == pytest.approx(9.381, rel=0.01)
+    assert (result["id_low_ma"], result["id_high_ma"]) == (pytest.approx(6.2296, abs=0.002),
+                                                           pytest.approx(6.8345, abs=0.002))

@@ -22,6 +22,7 @@ SIZE_FIGURES = [
     ("gm of M5P", "gm_ms", "mS", ".1f", None),
     ("ro of M5P", "ro_ohm", "ohm", ".0f", None),
     ("coupling capacitor", "cc_pf", "pF", ".3f", None),
+    ("neutralising capacitor", "cn_ff", "fF", ".0f", None),
     ("gate capacitance with Miller", "cgate_ff", "fF", ".0f", None),
     ("gain, hand calculation", "hand_db", "dB", ".2f", None),
     ("gain, ngspice", "sim_db", "dB", ".2f", "driver_gain"),

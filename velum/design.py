@@ -47,7 +47,7 @@ def load_design(path):
 MAIN_DRIVER_KEYS = {
     "finger_w_um": float, "l_um": float, "fingers_per_group": int, "groups_per_side": int,
     "replica_fingers": int, "replica_finger_w_um": float, "ibias_ua": float, "drain_current_ma": float, "dummy_fingers": int,
-    "cc_w_um": float, "cc_l_um": float, "rb_w_um": float, "rb_l_um": float,
+    "cc_w_um": float, "cc_l_um": float, "rb_w_um": float, "rb_l_um": float, "cn_w_um": float, "cn_l_um": float,
 }
 
 

@@ -108,9 +108,13 @@ def open_drain_gain(cc_f, cgg_f, gm_s, ro_ohm, rload_ohm):
     return cc_f / (cc_f + cgg_f) * gm_s * load
 
 
-def gate_capacitance_f(cgg_f, cgs_overlap_f, cgd_overlap_f, gain):
-    """Gate capacitance seen at midband, the drain overlap multiplied by the stage gain (Miller)."""
-    return cgg_f + cgs_overlap_f + cgd_overlap_f * (1 + gain)
+def gate_capacitance_f(cgg_f, cgs_overlap_f, cgd_overlap_f, gain, neutralising_f=0.0):
+    """Gate capacitance seen at midband, the drain overlap multiplied by the stage gain (Miller).
+
+    A neutralising capacitor to the opposite output sees that output swing in phase with the gate, so it counts
+    (1 - gain) times and cancels part of the Miller term.
+    """
+    return cgg_f + cgs_overlap_f + cgd_overlap_f * (1 + gain) + neutralising_f * (1 - gain)
 
 
 def triode_vds_v(current_a, beta_a_per_v2, overdrive_v):

@@ -29,14 +29,16 @@ def main_driver_check(design, corner, folder):
             raise ngspice.SimulationError(f"{len(found)} values of {key} for {groups} groups of M5P")
         side[key] = sum(found)
     cc = values.get("@c.xdut.xccp.c1[capacitance]")
+    cn = values.get("@c.xdut.xcnp.c1[capacitance]")
     gain = values.get("gain")
-    if not cc or not gain:
-        raise ngspice.SimulationError("the coupling capacitance or the gain was not printed")
+    if not cc or not cn or not gain:
+        raise ngspice.SimulationError("the coupling or neutralising capacitance or the gain was not printed")
 
     rload = netlist.HARNESS["rload_ohm"]
     ro = 1 / side["gds"]
     load = rload * ro / (rload + ro)
-    cgate = equations.gate_capacitance_f(side["cgg"], side["cgsol"], side["cgdol"], side["gm"] * load)
+    cgate = equations.gate_capacitance_f(side["cgg"], side["cgsol"], side["cgdol"], side["gm"] * load, cn[0])
     hand = equations.open_drain_gain(cc[0], cgate, side["gm"], ro, rload)
     return {"id_ma": side["ids"] * 1e3, "gm_ms": side["gm"] * 1e3, "ro_ohm": ro, "cc_pf": cc[0] * 1e12,
-            "cgg_ff": side["cgg"] * 1e15, "cgate_ff": cgate * 1e15, "hand_gain": hand, "sim_gain": gain[0]}
+            "cn_ff": cn[0] * 1e15, "cgg_ff": side["cgg"] * 1e15, "cgate_ff": cgate * 1e15, "hand_gain": hand,
+            "sim_gain": gain[0]}

@@ -15,3 +15,5 @@ cc_w_um = 30
 cc_l_um = 30
 rb_w_um = 0.5
 rb_l_um = 36
+cn_w_um = 14
+cn_l_um = 14

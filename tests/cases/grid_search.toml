@@ -1,6 +1,6 @@
 # two-variable case of the main driver for the grid-search acceptance: finger width against the
 # coupling capacitor's width, judged on the stage's own benches with limits of the case's own
-design = "designs/linear_driver.toml"
+design = "tests/cases/grid_search_design.toml"
 
 [[variable]]
 key = "main_driver.finger_w_um"

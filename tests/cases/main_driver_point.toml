@@ -1,5 +1,5 @@
-# the main driver design point whose schematic offset sign-off printed as 10.257 mV with
-# signoff sim signoff/linear_driver.toml main_driver_offset --schematic --samples 40
+# the main driver design point whose schematic offset sign-off printed as 9.381 mV, and currents of
+# 6.2296 to 6.8345 mA, with signoff sim signoff/linear_driver.toml main_driver_offset --schematic --samples 40
 
 [main_driver]
 # driver pair M5P/M5N, each side eight groups of 4 fingers (216 um)
@@ -27,3 +27,7 @@ cc_l_um = 38
 # gate bias resistor, rppd, straight
 rb_w_um = 0.5
 rb_l_um = 36
+
+# neutralising capacitor, cap_cmim from each gate to the opposite output
+cn_w_um = 14
+cn_l_um = 14

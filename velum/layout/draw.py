@@ -66,8 +66,15 @@ def pcell(layout, name, params):
     return cell
 
 
-def place(cell, child, x, y):
-    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
+def place(cell, child, x, y, mirror=False):
+    """Places child at (x, y), mirrored about its own x axis first if asked."""
+    rotation = db.DTrans.M0 if mirror else db.DTrans.R0
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+
+
+def mirrored(box, axis):
+    """box mirrored about the horizontal line y = axis."""
+    return db.DBox(box.left, 2 * axis - box.top, box.right, 2 * axis - box.bottom)
 
 
 def box_tuple(box):

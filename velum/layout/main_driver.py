@@ -6,13 +6,23 @@ import klayout.db as db
 from velum.design import abba_row, main_driver_point
 
 from . import LayoutError, tech
-from .draw import box_tuple, cuts, fill, new_layout, pcell, pin, place, rect, stack, um
+from .draw import box_tuple, cuts, fill, mirrored, new_layout, pcell, pin, place, rect, snap, stack, um
 
 NAME = "main_driver"
 
 # source and drain strip of the nmos PCell, and the Metal2 strap drawn on it
 STRIP_W = 0.3
 STRAP_W = 0.26
+# gate bars fed from one end, widened to lower the gate's series resistance
+GATE_METAL_W = 1.2
+# substrate tie at each end of the row
+TAP_W = 0.7
+TAP_SPACE = 0.6
+# via stack from a gate net up to TopMetal1, between the coupling and the neutralising capacitor
+LANDING_W = 0.72
+LANDING_H = 1.8
+OUT_STACK_W = 3.0
+SIDES = ("p", "n")
 
 
 def bus_width(current_ma, level, step=0.2):
@@ -32,63 +42,67 @@ class PCells:
     capacitor: tuple
     plate: tuple
     top_plate: tuple
+    neutraliser: tuple
+    neutraliser_plate: tuple
+    neutraliser_top_plate: tuple
     resistor: tuple
     # Metal1 heads, lower first
     heads: tuple
 
 
 @dataclass(frozen=True)
-class Drop:
-    x: float
-    landing: db.DBox
-    strap: db.DBox
-    drop: db.DBox
-    head: db.DBox
-    head_landing: db.DBox
-    head_via: db.DBox
-    head_pad: db.DBox
-
-
-@dataclass(frozen=True)
 class Plan:
+    """Every part of the cell in um. The P side lies above the row's centre line (axis) and the N side is its
+    mirror image, so each mirrored part is planned for P and drawn twice."""
+    axis: float
     pitch: float
     row: list
     strip_x: list
     strip_net: list
     gate_x: list
     gate_net: list
+    gate_runs: dict
+    dummy_gates: list
     replica_left: float
-    replica_pitch: float
+    replica_bottom: float
     replica_strip_x: list
     replica_gate_x: list
-    gate_bar_low: tuple
-    gate_bar_high: tuple
-    metal_bar_low: tuple
-    metal_bar_high: tuple
-    tap: db.DBox
-    bias_y: float
-    bias_half_w: float
+    gate_bar: tuple
+    metal_bar: tuple
+    tie_y: float
+    turn_x: float
+    gate_bar_right: float
+    taps: list
+    bias_w: float
     vss_bus: tuple
     outn_bus: tuple
     outp_bus: tuple
-    gp_runs: list
-    gn_runs: list
-    left_dummy: list
-    right_dummy: list
     vss_box: db.DBox
-    outn_box: db.DBox
-    outp_box: db.DBox
-    capacitors: dict
+    replica_vss: db.DBox
+    drain_boxes: dict
+    out_stack: db.DBox
+    capacitors: db.DVector
+    neutralisers: db.DVector
     plates: dict
     top_plates: dict
-    columns: dict
-    resistors: dict
-    resistor_heads: dict
-    drops: dict
-    bias_line: db.DBox
+    resistor: db.DVector
+    column: float
+    replica_bars: dict
+    head: db.DBox
+    head_landing: db.DBox
+    head_via: db.DBox
+    head_pad: db.DBox
+    gate_run: db.DBox
+    landing: db.DBox
+    bridge: db.DBox
+    spine: db.DBox
     ibias_pad: db.DBox
     pins: dict
     outline: db.DBox
+
+    def side(self, box, side):
+        """A box planned for the P side, on the given side."""
+        return box if side == "p" else mirrored(box, self.axis)
 
 
 def design_point(design):
@@ -100,6 +114,7 @@ def plan(point, pcells):
     fingers = point["fingers_per_group"]
     dummies = point["dummy_fingers"]
     row_groups = abba_row(point["groups_per_side"])
+    axis = finger_w / 2
 
     # driver row
     # groups and dummies abut on their end source strips, so the row is one diffusion
@@ -121,147 +136,152 @@ def plan(point, pcells):
     strip_x = [index * pitch + STRIP_W / 2 for index in range(gates_total + 1)]
     gate_x = [index * pitch + (STRIP_W + pitch) / 2 for index in range(gates_total)]
 
-    # replica beside the row
-    replica_fingers = point["replica_fingers"]
-    replica_left = row_right + 0.96
-    replica_pitch = (db.DBox(*pcells.replica).width() - STRIP_W) / replica_fingers
-    replica_strip_x = [replica_left + index * replica_pitch + STRIP_W / 2 for index in range(replica_fingers + 1)]
-    replica_gate_x = [replica_left + index * replica_pitch + (STRIP_W + replica_pitch) / 2
-                      for index in range(replica_fingers)]
-
-    # vertical plan
-    gate_bar_low = (-0.52, -0.18)
-    gate_bar_high = (finger_w + 0.18, finger_w + 0.52)
-    # gate bars fed from one end, widened to lower the gate's series resistance
-    gate_metal_w = 1.2
-    metal_bar_low = (-0.22 - gate_metal_w, -0.22)
-    metal_bar_high = (finger_w + 0.22, finger_w + 0.22 + gate_metal_w)
-    tap_y = (metal_bar_low[0] - 1.1, metal_bar_low[0] - 0.4)
-    bias_y = tap_y[0] - 0.6
-    # ibias: replica current on Metal1 at 1 mA/um (105 C)
-    bias_half_w = max(0.15, round(point["ibias_ua"] / 1000 / tech.CURRENT_DENSITY[1] / 2 + 0.05, 2))
-    # buses on Metal3 for the drain current, rounded up to 0.2 um: 6.6 um of vss and 3.4 um each of
-    # outn and outp at 6.5 mA a side and 2 mA/um (105 C)
+    # current density
+    # buses on Metal3 for the drain current, rounded up to 0.2 um: 6.6 um of vss and 3.4 um each of outn and outp
+    # at 6.5 mA a side and 2 mA/um (105 C)
     current = point["drain_current_ma"]
     vss_w = bus_width(2 * current, 3)
     out_w = bus_width(current, 3)
-    vss_bus = (bias_y - 0.1, bias_y - 0.1 + vss_w)
-    outn_bottom = max(finger_w + 0.8, vss_bus[1] + 1.0)
-    outn_bus = (outn_bottom, outn_bottom + out_w)
-    outp_bus = (outn_bus[1] + 0.3, outn_bus[1] + 0.3 + out_w)
-
     # each drain strip takes its share of the side's current on its Metal2 strap
     strip_ma = current / (point["groups_per_side"] * fingers // 2)
     strap_ma = STRAP_W * tech.CURRENT_DENSITY[2]
     if strip_ma > strap_ma:
         raise LayoutError(f"a drain strip would carry {strip_ma:.2f} mA, more than its {STRAP_W} um Metal2 strap "
                           f"takes ({strap_ma:.2f} mA): use more fingers")
+    # ibias enters between the two replica bars on Metal1, so each bar carries half of it at 1 mA/um (105 C)
+    bias_w = bus_width(point["ibias_ua"] / 1000 / 2, 1, step=0.1)
 
-    # gate runs
-    def runs(net):
+    # vertical plan of the P side; gp's bar is above the row and the N drains rise to outn over it
+    gate_bar = (finger_w + 0.18, finger_w + 0.52)
+    metal_bar = (finger_w + 0.22, finger_w + 0.22 + GATE_METAL_W)
+    tie_y = metal_bar[1] + tech.WIDE_SPACE + 0.13
+    vss_bus = (axis - vss_w / 2, axis + vss_w / 2)
+    landing_middle = max((metal_bar[0] + metal_bar[1]) / 2, vss_bus[1] + 0.3 + LANDING_H / 2)
+    landing_y = (landing_middle - LANDING_H / 2, landing_middle + LANDING_H / 2)
+    outn_bus = (snap(landing_y[1] + 0.33), snap(landing_y[1] + 0.33) + out_w)
+    outp_bus = (finger_w - outn_bus[1], finger_w - outn_bus[0])
+
+    # gate runs of each side on the row
+    gate_runs = {}
+    for side in SIDES:
         found = []
         for index, name in enumerate(gate_net):
-            if name != net:
+            if name != f"g{side}":
                 continue
             if found and found[-1][-1] == index - 1:
                 found[-1].append(index)
             else:
                 found.append([index])
-        return [[gate_x[index] for index in run] for run in found]
+        gate_runs[side] = [[gate_x[index] for index in run] for run in found]
+    # both bars leave the row on Metal2 past the last group, where neither side's drains cross
+    turn_x = strip_x[gates_total - dummies]
+    gate_bar_right = turn_x + tech.VIA_SIZE / 2 + 0.01
+    dummy_gates = gate_x[:dummies] + gate_x[-dummies:]
 
-    # substrate tie under the vss bus
-    tap_left, tap_right = -0.6, replica_strip_x[-1] + 0.6
-    tap = db.DBox(tap_left, tap_y[0], tap_right, tap_y[1])
+    # substrate ties at both ends of the row
+    taps = [db.DBox(-TAP_SPACE - TAP_W, 0, -TAP_SPACE, finger_w),
+            db.DBox(row_right + TAP_SPACE, 0, row_right + TAP_SPACE + TAP_W, finger_w)]
+    margins = pcells.tap_margins
+    left = taps[0].left - margins[0]
+
+    # columns: coupling capacitor over the row, gate stacks, neutralising capacitor over the replica
+    plate = db.DBox(*pcells.plate)
+    neutraliser_plate = db.DBox(*pcells.neutraliser_plate)
+    gap_left = max(left + plate.width(), taps[1].right + margins[2] + 0.3)
+    gap_w = LANDING_W + 2 * tech.WIDE_SPACE
+    neutraliser_left = gap_left + gap_w
+    plate_bottom = axis + tech.PLATE_SPACE / 2
+    capacitors = db.DVector(left - plate.left, plate_bottom - plate.bottom)
+    neutralisers = db.DVector(neutraliser_left - neutraliser_plate.left, plate_bottom - neutraliser_plate.bottom)
+    plates = {"cc": plate.moved(capacitors), "cn": neutraliser_plate.moved(neutralisers)}
+    top_plates = {"cc": db.DBox(*pcells.top_plate).moved(capacitors),
+                  "cn": db.DBox(*pcells.neutraliser_top_plate).moved(neutralisers)}
+
+    # gate stack and the TopMetal1 bridge that joins both top plates of the side
+    landing = db.DBox(gap_left + tech.WIDE_SPACE, landing_y[0], gap_left + tech.WIDE_SPACE + LANDING_W, landing_y[1])
+    bridge = db.DBox(top_plates["cc"].right - 0.5, landing_y[0] - 0.2, top_plates["cn"].left + 0.5,
+                     landing_y[1] + 0.2)
+    gate_run = db.DBox(turn_x - tech.VIA_SIZE / 2 - 0.005, metal_bar[0], landing.right,
+                       max(metal_bar[1], landing.top))
+
+    # replica on the axis under the neutralising capacitors
+    replica = db.DBox(*pcells.replica)
+    replica_fingers = point["replica_fingers"]
+    replica_w = point["replica_finger_w_um"]
+    replica_left = neutraliser_left + 0.4
+    replica_bottom = snap((finger_w - replica_w) / 2)
+    replica_top = replica_bottom + replica_w
+    replica_pitch = (replica.width() - STRIP_W) / replica_fingers
+    replica_strip_x = [replica_left + index * replica_pitch + STRIP_W / 2 for index in range(replica_fingers + 1)]
+    replica_gate_x = [replica_left + index * replica_pitch + (STRIP_W + replica_pitch) / 2
+                      for index in range(replica_fingers)]
+    # the bars sit on the replica's own diffusion, which the grid may leave 5 nm off the axis
+    replica_bars = {"p": (replica_top + 0.22, replica_top + 0.22 + bias_w),
+                    "n": (replica_bottom - 0.22 - bias_w, replica_bottom - 0.22)}
+
+    # gate bias resistor beside the replica: its lower head on the replica's bar (ibias), the upper one
+    # reaches the top plates on TopMetal1 (gp)
+    resistor = db.DBox(*pcells.resistor)
+    heads = [db.DBox(*head) for head in pcells.heads]
+    column = snap(replica_left + replica.width() + 1.0 + heads[0].center().x - resistor.left)
+    resistor_shift = db.DVector(column - heads[0].center().x,
+                                snap(sum(replica_bars["p"]) / 2 - heads[0].center().y))
+    head = heads[1].moved(resistor_shift)
+    head_y = head.center().y
+    via_half_w = tech.TOP_VIA_SIZE / 2
+    pad_top = max(min(head_y + 0.9, plates["cc"].top), head_y + via_half_w + tech.TOP_METAL_VIA_ENCLOSURE)
+    head_landing = db.DBox(column - 0.4, head_y - 0.4, column + 0.4, head_y + 0.4)
+    head_via = db.DBox(column - via_half_w, head_y - via_half_w, column + via_half_w, head_y + via_half_w)
+    # the pad may stand above the top plate, so it overlaps the plate by a whole TopMetal1 width
+    head_pad = db.DBox(top_plates["cc"].right - tech.TOP_METAL_WIDTH - 0.06, pad_top - 1.8, column + 0.9, pad_top)
+
+    # ibias: a spine through both lower heads and the pin between them
+    spine = db.DBox(column - bias_w / 2, replica_bars["n"][0], column + bias_w / 2, replica_bars["p"][1])
+    ibias_pad = db.DBox(column - 0.4, axis - 0.6, column + 0.4, axis + 0.6)
 
     # buses
-    vss_box = db.DBox(tap_left, vss_bus[0], tap_right, vss_bus[1])
-    outn_x = [x for x, net in zip(strip_x, strip_net) if net == "outn"]
-    outp_x = [x for x, net in zip(strip_x, strip_net) if net == "outp"]
-    outn_box = db.DBox(outn_x[0] - 0.3, outn_bus[0], outn_x[-1] + 0.3, outn_bus[1])
-    outp_box = db.DBox(outp_x[0] - 0.3, outp_bus[0], outp_x[-1] + 0.3, outp_bus[1])
-
-    # coupling capacitors, stacked over the row: the N side first, then the P side
-    plate = db.DBox(*pcells.plate)
-    top_plate = db.DBox(*pcells.top_plate)
-    cap_bottom = outp_bus[1] + 0.8
-    capacitors, plates, top_plates = {}, {}, {}
-    for net, bottom in (("gn", cap_bottom), ("gp", cap_bottom + plate.height() + 1.0)):
-        shift = db.DVector(-plate.left, bottom - plate.bottom)
-        capacitors[net] = shift
-        plates[net] = plate.moved(shift)
-        top_plates[net] = top_plate.moved(shift)
-
-    # gate bias resistors beside the row
-    heads = [db.DBox(*head) for head in pcells.heads]
-    columns = {"gp": min(plates["gp"].left, tap_left) - 1.4, "gn": max(plates["gp"].right, tap_right) + 1.4}
-    resistors, resistor_heads = {}, {}
-    for net, x in columns.items():
-        shift = db.DVector(x - heads[0].center().x, bias_y - heads[0].center().y)
-        resistors[net] = shift
-        resistor_heads[net] = [head.moved(shift) for head in heads]
-
-    # gate nets
-    # each top plate reaches its gate bar through a TopMetal1 drop outside the resistor and one wide via
-    # stack, since a Metal2 run beside the resistor put about 20 ohm in series with the gate
-    drop_half_w = 1.3
-    drops = {}
-    for net, x in (("gp", columns["gp"] - 0.9 - drop_half_w), ("gn", columns["gn"] + 0.9 + drop_half_w)):
-        bar = metal_bar_low if net == "gp" else metal_bar_high
-        middle = (bar[0] + bar[1]) / 2
-        landing = db.DBox(x - 0.9, middle - 0.9, x + 0.9, middle + 0.9)
-        strap_y = top_plates[net].bottom + 1.5
-        plate_edge = top_plates[net].left + 1.0 if net == "gp" else top_plates[net].right - 1.0
-        strap = db.DBox(min(x - drop_half_w, plate_edge), strap_y - drop_half_w,
-                        max(x + drop_half_w, plate_edge), strap_y + drop_half_w)
-        head = resistor_heads[net][1]
-        head_y = head.center().y
-        column = columns[net]
-        via_half_w = tech.TOP_VIA_SIZE / 2
-        drops[net] = Drop(
-            x=x, landing=landing, strap=strap, head=head,
-            drop=db.DBox(x - drop_half_w, landing.bottom - 0.4, x + drop_half_w, max(strap_y, head_y + 0.9)),
-            head_landing=db.DBox(column - 0.4, head_y - 0.4, column + 0.4, head_y + 0.4),
-            head_via=db.DBox(column - via_half_w, head_y - via_half_w, column + via_half_w, head_y + via_half_w),
-            head_pad=db.DBox(min(x, column) - 0.9, head_y - 0.9, max(x, column) + 0.9, head_y + 0.9))
-
-    # bias node
-    bias_line = db.DBox(columns["gp"], bias_y - bias_half_w, columns["gn"], bias_y + bias_half_w)
+    # every drain bus spans the whole row and runs on to its neutralising capacitor, so both are alike
+    drain_x = [x for x, net in zip(strip_x, strip_net) if net != "vss"]
+    out_stack = db.DBox(neutraliser_left + 0.4, outn_bus[0], neutraliser_left + 0.4 + OUT_STACK_W, outn_bus[1])
+    drain_boxes = {"outn": db.DBox(drain_x[0] - 0.3, outn_bus[0], out_stack.right, outn_bus[1])}
+    drain_boxes["outp"] = mirrored(drain_boxes["outn"], axis)
+    vss_box = db.DBox(taps[0].left, vss_bus[0], taps[1].right, vss_bus[1])
+    replica_vss = db.DBox(vss_box.right, replica_bottom, replica_strip_x[-1] + 0.3, replica_top)
 
     # ports
-    ibias_pad = db.DBox(tap_right + 0.5, bias_y - 0.4, tap_right + 1.3, bias_y + 0.4)
+    outn_pin = db.DBox(drain_boxes["outn"].left, outn_bus[0], drain_boxes["outn"].left + 1.0, outn_bus[1])
+    inp_pin = db.DBox(plates["cc"].left, plates["cc"].top - 0.5, plates["cc"].left + 0.5, plates["cc"].top)
     pins = {
         "vss": (3, db.DBox(vss_box.left, vss_box.bottom, vss_box.left + 1.0, vss_box.top)),
-        "outn": (3, db.DBox(outn_box.left, outn_box.bottom, outn_box.left + 1.0, outn_box.top)),
-        "outp": (3, db.DBox(outp_box.left, outp_box.bottom, outp_box.left + 1.0, outp_box.top)),
-        "inp": (5, db.DBox(plates["gp"].left, plates["gp"].top - 0.5, plates["gp"].left + 0.5, plates["gp"].top)),
-        "inn": (5, db.DBox(plates["gn"].right - 0.5, plates["gn"].top - 0.5, plates["gn"].right, plates["gn"].top)),
+        "outn": (3, outn_pin),
+        "outp": (3, mirrored(outn_pin, axis)),
+        "inp": (5, inp_pin),
+        "inn": (5, mirrored(inp_pin, axis)),
         "ibias": (2, ibias_pad),
     }
 
     # outline
     boxes = [db.DBox(*getattr(pcells, kind)).moved(x, 0) for x, kind in row]
-    boxes.append(db.DBox(*pcells.replica).moved(replica_left, 0))
-    margins = pcells.tap_margins
-    boxes.append(db.DBox(tap.left - margins[0], tap.bottom - margins[1], tap.right + margins[2], tap.top + margins[3]))
-    boxes += [vss_box, outn_box, outp_box, bias_line, ibias_pad]
-    boxes += [db.DBox(*pcells.capacitor).moved(shift) for shift in capacitors.values()]
-    boxes += [db.DBox(*pcells.resistor).moved(shift) for shift in resistors.values()]
-    for drop in drops.values():
-        boxes += [drop.landing, drop.strap, drop.drop, drop.head_landing, drop.head_pad]
+    boxes.append(replica.moved(replica_left, replica_bottom))
+    boxes += [db.DBox(tap.left - margins[0], tap.bottom - margins[1], tap.right + margins[2], tap.top + margins[3])
+              for tap in taps]
+    boxes += [vss_box, replica_vss, *drain_boxes.values(), ibias_pad]
+    for box in (*plates.values(), resistor.moved(resistor_shift), head_landing, head_pad, landing, bridge, spine):
+        boxes += [box, mirrored(box, axis)]
     outline = db.DBox()
     for box in boxes:
         outline += box
 
     return Plan(
-        pitch=pitch, row=row, strip_x=strip_x, strip_net=strip_net, gate_x=gate_x, gate_net=gate_net,
-        replica_left=replica_left, replica_pitch=replica_pitch, replica_strip_x=replica_strip_x,
-        replica_gate_x=replica_gate_x, gate_bar_low=gate_bar_low, gate_bar_high=gate_bar_high,
-        metal_bar_low=metal_bar_low, metal_bar_high=metal_bar_high, tap=tap, bias_y=bias_y,
-        bias_half_w=bias_half_w, vss_bus=vss_bus, outn_bus=outn_bus, outp_bus=outp_bus,
-        gp_runs=runs("gp"), gn_runs=runs("gn"), left_dummy=gate_x[:dummies], right_dummy=gate_x[-dummies:],
-        vss_box=vss_box, outn_box=outn_box, outp_box=outp_box, capacitors=capacitors, plates=plates,
-        top_plates=top_plates, columns=columns, resistors=resistors, resistor_heads=resistor_heads, drops=drops,
-        bias_line=bias_line, ibias_pad=ibias_pad, pins=pins, outline=outline)
+        axis=axis, pitch=pitch, row=row, strip_x=strip_x, strip_net=strip_net, gate_x=gate_x, gate_net=gate_net,
+        gate_runs=gate_runs, dummy_gates=dummy_gates, replica_left=replica_left, replica_bottom=replica_bottom,
+        replica_strip_x=replica_strip_x, replica_gate_x=replica_gate_x, gate_bar=gate_bar, metal_bar=metal_bar,
+        tie_y=tie_y, turn_x=turn_x, gate_bar_right=gate_bar_right, taps=taps, bias_w=bias_w, vss_bus=vss_bus, outn_bus=outn_bus,
+        outp_bus=outp_bus, vss_box=vss_box, replica_vss=replica_vss, drain_boxes=drain_boxes, out_stack=out_stack,
+        capacitors=capacitors, neutralisers=neutralisers, plates=plates, top_plates=top_plates,
+        resistor=resistor_shift, column=column, replica_bars=replica_bars, head=head, head_landing=head_landing,
+        head_via=head_via, head_pad=head_pad, gate_run=gate_run, landing=landing, bridge=bridge, spine=spine,
+        ibias_pad=ibias_pad, pins=pins, outline=outline)
 
 
 def _mos(layout, fingers, width, length):
@@ -275,16 +295,24 @@ def _create(layout, point):
         "dummy": _mos(layout, point["dummy_fingers"], finger_w, length),
         "replica": _mos(layout, point["replica_fingers"], point["replica_finger_w_um"], length),
         "capacitor": pcell(layout, "cmim", {"w": um(point["cc_w_um"]), "l": um(point["cc_l_um"])}),
+        "neutraliser": pcell(layout, "cmim", {"w": um(point["cn_w_um"]), "l": um(point["cn_l_um"])}),
         "resistor": pcell(layout, "rppd", {"w": um(point["rb_w_um"]), "l": um(point["rb_l_um"]), "b": "0"}),
     }
 
 
+def _plates(cell):
+    layout = cell.layout()
+    plate = next(cell.each_shape(layout.layer(*tech.METAL[5]))).dbbox()
+    top_plate = next(cell.each_shape(layout.layer(*tech.METAL[6]))).dbbox()
+    return box_tuple(plate), box_tuple(top_plate)
+
+
 def _extents(cells):
     layout = cells["capacitor"].layout()
-    plate = next(cells["capacitor"].each_shape(layout.layer(*tech.METAL[5]))).dbbox()
-    top_plate = next(cells["capacitor"].each_shape(layout.layer(*tech.METAL[6]))).dbbox()
     heads = sorted((shape.dbbox() for shape in cells["resistor"].each_shape(layout.layer(*tech.METAL[1]))),
                    key=lambda box: box.bottom)
+    plate, top_plate = _plates(cells["capacitor"])
+    neutraliser_plate, neutraliser_top_plate = _plates(cells["neutraliser"])
 
     # the tap's size comes from the plan, so its margin is taken from a sample in a layout of its own
     scratch = new_layout()
@@ -294,8 +322,10 @@ def _extents(cells):
     return PCells(
         group=box_tuple(cells["group"].dbbox()), dummy=box_tuple(cells["dummy"].dbbox()),
         replica=box_tuple(cells["replica"].dbbox()), tap_margins=tap_margins,
-        capacitor=box_tuple(cells["capacitor"].dbbox()), plate=box_tuple(plate), top_plate=box_tuple(top_plate),
-        resistor=box_tuple(cells["resistor"].dbbox()), heads=tuple(box_tuple(head) for head in heads))
+        capacitor=box_tuple(cells["capacitor"].dbbox()), plate=plate, top_plate=top_plate,
+        neutraliser=box_tuple(cells["neutraliser"].dbbox()), neutraliser_plate=neutraliser_plate,
+        neutraliser_top_plate=neutraliser_top_plate, resistor=box_tuple(cells["resistor"].dbbox()),
+        heads=tuple(box_tuple(head) for head in heads))
 
 
 def measure(layout, point):
@@ -307,123 +337,138 @@ def draw(layout, point):
     cells = _create(layout, point)
     geometry = plan(point, _extents(cells))
     finger_w = point["finger_w_um"]
+    length = point["l_um"]
     replica_w = point["replica_finger_w_um"]
     metal, via = tech.METAL, tech.VIA
+    axis = geometry.axis
+
+    def both(box):
+        return [box, mirrored(box, axis)]
 
     # driver row and replica
     for x, kind in geometry.row:
         place(cell, cells[kind], x, 0)
-    place(cell, cells["replica"], geometry.replica_left, 0)
+    place(cell, cells["replica"], geometry.replica_left, geometry.replica_bottom)
 
     # source and drain strips
     # a drain strip's share of the side's current is more than Metal1 takes at 0.25 um (1 mA/um), so a
     # Metal2 strap (2 mA/um) runs its whole height, and plan() refuses a share over the strap's rating
-    vss_bus, tap_y = geometry.vss_bus, (geometry.tap.bottom, geometry.tap.top)
-
-    def strip(x, bottom, top, height=finger_w):
-        rect(cell, metal[1], x - 0.125, 0, x + 0.125, height)
-        cuts(cell, via[1], db.DBox(x - 0.1, 0, x + 0.1, height), margin_x=0)
+    def strip(x, bottom, top, low=0, high=finger_w):
+        rect(cell, metal[1], x - 0.125, low, x + 0.125, high)
+        cuts(cell, via[1], db.DBox(x - 0.1, low, x + 0.1, high), margin_x=0)
         rect(cell, metal[2], x - STRAP_W / 2, bottom, x + STRAP_W / 2, top)
 
-    def source_strip(x, height=finger_w):
-        strip(x, vss_bus[0], max(height, vss_bus[1]), height)
-        cuts(cell, via[2], db.DBox(x - 0.1, vss_bus[0], x + 0.1, vss_bus[1]), margin_x=0)
-        cuts(cell, via[1], db.DBox(x - 0.1, tap_y[0] + 0.1, x + 0.1, tap_y[1] - 0.1), margin_x=0)
+    def source_strip(x, band, low=0, high=finger_w):
+        strip(x, low, high, low, high)
+        cuts(cell, via[2], db.DBox(x - 0.1, max(low, band.bottom), x + 0.1, min(high, band.top)), margin_x=0)
 
     drain_bus = {"outn": geometry.outn_bus, "outp": geometry.outp_bus}
     for x, net in zip(geometry.strip_x, geometry.strip_net):
         if net == "vss":
-            source_strip(x)
-        else:
-            strip(x, 0, drain_bus[net][1])
-            cuts(cell, via[2], db.DBox(x - 0.1, drain_bus[net][0], x + 0.1, drain_bus[net][1]), margin_x=0)
-    bias_y, bias_half_w = geometry.bias_y, geometry.bias_half_w
-    for index, x in enumerate(geometry.replica_strip_x):
-        if index % 2:
-            strip(x, bias_y - bias_half_w, replica_w, replica_w)
-            cuts(cell, via[1], db.DBox(x - 0.1, bias_y - bias_half_w, x + 0.1, bias_y + bias_half_w), margin_x=0)
-        else:
-            source_strip(x, replica_w)
+            source_strip(x, geometry.vss_box)
+            continue
+        bus = drain_bus[net]
+        strip(x, min(0, bus[0]), max(finger_w, bus[1]))
+        cuts(cell, via[2], db.DBox(x - 0.1, bus[0], x + 0.1, bus[1]), margin_x=0)
 
-    # gate bars
+    # gate bars, gp above the row and gn below it
     poly_overhang = tech.CONT_SIZE / 2 + tech.POLY_CONT_ENCLOSURE
     cont_half_w = tech.CONT_SIZE / 2
 
-    def gate_bar(centers, bar, metal_bar):
+    def poly_bar(centers, bar):
         rect(cell, tech.POLY, centers[0] - poly_overhang, bar[0], centers[-1] + poly_overhang, bar[1])
         middle = (bar[0] + bar[1]) / 2
         for x in centers:
             rect(cell, tech.CONT, x - cont_half_w, middle - cont_half_w, x + cont_half_w, middle + cont_half_w)
-        rect(cell, metal[1], centers[0] - 0.13, metal_bar[0], centers[-1] + 0.13, metal_bar[1])
 
-    low, high = (geometry.gate_bar_low, geometry.metal_bar_low), (geometry.gate_bar_high, geometry.metal_bar_high)
-    metal_bar_low, metal_bar_high = geometry.metal_bar_low, geometry.metal_bar_high
-    for run in geometry.gp_runs:
-        gate_bar(run, *low)
-    for run in geometry.gn_runs:
-        gate_bar(run, *high)
+    def flip(span):
+        return (finger_w - span[1], finger_w - span[0])
 
-    # dummy gates to vss
-    # the left dummy is tied above the row and the right one below, clear of the gn and gp bars
-    strip_x, left_dummy, right_dummy = geometry.strip_x, geometry.left_dummy, geometry.right_dummy
-    gate_bar(left_dummy, *high)
-    rect(cell, metal[1], strip_x[0] - 0.125, finger_w, strip_x[0] + 0.125, metal_bar_high[1])
-    rect(cell, metal[1], strip_x[0] - 0.125, metal_bar_high[0], left_dummy[-1], metal_bar_high[1])
-    gate_bar(right_dummy, *low)
-    rect(cell, metal[1], strip_x[-1] - 0.125, metal_bar_low[0], strip_x[-1] + 0.125, 0)
-    rect(cell, metal[1], right_dummy[0], metal_bar_low[0], strip_x[-1] + 0.125, metal_bar_low[1])
+    gate_bar, metal_bar = geometry.gate_bar, geometry.metal_bar
+    for side in ("p", "n"):
+        bar, metal_span = (gate_bar, metal_bar) if side == "p" else (flip(gate_bar), flip(metal_bar))
+        runs = geometry.gate_runs[side]
+        for run in runs:
+            poly_bar(run, bar)
+        bar_box = db.DBox(runs[0][0] - 0.13, metal_span[0], geometry.gate_bar_right, metal_span[1])
+        fill(cell, metal[1], bar_box)
+        turn = geometry.turn_x
+        cuts(cell, via[1], db.DBox(turn - tech.VIA_SIZE / 2, bar_box.bottom, turn + tech.VIA_SIZE / 2, bar_box.top),
+             margin_x=0)
+        fill(cell, metal[2], geometry.side(geometry.gate_run, side))
 
-    # replica diode
-    replica_strip_x, replica_gate_x = geometry.replica_strip_x, geometry.replica_gate_x
-    gate_bar(replica_gate_x, *low)
-    for x in replica_strip_x[1::2]:
-        rect(cell, metal[1], x - 0.125, metal_bar_low[0], x + 0.125, 0)
-    rect(cell, metal[1], replica_gate_x[0], metal_bar_low[0], replica_strip_x[-1] + 0.125, metal_bar_low[1])
+    # dummy gates to vss at both ends, tied above and below the gate bars through their end strips
+    tie = (geometry.tie_y - poly_overhang, geometry.tie_y + poly_overhang)
+    tie_metal = (geometry.tie_y - cont_half_w - 0.05, geometry.tie_y + cont_half_w + 0.05)
+    ends = ((geometry.strip_x[0], geometry.dummy_gates[:len(geometry.dummy_gates) // 2]),
+            (geometry.strip_x[-1], geometry.dummy_gates[len(geometry.dummy_gates) // 2:]))
+    for strip_end, gates in ends:
+        for span, metal_span, stub in ((tie, tie_metal, (finger_w, tie[1])),
+                                       (flip(tie), flip(tie_metal), (finger_w - tie[1], 0))):
+            for x in gates:
+                rect(cell, tech.POLY, x - length / 2, stub[0], x + length / 2, stub[1])
+            poly_bar(gates, span)
+            left, right = min(strip_end - 0.125, gates[0] - 0.13), max(strip_end + 0.125, gates[-1] + 0.13)
+            rect(cell, metal[1], left, metal_span[0], right, metal_span[1])
+            rect(cell, metal[1], strip_end - 0.125, min(stub[0], metal_span[0]), strip_end + 0.125,
+                 max(stub[1], metal_span[1]))
 
-    # substrate tie under the vss bus
-    tap = geometry.tap
-    place(cell, pcell(layout, "ptap1", {"w": um(tap.width()), "l": um(tap.height())}), tap.left, tap.bottom)
-    rect(cell, metal[1], tap.left + 0.23, tap.bottom + 0.1, tap.right - 0.23, tap.top - 0.1)
+    # replica: a diode with bars above and below, fed between them on the spine
+    bars = geometry.replica_bars
+    replica_top = geometry.replica_bottom + replica_w
+    replica_gates = geometry.replica_gate_x
+    poly_bar(replica_gates, (bars["p"][0] - 0.04, bars["p"][0] + 0.3))
+    poly_bar(replica_gates, (bars["n"][1] - 0.3, bars["n"][1] + 0.04))
+    for span in bars.values():
+        rect(cell, metal[1], replica_gates[0] - 0.13, span[0], geometry.spine.right, span[1])
+    for index, x in enumerate(geometry.replica_strip_x):
+        if index % 2:
+            rect(cell, metal[1], x - 0.125, bars["n"][0], x + 0.125, bars["p"][1])
+        else:
+            source_strip(x, geometry.replica_vss, geometry.replica_bottom, replica_top)
+    fill(cell, metal[1], geometry.spine)
+
+    # substrate ties
+    for tap in geometry.taps:
+        place(cell, pcell(layout, "ptap1", {"w": um(tap.width()), "l": um(tap.height())}), tap.left, tap.bottom)
+        column = db.DBox(tap.center().x - 0.15, geometry.vss_box.bottom, tap.center().x + 0.15, geometry.vss_box.top)
+        rect(cell, metal[2], column.left, column.bottom, column.right, column.top)
+        cuts(cell, via[1], db.DBox(column.left, tap.bottom + 0.2, column.right, tap.top - 0.2))
+        cuts(cell, via[2], column)
 
     # buses
-    for box in (geometry.vss_box, geometry.outn_box, geometry.outp_box):
+    fill(cell, metal[3], geometry.vss_box)
+    fill(cell, metal[3], geometry.replica_vss)
+    for box in geometry.drain_boxes.values():
         fill(cell, metal[3], box)
+    for box in both(geometry.out_stack):
+        stack(cell, box, 3, 5, space=tech.VIA_ARRAY_SPACE)
 
-    # capacitors and resistors
-    for shift in geometry.capacitors.values():
-        place(cell, cells["capacitor"], shift.x, shift.y)
-    for shift in geometry.resistors.values():
-        place(cell, cells["resistor"], shift.x, shift.y)
+    # capacitors and resistors, the N side mirrored
+    shifts = {"capacitor": geometry.capacitors, "neutraliser": geometry.neutralisers, "resistor": geometry.resistor}
+    for kind, shift in shifts.items():
+        place(cell, cells[kind], shift.x, shift.y)
+        place(cell, cells[kind], shift.x, finger_w - shift.y, mirror=True)
 
-    # gate nets
-    for drop in geometry.drops.values():
-        # arrays of more than three by three cuts take the wider spacing of V1.b1 to V4.b1
-        stack(cell, drop.landing, 1, 5, space=tech.VIA_ARRAY_SPACE)
-        cuts(cell, via[5], drop.landing, size=tech.TOP_VIA_SIZE, space=tech.TOP_VIA_SPACE,
+    # gate nets: a stack in the gap beside the capacitors, a bridge over both top plates, and the
+    # resistor's far head on TopMetal1
+    for side in ("p", "n"):
+        landing = geometry.side(geometry.landing, side)
+        stack(cell, landing, 1, 5)
+        cuts(cell, via[5], landing, size=tech.TOP_VIA_SIZE, space=tech.TOP_VIA_SPACE,
              margin_x=tech.TOP_VIA_ENCLOSURE, margin_y=tech.TOP_VIA_ENCLOSURE)
-        fill(cell, metal[6], drop.strap)
-        fill(cell, metal[6], drop.drop)
+        fill(cell, metal[6], geometry.side(geometry.bridge, side))
 
-        # resistor head on the drop
-        cuts(cell, via[1], drop.head)
-        stack(cell, drop.head_landing, 2, 5)
-        fill(cell, via[5], drop.head_via)
-        fill(cell, metal[6], drop.head_pad)
-
-    gp_runs, gn_runs = geometry.gp_runs, geometry.gn_runs
-    rect(cell, metal[1], geometry.drops["gp"].landing.left, metal_bar_low[0], gp_runs[-1][-1] + 0.13,
-         metal_bar_low[1])
-    rect(cell, metal[1], gn_runs[0][0] - 0.13, metal_bar_high[0], geometry.drops["gn"].landing.right,
-         metal_bar_high[1])
-
-    # bias node
-    fill(cell, metal[1], geometry.bias_line)
+        cuts(cell, via[1], geometry.side(geometry.head, side))
+        stack(cell, geometry.side(geometry.head_landing, side), 2, 5)
+        fill(cell, via[5], geometry.side(geometry.head_via, side))
+        fill(cell, metal[6], geometry.side(geometry.head_pad, side))
 
     # ports
     fill(cell, metal[2], geometry.ibias_pad)
+    pad = geometry.ibias_pad
+    cuts(cell, via[1], db.DBox(geometry.spine.left, pad.bottom, geometry.spine.right, pad.top))
     for port, (level, box) in geometry.pins.items():
         pin(cell, level, box, port)
-    pad = geometry.ibias_pad
-    cuts(cell, via[1], db.DBox(pad.left, bias_y - bias_half_w, pad.right, bias_y + bias_half_w), margin_y=0.055)
 
     return geometry.pins

@@ -25,10 +25,18 @@ VIA_SPACE = 0.22
 VIA_ARRAY_SPACE = 0.29
 VIA_ENDCAP = 0.05
 
-# topvia1 (TV1.a, TV1.b, TV1.c)
+# topvia1 (TV1.a, TV1.b, TV1.c, TV1.d)
 TOP_VIA_SIZE = 0.42
 TOP_VIA_SPACE = 0.42
 TOP_VIA_ENCLOSURE = 0.1
+TOP_METAL_VIA_ENCLOSURE = 0.42
+
+# metal2 to metal5 beside a line wider than 0.39 um (Mn.e), and between two lines wider than 10 um (Mn.f)
+WIDE_SPACE = 0.24
+PLATE_SPACE = 0.6
+
+# topmetal1 (TM1.a)
+TOP_METAL_WIDTH = 1.64
 
 # maximum dc current density at 105 C in mA/um, from the process specification
 CURRENT_DENSITY = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0}

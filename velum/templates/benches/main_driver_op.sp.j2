@@ -11,7 +11,7 @@ op
 {% set device = "@n.xdut.xm5p_%d.nsg13_lv_nmos" % group.index %}
 print {{ device }}[ids] {{ device }}[gm] {{ device }}[gds] {{ device }}[cgg] {{ device }}[cgsol] {{ device }}[cgdol]
 {% endfor %}
-print @c.xdut.xccp.c1[capacitance]
+print @c.xdut.xccp.c1[capacitance] @c.xdut.xcnp.c1[capacitance]
 ac lin 1 100e6 100e6
 let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
 print gain

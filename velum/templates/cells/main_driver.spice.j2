@@ -5,6 +5,10 @@
 xccp gp inp cap_cmim w={{ um(d.cc_w_um) }} l={{ um(d.cc_l_um) }}
 xccn gn inn cap_cmim w={{ um(d.cc_w_um) }} l={{ um(d.cc_l_um) }}
 
+* neutralisation, each gate to the opposite output, top plate on the gate
+xcnp gp outn cap_cmim w={{ um(d.cn_w_um) }} l={{ um(d.cn_l_um) }}
+xcnn gn outp cap_cmim w={{ um(d.cn_w_um) }} l={{ um(d.cn_l_um) }}
+
 * gate bias from the replica
 xrbp gp ibias vss rppd w={{ um(d.rb_w_um) }} l={{ um(d.rb_l_um) }} b=0
 xrbn gn ibias vss rppd w={{ um(d.rb_w_um) }} l={{ um(d.rb_l_um) }} b=0
