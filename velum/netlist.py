@@ -38,7 +38,8 @@ CHAIN_BENCHES["thd_stages"] = ("drive_mvpp_0", "drive_mvpp_7")
 BENCHES = STAGE_BENCHES | CHAIN_BENCHES
 
 # off-chip side of every stage bench
-# the transient drive aims at 0.41 V pp out from the extracted 100 MHz gain of 6.3 dB at tt
+# the transient drive was aimed at 0.41 V pp out from the extracted 100 MHz gain of 6.3 dB at tt, before the
+# neutralising capacitors raised it to 8.1 dB; it is kept so that the swing compares with the earlier runs
 HARNESS = {"rsource_ohm": 50, "rload_ohm": 50, "cpad_ff": 100, "ac_v": 1, "tran_mvpp": 198}
 
 # the chain's thd runs: 1 GHz, 2 ns of settling and 4 periods on a 1 ps grid, aimed at 0.41 V pp
