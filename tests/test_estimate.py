@@ -278,8 +278,8 @@ def test_extracted_nets_sum_their_pieces_and_couplings():
 
 
 def test_garbled_capacitor_line_fails():
-    with pytest.raises(EstimateError, match=r"extracted_garbled\.spice:8: cannot read"):
-        estimate.read_extracted(CASES / "extracted_garbled.spice")
+    with pytest.raises(EstimateError, match=r"extracted_cut_short\.spice:8: cannot read"):
+        estimate.read_extracted(CASES / "extracted_cut_short.spice")
 
 
 def test_net_missing_from_the_extraction_fails():
@@ -333,7 +333,7 @@ def test_estimate_command_writes_and_compares(tmp_path, capsys):
 
 def test_estimate_command_refuses_a_garbled_extraction(tmp_path, capsys):
     arguments = ["estimate", str(DESIGN), "--out", str(tmp_path / "wiring.spice"),
-                 "--compare", str(CASES / "extracted_garbled.spice")]
+                 "--compare", str(CASES / "extracted_cut_short.spice")]
     assert cli.main(arguments) == 1
     assert "cannot read the capacitor line" in capsys.readouterr().err
     assert not (tmp_path / "wiring.spice").exists()
