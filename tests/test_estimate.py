@@ -8,7 +8,7 @@ import pytest
 from conftest import CASES, ROOT
 from velum import cli, estimate, netlist, ngspice, search, spec
 from velum.design import DesignError
-from velum.estimate import EstimateError, Gap, Piece
+from velum.estimate import EstimateError, Gap, Overlap, Piece
 
 KIT = CASES / "estimate_kit"
 MAGIC = KIT / "ihp-sg13g2" / "libs.tech" / "magic"
@@ -38,6 +38,9 @@ def test_kit_layers_come_from_magic_nominal_style():
     metal1 = layers["Metal1"]
     assert (metal1.area, metal1.perimeter, metal1.sidewall, metal1.offset) == (35.015, 39.585, 28.735, -0.057)
     assert layers["Metal5"].area == 7.136
+    assert layers["Metal5"].overlap == {"Metal1": 10.0, "Metal2": 13.962, "Metal3": 23.122, "Metal4": 67.225}
+    assert layers["TopMetal1"].overlap["Metal5"] == 42.708
+    assert layers["Metal1"].overlap == {}
 
 
 def test_reduced_kit_skips_other_styles_and_the_mim_estimate():
@@ -48,6 +51,12 @@ def test_reduced_kit_skips_other_styles_and_the_mim_estimate():
     assert (layers["TopMetal1"].magic, layers["TopMetal1"].sidewall) == ("metal6", 25.0)
     assert (layers["Metal3"].sidewall, layers["Metal3"].offset) == (22.0, 0.0)
     assert layers["Metal1"].offset == -0.05
+    # each metal over each metal below it, without the well, metal7 and hrhc lines
+    assert {name: layer.overlap for name, layer in layers.items()} == {
+        "Metal1": {}, "Metal2": {"Metal1": 21.5}, "Metal3": {"Metal1": 31.5, "Metal2": 32.5},
+        "Metal4": {"Metal1": 41.5, "Metal2": 42.5, "Metal3": 43.5},
+        "Metal5": {"Metal1": 51.5, "Metal2": 52.5, "Metal3": 53.5, "Metal4": 54.5},
+        "TopMetal1": {"Metal1": 61.5, "Metal2": 62.5, "Metal3": 63.5, "Metal4": 64.5, "Metal5": 65.5}}
 
 
 @pytest.mark.parametrize("file", ["ihp-sg13g2.tech", "ihp-sg13g2-extract.tech"])
@@ -68,6 +77,9 @@ def test_missing_kit_fails(tmp_path):
     (" defaultperimeter   allm2 metal2 41.0", " defaultperimeter   allm2 metal2 -41.0"),
     (" defaultsidewall    allm1 metal1 20.0 -0.05", " defaultsidewall    allm1 metal1 20.0 nan"),
     (" defaultareacap     allm3 metal3 32.0", " defaultareacap     allm3 metal3 32.0 1.0"),
+    (" defaultoverlap     allm5 metal5 allm3 metal3 53.5", " defaultoverlap     allm5 metal5 allm3 metal3 0"),
+    (" defaultoverlap     allm6 metal6 allm2 metal2 62.5", " defaultoverlap     allm6 metal6 allm2 metal2 6.2.5"),
+    (" defaultoverlap     allm4 metal4 allm1 metal1 41.5", " defaultoverlap     allm4 metal4 allm1 metal1 41.5 2"),
 ])
 def test_garbled_value_fails(tmp_path, old, new):
     root = kit_copy(tmp_path, "ihp-sg13g2-extract.tech", old, new)
@@ -85,6 +97,9 @@ def test_layer_without_a_route_fails(tmp_path):
     (" defaultareacap     allm6 metal6 35.0\n", "", 0),
     (" defaultperimeter   allm5 metal5 44.0\n", " defaultperimeter   allm5 metal5 44.0\n"
                                                " defaultperimeter   allm5 metal5 45.0\n", 2),
+    (" defaultoverlap     allm5 metal5 allm3 metal3 53.5\n", "", 0),
+    (" defaultoverlap     allm3 metal3 allm2 metal2 32.5\n", " defaultoverlap     allm3 metal3 allm2 metal2 32.5\n"
+                                                         " defaultoverlap     allm3 metal3 allm2 metal2 33.5\n", 2),
 ])
 def test_layer_without_exactly_one_term_fails(tmp_path, old, new, count):
     root = kit_copy(tmp_path, "ihp-sg13g2-extract.tech", old, new)
@@ -109,13 +124,35 @@ def test_gap_is_sidewall_over_space():
         estimate.net_ff([Gap("Metal2", 10, 0.03)], layers)
 
 
+def test_overlap_replaces_the_area_above_and_adds_below():
+    layers = estimate.read_layers()
+    # 10 um by 2 um of Metal5 over Metal3 at 23.122 aF/um2, in place of Metal5's 7.136 aF/um2 to the substrate
+    assert estimate.net_ff([Overlap("Metal5", "Metal3", 10, 2)], layers) == pytest.approx(20 * (23.122 - 7.136) / 1000)
+    assert estimate.net_ff([Overlap("Metal3", "Metal5", 10, 2, 3)], layers) == pytest.approx(3 * 20 * 23.122 / 1000)
+    with pytest.raises(EstimateError, match="another of"):
+        estimate.net_ff([Overlap("Metal3", "Metal3", 10, 2)], layers)
+    with pytest.raises(EstimateError, match="negative size"):
+        estimate.net_ff([Overlap("Metal5", "Metal3", 10, -2)], layers)
+
+
 def test_hand_value_of_a_main_driver_plate(design):
     side = design["main_driver"]["cc_w_um"] + 1.2
     assert design["main_driver"]["cc_l_um"] + 1.2 == side
-    # the Metal5 plate, 0.6 um past the 38 um MIM, and its 1 um gap to the other plate
-    hand = (side * side * 7.136 + 4 * side * 27.527 + side * 53.129 / (1.0 + 0.021)) / 1000
-    assert hand == pytest.approx(17.32, abs=0.01)
-    assert estimate.estimate(design, ["main_driver"])["main_driver"]["inn"] == pytest.approx(hand, rel=1e-12)
+    # inn's Metal5 plate, 0.6 um past the 38 um MIM, in aF: area and perimeter, 0.6 um from inp's plate,
+    # 1.2 um from outp's 15.2 um plate past the gate stack, and 0.24 um from the stack's 1.8 um landing
+    hand = side * side * 7.136 + 4 * side * 27.527 + side * 53.129 / (0.6 + 0.021)
+    hand += (15.2 - 1.8) * 53.129 / (1.2 + 0.021) + 1.8 * 53.129 / (0.24 + 0.021)
+    # over outp's 3.25 um bus from 0.87 um to the plate's edge at 37.87 um, and over the vss bus, 6.5 um wide
+    # on the axis, from the plate's edge 0.3 um off the axis, along the row and both ties (36.56 um)
+    hand += (37.87 - 0.87) * 3.25 * (23.122 - 7.136) + 36.56 * (3.25 - 0.3) * (23.122 - 7.136)
+    # over the 16 outp straps between the buses (2.43 um), gn's 30.58 um bar and its Metal2 run
+    # (33.2 um to the plate's edge, from the bar's edge to the 1.8 um landing's top 0.3 um past the vss bus)
+    hand += 16 * 2.43 * 0.26 * (13.962 - 7.136) + 30.58 * 1.2 * (10.0 - 7.136)
+    hand += (37.87 - 33.2) * (3.375 + 3.25 + 0.3 + 1.8 - 6.75 - 0.22) * (13.962 - 7.136)
+    # under gn's bridge and head pad, 0.7 um over its border
+    hand += 0.7 * (2.2 + 1.8) * 42.708
+    assert hand / 1000 == pytest.approx(23.58, abs=0.01)
+    assert estimate.estimate(design, ["main_driver"])["main_driver"]["inn"] == pytest.approx(hand / 1000, rel=1e-9)
 
 
 def test_chain_run_grows_with_the_vga(design):
@@ -272,31 +309,20 @@ def test_wired_chain_keeps_its_operating_point(design, tmp_path, ngspice_present
 
 # extraction
 
-def test_extracted_nets_sum_their_pieces_and_couplings():
-    found = estimate.read_extracted(CASES / "extracted_small.spice")
-    assert found == pytest.approx({"gp": 12, "gn": 6, "outp": 21, "outn": 31, "inp": 7.5, "inn": 6.5, "ibias": 3.25})
+def test_compare_divides_the_estimate_by_the_extraction(design):
+    found = estimate.compare(design, CASES / "extracted_small.spice")
+    ours = estimate.estimate(design, ["main_driver"])["main_driver"]
+    assert list(found) == list(estimate.COMPARED)
+    assert found["outn"] == pytest.approx((ours["outn"], 31, ours["outn"] / 31))
+    assert found["ibias"] == pytest.approx((ours["ibias"], 3.25, ours["ibias"] / 3.25))
 
 
-def test_garbled_capacitor_line_fails():
-    with pytest.raises(EstimateError, match=r"extracted_cut_short\.spice:8: cannot read"):
-        estimate.read_extracted(CASES / "extracted_cut_short.spice")
-
-
-def test_net_missing_from_the_extraction_fails():
-    with pytest.raises(EstimateError, match="no capacitor on ibias"):
-        estimate.read_extracted(CASES / "extracted_missing_net.spice")
-
-
-def test_unreadable_capacitance_fails(tmp_path):
+def test_compare_refuses_a_net_without_capacitance(design, tmp_path):
     path = tmp_path / "main_driver.spice"
-    path.write_text((CASES / "extracted_small.spice").read_text().replace("C1 gp vss 10f", "C1 gp vss ten"))
-    with pytest.raises(EstimateError, match=r":6: 'ten' is not a capacitance"):
-        estimate.read_extracted(path)
-
-
-def test_missing_extraction_fails(tmp_path):
-    with pytest.raises(EstimateError, match="main_driver.spice"):
-        estimate.read_extracted(tmp_path / "main_driver.spice")
+    path.write_text((CASES / "extracted_small.spice").read_text().replace("C10 ibias__q vss 3e-15", "C10 ibias__q vss 0")
+                    .replace("C11 ibias__q net_1 0.25e-15", "C11 ibias__q net_1 0"))
+    with pytest.raises(EstimateError, match="no capacitance on ibias"):
+        estimate.compare(design, path)
 
 
 def test_estimate_against_extraction(design):
@@ -310,13 +336,11 @@ def test_estimate_against_extraction(design):
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    extracted = estimate.read_extracted(ROOT / "build" / "extracted" / "main_driver.spice")
-    found = estimate.estimate(design, ["main_driver"])["main_driver"]
+    found = estimate.compare(design, ROOT / "build" / "extracted" / "main_driver.spice")
     print(f"\n{'net':8s} {'estimate':>9s} {'extracted':>10s} {'ratio':>6s}")
-    ratios = {}
-    for net in estimate.COMPARED:
-        ratios[net] = found[net] / extracted[net]
-        print(f"{net:8s} {found[net]:6.2f} fF {extracted[net]:7.2f} fF {ratios[net]:6.3f}")
+    for net, (ours, theirs, ratio) in found.items():
+        print(f"{net:8s} {ours:6.2f} fF {theirs:7.2f} fF {ratio:6.3f}")
+    ratios = {net: ratio for net, (_, _, ratio) in found.items()}
     assert all(0.67 <= ratio <= 1.5 for ratio in ratios.values()), ratios
 
 

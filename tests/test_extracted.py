@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 
@@ -40,6 +41,54 @@ def test_garbled_value_fails(word):
                                          ("0.04pF", 4e-14)])
 def test_spice_values(word, value):
     assert extracted.spice_value(word) == pytest.approx(value)
+
+
+# the nets that the wiring estimate compares
+COMPARED = ["gp", "gn", "outp", "outn", "inp", "inn", "ibias"]
+
+
+def test_file_sums_pieces_and_couplings_and_skips_a_net_to_itself():
+    # C2 joins two pieces of gp and loads nothing; gpx is a net of its own
+    found = extracted.read_capacitance_ff(CASES / "extracted_small.spice", COMPARED)
+    assert found == pytest.approx({"gp": 12, "gn": 6, "outp": 21, "outn": 31, "inp": 7.5, "inn": 6.5, "ibias": 3.25})
+
+
+def test_garbled_capacitor_line_in_a_file_fails():
+    with pytest.raises(ExtractionError, match=r"extracted_cut_short\.spice:8: cannot read"):
+        extracted.read_capacitance_ff(CASES / "extracted_cut_short.spice", COMPARED)
+
+
+def test_net_missing_from_the_file_fails():
+    with pytest.raises(ExtractionError, match=r"extracted_missing_net\.spice: no capacitor on ibias$"):
+        extracted.read_capacitance_ff(CASES / "extracted_missing_net.spice", COMPARED)
+
+
+def test_unreadable_capacitance_fails(tmp_path):
+    path = tmp_path / "main_driver.spice"
+    path.write_text((CASES / "extracted_small.spice").read_text().replace("C1 gp vss 10f", "C1 gp vss ten"))
+    with pytest.raises(ExtractionError, match=r":6: 'ten' is not a capacitance"):
+        extracted.read_capacitance_ff(path, COMPARED)
+
+
+@pytest.mark.parametrize("word, fails", [("0", False), ("-1e-21", True), ("-0.001f", True), ("1e999", True),
+                                         ("1e-21", False)])
+def test_negative_or_infinite_capacitance_fails(word, fails):
+    text = f"C0 gp vss 1f\nC1 gp__a outp {word}\n"
+    if fails:
+        with pytest.raises(ExtractionError, match=f"line 2: '{re.escape(word)}' is not a capacitance"):
+            extracted.net_capacitance_ff(text)
+    else:
+        assert extracted.net_capacitance_ff(text)["gp"] == pytest.approx(1 + extracted.spice_value(word) * 1e15)
+
+
+def test_node_names_are_case_insensitive():
+    found = extracted.net_capacitance_ff("C0 GP vss 1f\nC1 gp__A OUTP 2f\nC2 Gp__b gp 4f\n", ["gp", "OUTP"])
+    assert found == pytest.approx({"gp": 3.0, "OUTP": 2.0})
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="main_driver.spice"):
+        extracted.read_capacitance_ff(tmp_path / "main_driver.spice", COMPARED)
 
 
 def test_missing_net_fails():

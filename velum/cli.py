@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import area, batch, benchmark, bias_options, chain, design, equations, estimate, layout, margins, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
+from .extracted import ExtractionError
 
 
 def render(arguments):
@@ -68,7 +69,7 @@ def time_tran(arguments):
 def estimate_wiring(arguments):
     point = design.load_design(arguments.design)
     found = estimate.estimate(point)
-    extracted = estimate.read_extracted(arguments.compare) if arguments.compare else None
+    compared = estimate.compare(point, arguments.compare) if arguments.compare else None
     path = estimate.write_include(point, arguments.out, netlist.CELLS, source=arguments.design)
     print(f"wrote {path}")
     print(f"estimated wiring capacitance to vss from the floorplans, {arguments.design}")
@@ -76,12 +77,11 @@ def estimate_wiring(arguments):
         print(f"  {cell}")
         for net, value in found[cell].items():
             print(f"    {net:10s} {value:7.2f} fF")
-    if extracted:
+    if compared:
         print(f"main_driver, estimate against {arguments.compare}")
         print(f"  {'net':8s} {'estimate':>9s} {'extracted':>10s} {'ratio':>6s}")
-        for net in estimate.COMPARED:
-            ours, theirs = found["main_driver"][net], extracted[net]
-            print(f"  {net:8s} {ours:6.2f} fF {theirs:7.2f} fF {ours / theirs:6.3f}")
+        for net, (ours, theirs, ratio) in compared.items():
+            print(f"  {net:8s} {ours:6.2f} fF {theirs:7.2f} fF {ratio:6.3f}")
 
 
 def compare_options(arguments):
@@ -456,7 +456,8 @@ def main(argv=None):
         arguments.run(arguments)
     except (design.DesignError, spec.SpecError, ngspice.SimulationError, chain.ChainError,
             measure.MeasureError, batch.BatchError, search.SearchError, optimise.OptimiseError, area.AreaError,
-            worst.WorstError, report.ReportError, journal.JournalError, estimate.EstimateError, margins.MarginError) as error:
+            worst.WorstError, report.ReportError, journal.JournalError, estimate.EstimateError, margins.MarginError,
+            ExtractionError) as error:
         print(f"velum-sizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

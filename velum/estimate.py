@@ -6,8 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import area, ngspice
-from .area import spice_value
+from . import area, extracted, ngspice
 from .layout import tech
 from .netlist import CELLS, Sized, design_tables
 
@@ -24,17 +23,21 @@ EXTRACT = f"{ngspice.KIT}-extract.tech"
 
 # terms of the extraction that the estimate takes, each with the count of numbers it needs
 TERMS = {"defaultareacap": 1, "defaultperimeter": 1, "defaultsidewall": 2}
+# a metal over another: its types and plane, the other's types and plane, and the area term
+OVERLAP = "defaultoverlap"
 
 
 @dataclass(frozen=True)
 class Layer:
-    """Capacitance terms of one metal in Magic's nominal extraction style, in aF/um2 and aF/um."""
+    """Capacitance terms of one metal in Magic's nominal extraction style, in aF/um2 and aF/um; overlap holds
+    the area term to each metal below, by its name."""
     name: str
     magic: str
     area: float
     perimeter: float
     sidewall: float
     offset: float
+    overlap: dict
 
 
 # technology files
@@ -108,7 +111,7 @@ def _nominal_terms(path):
         if words[0] == "variants":
             variants = "".join(words[1:]).split(",")
             nominal = "()" in variants or "*" in variants
-        elif words[0] in TERMS and nominal:
+        elif (words[0] in TERMS or words[0] == OVERLAP) and nominal:
             found.append((words[0], words[1].split(","), words[2] if len(words) > 2 else "", words[3:], number))
     return found
 
@@ -159,8 +162,24 @@ def read_layers(root=None):
                 raise EstimateError(f"{where}: {keyword} of {name} takes {count} number(s), not {len(words)}")
             values[keyword] = [_number(words[0], where)] + [_number(word, where, False) for word in words[1:]]
         sidewall = values["defaultsidewall"] + [0.0]
+
+        # a metal over each metal below it, which shields the substrate there
+        overlap = {}
+        for lower in layers.values():
+            lower_names = types[routing[lower.name]][1]
+            matches = [(words, number) for word, listed, on, words, number in terms
+                       if word == OVERLAP and on == plane and _expand(listed, aliases) & names
+                       and words[1:2] == [lower.magic] and _expand(words[0].split(","), aliases) & lower_names]
+            if len(matches) != 1:
+                raise EstimateError(f"{extract_path}: {len(matches)} {OVERLAP} lines of the nominal style for "
+                                    f"{name} over {lower.name}, not one")
+            words, number = matches[0]
+            if len(words) != 3:
+                raise EstimateError(f"{extract_path}:{number}: {OVERLAP} of {name} over {lower.name} takes one number, "
+                                    f"not {len(words) - 2}")
+            overlap[lower.name] = _number(words[2], f"{extract_path}:{number}")
         layers[name] = Layer(name, plane, values["defaultareacap"][0], values["defaultperimeter"][0],
-                             sidewall[0], sidewall[1])
+                             sidewall[0], sidewall[1], overlap)
     return layers
 
 
@@ -190,6 +209,18 @@ class Gap:
 
 
 @dataclass(frozen=True)
+class Overlap:
+    """count areas, length by width in um, where a wire of the net on layer crosses a wire of another net on
+    other. Over a lower wire it takes the place of the area term of the net's own Piece there; under a higher
+    wire it adds to it."""
+    layer: str
+    other: str
+    length: object
+    width: object
+    count: object = 1
+
+
+@dataclass(frozen=True)
 class Floorplan:
     """Pieces of each net of a cell, and the cell's width and height in um."""
     nets: dict
@@ -202,10 +233,22 @@ def _value(number):
 
 
 def piece_af(piece, layers):
-    """Capacitance of a piece to vss in aF: area and fringe of a Piece, sidewall coupling of a Gap."""
+    """Capacitance of a piece to vss in aF: area and fringe of a Piece, sidewall coupling of a Gap, and the
+    area term between two metals of an Overlap."""
     if piece.layer not in layers:
         raise EstimateError(f"no layer {piece.layer}; layers are {', '.join(layers)}")
     layer = layers[piece.layer]
+    if isinstance(piece, Overlap):
+        order = list(layers)
+        if piece.other not in layers or piece.other == piece.layer:
+            raise EstimateError(f"{piece}: the other layer must be another of {', '.join(layers)}")
+        if min(_value(piece.length), _value(piece.width), _value(piece.count)) < 0:
+            raise EstimateError(f"{piece} has a negative size")
+        if order.index(piece.other) < order.index(piece.layer):
+            term = layer.overlap[piece.other] - layer.area
+        else:
+            term = layers[piece.other].overlap[piece.layer]
+        return _times(piece.count, piece.length * piece.width * term)
     if isinstance(piece, Gap):
         if min(_value(piece.length), _value(piece.count)) < 0:
             raise EstimateError(f"{piece} has a negative size")
@@ -259,18 +302,36 @@ M2_STRAP = 0.26
 BAR_GAP = 0.22
 GATE_BAR = 1.2
 TOP_INSET = 0.1
-PLATE_GAP = 1.0
-DROP = 2.6
 LANDING = 1.8
+LANDING_W = 0.72
 HEAD_LANDING = 0.8
+HEAD_PAD = 1.8
+OUT_STACK_W = 3.0
+# tap space, tap width and the ptap PCell's margin, from the row's end to the cell's edge
+TIE = 1.33
+# the gate stack's via cut past the row's last source strip
+TURN = tech.VIA_SIZE / 2 + 0.005
+
+
+def _larger(first, second):
+    """The larger of two lengths. A batch parameter is compared at its design value, so the batch form keeps
+    the branch of the design point."""
+    return first if _value(first) >= _value(second) else second
+
+
+def _smaller(first, second):
+    """The smaller of two lengths, in the batch form the one that is smaller at the design point."""
+    return first if _value(first) <= _value(second) else second
 
 
 def main_driver_plan(point):
     """Wiring of the drawn main driver, taken from the layout's plan: every piece on a signal or bias net.
 
-    Coordinates follow the plan, with the row's bottom at y = 0 and its first strip at x = 0. Bus and line
-    widths are left unrounded, and the right-hand column is set by the row and replica, which are wider than
-    the coupling capacitors at the design point.
+    The P half is planned and the N half is its mirror image about the row's centre line, so each pair of nets
+    carries the same pieces, apart from gn's bar, which starts a group later than gp's. Bus and bar widths are
+    left unrounded. Where the layout takes the larger of two extents, the batch form keeps the one that is
+    larger at the design point: there the coupling capacitor, not the row and its tie, sets the column of the
+    gate stacks, and the vss bus, not the gate bar, sets the stacks' height.
     """
     finger_w, fingers, groups = point["finger_w_um"], point["fingers_per_group"], point["groups_per_side"]
     dummies, replica_fingers, replica_w = point["dummy_fingers"], point["replica_fingers"], point["replica_finger_w_um"]
@@ -278,86 +339,141 @@ def main_driver_plan(point):
     gates = 2 * dummies + 2 * groups * fingers
     drains = groups * fingers / 2
     out_w = point["drain_current_ma"] / tech.CURRENT_DENSITY[3]
-    bias_w = point["ibias_ua"] / 1000 / tech.CURRENT_DENSITY[1] + 0.1
+    vss_w = 2 * out_w
+    # each replica bar carries half of ibias
+    bias_w = point["ibias_ua"] / 2000 / tech.CURRENT_DENSITY[1]
     plate_w, plate_l = plate(point["cc_w_um"]), plate(point["cc_l_um"])
+    neutraliser_w, neutraliser_l = plate(point["cn_w_um"]), plate(point["cn_l_um"])
+    enclosure = (plate_w - point["cc_w_um"]) / 2
+
+    # vertical plan of the P half above the axis
+    axis = finger_w / 2
+    vss_top = axis + vss_w / 2
+    landing_top = _larger(finger_w + BAR_GAP + GATE_BAR / 2, vss_top + 0.3 + LANDING / 2) + LANDING / 2
+    out_bottom = landing_top + 0.33
+    out_top = out_bottom + out_w
+
+    # horizontal plan: the gate stacks stand in the gap right of the coupling capacitor, the neutralising
+    # capacitor and the replica under it beyond them, and the gate resistor right of the replica
+    row_right = gates * gate_pitch + STRIP_W
+    turn = (gates - dummies) * gate_pitch + STRIP_W / 2
+    plate_right = plate_w - TIE
+    gap_left = _larger(plate_right, row_right + TIE + 0.3)
+    neutraliser_left = gap_left + LANDING_W + 2 * tech.WIDE_SPACE
+    replica_left = neutraliser_left + 0.4
+    column = replica_left + replica_fingers * gate_pitch + STRIP_W + 1.2 + point["rb_w_um"] / 2
+
+    # the P half holds gp, inp and outn, the N half their mirror images gn, inn and outp
+    # gn's bar starts a group later, past the first group's outp strips
+    gp_bar_left = dummies * gate_pitch + (STRIP_W + gate_pitch) / 2 - 0.13
+    bar_right = turn + TURN + 0.005
+    halves = {
+        "p": ("gp", "inp", "outn", gp_bar_left, 2 * groups * fingers, drains),
+        "n": ("gn", "inn", "outp", gp_bar_left + fingers * gate_pitch, 2 * groups * fingers - fingers,
+              drains - fingers / 2),
+    }
+    bus_left = (dummies + 1) * gate_pitch + STRIP_W / 2 - 0.3
+    bus = neutraliser_left + 0.4 + OUT_STACK_W - bus_left
+    run = (gap_left + tech.WIDE_SPACE + LANDING_W - (turn - TURN), landing_top - finger_w - BAR_GAP)
+    between = out_bottom - vss_top
+
+    # what the coupling capacitor covers, which ends short of the row's end where the row sets the column
+    vss_covered = _smaller(row_right, plate_right - TIE + 0.03) + 2 * (TIE - 0.03)
+    run_covered = _larger(plate_right - (turn - TURN), 0)
+    straps_covered = drains * _smaller(1, (plate_right - bus_left) / (turn - bus_left))
     top_w, top_l = point["cc_w_um"] - 2 * TOP_INSET, point["cc_l_um"] - 2 * TOP_INSET
+    neutraliser_top = (point["cn_w_um"] - 2 * TOP_INSET, point["cn_l_um"] - 2 * TOP_INSET)
+    neutraliser_enclosure = (neutraliser_w - point["cn_w_um"]) / 2
+    top_right = plate_right - enclosure - TOP_INSET
+    border, neutraliser_border = enclosure + TOP_INSET, neutraliser_enclosure + TOP_INSET
+    bridge = neutraliser_left + neutraliser_border - top_right
 
-    # vertical plan
-    bias_y, tap_top = -3.12, -1.92
-    outn_top = finger_w + 0.8 + out_w
-    outp_top = outn_top + 0.3 + out_w
-    gn_plate_bottom = outp_top + 0.8
-    gp_plate_bottom = gn_plate_bottom + plate_l + PLATE_GAP
-    gp_drop = (-0.82 - LANDING / 2 - 0.4, gp_plate_bottom + 0.7 + 1.5)
-    gn_drop = (finger_w + 0.82 - LANDING / 2 - 0.4, bias_y + point["rb_l_um"] + 0.56 + 0.9)
-
-    # horizontal plan: the tie ends past the replica, each resistor column and drop lies beyond it
-    tap_right = (gates + replica_fingers) * gate_pitch + 2.01
-    gp_column, gn_column = -2.0, tap_right + 1.4
-    last_gp = (dummies + 2 * groups * fingers - 1) * gate_pitch + (STRIP_W + gate_pitch) / 2
-    first_gn = (dummies + fingers) * gate_pitch + (STRIP_W + gate_pitch) / 2
-
-    # drain strips, straps and buses of each side
-    # outn's bus is nearer the row; the upper strap of either side meets the other side's across a group edge
     nets = {}
-    reach = {"outn": outn_top - finger_w, "outp": outp_top - finger_w}
-    bus = {"outn": (2 * groups * fingers - 2 * fingers - 2) * gate_pitch + 0.6,
-           "outp": (2 * groups * fingers - 2) * gate_pitch + 0.6}
-    for net in ("outp", "outn"):
-        nets[net] = [
+    for gate, plate_net, drain, bar_left, facing, crossing in halves.values():
+        bar = bar_right - bar_left
+        bar_covered = _smaller(bar_right, plate_right) - bar_left
+        # drain strips with their Metal2 straps up to the bus, the bus under the coupling capacitor and on
+        # through a via stack to the neutralising capacitor, whose bottom plate meets the other half's
+        nets[drain] = [
             Piece("Metal1", finger_w, M1_STRIP, drains),
             Gap("Metal1", finger_w, gate_pitch - M1_STRIP, 2 * drains),
             Gap("Metal1", M1_STRIP, BAR_GAP, 2 * drains),
-            Piece("Metal2", outp_top if net == "outp" else outn_top, M2_STRAP, drains),
+            Piece("Metal2", out_top, M2_STRAP, drains),
             Gap("Metal2", finger_w, gate_pitch - M2_STRAP, 2 * drains),
-            Gap("Metal2", reach["outn"], 2 * gate_pitch - M2_STRAP, groups),
-            Piece("Metal3", bus[net], out_w),
-            Gap("Metal3", bus["outn"], 0.3),
+            Overlap("Metal2", "Metal3", vss_w, M2_STRAP, drains),
+            Overlap("Metal2", "Metal1", GATE_BAR, M2_STRAP, crossing),
+            Overlap("Metal2", "Metal5", between, M2_STRAP, straps_covered),
+            Piece("Metal3", bus, out_w),
+            Gap("Metal3", row_right + TIE - 0.03 - bus_left, between),
+            Gap("Metal3", LANDING_W, out_bottom - landing_top),
+            Overlap("Metal3", "Metal5", plate_right - bus_left, out_w),
+            Piece("Metal4", OUT_STACK_W, out_w),
+            Piece("Metal5", neutraliser_w, neutraliser_l),
+            Gap("Metal5", neutraliser_w, tech.PLATE_SPACE),
+            Gap("Metal5", neutraliser_l - LANDING, neutraliser_left - plate_right),
+            Gap("Metal5", LANDING, tech.WIDE_SPACE),
+            Overlap("Metal5", "Metal3", 0.4 + replica_fingers * gate_pitch + STRIP_W + 0.15,
+                    replica_w / 2 - tech.PLATE_SPACE / 2),
+            Overlap("Metal5", "TopMetal1", neutraliser_border, LANDING + 0.4),
         ]
 
-    # coupling capacitors stacked over the row, gn's below gp's
-    for net in ("inp", "inn"):
-        nets[net] = [Piece("Metal5", plate_w, plate_l), Gap("Metal5", plate_w, PLATE_GAP)]
+        # the coupling capacitor's bottom plate over the buses, the straps between them and the gate's bar and run
+        nets[plate_net] = [
+            Piece("Metal5", plate_w, plate_l),
+            Gap("Metal5", plate_w, tech.PLATE_SPACE),
+            Gap("Metal5", neutraliser_l - LANDING, neutraliser_left - plate_right),
+            Gap("Metal5", LANDING, gap_left + tech.WIDE_SPACE - plate_right),
+            Overlap("Metal5", "Metal3", plate_right - bus_left, out_w),
+            Overlap("Metal5", "Metal3", vss_covered, vss_w / 2 - tech.PLATE_SPACE / 2),
+            Overlap("Metal5", "Metal2", between, M2_STRAP, straps_covered),
+            Overlap("Metal5", "Metal1", bar_covered, GATE_BAR),
+            Overlap("Metal5", "Metal2", run_covered, run[1]),
+            Overlap("Metal5", "TopMetal1", border, LANDING + 0.4 + HEAD_PAD),
+        ]
 
-    # gate nets: top plate, TopMetal1 drop and strap, via stacks, and the Metal1 bar along the row
-    # gp's bar runs from its landing left of the row to its last gate along the tie, gn's from its first gate
-    # to its landing right of the row; gp's drop climbs past gn's capacitor
-    shared = [Piece("TopMetal1", top_w, top_l), Gap("TopMetal1", top_w, PLATE_GAP + 2 * (0.6 + TOP_INSET)),
-              Piece("TopMetal1", 7.2, DROP), Piece("TopMetal1", 4.0, LANDING)]
-    shared += [Piece(f"Metal{level}", LANDING, LANDING) for level in (2, 3, 4, 5)]
-    shared += [Piece(f"Metal{level}", HEAD_LANDING, HEAD_LANDING) for level in (2, 3, 4, 5)]
-    gp_landing = gp_column - 0.9 - DROP / 2 - LANDING / 2
-    gn_landing = gn_column + 0.9 + DROP / 2 + LANDING / 2
-    nets["gp"] = shared + [
-        Piece("TopMetal1", gp_drop[1] - gp_drop[0], DROP),
-        Gap("TopMetal1", top_l, 0.7 - (gp_column - 0.9)),
-        Piece("Metal1", last_gp + 0.13 - gp_landing, GATE_BAR),
-        Gap("Metal1", last_gp + 0.5, 0.5),
-        Gap("Metal1", M1_STRIP, BAR_GAP, dummies + 2 * groups * fingers),
-    ]
-    nets["gn"] = shared + [
-        Piece("TopMetal1", gn_drop[1] - gn_drop[0], DROP),
-        Piece("Metal1", gn_landing - first_gn + 0.13, GATE_BAR),
-        Gap("Metal1", M1_STRIP, BAR_GAP, dummies + 2 * groups * fingers - fingers),
-    ]
+        # both top plates and the TopMetal1 bridge between them, the via stack down to the Metal2 run from
+        # the row's end, the Metal1 bar along the row, and the resistor's far head with its stack and pad
+        nets[gate] = [
+            Piece("TopMetal1", top_w, top_l),
+            Gap("TopMetal1", top_w, 2 * (tech.PLATE_SPACE / 2 + border)),
+            Piece("TopMetal1", *neutraliser_top),
+            Gap("TopMetal1", neutraliser_top[0], 2 * (tech.PLATE_SPACE / 2 + neutraliser_border)),
+            Piece("TopMetal1", bridge, LANDING + 0.4),
+            Overlap("TopMetal1", "Metal5", border + neutraliser_border, LANDING + 0.4),
+            *[Piece(f"Metal{level}", LANDING_W, LANDING) for level in (1, 3, 4, 5)],
+            Gap("Metal5", LANDING, gap_left + tech.WIDE_SPACE - plate_right),
+            Gap("Metal5", LANDING, tech.WIDE_SPACE),
+            Gap("Metal3", LANDING_W, out_bottom - landing_top),
+            Piece("Metal2", *run),
+            Overlap("Metal2", "Metal5", run_covered, run[1]),
+            Piece("Metal1", bar, GATE_BAR),
+            Gap("Metal1", M1_STRIP, BAR_GAP, facing),
+            Overlap("Metal1", "Metal2", GATE_BAR, M2_STRAP, crossing),
+            Overlap("Metal1", "Metal5", bar_covered, GATE_BAR),
+            Piece("Metal1", point["rb_w_um"] - 0.04, 0.3),
+            *[Piece(f"Metal{level}", HEAD_LANDING, HEAD_LANDING) for level in (2, 3, 4, 5)],
+            Piece("TopMetal1", column + 0.9 - top_right, HEAD_PAD),
+            Overlap("TopMetal1", "Metal5", border, HEAD_PAD),
+        ]
 
-    # ibias: the line under the tie from one resistor to the other, the replica diode and the port
-    replica_drains = replica_fingers / 2
+    # ibias: the replica's bars above and below it, its drain strips between them under the replica's vss
+    # bus, the spine through both resistors' near heads and the port on Metal2
+    reach = replica_w + 2 * (BAR_GAP + bias_w)
     nets["ibias"] = [
-        Piece("Metal1", gn_column - gp_column, bias_w),
-        Gap("Metal1", tap_right + 0.14, tap_top - 0.5 - (bias_y + bias_w / 2)),
-        Piece("Metal1", replica_w, M1_STRIP, replica_drains),
+        Piece("Metal1", column + bias_w / 2 - (replica_left + (STRIP_W + gate_pitch) / 2 - 0.13), bias_w, 2),
+        Piece("Metal1", reach, M1_STRIP, replica_fingers / 2),
         Gap("Metal1", replica_w, gate_pitch - M1_STRIP, replica_fingers),
-        Piece("Metal2", replica_w - bias_y + bias_w / 2, M2_STRAP, replica_drains),
-        Gap("Metal2", replica_w - bias_y, gate_pitch - M2_STRAP, replica_fingers),
-        Piece("Metal1", replica_fingers * gate_pitch + 0.2, GATE_BAR),
-        Gap("Metal1", replica_fingers * gate_pitch, 0.5),
-        Piece("Metal1", 1.42, M1_STRIP, replica_drains),
-        Gap("Metal1", M1_STRIP, BAR_GAP, replica_drains + 1),
-        Piece("Metal2", 0.8, 0.8),
+        Gap("Metal1", M1_STRIP, BAR_GAP, replica_fingers),
+        Overlap("Metal1", "Metal3", replica_w, M1_STRIP, replica_fingers / 2),
+        Piece("Metal1", reach, bias_w),
+        Piece("Metal2", 0.8, 1.2),
     ]
-    width = gn_landing + 0.4 - (gp_landing - 0.4)
-    height = gp_plate_bottom + plate_l - (bias_y - 0.4)
+
+    # outline: the tie's edge on the left, the neutralising capacitor or the head pad on the right, and the
+    # coupling capacitor or the head pad at the top
+    head = axis + replica_w / 2 + BAR_GAP + bias_w / 2 + point["rb_l_um"] + 0.56
+    width = _larger(neutraliser_left + neutraliser_w, column + 0.9) + TIE
+    height = 2 * (_larger(tech.PLATE_SPACE / 2 + plate_l, head + 0.63 - axis))
     return Floorplan(nets, width, height)
 
 
@@ -369,6 +485,9 @@ BUS_GAP = 0.3
 ROW_TO_BUS = 0.8
 TAP_GAP = 0.5
 DIFFUSION_BREAK = 0.6
+# capacitors side by side, plates this far apart, each top plate's TopMetal1 drop this wide
+PLATE_GAP = 1.0
+DROP = 2.6
 # a column beside the capacitors: a drop, a gate resistor or a load
 COLUMN = 3.0
 # a drop from a plate lying over its device rows: landing, overlap and the strap's half width
@@ -642,38 +761,14 @@ def write_include(design, path, cells, batch=(), source=None):
     return path
 
 
-# the extracted netlist
+# the extraction
 
-def read_extracted(path, nets=COMPARED):
-    """Extracted capacitance in fF of each net named, summed over every C element on any of its pieces
-    (NET or NET__*), coupling to other nets included; a C between two pieces of one net loads nothing.
-    """
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise EstimateError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
-    totals = dict.fromkeys(nets, 0.0)
-    seen = set()
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
-            continue
-        if len(words) != 4:
-            raise EstimateError(f"{path}:{number}: cannot read the capacitor line {line.strip()!r}")
-        try:
-            farad = spice_value(words[3])
-        except ValueError:
-            raise EstimateError(f"{path}:{number}: {words[3]!r} is not a capacitance") from None
-        if not math.isfinite(farad) or farad < 0:
-            raise EstimateError(f"{path}:{number}: {words[3]!r} is not a capacitance")
-        first, second = (node.lower().split("__")[0] for node in words[1:3])
-        if first == second:
-            continue
-        for net in {first, second} & set(nets):
-            totals[net] += farad * 1e15
-            seen.add(net)
-    missing = [net for net in nets if net not in seen]
-    if missing:
-        raise EstimateError(f"{path}: no capacitor on {', '.join(missing)}")
-    return totals
+def compare(design, path, layers=None):
+    """Each compared net of main_driver as (estimate, extraction, their ratio) in fF, the extraction from the
+    RC netlist at path summed by velum.extracted."""
+    found = extracted.read_capacitance_ff(path, COMPARED)
+    empty = [net for net in COMPARED if not found[net] > 0]
+    if empty:
+        raise EstimateError(f"{path}: no capacitance on {', '.join(empty)}")
+    ours = estimate(design, ["main_driver"], layers=layers)["main_driver"]
+    return {net: (ours[net], found[net], ours[net] / found[net]) for net in COMPARED}

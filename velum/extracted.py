@@ -1,4 +1,6 @@
+import math
 import re
+from pathlib import Path
 
 
 class ExtractionError(ValueError):
@@ -20,15 +22,17 @@ def spice_value(word):
 
 
 def net_of(node):
-    """The net that a node of an RC extraction belongs to: Magic names the pieces of NET as NET__*."""
-    return node.split("__", 1)[0]
+    """The net that a node of an RC extraction belongs to: Magic names the pieces of NET as NET__*.
+    SPICE names are case-insensitive, so the net is given in lower case."""
+    return node.split("__", 1)[0].lower()
 
 
-def net_capacitance_ff(text, nets=None):
+def net_capacitance_ff(text, nets=None, source=None):
     """Total capacitance of each net in fF, summed over every C element that touches any piece of the net.
 
-    A capacitor between two nets counts for both. With nets given, only those are returned, and a net that no
-    capacitor touches fails, since a renamed or missing net would otherwise read as zero.
+    A capacitor between two nets counts for both, and one between two pieces of the same net loads nothing and
+    is left out. With nets given, only those are returned, and a net that no capacitor touches fails, since a
+    renamed or missing net would otherwise read as zero. Errors name the line, in source (a file) when given.
     """
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -39,24 +43,41 @@ def net_capacitance_ff(text, nets=None):
 
     totals = {}
     for number, line in lines:
+        where = f"{source}:{number}" if source else f"line {number}"
         words = line.split()
         if not words[0].lower().startswith("c"):
             continue
         if len(words) != 4:
-            raise ExtractionError(f"line {number}: a capacitor needs a name, two nodes and a value: {line.strip()!r}")
+            raise ExtractionError(f"{where}: cannot read the capacitor line {line.strip()!r}, which needs a name, "
+                                  "two nodes and a value")
         try:
-            value = spice_value(words[3])
-        except ExtractionError as error:
-            raise ExtractionError(f"line {number}: {error}") from None
-        for net in {net_of(words[1]), net_of(words[2])}:
-            totals[net] = totals.get(net, 0.0) + value * 1e15
+            farad = spice_value(words[3])
+        except ExtractionError:
+            raise ExtractionError(f"{where}: {words[3]!r} is not a capacitance") from None
+        if not math.isfinite(farad) or farad < 0:
+            raise ExtractionError(f"{where}: {words[3]!r} is not a capacitance")
+        first, second = net_of(words[1]), net_of(words[2])
+        if first == second:
+            continue
+        for net in (first, second):
+            totals[net] = totals.get(net, 0.0) + farad * 1e15
 
     if nets is None:
         return totals
-    missing = [net for net in nets if net not in totals]
+    missing = [net for net in nets if net.lower() not in totals]
     if missing:
-        raise ExtractionError(f"no capacitance on {', '.join(missing)}")
-    return {net: totals[net] for net in nets}
+        raise ExtractionError(f"{source + ': ' if source else ''}no capacitor on {', '.join(missing)}")
+    return {net: totals[net.lower()] for net in nets}
+
+
+def read_capacitance_ff(path, nets=None):
+    """net_capacitance_ff of an extracted netlist file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ExtractionError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+    return net_capacitance_ff(text, nets, str(path))
 
 
 def imbalance(first, second):
