@@ -297,7 +297,8 @@ cells have no layout yet, and each follows a floorplan written down in one funct
 module (``vga_plan``, ``predriver_plan``, ``bias_plan`` and ``linear_driver_plan``). Device
 capacitances are left to the models. The kit's ``cap_cmim`` model holds only the capacitance
 between its plates, so the Metal5 bottom plate counts on the bottom-plate net and the TopMetal1
-top plate on the gate net.
+top plate on the gate net. In the main driver the neutralising capacitor's bottom plate is on
+the opposite output.
 
 ``velum-sizer estimate DESIGN`` writes the SPICE include (``build/estimate/wiring.spice`` by
 default) and prints each net by cell. The include holds one ``CELL_wiring`` subcircuit a cell,
@@ -313,9 +314,10 @@ Layer terms
 The capacitance terms come from Magic's technology files of the kit under ``PDK_ROOT``. The
 ``lef`` section of ``ihp-sg13g2.tech`` names the Magic type of each kit layer (TopMetal1 is
 ``m6``, on the ``metal6`` plane), and the nominal style of ``ihp-sg13g2-extract.tech`` gives its
-``defaultareacap``, ``defaultperimeter`` and ``defaultsidewall``. A missing file, a layer without
-exactly one term of each kind, or a term that is not a positive finite number (only the sidewall
-offset may be negative) raises ``EstimateError``.
+``defaultareacap``, ``defaultperimeter`` and ``defaultsidewall``, and its ``defaultoverlap`` over
+each metal below it. A missing file, a layer or a pair of layers without exactly one term of
+each kind, or a term that is not a positive finite number (only the sidewall offset may be
+negative) raises ``EstimateError``.
 
 =========  ===========  =============  =================  =============  ===============
 Layer      Magic plane  Area (aF/um2)  Perimeter (aF/um)  Sidewall (aF)  Sidewall offset
@@ -328,18 +330,41 @@ Metal5     metal5       7.136          27.527             53.129         0.021 u
 TopMetal1  metal6       5.649          37.383             162.172        0.343 um
 =========  ===========  =============  =================  =============  ===============
 
+The overlap terms, in aF/um2, of each layer (row) over each layer below it (column):
+
+=========  ======  ======  ======  ======  ======
+Over       Metal1  Metal2  Metal3  Metal4  Metal5
+=========  ======  ======  ======  ======  ======
+Metal2     67.225
+Metal3     23.122  67.225
+Metal4     13.962  23.122  67.225
+Metal5     10.000  13.962  23.122  67.225
+TopMetal1  7.304   9.214   12.475  19.309  42.708
+=========  ======  ======  ======  ======  ======
+
 A piece of ``n`` rectangles, each ``l`` by ``w``, adds :math:`n (l w C_a + 2 (l + w) C_p)`. Where
 a net runs beside another net on the same layer over a length ``l`` at a space ``s``, it adds
-Magic's sidewall term :math:`l C_s / (s + s_0)`, which is lumped to ``vss`` as well. The sidewall
-terms carry most of every strip net. In a device row a Metal1 strip faces strips of other nets
-0.26 um away, 141 aF per um on each side against 40 aF per um of fringe, and 72 % of the main
-driver's ``outp`` is such coupling.
+Magic's sidewall term :math:`l C_s / (s + s_0)`. Where a wire crosses a wire of another net over
+an area ``A``, the lower wire adds :math:`A C_o` with the pair's overlap term, and the upper
+wire, whose area term there the lower wire shields, adds :math:`A (C_o - C_a)`. Every coupling
+is lumped to ``vss``. The sidewall terms carry most of every strip net. In a device row a Metal1
+strip faces strips of other nets 0.26 um away, 141 aF per um on each side against 40 aF per um
+of fringe, and 67 % of the main driver's ``outp`` is such coupling.
 
 Every length is a sum, difference, product or quotient of design values, so the same formulas
 give a number at a design point and an ngspice expression of the ``.param`` names when the
 search makes a size a batch parameter. ``test_batch_form_gives_the_number_form`` holds both
 forms equal over every search variable, and ``test_batch_include_follows_alterparam`` reads the
 capacitances back from ngspice after ``alterparam`` and ``reset``.
+
+The drawn main driver takes the larger of two extents in two places. The gate stacks stand
+right of the coupling capacitor or right of the row's substrate tie, whichever reaches further
+(the capacitor above 35.72 um of ``cc_w_um``), and stand above the ``vss`` bus or level with the
+gate bar (the bar above about 7.3 um of ``finger_w_um``). The number form follows the drawing at
+every point. The batch form keeps the branch of the design point for every candidate, so it
+places the stacks by the capacitor and the bus. Against the number form it reads ``gp`` 2.7 fF
+(9 %) low and ``inp`` 1.3 fF (8 %) high at 25 um of ``cc_w_um``, and ``outp`` 0.4 fF low at
+8 um of ``finger_w_um``.
 
 Floorplans
 ~~~~~~~~~~
@@ -355,10 +380,15 @@ mirror images, so ``p`` and ``n`` nets carry the same pieces.
 ==================  ===============================================================================
 Cell                Floorplan
 ==================  ===============================================================================
-``main_driver``     as drawn: the ABBA row with Metal2 straps over every drain, the Metal3 buses
-                    above it (outn nearer), the two capacitors stacked over the row (gn's below),
-                    the gate resistors and TopMetal1 drops in columns left and right, and the
-                    ``ibias`` line under the substrate tie
+``main_driver``     as drawn: the ABBA row under a Metal3 ``vss`` bus, gp's bar above the row and
+                    gn's below it, each drain strap rising across the other side's bar to its
+                    output bus beyond, which runs on past the gate stack to the neutralising
+                    capacitor; the coupling capacitors over the row, 0.6 um apart on its centre
+                    line, and the neutralising capacitors beside them over the replica; in each
+                    half a Metal1 to TopMetal1 stack between the two capacitors, a TopMetal1
+                    bridge over both top plates, and the gate resistor's far head on a TopMetal1
+                    pad; ``ibias`` on the replica's two bars and the spine through the
+                    resistors' near heads
 ``vga``             M1P/M1N interleaved ABBA in one row, M2P/M2N in the row above in two groups a
                     side, each on its own diffusion; the d1 buses between the rows and the output
                     buses above M2 (1 um, for 1.8 mA a side); the input capacitors over the rows,
@@ -376,23 +406,27 @@ Cell                Floorplan
                     feeds
 ==================  ===============================================================================
 
+Only the main driver's plan holds overlaps. Its halves are planned alike except that
+gn's bar starts a group later than gp's, past the first group's two ``outp`` straps.
+
 Estimate at the design point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below are printed by ``velum-sizer estimate designs/linear_driver.toml --compare
-build/extracted/main_driver.spice`` on commit 2476d11, after ``make build`` and ``signoff extract
-signoff/linear_driver.toml main_driver``. Both halves of every pair read the same, and each row
-gives the ``p`` net.
+build/extracted/main_driver.spice`` on commit e1be473, after ``make build`` and ``signoff extract
+signoff/linear_driver.toml main_driver``. Outside the main driver both halves of every pair read
+the same, and each row gives the ``p`` net.
 
 =================  =========  ============  ==========================================================
 Cell               Net        Wiring (fF)   Largest part
 =================  =========  ============  ==========================================================
-``main_driver``    inp, inn   17.32         Metal5 plate of the coupling capacitor
-``main_driver``    gp         35.59         TopMetal1 top plate and the 60 um drop past gn's capacitor
-``main_driver``    gn         29.24         TopMetal1 top plate
-``main_driver``    outp       109.41        drain strips and straps beside the source strips
-``main_driver``    outn       104.77        drain strips and straps beside the source strips
-``main_driver``    ibias      27.35         replica straps and the line beside the substrate tie
+``main_driver``    inp, inn   23.59, 23.58  Metal5 plate of the coupling capacitor, and its overlap
+                                            of the buses under it
+``main_driver``    gp         32.33         TopMetal1 top plates of both capacitors
+``main_driver``    gn         31.84         TopMetal1 top plates of both capacitors
+``main_driver``    outp       113.74        drain strips and straps beside the source strips
+``main_driver``    outn       113.77        drain strips and straps beside the source strips
+``main_driver``    ibias      7.54          replica drain strips beside its source strips
 ``vga``            inp        18.79         Metal5 plate of the input capacitor
 ``vga``            g1p        30.21         TopMetal1 top plate, the gate bar along M1's row
 ``vga``            d1p        40.30         M1's drain and M2's source strips
@@ -415,14 +449,14 @@ Cell               Net        Wiring (fF)   Largest part
 ``bias``           gainb0     1.39          each inverter's output to its switch
 ``bias``           gain[0]    0.90          each inverter's gates
 ``linear_driver``  vgap       4.74          Metal4 run from the vga to the pre-driver
-``linear_driver``  prep       9.35          Metal4 run from the pre-driver to the main driver
+``linear_driver``  prep       9.66          Metal4 run from the pre-driver to the main driver
 ``linear_driver``  vb1, vcas  3.12          Metal2 runs past the pre-driver to the vga
 ``linear_driver``  vb4        0.35          Metal2 run to the pre-driver
-``linear_driver``  ib5        8.29          Metal2 run to the main driver's ``ibias``
+``linear_driver``  ib5        8.71          Metal2 run to the main driver's ``ibias``
 =================  =========  ============  ==========================================================
 
 A node of the chain sums the cells that it crosses. The VGA output (``vgap``) carries 28.08 +
-4.74 + 12.01 = 44.83 fF, the follower output (``prep``) 59.97 + 9.35 + 17.32 = 86.64 fF, and
+4.74 + 12.01 = 44.83 fF, the follower output (``prep``) 59.97 + 9.66 + 23.59 = 93.22 fF, and
 ``vcas`` 7.95 + 3.12 + 6.79 = 17.86 fF. These are well above the per-side figures of the plan's
 chain budget (VGA output 25 fF, M1/M2 node 15 fF, M1 and M3 gates 6 fF each, follower output
 20 fF), mostly through the strip-to-strip coupling and the top plates.
@@ -432,24 +466,30 @@ Estimate against the extraction
 
 The extracted figure of a net sums every capacitor of Magic's RC extraction on any of its pieces
 (``NET`` or ``NET__*``), coupling to other nets included, since the estimate lumps both to
-``vss``. A capacitor between two pieces of one net loads nothing and is left out.
-``test_estimate_against_extraction`` runs the extraction and holds every ratio between 0.67 and
-1.5, which a doubled or halved wire breaks.
+``vss``. A capacitor between two pieces of one net loads nothing and is left out. The sums come
+from ``velum.extracted``, the one reader of extracted capacitance, which also sums the main
+driver's halves for the balance test. A line it cannot read, a negative or non-finite value, or
+a compared net that no capacitor touches raises ``ExtractionError``, and a compared net without
+capacitance raises ``EstimateError``. ``test_estimate_against_extraction`` runs the extraction and
+holds every ratio between 0.67 and 1.5, which a doubled or halved wire breaks. The figures are
+from the run named in the section above.
 
 =======  ==============  ===============  =====
 Net      Estimate (fF)   Extracted (fF)   Ratio
 =======  ==============  ===============  =====
-gp       35.59           39.51            0.901
-gn       29.24           34.18            0.855
-outp     109.41          93.85            1.166
-outn     104.77          90.26            1.161
-inp      17.32           19.59            0.884
-inn      17.32           21.00            0.825
-ibias    27.35           27.37            0.999
+gp       32.33           36.71            0.881
+gn       31.84           36.25            0.878
+outp     113.74          99.33            1.145
+outn     113.77          99.09            1.148
+inp      23.59           28.69            0.822
+inn      23.58           28.70            0.822
+ibias    7.54            8.06             0.935
 =======  ==============  ===============  =====
 
-The extraction couples each gate to its own capacitor's bottom plate (3.04 fF from ``gp`` to
-``inp``, 3.24 fF from ``gn`` to ``inn``) along the top plate's edge, which neither the estimate
-nor the capacitor model holds, and ``inn`` a further 1.1 fF to ``outp``'s bus at its plate's
-lower edge. The drains read 16 to 17 % high. The estimate keeps the full fringe to the substrate
-on every strip side, also where the side faces a neighbour.
+The extraction couples each gate to its own coupling capacitor's bottom plate (4.31 fF from
+``gp`` to ``inp``, 4.27 fF from ``gn`` to ``inn``), mostly along the top plate's edge, where the
+estimate holds only the bridge, the head pad, the gate bar and run under the plate and the stack
+beside it (1.0 fF). It also couples each gate to the other half's output (2.75 fF from ``gp`` to
+``outp``), which no piece of the estimate holds, and poly is no wiring layer of the estimate.
+The gates and plates read 12 to 18 % low. The drains read 15 % high, since the estimate keeps
+the full fringe to the substrate on every strip side, also where the side faces a neighbour.
