@@ -1,7 +1,9 @@
 import copy
+import math
 
 import pytest
 
+from conftest import ROOT
 from velum import chain, design as designs, netlist
 from velum.batch import Outcome
 
@@ -115,3 +117,18 @@ def test_a_replaced_subcell_stands_in_place_of_its_template(design):
 def test_replacing_a_cell_that_cannot_be_replaced_fails(design, wiring, replaced, message):
     with pytest.raises(designs.DesignError, match=message):
         netlist.render_cell("linear_driver", design, wiring=wiring, replaced=replaced)
+
+
+def test_gain_top_guard_keeps_the_capped_top_code_swing():
+    from velum import optimise
+
+    # at the 80 mV pp cap the top code reaches 0.4 V only with 13.98 dB at 1 GHz, and the 1 GHz gain sits
+    # about 0.23 dB under the 100 MHz one, so a point 0.1 dB over the row misses thd_swing
+    cap = netlist.THD["top_cap_vpp"]
+    assert cap == 0.08
+    swing = cap * 10 ** ((14.1 - 0.23) / 20)
+    assert swing == pytest.approx(0.395, abs=1e-3) and swing < 0.4
+    needed_db = 20 * math.log10(0.4 / cap) + 0.23 - 14
+    assert needed_db == pytest.approx(0.21, abs=0.01)
+    settings = optimise.load_settings(ROOT / "designs" / "linear_driver.search.toml")
+    assert settings.guards["gain_top"] >= 0.3 > needed_db

@@ -306,3 +306,28 @@ def test_adopt_command_changes_only_the_point_s_own_lines(tmp_path, in_root):
     before = design.read_text()
     assert cli.main(["adopt", str(point), "--design", str(design)]) == 1
     assert design.read_text() == before
+
+
+def test_steps_of_the_design_point(in_root):
+    space = search.load(GRID_CASE)
+    point = __import__("velum.design", fromlist=["load_design"]).load_design(space.design)
+    # 38 um is step 6 of 20 by 3; 6.75 um lies between the finger-width steps of 0.5 um
+    with pytest.raises(search.SearchError, match="main_driver.finger_w_um = 6.75 is not a step"):
+        search.steps_of(space, point)
+    point["main_driver"]["finger_w_um"] = 6.5
+    assert search.steps_of(space, point) == (5, 6)
+    point["main_driver"]["cc_w_um"] = 47
+    with pytest.raises(search.SearchError, match="cc_w_um = 47 is not a step"):
+        search.steps_of(space, point)
+
+
+@pytest.mark.parametrize("engine", optimise.ENGINES)
+def test_the_first_trial_is_the_design_point(tmp_path, in_root, engine, ngspice_present):
+    text = GRID_CASE.read_text().replace("step = 0.5", "step = 0.25").replace("budget = 36", "budget = 4")
+    text = text.replace("population = 12", "population = 2\nstart_from_design = true")
+    path = tmp_path / "start.toml"
+    path.write_text(text.replace('design = "tests/', f'design = "{ROOT}/tests/'))
+    settings = dataclasses.replace(optimise.load_settings(path), engine=engine)
+    result = optimise.run(search.load(path), settings, tmp_path / engine, 1)
+    assert result.trials[0].candidate == {"main_driver.finger_w_um": 6.75, "main_driver.cc_w_um": 38}
+    assert len({tuple(trial.candidate.values()) for trial in result.trials}) > 1

@@ -8,7 +8,7 @@ from . import area, batch, design as designs, journal, screen, search, spec, wor
 
 ENGINES = ("pymoo", "optuna")
 OPTIMISER_KEYS = {"engine", "seed", "budget", "population", "corners", "benches", "cell", "rows", "row", "guard",
-                  "screen_margin_db", "budget_file", "wiring"}
+                  "screen_margin_db", "budget_file", "wiring", "start_from_design"}
 
 
 class OptimiseError(ValueError):
@@ -29,6 +29,7 @@ class Settings:
     screen_margin_db: float = None
     budget_file: str = ""
     wiring: bool = False
+    start_from_design: bool = False
 
 
 @dataclass
@@ -124,13 +125,15 @@ def load_settings(path):
         if table.get("cell", "linear_driver") != "linear_driver" or not isinstance(table.get("budget_file"), str):
             raise OptimiseError(f"{path}: the screen needs the cell linear_driver and a budget_file of the stages "
                                 "after the VGA")
-    # every cell of the searched netlist carries the wiring estimate of its plan
-    wiring = table.get("wiring", False)
-    if not isinstance(wiring, bool):
-        raise OptimiseError(f"{path}: wiring must be true or false, not {wiring!r}")
+    # every cell of the searched netlist carries the wiring estimate of its plan, and the first trial can be the
+    # design point itself
+    flags = {name: table.get(name, False) for name in ("wiring", "start_from_design")}
+    for name, value in flags.items():
+        if not isinstance(value, bool):
+            raise OptimiseError(f"{path}: {name} must be true or false, not {value!r}")
     return Settings(table["engine"], seed, budget, population, tuple(corners), tuple(benches),
                     table.get("cell", "linear_driver"), rows, dict(guards), margin, table.get("budget_file", ""),
-                    wiring)
+                    **flags)
 
 
 def constraint(pick, row, guard):
@@ -272,7 +275,12 @@ def _run_pymoo(space, settings, evaluate_steps, trials, journal_path):
     counts = numpy.array([variable.count for variable in space.variables])
     problem = Problem(n_var=len(counts), n_obj=1, n_ieq_constr=len(settings.rows), xl=numpy.zeros(len(counts)),
                       xu=counts - 1, vtype=int)
-    algorithm = GA(pop_size=settings.population, sampling=IntegerRandomSampling(),
+    sampling = IntegerRandomSampling()
+    if settings.start_from_design:
+        generator = numpy.random.default_rng(settings.seed)
+        sampling = numpy.array([[generator.integers(count) for count in counts] for _ in range(settings.population)])
+        sampling[0] = search.steps_of(space, designs.load_design(space.design))
+    algorithm = GA(pop_size=settings.population, sampling=sampling,
                    crossover=SBX(prob=0.9, eta=3.0, vtype=float, repair=RoundingRepair()),
                    mutation=PM(eta=3.0, vtype=float, repair=RoundingRepair()), eliminate_duplicates=True)
     algorithm.setup(problem, termination=get_termination("n_eval", settings.budget), seed=settings.seed, verbose=False)
@@ -320,6 +328,9 @@ def _run_optuna(space, settings, evaluate_steps, trials, journal_path):
     # trials asked but never told before a stop are closed, and their candidates come back through the cache
     for stale in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
         study.tell(stale.number, state=TrialState.FAIL)
+    if settings.start_from_design and not study.trials:
+        start = search.steps_of(space, designs.load_design(space.design))
+        study.enqueue_trial({variable.key: step for variable, step in zip(space.variables, start)})
 
     asked = 0
     while len(trials) < settings.budget and asked < 20 * settings.budget:

@@ -122,6 +122,22 @@ def draw(space, count, seed):
             for _ in range(count)]
 
 
+def steps_of(space, design):
+    """The step of each variable at which the design point stands; a value off its variable's grid fails."""
+    found = []
+    for variable in space.variables:
+        table, name = variable.key.split(".")
+        value = design.get(table, {}).get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SearchError(f"{variable.key}: the design point has no number here")
+        step = round((value - variable.low) / variable.step)
+        if not 0 <= step < variable.count or abs(variable.value(step) - value) > 1e-9:
+            raise SearchError(f"{variable.key} = {value:g} is not a step of {variable.low:g} to {variable.high:g} "
+                              f"by {variable.step:g}")
+        found.append(step)
+    return tuple(found)
+
+
 def apply(design, candidate):
     """A copy of the design point with the candidate's values, checked as the design point is."""
     point = copy.deepcopy(design)
