@@ -43,6 +43,14 @@ def test_each_target_just_inside_and_just_past(row, inside, past, order):
     assert picks["assembled"][row].corner == ("tt" if order == "past first" else "slow")
 
 
+@pytest.mark.parametrize("value, short", [(2.01, ["thd/schematic"]), (1.99, [])])
+def test_the_schematic_is_held_to_the_limit(value, short):
+    rows = chain.check_rows()
+    found = outcomes(figures(), figures())
+    found["schematic"]["slow"] = figures(thd=value)
+    assert chain.judge_check(found, rows)[1] == short
+
+
 def test_peaking_is_printed_and_gates_nothing():
     rows = chain.check_rows()
     picks, short = chain.judge_check(outcomes(figures(peaking=3.0), figures()), rows)
@@ -63,7 +71,7 @@ def test_tables_print_every_row_and_corner():
     found = outcomes(figures(bw=3.1), figures())
     picks, short = chain.judge_check(found, rows)
     text = chain.check_text(found, rows, picks, short)
-    assert "rows short of their targets on the assembled chain: bandwidth" in text
+    assert "short of the target on the assembled chain, or of the limit on the schematic: bandwidth" in text
     for row in rows:
         assert row["name"] in text
     rst = chain.check_rst(found, rows, picks, "a run")

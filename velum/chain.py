@@ -253,12 +253,16 @@ def check(design, extracted, corners, folder, workers=1, timeout=3600):
 
 
 def judge_check(outcomes, rows):
-    """Each row's worst pick by netlist, and the rows whose assembled margin falls short of its target."""
+    """Each row's worst pick by netlist, and the rows whose assembled margin falls short of its target or
+    whose schematic misses its limit."""
     from . import worst
 
     picks = {label: worst.worst_of_outcomes(rows, by_corner, list(by_corner)) for label, by_corner in outcomes.items()}
     short = [row["name"] for row in rows if row["name"] in TARGETS
              and not picks["assembled"][row["name"]].margin >= TARGETS[row["name"]]]
+    # sign-off holds the schematic to every row until the top cell has a layout
+    short += [f"{row['name']}/schematic" for row in rows if row["name"] in TARGETS
+              and not picks["schematic"][row["name"]].margin >= 0]
     return picks, short
 
 
@@ -312,8 +316,8 @@ def check_text(outcomes, rows, picks, short):
             summary = corner_summary(by_bench)
             lines.append(f"  {corner:13s}" + "".join(f"{format(summary[key], form):>12s}" for key, _, _, form in SUMMARY))
     lines.append("")
-    lines.append(f"rows short of their targets on the assembled chain: {', '.join(short)}" if short else
-                 "every binding row meets its target on the assembled chain")
+    lines.append(f"short of the target on the assembled chain, or of the limit on the schematic: {', '.join(short)}"
+                 if short else "every binding row meets its target on the assembled chain and its limit on the schematic")
     return "\n".join(lines) + "\n"
 
 

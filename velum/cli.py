@@ -136,7 +136,7 @@ def chain_check(arguments):
         Path(arguments.rst).write_text(chain.check_rst(outcomes, rows, picks, arguments.source))
         print(f"wrote {arguments.rst}")
     if short:
-        raise chain.ChainError(f"the assembled chain misses the target of {', '.join(short)}")
+        raise chain.ChainError(f"the chain falls short on {', '.join(short)}")
 
 
 def stage_gains(arguments):
