@@ -8,10 +8,11 @@ from velum.design import DesignError
 def test_variants_change_the_bias_on_the_base(design):
     base, variants = bias_options.load_variants(ROOT / "designs" / "bias.options.toml", design)
     assert (base["vga"]["m2_fingers"], base["vga"]["load_l_um"]) == (20, 53.6)
-    assert design["vga"]["m2_fingers"] == 30
+    assert design["vga"]["load_l_um"] != base["vga"]["load_l_um"]
     named = dict(variants)
     assert variants[0][0] == "design point" and named["design point"] == base
-    assert named["units 2 wide"]["bias"]["dac_unit_w_um"] == pytest.approx(2 * design["bias"]["dac_unit_w_um"])
+    # twice the 3.8 um unit of the design point that the study was run on
+    assert named["units 2 wide"]["bias"]["dac_unit_w_um"] == pytest.approx(2 * 3.8)
     # a variant changes [bias] only
     for _, point in variants:
         assert {table: values for table, values in point.items() if table != "bias"} == \

@@ -136,6 +136,8 @@ def test_overlap_replaces_the_area_above_and_adds_below():
 
 
 def test_hand_value_of_a_main_driver_plate(design):
+    # the hand sum below was taken with 14 um neutralisers
+    design["main_driver"].update(cn_w_um=14, cn_l_um=14)
     side = design["main_driver"]["cc_w_um"] + 1.2
     assert design["main_driver"]["cc_l_um"] + 1.2 == side
     # inn's Metal5 plate, 0.6 um past the 38 um MIM, in aF: area and perimeter, 0.6 um from inp's plate,

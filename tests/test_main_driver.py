@@ -25,10 +25,15 @@ def test_neutralising_capacitor_counts_one_minus_the_gain():
         equations.gate_capacitance_f(60e-15, 70e-15, 200e-15, 0.5) + 150e-15)
 
 
-@pytest.mark.parametrize("bad", [0, -1.0, float("nan"), float("inf"), None, True])
+@pytest.mark.parametrize("bad", [-1e-12, -1.0, float("nan"), float("inf"), None, True])
 def test_open_drain_gain_refuses_bad_values(bad):
     with pytest.raises(ValueError):
         equations.open_drain_gain(1e-12, bad, 0.05, 450, 50)
+
+
+@pytest.mark.parametrize("gate, divider", [(-0.2e-12, 1.25), (-0.99e-12, 100), (0, 1)])
+def test_a_neutralised_gate_lifts_the_divider(gate, divider):
+    assert equations.open_drain_gain(1e-12, gate, 0.05, 450, 50) == pytest.approx(divider * 0.05 * 45)
 
 
 def test_schematic_gain_against_hand_calculation(design, tmp_path, ngspice_present):

@@ -158,10 +158,10 @@ def test_missing_search_file_fails(tmp_path):
 def test_design_maps_onto_the_screen_candidate(in_root):
     from velum import design, screen
     found = screen.candidate_of_design(design.load_design(ROOT / "designs" / "linear_driver.toml"))
-    # 5 and 12 units of 15.8 uA at tt, ten times over
-    assert found.current_bottom_ma == pytest.approx(0.792, rel=1e-3)
-    assert found.current_top_ma == pytest.approx(1.9, rel=1e-3)
-    assert (found.m1_w_um, found.m2_w_um, found.load_squares) == pytest.approx((62.4, 75, 40.5))
+    # 5 and 12 units of 16.25 uA at tt, ten times over
+    assert found.current_bottom_ma == pytest.approx(0.8125, rel=1e-3)
+    assert found.current_top_ma == pytest.approx(1.95, rel=1e-3)
+    assert (found.m1_w_um, found.m2_w_um, found.load_squares) == pytest.approx((64.4, 56, 46 / 1.5))
     # M1B at 1.7 um against 2.83 um for 0.15 V
     assert found.m1_overdrive_v == pytest.approx(0.15 * math.sqrt(2.83 / 1.7), rel=1e-9)
 
@@ -301,7 +301,7 @@ def test_adopt_command_changes_only_the_point_s_own_lines(tmp_path, in_root):
     point.write_text(report.best_point_toml({"vga.load_l_um": 58.5, "bias.dac_base_units": 6}))
     assert cli.main(["adopt", str(point), "--design", str(design)]) == 0
     changed = [(old, new) for old, new in zip(original.splitlines(), design.read_text().splitlines()) if old != new]
-    assert changed == [("load_l_um = 60.75", "load_l_um = 58.5"), ("dac_base_units = 5", "dac_base_units = 6")]
+    assert changed == [("load_l_um = 46", "load_l_um = 58.5"), ("dac_base_units = 5", "dac_base_units = 6")]
     point.write_text("[vga]\nnosuch = 1\n")
     before = design.read_text()
     assert cli.main(["adopt", str(point), "--design", str(design)]) == 1

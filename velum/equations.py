@@ -102,8 +102,15 @@ def current_mismatch_sigma_percent(w_um, l_um, gm_over_id_per_v, instances=1, le
 
 
 def open_drain_gain(cc_f, cgg_f, gm_s, ro_ohm, rload_ohm):
-    """Midband gain of an AC-coupled open-drain stage, coupling divider included."""
-    _require_positive(cc_f=cc_f, cgg_f=cgg_f, gm_s=gm_s, ro_ohm=ro_ohm, rload_ohm=rload_ohm)
+    """Midband gain of an AC-coupled open-drain stage, coupling divider included.
+
+    A neutralised gate can present a negative capacitance, which lifts the divider above one; the coupling
+    capacitor must still outweigh it.
+    """
+    _require_positive(cc_f=cc_f, gm_s=gm_s, ro_ohm=ro_ohm, rload_ohm=rload_ohm)
+    _require_finite(cgg_f=cgg_f)
+    if cc_f + cgg_f <= 0:
+        raise ValueError(f"cgg_f = {cgg_f!r} cancels the coupling capacitor of {cc_f!r} F")
     load = rload_ohm * ro_ohm / (rload_ohm + ro_ohm)
     return cc_f / (cc_f + cgg_f) * gm_s * load
 
