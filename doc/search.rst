@@ -20,29 +20,72 @@ The ``[optimiser]`` table holds the engine, the seed, the budget as a count of e
 population, the corners, the benches run in the loop, the rows and a guard band for each row.
 ``screen_margin_db`` turns on the corner screen, which drops a candidate whose estimated gain
 misses its row by more than that margin, and ``budget_file`` gives the gain of the stages after
-the VGA that the screen adds to its own estimate.
+the VGA that the screen adds to its own estimate. ``wiring = true`` gives every cell of the
+searched netlist the wiring estimate of its floorplan (chapter Equation layer, section Wiring
+estimate), whose capacitances are expressions of the batch parameters, so they follow each
+candidate. ``start_from_design = true`` makes the design point the first trial, which needs each
+of its values on a step of its variable.
+
+The loop runs the ``ac`` and ``dc`` benches only. ``thd``, ``thd_swing`` and ``offset`` take a
+transient or mismatch run of several seconds a corner, so a point is adopted only after
+``velum-sizer chain-check`` has passed it (chapter Hand sizing, section Chain after extraction).
+That command runs ``ac``, ``dc`` and ``thd`` at every corner on the schematic, on the search's
+own netlist (the schematic with the wiring estimate of every cell) and on the chain assembled
+from the extracted ``main_driver`` and the estimated rest, and it fails a point whose assembled
+chain misses a row's target or whose schematic misses a limit.
+
+Guard bands
+-----------
+
+Each band is the chain check's target for its row plus the margin that the search's netlist
+showed over the assembled chain at the design point, so that a point that keeps its band in the
+search keeps its target after the main driver is extracted. No band is lower than before the
+neutralised driver, and none is lowered until the top cell is extracted. The differences are from
+``velum-sizer chain-check designs/linear_driver.toml`` on the design point of commit b4953aa.
 
 .. list-table:: Guard bands of the chain's search
    :header-rows: 1
 
    * - Row
+     - Target
+     - Search over assembled
      - Guard band
+     - Reason
    * - ``gain_top``
+     - 0.5 dB
+     - +0.04 dB
      - 0.7 dB
+     - The band was 0.7 dB before. It must stay at least 0.3 dB, because the ``thd`` bench caps
+       the top code's drive at 80 mV pp and the 1 GHz gain sits about 0.23 dB under the
+       100 MHz gain, so a point at 14.1 dB reaches only 0.395 V and misses ``thd_swing``
    * - ``gain_bottom``
      - 0.5 dB
+     - -0.01 dB
+     - 0.5 dB
+     - The search's netlist reads lower than the assembled chain
    * - ``bandwidth``
-     - 0.3 GHz
+     - 0.3 GHz (10 %)
+     - +0.25 GHz
+     - 0.55 GHz
+     - The extracted driver, with the resistance of its wires, is slower than its estimate
    * - ``supply``
      - 0.5 mA
+     - +0.08 mA
+     - 0.58 mA
+     - The extracted driver draws a little more
    * - ``gain_step``
+     - none
+     - 0
      - 0.2 dB
+     - Kept from before
    * - ``low_cutoff``
+     - none
+     - 0
      - 2 MHz
+     - Kept from before
 
-The loop runs the ``ac`` and ``dc`` benches only. ``thd``, ``thd_swing`` and ``offset`` take a
-transient or mismatch run of several seconds a corner, so they are judged by sign-off on the
-point that the search returns, not inside the search.
+THD has a target of at most 1.8 % on the assembled chain. The search does not compute it, and
+the chain check holds it.
 
 Batch runner
 ------------

@@ -79,6 +79,17 @@ def test_tables_print_every_row_and_corner():
     assert rst.count("   * - ``tt``") == 3
 
 
+def test_written_tables_hold_the_columns_asked_for():
+    rows = chain.check_rows()
+    found = outcomes(figures(), figures())
+    picks, _ = chain.judge_check(found, rows)
+    rst = chain.check_rst(found, rows, picks, "a run", ["assembled"])
+    assert "Assembled" in rst and "Schematic" not in rst and "Search over assembled" not in rst
+    assert rst.count("   * - ``tt``") == 1
+    with pytest.raises(chain.ChainError, match="no netlist extracted"):
+        chain.check_rst(found, rows, picks, "a run", ["extracted"])
+
+
 def test_optimism_is_the_search_margin_over_the_assembled_one():
     rows = chain.check_rows()
     found = outcomes(figures(bw=3.4, idd=24.0), figures(bw=3.5, idd=23.8))

@@ -133,7 +133,7 @@ def chain_check(arguments):
           f"with the wiring estimate")
     print(chain.check_text(outcomes, rows, picks, short), end="")
     if arguments.rst:
-        Path(arguments.rst).write_text(chain.check_rst(outcomes, rows, picks, arguments.source))
+        Path(arguments.rst).write_text(chain.check_rst(outcomes, rows, picks, arguments.source, arguments.columns))
         print(f"wrote {arguments.rst}")
     if short:
         raise chain.ChainError(f"the chain falls short on {', '.join(short)}")
@@ -378,6 +378,8 @@ def build_parser():
     command.add_argument("--build", default="build", help="folder of extracted/ and of the runs (default: build)")
     command.add_argument("--rst", help="also write the tables as reStructuredText into this file")
     command.add_argument("--source", default="velum-sizer chain-check", help="the run named in the written tables")
+    command.add_argument("--columns", nargs="+", choices=("schematic", "estimated", "assembled"),
+                         help="netlists whose figures the written tables hold (default: all three)")
     command.set_defaults(run=chain_check)
 
     for name, words, run in (("stages", "gain of each stage of the chain's schematic at codes 0 and 7", stage_gains),
