@@ -236,3 +236,73 @@ before and after.
      - met on the extracted netlist, missed on the schematic
      - A replica of eight fingers. The schematic draws one length for the whole replica.
      - The stretch rows ``driver_current_p_spread`` and ``driver_current_n_spread``
+
+Findings on the chain before its layout
+---------------------------------------
+
+These cases were found by running the chain's benches with the main driver replaced by its RC
+extraction and the wiring of the cells not drawn yet estimated. The chapter Hand sizing, section
+Chain after extraction, gives the figures of the design point before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - V1
+     - The schematic's bandwidth of 3.23 GHz at ``slow``, code 7, fell to 2.08 GHz on the chain
+       assembled from the extracted main driver and the estimated wiring of the rest. M5's
+       gate-drain capacitance, multiplied by the driver's gain, slowed the follower.
+     - met on the assembled chain with its 10 % target
+     - A ``cap_cmim`` from each M5 gate to the opposite output cancels the Miller capacitance,
+       and the VGA spends the gain it returns on a shorter load. The search carries the wiring
+       estimate of every cell, and its bandwidth guard adds the difference that the chain check
+       measured between the search's netlist and the assembled chain.
+     - ``velum-sizer chain-check`` on the design point; ``test_estimate_against_extraction``,
+       ``test_drawn_driver_halves_balance`` and ``test_wired_batch_equals_the_estimated_netlist_run_once_a_point``.
+       ``bandwidth`` in sign-off is pending (``linear_driver:spec:bandwidth``) until the top
+       cell has a layout.
+   * - V2
+     - At ``slow``, code 7, the gain DAC's ``sg13_lv_pmos`` sources leave saturation, so the top
+       code carries less current than the DAC sets and the step from code 6 to 7 is the least.
+     - measured, not fixed
+     - The one variant that saturates them (L = 0.2 um, switches four times wider, the driver's
+       feed trimmed) costs 0.2 mA, but it raises code 0's gain at ``fast_highres`` past the
+       ``gain_bottom`` target and leaves the step set by M1 (V3). The figures are in the chapter
+       Hand sizing, section Saturation margins.
+     - ``test_margins_at_every_corner`` and ``test_base_unit_against_the_hand_value``; the row
+       ``gain_step`` holds the step above 0 dB at every corner.
+   * - V3
+     - At the top code M1 is out of triode (vds - vdsat +40 mV at ``slow``, +80 mV at
+       ``fast``), so the top code's gain is set by saturation rather than by the drain voltage.
+     - measured, stated
+     - None. A wider M1 keeps it in triode but costs THD at code 0, which limits the design
+       point more.
+     - ``test_margins_at_every_corner``; ``gain_top`` and ``gain_step`` at every corner.
+
+Review of the guard bands
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - L2
+     - A guard band reset to the measured difference alone leaves ``gain_top`` 0.05 dB over
+       its row. At 14.1 dB the ``thd`` bench's top-code drive, capped at 80 mV pp, reaches only
+       0.395 V at 1 GHz, where the gain sits about 0.23 dB lower, and ``thd_swing`` fails.
+     - met
+     - Each band is the target plus the measured difference, none is lowered before the top
+       cell is extracted, and ``gain_top`` keeps 0.7 dB. A point is adopted only after the
+       chain check, whose ``thd`` bench includes the capped top code, has passed it.
+     - ``test_gain_top_guard_keeps_the_capped_top_code_swing``; ``thd_swing`` in the chain
+       check and in sign-off.

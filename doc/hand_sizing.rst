@@ -64,26 +64,31 @@ about 1 pF, so the follower's output pole is one of the two poles that set the c
 bandwidth. The other is the VGA's output node, where the load resistance meets M2's drain,
 M3's gate and the load's own capacitance.
 
-- **VGA.** M1 is 62.4 um in 20 fingers at L = 0.13 um and M2 is 75 um in 30 fingers. The load
-  is 40.5 squares of ``rsil`` 1.5 um wide, for 1.76 mA at the top code at ``tt``. Its drop is
-  0.50 V at ``tt``, more than the 0.44 V of the first review (R2), because M1 stays shallower in
-  triode than that review assumed. At the top code at ``slow`` M2 keeps 0.29 V from drain to
-  source against 0.21 V of saturation voltage on the schematic.
+- **VGA.** M1 is 64.4 um in 20 fingers of 3.22 um at L = 0.13 um and M2 is 56 um in 20 fingers
+  of 2.8 um. The load is 30.7 squares of ``rsil`` 1.5 um wide (46 um long), for 1.95 mA at the
+  top code at ``tt``. At the top code at ``slow`` M2 keeps 229 mV above its saturation voltage,
+  and M1 lies 40 mV past the edge of triode (section Saturation margins). A narrower cascode
+  would lower the VGA node's capacitance, but M2's width sets the THD at code 0 more than any
+  other size (section Chain after extraction).
 - **Code range.** The top code carries 12/5 of the bottom code's current, and M1's drain
-  voltage rises faster than the current near the edge of triode. The gain spans about 10 dB
+  voltage rises faster than the current near the edge of triode. The gain spans about 9.5 dB
   from code 0 to code 7, so both ``gain_top`` and ``gain_bottom`` hold at every corner with the
   spread of the ``rsil`` load over the corners. Near the top code the replica's cascode voltage
-  reaches 0.95 V and the DAC's ``sg13_lv_pmos`` sources lose headroom, so the top code carries
-  1.76 mA rather than the 1.9 mA that the DAC sets, and the least step between codes is 0.5 dB.
+  reaches 0.95 V and the DAC's ``sg13_lv_pmos`` sources lose headroom at ``slow``, and the least
+  step between codes is 0.56 dB.
 - **Pre-driver.** The follower's gate is biased to ``vdd`` through ``rppd``, which leaves M4 the
   most drain voltage. M3 is 60 um and M4 71 um at 2.31 mA a side at ``tt``. M3's gate-drain
   overlap is the largest single capacitance on the VGA node, so M3 is no wider than the
   follower's own bandwidth needs.
+- **Main driver.** The neutralising capacitors of 16.5 x 16.5 um (411 fF at ``tt``) cancel more
+  than the Miller term of M5's gate, which the stage bench alone, driven from 50 ohm, shows as
+  a gate capacitance of -147 fF (``velum-sizer main-driver``). In the chain the follower's
+  output and the wiring of both nodes take it back to a flat response, with at most 0.02 dB of
+  peaking on the assembled chain.
 - **Coupling.** The VGA's input capacitors are 40 x 40 um and the follower's 30 x 30 um. With
-  the main driver's own, they put the lower -3 dB frequency at 5 to 8 MHz.
-- **Supply.** At the top code at ``fast`` the chain draws 23.5 mA, of which the two 50 ohm loads
-  take 13.3 mA. The pre-driver's current is the figure traded between ``supply`` and
-  ``bandwidth``.
+  the main driver's own, they put the lower -3 dB frequency at 6 to 9 MHz.
+- **Supply.** At the top code at ``fast`` the chain draws 23.6 mA on the schematic, of which the
+  two 50 ohm loads take 13.3 mA.
 
 Stage gains
 -----------
@@ -594,6 +599,62 @@ No variant reaches saturation with no more supply current. With every DAC unit s
 step rises by only 0.13 dB at ``slow_lowres`` and 0.14 dB at ``fast_highres``, so the small step
 from code 6 to 7 is set mostly by the VGA, whose M1 is out of triode at the top code (+37 mV at
 ``slow``, +83 mV at ``fast``). ``[bias]`` is left as committed.
+
+At the design point of this chapter, from
+``velum-sizer margins designs/linear_driver.toml --corners tt slow fast slow_lowres fast_highres``
+on commit b4953aa, the DAC still leaves saturation at the top code, by up to 91 mV at ``slow``.
+
+.. list-table:: vds - vdsat in mV at the design point, schematic
+   :header-rows: 1
+
+   * - Device
+     - ``slow``, 0
+     - ``slow``, 7
+     - ``fast``, 0
+     - ``fast``, 7
+   * - MPBASE
+     - +310
+     - -2
+     - +409
+     - +69
+   * - MPDAC0
+     - off
+     - -29
+     - off
+     - +49
+   * - MPDAC1
+     - off
+     - -52
+     - off
+     - +31
+   * - MPDAC2
+     - off
+     - -91
+     - off
+     - -3
+   * - M2
+     - +704
+     - +229
+     - +804
+     - +368
+   * - M1 (triode)
+     - -155
+     - +40
+     - -149
+     - +80
+   * - Least of the other sources and diodes
+     - +276 (M4)
+     - +276 (M4)
+     - +249 (MNREF)
+     - +249 (MNREF)
+
+The trimmed variant above (L = 0.2 um, switches four times wider, 43 feed units, M4B 2.2 um)
+was run on this design point as well, with an exploratory script that is not kept. It costs
+0.2 mA at ``fast`` and lifts the least step from 0.56 to 0.68 dB, but code 0 at ``fast_highres``
+rises from 5.23 to 5.57 dB on the search's netlist (5.98 dB on the schematic), past the chain
+check's 0.5 dB target for ``gain_bottom``. Winning that back needs a shorter load, which costs
+bandwidth, the row with the least margin. The DAC is therefore left out of saturation at the top
+code, and ``gain_step`` keeps 0.56 dB at ``slow_lowres``.
 
 Margins
 -------
