@@ -656,11 +656,55 @@ check's 0.5 dB target for ``gain_bottom``. Winning that back needs a shorter loa
 bandwidth, the row with the least margin. The DAC is therefore left out of saturation at the top
 code, and ``gain_step`` keeps 0.56 dB at ``slow_lowres``.
 
-Margins
--------
+Chain after extraction
+----------------------
 
-Extraction will cost some of each margin (review finding R9). In the run of commit 81b01e4 the
-rows with less than 1 dB or 10 % to spare on the schematic are ``gain_bottom`` (0.56 dB at
-``fast_highres``), ``bandwidth`` (8 % at ``slow``), ``supply`` (6 % at ``fast``) and
-``gain_step`` (0.51 dB at ``slow_lowres``). ``thd`` keeps 21 % at ``fast``. The main driver's own
-bandwidth fell by half on its extracted netlist.
+Every binding row holds after extraction, so the design point is judged on the chain that
+layout will give, not on its schematic. ``velum-sizer chain-check`` runs the ``ac``, ``dc`` and
+``thd`` benches at every corner on three netlists: the schematic, the schematic with the wiring
+estimate of every cell (the netlist that the search sees), and the chain assembled from the
+extraction of ``main_driver`` by ``signoff extract`` and the schematic of the other cells with
+their wiring estimate. It prints each row at its worst corner and code on each netlist, and it
+fails a design point whose assembled chain misses one of the targets below or whose schematic
+misses a limit, since sign-off holds the schematic to every row until the top cell has a layout.
+
+.. list-table:: Margin that the design point keeps on the assembled chain
+   :header-rows: 1
+
+   * - Row
+     - Target
+   * - ``bandwidth``
+     - 0.3 GHz (10 %), at least 3.3 GHz
+   * - ``gain_top`` and ``gain_bottom``
+     - 0.5 dB
+   * - ``supply``
+     - 0.5 mA
+   * - ``thd``
+     - at most 1.8 %
+   * - ``thd_swing``, ``gain_step`` and ``low_cutoff``
+     - the limit itself
+
+The design point before the neutralising capacitors (commit 219aab9) fails ``bandwidth`` by
+0.92 GHz on the assembled chain, run with the extraction of that commit's drawing.
+
+.. include:: chain_check_before.rst
+
+The design point of this chapter meets every target. Its tables give the peaking of every
+corner, at most 0.013 dB on the assembled chain, and THD at code 0, 1.42 % at ``fast`` and
+1.46 % at ``slow_lowres``. Bandwidth keeps the least margin over its target, 0.03 GHz at
+``slow``, code 7. On the schematic the neutralisers meet no wiring and peak up to 0.83 dB at
+``slow_lowres``, and the harmonics at 2 and 3 GHz pass with less loss, so its THD at code 0
+(1.88 % at ``slow_lowres``) is higher than the assembled chain's.
+
+.. include:: chain_check.rst
+
+The point was found in four steps, each judged with the chain check. The review's point (14 x 14 um
+neutralisers, M2 at 20 fingers of 2.5 um, a 53.6 um load) gave 3.02 GHz on the assembled chain.
+Larger neutralisers, 17 x 17 um, with M2 at 2 um a finger and a 50 um load, gave 3.40 GHz and met
+every target on the assembled chain, but the schematic's THD at code 0 reached 2.20 % at
+``slow_lowres``, past its limit. THD at code 0 comes from the VGA, and a wider cascode lowers it
+most, so M2 went to 2.8 um a finger with a 46 um load, 16.5 x 16.5 um neutralisers, M1 at 3.22 um
+a finger and DAC units of 3.9 um. With 15 x 15 um neutralisers on the VGA of the second step,
+``gain_top`` missed its target and the schematic's ``thd`` its limit. The search from the last
+point (chapter Search) found no smaller point that keeps its guard bands.
+
