@@ -257,3 +257,40 @@ above the case's bandwidth limit. With seed 3 and 36 evaluations pymoo reaches t
 (``test_both_engines_reach_a_feasible_point_on_the_grid_case``; both tests print their figures
 in CI). Seeds 1, 2 and 4 reach it as well. With seed 5 pymoo stops at 2985 um2, 9 % over, a
 listed miss (``test_grid_search_with_seed_5``).
+
+Search of the neutralised chain
+-------------------------------
+
+With the neutralised driver and the wiring estimate, ``make size`` ran the chain's search three
+times, each on a clean clone with Optuna, seed 1 and a budget of 300 evaluations. The first run
+started from random points, with the bandwidth guard at 0.47 GHz from the difference measured at
+the review's point.
+
+.. list-table:: Runs of ``make size`` on the neutralised chain
+   :header-rows: 1
+
+   * - Commit
+     - Start
+     - Bandwidth guard
+     - Feasible trials
+     - Result
+   * - 634cc81
+     - random
+     - 0.47 GHz
+     - 0 of 300
+     - the least violating trial (284) misses ``gain_top`` (14.26 dB at ``slow_lowres``) and
+       ``bandwidth`` (3.28 GHz at ``slow``)
+   * - 1e75d55
+     - the design point then (17 x 17 um neutralisers, M2 at 2 um a finger, 50 um load)
+     - 0.47 GHz
+     - 73 of 300
+     - 10109 um2 at trial 290, against 10394 um2 for the start, with M2 at 2.15 um a finger
+   * - b4953aa
+     - the design point of the chapter Hand sizing
+     - 0.55 GHz
+     - 1 of 300
+     - the start itself, 10365 um2; the chapter Search report is this run
+
+The start of the second run met every target on the assembled chain but failed the schematic's
+THD at code 0, and its search narrowed the cascode further. The design point that answers THD
+leaves the search no smaller feasible point under the guard bands, so it is adopted as it stands.

@@ -2,7 +2,7 @@ import copy
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import area, chain, margins, measure, netlist, ngspice, spec
+from . import area, chain, margins, measure, netlist, ngspice, options, spec
 from .design import DesignError, bias_point, load_design, main_driver_point, predriver_point, vga_point
 
 DAC = ("mpbase", "mpdac0", "mpdac1", "mpdac2")
@@ -24,25 +24,8 @@ def load_variants(path, design):
         if name not in base or not isinstance(values, dict):
             raise DesignError(f"{path}: [base.{name}] is not a table of the design point")
         base[name] = base[name] | values
-    entries = table.get("variant")
-    if not isinstance(entries, list) or not entries:
-        raise DesignError(f"{path}: no [[variant]] entries")
-    variants = []
-    for entry in entries:
-        entry = dict(entry)
-        name = entry.pop("name", None)
-        if not isinstance(name, str) or not name:
-            raise DesignError(f"{path}: a variant has no name")
-        if name in (known for known, _ in variants):
-            raise DesignError(f"{path}: variant {name} is named twice")
-        point = copy.deepcopy(base)
-        point["bias"] = point["bias"] | entry
-        try:
-            for check in (main_driver_point, vga_point, predriver_point, bias_point):
-                check(point)
-        except DesignError as error:
-            raise DesignError(f"{path}: variant {name}: {error}") from None
-        variants.append((name, point))
+    variants = options.variants_of(path, table.get("variant"), base, "bias",
+                                   [main_driver_point, vga_point, predriver_point, bias_point])
     return base, variants
 
 

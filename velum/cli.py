@@ -384,21 +384,15 @@ def build_parser():
 
     for name, words, run in (("stages", "gain of each stage of the chain's schematic at codes 0 and 7", stage_gains),
                              ("thd-stages", "distortion at each stage of the chain's schematic, codes 0 and 7",
-                              stage_distortion)):
+                              stage_distortion),
+                             ("margins", "saturation margin of every bias, VGA and sink device of the chain's "
+                                         "schematic at codes 0 and 7", saturation_margins)):
         command = commands.add_parser(name, help=words, epilog=epilog)
         command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
         command.add_argument("--corners", nargs="+", default=["tt"], choices=corners,
                              help="corners to run at (default: tt)")
         command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
         command.set_defaults(run=run)
-
-    command = commands.add_parser("margins", help="saturation margin of every bias, VGA and sink device of the "
-                                                  "chain's schematic at codes 0 and 7", epilog=epilog)
-    command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
-    command.add_argument("--corners", nargs="+", default=["tt"], choices=corners,
-                         help="corners to run at (default: tt)")
-    command.add_argument("--build", default="build", help="folder for the ngspice runs (default: build)")
-    command.set_defaults(run=saturation_margins)
 
     command = commands.add_parser("bias-options", help="compare what-if variants of the bias cell by saturation "
                                                        "margin, supply current, gain step and area", epilog=epilog)

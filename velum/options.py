@@ -11,10 +11,8 @@ STAGE_CORNERS = ("tt", "slow_lowres")
 STAGE_FIGURES = ("gain_db", "bw_ghz", "low_mhz")
 
 
-def load_variants(path, design):
-    """Named what-if changes to [main_driver], each checked as a whole design point."""
-    path = Path(path)
-    entries = load_design(path).get("variant")
+def variants_of(path, entries, base, table, checks):
+    """Each [[variant]] of a file as a copy of base with its changes to one table, checked as a design point."""
     if not isinstance(entries, list) or not entries:
         raise DesignError(f"{path}: no [[variant]] entries")
     variants = []
@@ -25,14 +23,21 @@ def load_variants(path, design):
             raise DesignError(f"{path}: a variant has no name")
         if name in (known for known, _ in variants):
             raise DesignError(f"{path}: variant {name} is named twice")
-        point = copy.deepcopy(design)
-        point.setdefault("main_driver", {}).update(entry)
+        point = copy.deepcopy(base)
+        point[table] = point.get(table, {}) | entry
         try:
-            main_driver_point(point)
+            for check in checks:
+                check(point)
         except DesignError as error:
             raise DesignError(f"{path}: variant {name}: {error}") from None
         variants.append((name, point))
     return variants
+
+
+def load_variants(path, design):
+    """Named what-if changes to [main_driver], each checked as a whole design point."""
+    path = Path(path)
+    return variants_of(path, load_design(path).get("variant"), design, "main_driver", [main_driver_point])
 
 
 def offset_summary(samples):
