@@ -421,7 +421,8 @@ rising from the replica and the N one falling from it.
      - Poly bars above the P groups, a Metal1 bar 1.2 um wide over the whole row, Metal2 past
        the last group to the via stack in the gap, and a TopMetal1 bridge over both top plates.
        The resistor's far head reaches the coupling capacitor's top plate through a TopMetal1 pad
-       at the top of the cell
+       at the top of the cell, and a strap of the pad runs down into a coupling capacitor shorter
+       than the resistor
    * - ``outn``
      - The N drain straps rise on Metal2 over the ``gp`` bar to a Metal3 bus above the row,
        which spans the whole row and runs on to a via stack onto the bottom plate of the P side's
@@ -434,6 +435,18 @@ rising from the replica and the N one falling from it.
        through both resistor heads with the pin between them
    * - ``inp``
      - The coupling capacitor's bottom plate
+
+The drawing follows the finger width from 4 to 8 um and each side of both capacitors over the
+range of the search, width and length apart (25 to 45 um for the coupling capacitor, 10 to 19
+um for the neutralising capacitor). The gap and the neutralising capacitors stand past the
+coupling capacitor or past the row's tie, whichever ends further right, and the ties reach the
+``vss`` bus only within the row's height, so a bus wider than a narrow row keeps clear of the
+gate runs. A TopMetal1 pad either crosses the edge of the coupling capacitor's MIM or keeps 0.6
+um from it. ``plan()`` refuses, with a ``LayoutError`` that names the sizes, a neutralising
+capacitor too short to hold the via stack of its output bus and one long enough to come within
+the spacing rules of the gate resistor's far head, since neither can be drawn with this
+floorplan. The layout tests draw and extract the cell with each of these sizes at either end of
+its range and at two opposite corners of the search space.
 
 The dummy gates are tied to their end strips above and below the gate bars. Every port is
 labelled on metal in the top cell (``vss``, ``outp`` and ``outn`` on Metal3 at the left ends of

@@ -42,9 +42,11 @@ class PCells:
     capacitor: tuple
     plate: tuple
     top_plate: tuple
+    mim: tuple
     neutraliser: tuple
     neutraliser_plate: tuple
     neutraliser_top_plate: tuple
+    neutraliser_mim: tuple
     resistor: tuple
     # Metal1 heads, lower first
     heads: tuple
@@ -73,6 +75,7 @@ class Plan:
     turn_x: float
     gate_bar_right: float
     taps: list
+    tie_columns: list
     bias_w: float
     vss_bus: tuple
     outn_bus: tuple
@@ -85,6 +88,7 @@ class Plan:
     neutralisers: db.DVector
     plates: dict
     top_plates: dict
+    mims: dict
     resistor: db.DVector
     column: float
     replica_bars: dict
@@ -92,6 +96,7 @@ class Plan:
     head_landing: db.DBox
     head_via: db.DBox
     head_pad: db.DBox
+    head_strap: db.DBox
     gate_run: db.DBox
     landing: db.DBox
     bridge: db.DBox
@@ -196,6 +201,7 @@ def plan(point, pcells):
     plates = {"cc": plate.moved(capacitors), "cn": neutraliser_plate.moved(neutralisers)}
     top_plates = {"cc": db.DBox(*pcells.top_plate).moved(capacitors),
                   "cn": db.DBox(*pcells.neutraliser_top_plate).moved(neutralisers)}
+    mims = {"cc": db.DBox(*pcells.mim).moved(capacitors), "cn": db.DBox(*pcells.neutraliser_mim).moved(neutralisers)}
 
     # gate stack and the TopMetal1 bridge that joins both top plates of the side
     landing = db.DBox(gap_left + tech.WIDE_SPACE, landing_y[0], gap_left + tech.WIDE_SPACE + LANDING_W, landing_y[1])
@@ -232,8 +238,17 @@ def plan(point, pcells):
     pad_top = max(min(head_y + 0.9, plates["cc"].top), head_y + via_half_w + tech.TOP_METAL_VIA_ENCLOSURE)
     head_landing = db.DBox(column - 0.4, head_y - 0.4, column + 0.4, head_y + 0.4)
     head_via = db.DBox(column - via_half_w, head_y - via_half_w, column + via_half_w, head_y + via_half_w)
+    pad_bottom = pad_top - 1.8
+    # TopMetal1 may cross the edge of a mim but not end within 0.6 um of it (MIM.e), so a pad that would end
+    # near the coupling capacitor's top edge reaches 0.6 um into the mim instead
+    if abs(pad_bottom - mims["cc"].top) < tech.MIM_SPACE:
+        pad_bottom = mims["cc"].top - tech.MIM_SPACE
     # the pad may stand above the top plate, so it overlaps the plate by a whole TopMetal1 width
-    head_pad = db.DBox(top_plates["cc"].right - tech.TOP_METAL_WIDTH - 0.06, pad_top - 1.8, column + 0.9, pad_top)
+    head_pad = db.DBox(top_plates["cc"].right - tech.TOP_METAL_WIDTH - 0.06, pad_bottom, column + 0.9, pad_top)
+    # a coupling capacitor shorter than the resistor leaves the pad above its top plate, so a strap as wide as
+    # the pad's overlap runs down into the plate; on a taller one the strap lies inside the pad
+    head_strap = db.DBox(head_pad.left, min(head_pad.bottom, top_plates["cc"].top - tech.TOP_METAL_WIDTH),
+                         top_plates["cc"].right, head_pad.top)
 
     # ibias: a spine through both lower heads and the pin between them
     spine = db.DBox(column - bias_w / 2, replica_bars["n"][0], column + bias_w / 2, replica_bars["p"][1])
@@ -246,7 +261,22 @@ def plan(point, pcells):
     drain_boxes = {"outn": db.DBox(drain_x[0] - 0.3, outn_bus[0], out_stack.right, outn_bus[1])}
     drain_boxes["outp"] = mirrored(drain_boxes["outn"], axis)
     vss_box = db.DBox(taps[0].left, vss_bus[0], taps[1].right, vss_bus[1])
+    # a tie's Metal2 column keeps to the row's height, since the vss bus of a narrow row reaches the gate runs
+    tie_columns = [db.DBox(tap.center().x - 0.15, max(tap.bottom, vss_bus[0]), tap.center().x + 0.15,
+                           min(tap.top, vss_bus[1])) for tap in taps]
     replica_vss = db.DBox(vss_box.right, replica_bottom, replica_strip_x[-1] + 0.3, replica_top)
+
+    # sizes the plan cannot hold
+    cn_w, cn_l = point["cn_w_um"], point["cn_l_um"]
+    if plates["cn"] & out_stack != out_stack:
+        raise LayoutError(f"cn_w_um = {cn_w:g} by cn_l_um = {cn_l:g} is too small for the outn bus at finger_w_um = "
+                          f"{finger_w:g} and drain_current_ma = {current:g}: its via stack {out_stack} does not fit "
+                          f"on the neutralising capacitor's bottom plate {plates['cn']}")
+    if (head_landing.enlarged(tech.WIDE_SPACE).overlaps(plates["cn"])
+            or head_pad.enlarged(tech.MIM_SPACE).overlaps(mims["cn"])):
+        raise LayoutError(f"rb_l_um = {point['rb_l_um']:g} is too short for cn_l_um = {cn_l:g}: the gate resistor's "
+                          f"far head at {head_y:.2f} um meets the neutralising capacitor, which reaches "
+                          f"{plates['cn'].top:.2f} um")
 
     # ports
     outn_pin = db.DBox(drain_boxes["outn"].left, outn_bus[0], drain_boxes["outn"].left + 1.0, outn_bus[1])
@@ -266,7 +296,8 @@ def plan(point, pcells):
     boxes += [db.DBox(tap.left - margins[0], tap.bottom - margins[1], tap.right + margins[2], tap.top + margins[3])
               for tap in taps]
     boxes += [vss_box, replica_vss, *drain_boxes.values(), ibias_pad]
-    for box in (*plates.values(), resistor.moved(resistor_shift), head_landing, head_pad, landing, bridge, spine):
+    for box in (*plates.values(), resistor.moved(resistor_shift), head_landing, head_pad, head_strap, landing,
+                bridge, spine):
         boxes += [box, mirrored(box, axis)]
     outline = db.DBox()
     for box in boxes:
@@ -276,11 +307,12 @@ def plan(point, pcells):
         axis=axis, pitch=pitch, row=row, strip_x=strip_x, strip_net=strip_net, gate_x=gate_x, gate_net=gate_net,
         gate_runs=gate_runs, dummy_gates=dummy_gates, replica_left=replica_left, replica_bottom=replica_bottom,
         replica_strip_x=replica_strip_x, replica_gate_x=replica_gate_x, gate_bar=gate_bar, metal_bar=metal_bar,
-        tie_y=tie_y, turn_x=turn_x, gate_bar_right=gate_bar_right, taps=taps, bias_w=bias_w, vss_bus=vss_bus, outn_bus=outn_bus,
-        outp_bus=outp_bus, vss_box=vss_box, replica_vss=replica_vss, drain_boxes=drain_boxes, out_stack=out_stack,
-        capacitors=capacitors, neutralisers=neutralisers, plates=plates, top_plates=top_plates,
-        resistor=resistor_shift, column=column, replica_bars=replica_bars, head=head, head_landing=head_landing,
-        head_via=head_via, head_pad=head_pad, gate_run=gate_run, landing=landing, bridge=bridge, spine=spine,
+        tie_y=tie_y, turn_x=turn_x, gate_bar_right=gate_bar_right, taps=taps, tie_columns=tie_columns,
+        bias_w=bias_w, vss_bus=vss_bus, outn_bus=outn_bus, outp_bus=outp_bus, vss_box=vss_box,
+        replica_vss=replica_vss, drain_boxes=drain_boxes, out_stack=out_stack, capacitors=capacitors,
+        neutralisers=neutralisers, plates=plates, top_plates=top_plates, mims=mims, resistor=resistor_shift,
+        column=column, replica_bars=replica_bars, head=head, head_landing=head_landing, head_via=head_via,
+        head_pad=head_pad, head_strap=head_strap, gate_run=gate_run, landing=landing, bridge=bridge, spine=spine,
         ibias_pad=ibias_pad, pins=pins, outline=outline)
 
 
@@ -304,15 +336,16 @@ def _plates(cell):
     layout = cell.layout()
     plate = next(cell.each_shape(layout.layer(*tech.METAL[5]))).dbbox()
     top_plate = next(cell.each_shape(layout.layer(*tech.METAL[6]))).dbbox()
-    return box_tuple(plate), box_tuple(top_plate)
+    mim = next(cell.each_shape(layout.layer(*tech.MIM))).dbbox()
+    return box_tuple(plate), box_tuple(top_plate), box_tuple(mim)
 
 
 def _extents(cells):
     layout = cells["capacitor"].layout()
     heads = sorted((shape.dbbox() for shape in cells["resistor"].each_shape(layout.layer(*tech.METAL[1]))),
                    key=lambda box: box.bottom)
-    plate, top_plate = _plates(cells["capacitor"])
-    neutraliser_plate, neutraliser_top_plate = _plates(cells["neutraliser"])
+    plate, top_plate, mim = _plates(cells["capacitor"])
+    neutraliser_plate, neutraliser_top_plate, neutraliser_mim = _plates(cells["neutraliser"])
 
     # the tap's size comes from the plan, so its margin is taken from a sample in a layout of its own
     scratch = new_layout()
@@ -322,9 +355,10 @@ def _extents(cells):
     return PCells(
         group=box_tuple(cells["group"].dbbox()), dummy=box_tuple(cells["dummy"].dbbox()),
         replica=box_tuple(cells["replica"].dbbox()), tap_margins=tap_margins,
-        capacitor=box_tuple(cells["capacitor"].dbbox()), plate=plate, top_plate=top_plate,
+        capacitor=box_tuple(cells["capacitor"].dbbox()), plate=plate, top_plate=top_plate, mim=mim,
         neutraliser=box_tuple(cells["neutraliser"].dbbox()), neutraliser_plate=neutraliser_plate,
-        neutraliser_top_plate=neutraliser_top_plate, resistor=box_tuple(cells["resistor"].dbbox()),
+        neutraliser_top_plate=neutraliser_top_plate, neutraliser_mim=neutraliser_mim,
+        resistor=box_tuple(cells["resistor"].dbbox()),
         heads=tuple(box_tuple(head) for head in heads))
 
 
@@ -429,11 +463,11 @@ def draw(layout, point):
     fill(cell, metal[1], geometry.spine)
 
     # substrate ties
-    for tap in geometry.taps:
+    for tap, column in zip(geometry.taps, geometry.tie_columns):
         place(cell, pcell(layout, "ptap1", {"w": um(tap.width()), "l": um(tap.height())}), tap.left, tap.bottom)
-        column = db.DBox(tap.center().x - 0.15, geometry.vss_box.bottom, tap.center().x + 0.15, geometry.vss_box.top)
-        rect(cell, metal[2], column.left, column.bottom, column.right, column.top)
-        cuts(cell, via[1], db.DBox(column.left, tap.bottom + 0.2, column.right, tap.top - 0.2))
+        fill(cell, metal[2], column)
+        cuts(cell, via[1], db.DBox(column.left, max(column.bottom, tap.bottom + 0.2), column.right,
+                                   min(column.top, tap.top - 0.2)))
         cuts(cell, via[2], column)
 
     # buses
@@ -463,6 +497,7 @@ def draw(layout, point):
         stack(cell, geometry.side(geometry.head_landing, side), 2, 5)
         fill(cell, via[5], geometry.side(geometry.head_via, side))
         fill(cell, metal[6], geometry.side(geometry.head_pad, side))
+        fill(cell, metal[6], geometry.side(geometry.head_strap, side))
 
     # ports
     fill(cell, metal[2], geometry.ibias_pad)

@@ -11,6 +11,7 @@ CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 # via n joins metal n to metal n + 1, so level 5 is TopVia1
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+MIM = (36, 0)
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
@@ -35,8 +36,9 @@ TOP_METAL_VIA_ENCLOSURE = 0.42
 WIDE_SPACE = 0.24
 PLATE_SPACE = 0.6
 
-# topmetal1 (TM1.a)
+# topmetal1 (TM1.a), and topmetal1 outside a mim to its edge (MIM.e)
 TOP_METAL_WIDTH = 1.64
+MIM_SPACE = 0.6
 
 # maximum dc current density at 105 C in mA/um, from the process specification
 CURRENT_DENSITY = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0}
