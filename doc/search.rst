@@ -292,5 +292,9 @@ the review's point.
      - the start itself, 10365 um2; the chapter Search report is this run
 
 The start of the second run met every target on the assembled chain but failed the schematic's
-THD at code 0, and its search narrowed the cascode further. The design point that answers THD
-leaves the search no smaller feasible point under the guard bands, so it is adopted as it stands.
+THD at code 0, and its search narrowed the cascode further. Its best trial, drawn and run through
+``velum-sizer chain-check`` on commit 063efea with the layout of the merge that followed, meets
+every target on the assembled chain (3.33 GHz at ``slow``, THD 1.78 % at ``slow_lowres``) but
+reaches 2.24 % of THD at code 0 on the schematic, past the limit that sign-off holds the
+schematic to. The design point that answers THD leaves the search no smaller feasible point under
+the guard bands, so it is adopted as it stands.
