@@ -293,7 +293,7 @@ the review's point.
 
 The start of the second run met every target on the assembled chain but failed the schematic's
 THD at code 0, and its search narrowed the cascode further. Its best trial, drawn and run through
-``velum-sizer chain-check`` on commit 063efea with the layout of the merge that followed, meets
+``velum-sizer chain-check`` on commit 699cfb2, meets
 every target on the assembled chain (3.33 GHz at ``slow``, THD 1.78 % at ``slow_lowres``) but
 reaches 2.24 % of THD at code 0 on the schematic, past the limit that sign-off holds the
 schematic to. The design point that answers THD leaves the search no smaller feasible point under
