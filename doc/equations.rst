@@ -413,51 +413,51 @@ Estimate at the design point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below are printed by ``velum-sizer estimate designs/linear_driver.toml --compare
-build/extracted/main_driver.spice`` on commit e1be473, after ``make build`` and ``signoff extract
+build/extracted/main_driver.spice`` on commit 281f4c7, the adopted design point, after ``make build`` and ``signoff extract
 signoff/linear_driver.toml main_driver``. Outside the main driver both halves of every pair read
 the same, and each row gives the ``p`` net.
 
 =================  =========  ============  ==========================================================
 Cell               Net        Wiring (fF)   Largest part
 =================  =========  ============  ==========================================================
-``main_driver``    inp, inn   23.59, 23.58  Metal5 plate of the coupling capacitor, and its overlap
+``main_driver``    inp, inn   23.70, 23.69  Metal5 plate of the coupling capacitor, and its overlap
                                             of the buses under it
-``main_driver``    gp         32.33         TopMetal1 top plates of both capacitors
-``main_driver``    gn         31.84         TopMetal1 top plates of both capacitors
-``main_driver``    outp       113.74        drain strips and straps beside the source strips
-``main_driver``    outn       113.77        drain strips and straps beside the source strips
+``main_driver``    gp         33.30         TopMetal1 top plates of both capacitors
+``main_driver``    gn         32.81         TopMetal1 top plates of both capacitors
+``main_driver``    outp       114.92        drain strips and straps beside the source strips
+``main_driver``    outn       114.95        drain strips and straps beside the source strips
 ``main_driver``    ibias      7.54          replica drain strips beside its source strips
 ``vga``            inp        18.79         Metal5 plate of the input capacitor
 ``vga``            g1p        30.21         TopMetal1 top plate, the gate bar along M1's row
-``vga``            d1p        40.30         M1's drain and M2's source strips
-``vga``            outp       28.08         M2's drain strips, the bus and its run to the load
+``vga``            d1p        34.47         M1's drain and M2's source strips
+``vga``            outp       21.35         M2's drain strips, the bus and its run to the load
 ``vga``            vb1        7.31          run between the gate resistors
-``vga``            vcas       7.95          M2's gate bar
+``vga``            vcas       6.08          M2's gate bar
 ``predriver``      inp        12.01         Metal5 plate of the coupling capacitor
 ``predriver``      g3p        20.82         TopMetal1 top plate
 ``predriver``      outp       59.97         M3's source and M4's drain strips with Metal2 over them
 ``predriver``      vb4        4.18          M4's gate bar
 ``bias``           pref       17.14         gate bar of the pmos row
 ``bias``           ib5        20.08         drains of the 47 units feeding the main driver's replica
-``bias``           vcas       6.79          dac base drains, switch drains and M2R
-``bias``           sr         3.26          replica stack's middle strips
+``bias``           vcas       6.30          dac base drains, switch drains and M2R
+``bias``           sr         2.90          replica stack's middle strips
 ``bias``           vb1        3.34          M1B and the M1 replica's gates
 ``bias``           vb4        3.01          M4B
 ``bias``           iref       2.44          reference diode
-``bias``           dac0 to 2  0.84, 1.35,   bit sources and their switches
-                              2.36
+``bias``           dac0 to 2  0.85, 1.37,   bit sources and their switches
+                              2.40
 ``bias``           gainb0     1.39          each inverter's output to its switch
 ``bias``           gain[0]    0.90          each inverter's gates
 ``linear_driver``  vgap       4.74          Metal4 run from the vga to the pre-driver
-``linear_driver``  prep       9.66          Metal4 run from the pre-driver to the main driver
+``linear_driver``  prep       9.81          Metal4 run from the pre-driver to the main driver
 ``linear_driver``  vb1, vcas  3.12          Metal2 runs past the pre-driver to the vga
 ``linear_driver``  vb4        0.35          Metal2 run to the pre-driver
-``linear_driver``  ib5        8.71          Metal2 run to the main driver's ``ibias``
+``linear_driver``  ib5        8.91          Metal2 run to the main driver's ``ibias``
 =================  =========  ============  ==========================================================
 
-A node of the chain sums the cells that it crosses. The VGA output (``vgap``) carries 28.08 +
-4.74 + 12.01 = 44.83 fF, the follower output (``prep``) 59.97 + 9.66 + 23.59 = 93.22 fF, and
-``vcas`` 7.95 + 3.12 + 6.79 = 17.86 fF. These are well above the per-side figures of the plan's
+A node of the chain sums the cells that it crosses. The VGA output (``vgap``) carries 21.35 +
+4.74 + 12.01 = 38.10 fF, the follower output (``prep``) 59.97 + 9.81 + 23.70 = 93.48 fF, and
+``vcas`` 6.08 + 3.12 + 6.30 = 15.50 fF. These are well above the per-side figures of the plan's
 chain budget (VGA output 25 fF, M1/M2 node 15 fF, M1 and M3 gates 6 fF each, follower output
 20 fF), mostly through the strip-to-strip coupling and the top plates.
 
@@ -477,19 +477,19 @@ from the run named in the section above.
 =======  ==============  ===============  =====
 Net      Estimate (fF)   Extracted (fF)   Ratio
 =======  ==============  ===============  =====
-gp       32.33           36.71            0.881
-gn       31.84           36.25            0.878
-outp     113.74          99.33            1.145
-outn     113.77          99.09            1.148
-inp      23.59           28.69            0.822
-inn      23.58           28.70            0.822
+gp       33.30           37.25            0.894
+gn       32.81           36.79            0.892
+outp     114.92          100.64           1.142
+outn     114.95          100.39           1.145
+inp      23.70           28.75            0.824
+inn      23.69           28.76            0.824
 ibias    7.54            8.06             0.935
 =======  ==============  ===============  =====
 
-The extraction couples each gate to its own coupling capacitor's bottom plate (4.31 fF from
-``gp`` to ``inp``, 4.27 fF from ``gn`` to ``inn``), mostly along the top plate's edge, where the
+The extraction couples each gate to its own coupling capacitor's bottom plate (4.32 fF from
+``gp`` to ``inp``, 4.29 fF from ``gn`` to ``inn``), mostly along the top plate's edge, where the
 estimate holds only the bridge, the head pad, the gate bar and run under the plate and the stack
-beside it (1.0 fF). It also couples each gate to the other half's output (2.75 fF from ``gp`` to
+beside it (1.0 fF). It also couples each gate to the other half's output (2.77 fF from ``gp`` to
 ``outp``), which no piece of the estimate holds, and poly is no wiring layer of the estimate.
-The gates and plates read 12 to 18 % low. The drains read 15 % high, since the estimate keeps
+The gates and plates read 11 to 18 % low. The drains read 14 % high, since the estimate keeps
 the full fringe to the substrate on every strip side, also where the side faces a neighbour.
