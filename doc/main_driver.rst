@@ -80,25 +80,27 @@ rest on the runs of Hand calculation and Choice of sizing.
      - 0.5 x 36 um, about 18.5 kohm
      - ``rppd`` at 260 ohm/sq, 72 squares
    * - Neutralising capacitor
-     - 14 x 14 um, 296 fF at ``tt``
+     - 16.5 x 16.5 um, 411 fF at ``tt``
      - ``cap_cmim`` from each gate to the opposite output. That output swings in phase with
        the gate, so the capacitor takes Cn (A - 1) off the gate while the drain overlap adds
-       Cgd,ov (1 + A). At this size it cancels nearly all of the Miller term of the stage
+       Cgd,ov (1 + A). The size was set with the chain check, so that the chain assembled from
+       the extracted driver keeps its bandwidth target with a VGA whose THD at code 0 holds
+       (chapter Hand sizing, section Chain after extraction)
 
 The top plate of each coupling and neutralising capacitor is on the gate, so that the bottom
 plate's capacitance to the substrate loads the driving stage or the output and not the gate.
 
 The neutralising capacitors are there for the chain's bandwidth. The pre-driver is a source
 follower whose output drives the gate of M5 through the coupling capacitor, so the
-Miller-multiplied gate capacitance loads it. On the chain's schematic the least bandwidth over
-the gain codes at ``slow`` rises from 3.23 GHz to 4.55 GHz, and the greatest peaking at any
-corner and code is 0.019 dB (``signoff sim signoff/linear_driver.toml ac --corner X`` at the
-five corners, on commit 219aab9 and on this design point). The gain returned across the
-coupling capacitor raises the chain's gain by 1.5 to 1.9 dB at both the top and the bottom
-code, and the least step between codes does not change. With the VGA as sized in Hand sizing,
-the bottom-code gain then exceeds its 6 dB row at ``tt``, ``slow`` and ``fast_highres`` on the
-schematic (7.31 dB at ``fast_highres``, against 5.44 dB before), so the VGA must give that gain
-back.
+Miller-multiplied gate capacitance loads it. Without them the chain assembled from the
+extracted driver misses the 3 GHz bandwidth row by 0.92 GHz at ``slow``, code 7. With them it
+gives 3.33 GHz there, 0.03 GHz over the chain check's target of 3.3 GHz, and peaks by at most
+0.017 dB (chapter Hand sizing, section Chain after extraction). With the VGA of commit 219aab9,
+the gain returned across the coupling capacitor pushed the bottom-code gain past its 6 dB row,
+so the VGA gives it back with a shorter load (46 um against 60.75 um before the neutralisers). Its cascode is kept wide
+enough for the THD at code 0, which a larger capacitor on a narrower cascode missed on the
+schematic. On the chain's schematic, where the neutralisers meet no wiring, the peaking reaches
+0.83 dB at ``slow_lowres``.
 
 Testbenches
 -----------
@@ -158,9 +160,11 @@ neutralising capacitor Cn is read from the operating point of ``xcnp``, as the c
 capacitor is from ``xccp``. The high-pass corner at 100 MHz and the 100 fF pad load are left
 out, since each changes the gain by less than 0.02 dB.
 
-The values below are from the schematic's operating point (``velum-sizer main-driver`` at ``tt``, and
-the same calculation at ``slow_lowres``). The test ``test_schematic_gain_against_hand_calculation``
-runs it at ``tt`` and holds the two gains to 10 %.
+The values below are from the schematic's operating point at the design point of commit
+699cfb2 (``velum-sizer main-driver designs/linear_driver.toml`` at ``tt``, and the same
+calculation, ``velum.stage.main_driver_check``, at ``slow_lowres``). The test
+``test_schematic_gain_against_hand_calculation`` runs it at ``tt`` and holds the two gains to
+10 %.
 
 .. list-table::
    :header-rows: 1
@@ -185,11 +189,11 @@ runs it at ``tt`` and holds the two gains to 10 %.
      - 529 fF
      - 492 fF
    * - Neutralising capacitor
-     - 296 fF
-     - 326 fF
+     - 411 fF
+     - 452 fF
    * - Gate capacitance with Cn
-     - 42 fF
-     - 23 fF
+     - -147 fF
+     - -159 fF
    * - Coupling capacitor
      - 2.172 pF
      - 2.389 pF
@@ -197,23 +201,31 @@ runs it at ``tt`` and holds the two gains to 10 %.
      - 8.44 dB
      - 7.74 dB
    * - Coupling divider
-     - -0.17 dB
-     - -0.08 dB
+     - +0.61 dB
+     - +0.60 dB
    * - Gain, hand calculation
-     - 2.594 (8.28 dB)
-     - 2.416 (7.66 dB)
+     - 2.835 (9.05 dB)
+     - 2.612 (8.34 dB)
    * - Gain, ngspice
-     - 2.588 (8.26 dB)
-     - 2.411 (7.64 dB)
+     - 2.829 (9.03 dB)
+     - 2.607 (8.32 dB)
 
-The two agree within 0.2 %. Without the neutralising capacitor the coupling divider cost
+The two agree within 0.3 %. Without the neutralising capacitor the coupling divider cost
 1.89 dB at ``tt`` and 1.63 dB at ``slow_lowres``, the largest loss of the stage, and the
-schematic's gain was 6.54 dB and 6.11 dB. With it the gate keeps under a tenth of its Miller
-capacitance. By the same model a capacitor above 322 fF at ``tt`` (529 fF over A - 1) would
-make the gate capacitance negative, so the size leaves little room upward.
+schematic's gain was 6.54 dB and 6.11 dB.
 
-The lower -3 dB frequency of the stage is 1 / (2 pi Rb (Cc + Cgate)). The ``main_driver_ac``
-bench prints it as ``low_mhz``. With a 6 um gate resistor the corner rises more than fourfold
+The gate capacitance is now negative. By the same model the gate capacitance vanishes with a
+capacitor of 322 fF at ``tt`` (529 fF over A - 1) and 342 fF at ``slow_lowres``, and the
+design point's capacitor is 1.28 and 1.32 times that. Driven from the bench's 50 ohm, the
+neutralisers therefore cancel more than the Miller term, and the coupling divider lifts the
+gain by 0.6 dB instead of costing it. ``equations.open_drain_gain`` accepts a negative gate
+capacitance as long as the coupling capacitor outweighs it (Cc + Cgate above zero), and refuses
+it otherwise. Here Cc + Cgate is still 2.03 pF at ``tt``.
+
+The lower -3 dB frequency of the stage is 1 / (2 pi Rb (Cc + Cgate)), 4.25 MHz at ``tt`` with
+about 18.5 kohm and 2.03 pF, and the ``main_driver_ac`` bench prints it as ``low_mhz`` (4.26 MHz
+from ``signoff sim signoff/linear_driver.toml main_driver_ac --corner tt --schematic`` on
+commit 699cfb2). With a 6 um gate resistor the corner rises more than fourfold
 while the 100 MHz gain barely moves (test
 ``test_low_cutoff_follows_the_bias_resistor``). A row at 100 MHz or above therefore never sees
 the low cutoff.
@@ -332,7 +344,7 @@ The ``main_driver_offset`` bench takes the operating point with the harness's so
 loads, and prints the differential output offset ``vos_mv`` and the current of each side,
 ``idp_ma`` and ``idn_ma``. Sign-off runs it on 40 samples at ``tt`` with ``.option seed=N``
 for N from 1 to 40. Its rows are stretch rows of ``main_driver``. ``driver_offset`` holds the
-3-sigma offset about the mean within 13 mV, and ``driver_current_p_spread`` and
+mean plus and minus 3 sigma within ±13 mV, and ``driver_current_p_spread`` and
 ``driver_current_n_spread`` hold every sample within 5 % of the drain current (6.175 to
 6.825 mA).
 
@@ -348,44 +360,50 @@ for N from 1 to 40. Its rows are stretch rows of ``main_driver``. ``driver_offse
      - Landed, extracted
      - Landed, schematic
    * - Offset, mean
-     - 0.38 mV
+     - 0.56 mV
      - 0.31 mV
      - 1.44 mV
      - 0.64 mV
      - -1.06 mV
      - 1.61 mV
-   * - Offset, 3 sigma about the mean
-     - 9.21 mV
+   * - Offset, mean ± 3 sigma, the larger
+     - 9.61 mV
      - 9.38 mV
      - 8.79 mV
      - 10.26 mV
      - 11.04 mV
      - 16.63 mV
    * - Current per side, least
-     - 6.30 mA
+     - 6.22 mA
      - 6.23 mA
      - 6.19 mA
      - 6.20 mA
      - 5.77 mA
      - 6.05 mA
    * - Current per side, greatest
-     - 6.91 mA
+     - 6.78 mA
      - 6.83 mA
      - 6.79 mA
      - 6.90 mA
      - 7.43 mA
      - 7.09 mA
 
+The offset row gives the figure that sign-off judges, the larger in magnitude of the mean plus
+3 sigma and the mean minus 3 sigma. At the design point 3 sigma alone is 9.05 mV extracted and
+9.07 mV on the schematic, from the 40 printed samples of the same runs.
+
 The first two columns are from ``signoff sim signoff/linear_driver.toml main_driver_offset
 --samples 40`` on the extracted netlist and from the same command with ``--schematic``, both
-on the design point. The columns without Cn are from ``signoff run signoff/linear_driver.toml``
-and the same schematic command on the design point before the neutralising capacitors were
-added, and the landed columns are the same two runs on the cell as first landed with this bench
-added. The neutralising capacitors carry mismatch draws of their own, which shifts the random
-numbers of every sample, so the figures moved although the pair did not change. The offset
-row is met in every column. The current rows are missed by two samples of ``outp`` and one of
-``outn`` on the schematic, and by one sample of ``outn`` on the extracted netlist (6.905 mA
-against at most 6.825 mA).
+on the design point with 16.5 x 16.5 um neutralisers (commit 699cfb2). The columns without Cn
+are from ``signoff run signoff/linear_driver.toml`` and the same schematic command on the
+design point before the neutralising capacitors were added, and the landed columns are the
+same two runs on the cell as first landed with this bench added. The neutralising capacitors
+carry mismatch draws of their own, which shifts the random numbers of every sample, so the
+figures moved although the pair did not change. Their size changes no draw and they carry no
+DC current, so the schematic's figures equal those of the 14 x 14 um point. The extracted figures
+moved with the redrawn cell. The offset row is met in every column. The current rows are met
+by every sample on the extracted netlist, and missed by two samples of ``outp`` and one of
+``outn`` on the schematic (6.834 mA against at most 6.825 mA).
 
 Narrower replica fingers save bias current but draw a larger threshold spread each. The last
 row of the options table shows no lower sigma for twelve fingers of 1.5 um. A replica of longer channel gives more area at the same current,
@@ -451,9 +469,9 @@ its range and at two opposite corners of the search space.
 The dummy gates are tied to their end strips above and below the gate bars. Every port is
 labelled on metal in the top cell (``vss``, ``outp`` and ``outn`` on Metal3 at the left ends of
 their buses, ``inp`` and ``inn`` on the Metal5 bottom plates, ``ibias`` on Metal2). The bounding
-box is 55.6 x 79.0 um, 4392 um2, against 4933 um2 (50.2 x 98.4 um) for the drawing of the same
-cell without neutralising capacitors, where the capacitors were stacked over the row and the
-devices lay beside them.
+box is 58.1 x 79.0 um, 4589.9 um2 at the design point, against 4933 um2 (50.2 x 98.4 um) for
+the drawing of the same cell without neutralising capacitors, where the capacitors were stacked
+over the row and the devices lay beside them.
 
 Wires that carry DC current are sized to the kit's maximum DC current densities at 105 C,
 which ``velum.layout.tech`` holds: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.3 mA per
@@ -501,9 +519,10 @@ Results after extraction
 
 The figures below are from ``signoff sim signoff/linear_driver.toml BENCH --corner X`` for the
 benches ``main_driver_ac``, ``main_driver_dc`` and ``main_driver_tran`` at the five corners of
-the specification, on the netlist that sign-off extracts (Magic, ``rc``). The columns without
-Cn are the same runs on commit 219aab9, the design point before the neutralising capacitors
-with its drawing of 4933 um2, and the other columns are the design point of this chapter.
+the specification, on the netlist that sign-off extracts (Magic, ``rc``) from the drawing of
+``make build``. The columns without Cn are the same runs on commit 219aab9, the design point
+before the neutralising capacitors with its drawing of 4933 um2. The other columns are the
+design point of this chapter, with 16.5 x 16.5 um neutralisers, run on commit 699cfb2.
 
 .. list-table::
    :header-rows: 1
@@ -518,39 +537,39 @@ with its drawing of 4933 um2, and the other columns are the design point of this
      - Low cutoff
    * - ``tt``
      - 6.34 dB
-     - 8.10 dB
+     - 8.87 dB
      - 10.88 GHz
-     - 4.09 GHz
+     - 3.16 GHz
      - 3.14 MHz
-     - 3.84 MHz
+     - 4.19 MHz
    * - ``slow``
      - 5.91 dB
-     - 7.48 dB
+     - 8.15 dB
      - 10.71 GHz
-     - 3.98 GHz
+     - 3.09 GHz
      - 2.65 MHz
-     - 3.17 MHz
+     - 3.42 MHz
    * - ``fast``
      - 6.48 dB
-     - 8.33 dB
+     - 9.14 dB
      - 11.08 GHz
-     - 4.27 GHz
+     - 3.30 GHz
      - 3.76 MHz
-     - 4.64 MHz
+     - 5.09 MHz
    * - ``slow_lowres``
      - 5.91 dB
-     - 7.48 dB
+     - 8.15 dB
      - 10.71 GHz
-     - 3.98 GHz
+     - 3.09 GHz
      - 3.23 MHz
-     - 3.86 MHz
+     - 4.17 MHz
    * - ``fast_highres``
      - 6.48 dB
-     - 8.34 dB
+     - 9.14 dB
      - 11.07 GHz
-     - 4.27 GHz
+     - 3.30 GHz
      - 3.08 MHz
-     - 3.81 MHz
+     - 4.18 MHz
 
 .. list-table::
    :header-rows: 1
@@ -565,35 +584,39 @@ with its drawing of 4933 um2, and the other columns are the design point of this
      - 6.55 / 6.56 mA
      - 6.54 / 6.54 mA
      - 0.400 V
-     - 0.494 V
+     - 0.541 V
    * - ``slow``
      - 6.46 / 6.47 mA
      - 6.45 / 6.44 mA
      - 0.381 V
-     - 0.461 V
+     - 0.500 V
    * - ``fast``
      - 6.64 / 6.65 mA
      - 6.63 / 6.62 mA
      - 0.406 V
-     - 0.506 V
+     - 0.556 V
    * - ``slow_lowres``
      - 6.46 / 6.47 mA
      - 6.45 / 6.44 mA
      - 0.381 V
-     - 0.461 V
+     - 0.500 V
    * - ``fast_highres``
      - 6.64 / 6.65 mA
      - 6.63 / 6.62 mA
      - 0.406 V
-     - 0.506 V
+     - 0.556 V
 
-The stage gains 1.76 dB at ``tt`` and 1.57 dB at ``slow_lowres``, and extraction costs
-0.16 dB at both corners against the schematic's gain under Hand calculation. The peaking stays
-under 0.004 dB at every corner. The swing is driven from the same 198 mV pp, so it rises with
-the gain. The stage's own bandwidth falls to about 4 GHz, because each neutralising capacitor
-loads its output with about Cn (1 + 1/A), 410 fF at ``tt``, while the bench's 50 ohm source
-leaves little of the Miller capacitance at the gate to matter. In the chain the gate is driven
-by the follower, where the cancelled capacitance sets the bandwidth (Sizing).
+The stage gains 2.53 dB at ``tt`` and 2.24 dB at ``slow_lowres`` over the columns without Cn,
+and extraction costs 0.16 dB at ``tt`` and 0.17 dB at ``slow_lowres`` against the schematic's
+gain under Hand calculation. The peaking stays under 0.002 dB at every corner. The swing is
+driven from the same 198 mV pp, so it rises with the gain.
+
+The stage's own bandwidth falls to 3.09 to 3.30 GHz. Each neutralising capacitor loads its
+output with about Cn (1 + 1/A), 566 fF at ``tt``, and the bandwidth falls steeply with its
+size. On the schematic at ``tt`` it is 5.62 GHz with 14 x 14 um capacitors and 4.19 GHz with
+16.5 x 16.5 um (``velum.stage.run_bench`` of ``main_driver_ac`` on the design point with only
+the capacitor changed, commit 699cfb2). In the chain the gate is driven by the follower, where
+the cancelled capacitance sets the bandwidth (Sizing).
 
 The stretch rows of the cell compare as follows. The landed column is the same runs on the
 cell as first landed.
@@ -611,17 +634,17 @@ cell as first landed.
      - at least 6.9 dB
      - 5.32 dB
      - 6.34 dB
-     - 8.10 dB
+     - 8.87 dB
    * - Gain at 100 MHz, ``slow_lowres``
      - at least 6.9 dB
      - 4.87 dB
      - 5.91 dB
-     - 7.48 dB
+     - 8.15 dB
    * - Bandwidth
      - at least 6 GHz
      - 9.01 to 9.10 GHz
      - 10.70 to 11.08 GHz
-     - 3.98 to 4.27 GHz
+     - 3.09 to 3.30 GHz
    * - Current per side
      - at most 7 mA
      - 6.57 to 6.79 mA
@@ -631,29 +654,33 @@ cell as first landed.
      - at most 10 MHz
      - 4.06 to 5.68 MHz
      - 2.65 to 3.76 MHz
-     - 3.17 to 4.64 MHz
+     - 3.42 to 5.09 MHz
    * - Swing at 1 GHz from 198 mV pp
      - none
      - not run at this drive
      - 0.381 to 0.406 V
-     - 0.461 to 0.506 V
+     - 0.500 to 0.556 V
    * - Area
      - none
      - 3196 um2 (68.0 x 47.0 um)
      - 4933 um2 (50.2 x 98.4 um)
-     - 4392 um2 (55.6 x 79.0 um)
+     - 4589.9 um2 (58.1 x 79.0 um)
 
-The gain row is now met. The bandwidth row's limit was written for the stage without
-neutralisation and is missed for the reason above. The areas are the figure
-``main_driver.area_um2`` of ``signoff run signoff/linear_driver.toml --only drc,lvs,pex``, in
-which DRC, LVS and extraction of the cell pass.
+The gain, current and low cutoff rows are met at every corner. The bandwidth row
+(``driver_bandwidth``) is missed at every corner, by 2.70 to 2.91 GHz, with 3.09 GHz at
+``slow`` and ``slow_lowres`` the least. Its limit of 6 GHz was written for the stage before the
+neutralisers, and the chain's own bandwidth row is the one that the neutralisers serve. The
+areas are the figure ``main_driver.area_um2`` of ``signoff run signoff/linear_driver.toml
+--only drc,lvs,pex``, in which DRC, LVS and extraction of the cell pass (on commit 699cfb2 for
+the design point).
 
 The capacitance of each gate and output net below is the sum of every capacitor of the
 extracted netlist on any piece of the net, from ``signoff extract signoff/linear_driver.toml
 main_driver`` on the same two drawings. The total includes the coupling to other nets, and the
 part to ``vss`` is given apart. ``test_drawn_driver_halves_balance`` runs the same extraction
 on the GDS that ``make build`` draws, sums the nets with ``velum.extracted``, and holds each
-pair within 5 % of the larger.
+pair within 5 % of the larger. The design point's columns are that test's totals on commit
+699cfb2, with the part to ``vss`` summed from the same netlist.
 
 .. list-table::
    :header-rows: 1
@@ -667,25 +694,25 @@ pair within 5 % of the larger.
    * - ``gp``
      - 39.5 fF
      - 27.4 fF
-     - 36.7 fF
-     - 19.8 fF
+     - 37.3 fF
+     - 19.9 fF
    * - ``gn``
      - 34.2 fF
      - 18.4 fF
-     - 36.2 fF
-     - 19.4 fF
+     - 36.8 fF
+     - 19.5 fF
    * - ``outp``
      - 93.9 fF
      - 78.9 fF
-     - 99.3 fF
-     - 84.4 fF
+     - 100.6 fF
+     - 85.2 fF
    * - ``outn``
      - 90.3 fF
      - 75.7 fF
-     - 99.1 fF
-     - 84.2 fF
+     - 100.4 fF
+     - 84.9 fF
 
 The gate nets differed by 13.5 % of the larger and the outputs by 3.8 %. In the mirrored
-drawing they differ by 1.3 % and 0.2 %. Each output carries 5.5 to 8.4 fF more to ``vss``
-than before, and 4.3 to 5.4 fF more coupling to the bottom plate of the coupling capacitor over
-its bus.
+drawing they differ by 1.2 % and 0.2 %. Each output carries 6.3 to 9.2 fF more to ``vss``
+than before, and 4.4 to 5.4 fF more coupling to the bottom plate of the coupling capacitor over
+its bus (5.5 fF in all).
