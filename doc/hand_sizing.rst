@@ -690,7 +690,7 @@ The design point before the neutralising capacitors (commit 219aab9) fails ``ban
 .. include:: chain_check_before.rst
 
 The design point of this chapter meets every target. Its tables give the peaking of every
-corner, at most 0.013 dB on the assembled chain, and THD at code 0, 1.42 % at ``fast`` and
+corner, at most 0.017 dB on the assembled chain, and THD at code 0, 1.42 % at ``fast`` and
 1.46 % at ``slow_lowres``. Bandwidth keeps the least margin over its target, 0.03 GHz at
 ``slow``, code 7. On the schematic the neutralisers meet no wiring and peak up to 0.83 dB at
 ``slow_lowres``, and the harmonics at 2 and 3 GHz pass with less loss, so its THD at code 0

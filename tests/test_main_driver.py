@@ -56,9 +56,9 @@ def test_low_cutoff_follows_the_bias_resistor(design, tmp_path, ngspice_present)
         point["main_driver"]["rb_l_um"] = length
         values, _ = stage.run_bench("main_driver_ac", point, spec.corner("tt"), tmp_path / f"rb_{length}")
         figures.append(values["low_mhz"][0])
-    # 1 / (2 pi Rb (Cc + Cgate)) with Rb near 18.5 kohm and 2.17 + 0.04 pF of gate-side capacitance, since the
-    # neutralising capacitor takes nearly all of the Miller term off the gate
-    assert figures[0] == pytest.approx(3.9, rel=0.15)
+    # 1 / (2 pi Rb (Cc + Cgate)) with Rb near 18.5 kohm and 2.17 - 0.15 pF of gate-side capacitance, since the
+    # neutralising capacitor takes more than the Miller term off the gate
+    assert figures[0] == pytest.approx(4.24, rel=0.15)
     assert figures[1] > 4 * figures[0]
 
 
