@@ -179,11 +179,8 @@ def chain_at_tt(tmp_path_factory):
     results = {}
     for bench in ("ac", "dc"):
         text = netlist.render_bench(bench, point)
-        if bench == "ac":
-            # the deck itself prints nothing, so the runner gets one figure to read
-            text = text.replace(".endc", "let written = 1\nprint written\n.endc")
         results[bench], _ = ngspice.run(ngspice.deck(bench, spec.corner("tt"), text, [cell]), folder / bench,
-                                        repeated=True)
+                                        repeated=True, files_only=bench == "ac")
     return folder, results
 
 

@@ -35,10 +35,8 @@ def _run(folder, design, corner, bench):
     cell = folder / "linear_driver.spice"
     cell.write_text(netlist.render_cell("linear_driver", design))
     text = netlist.render_bench(bench, design)
-    if bench == "ac":
-        # the ac deck itself prints nothing, so the runner gets one figure to read
-        text = text.replace(".endc", "let written = 1\nprint written\n.endc")
-    values, _ = ngspice.run(ngspice.deck(bench, spec.corner(corner), text, [cell]), folder / "run", repeated=True)
+    values, _ = ngspice.run(ngspice.deck(bench, spec.corner(corner), text, [cell]), folder / "run", repeated=True,
+                            files_only=bench == "ac")
     return values
 
 
