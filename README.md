@@ -70,18 +70,19 @@ within 60 minutes on two cores.
 
 | CI step | Budget on two cores | Measured |
 |---|---|---|
-| install (apt-get, then `make install`) | 4 min | 6 s and 66 s |
-| build (netlists, layouts) | 3 min | 7 s |
-| pytest | 8 min | 214 s |
-| signoff run, checks | 25 min | spec 157 s, drc 30 s, pex 4 s, lvs 2 s, as each group printed |
-| signoff run, faults | 18 min | 220 s for six faults |
+| install (apt-get, then `make install`) | 4 min | 4 s and 37 s |
+| build (netlists, layouts) | 3 min | 5 s |
+| pytest | 8 min | 250 s |
+| signoff run, checks | 25 min | spec 78 s, drc 15 s, pex 8 s, lvs 6 s, as each group printed |
+| signoff run, faults | 18 min | 133 s for six faults |
 
-The measured column is from one run of `.ci/run` on a clean clone of commit 81b01e4 with an
-empty HOME, held to two cores with `taskset -c 0,1` while two searches ran on other cores of
-the same machine; `make test` took 614 s and the whole `signoff run` 379 s. The chain's benches
-run on its schematic there, since `linear_driver` has no layout yet. In the same run
+The measured column is from one run of `.ci/run` on a clean clone of commit fbc6357 with an
+empty HOME, held to two cores with `taskset -c 0,1` with nothing else running on the machine;
+`make test` took 474 s and the whole `signoff run` 212 s. The chain's benches run on its
+schematic there, since `linear_driver` has no layout yet; `velum-sizer chain-check` runs them on
+the chain assembled from the extracted main driver, outside CI. In the same run
 `velum-sizer time-tran`, which `make test` runs after sign-off, timed one stage transient
-(`main_driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`, one thread) at 1.79 s on the
-schematic of `main_driver` and 8.68 s on its RC-extracted netlist, and one ngspice run holding a
-single transient of the chain's `thd` bench (code 0, `tt`, models loaded included) at 2.79 s on
+(`main_driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`, one thread) at 1.03 s on the
+schematic of `main_driver` and 4.72 s on its RC-extracted netlist, and one ngspice run holding a
+single transient of the chain's `thd` bench (code 0, `tt`, models loaded included) at 1.55 s on
 the schematic. The `thd` bench runs 8 to 16 such transients a corner.
