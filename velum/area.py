@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .design import read_toml
+from .extracted import spice_value
 from .netlist import render_cell
 
 TABLE = Path(__file__).parent / "data" / "pcell_boxes.toml"
@@ -165,18 +166,7 @@ def footprint(kind, point, models=None):
 
 
 # spice netlists
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
 NAME = re.compile(r"[a-z_][\w\[\]<>.:-]*$", re.I)
-
-
-def spice_value(text):
-    """A spice number with its scale suffix, such as 118.2u, as a float in SI units."""
-    match = VALUE.fullmatch(text)
-    if not match:
-        raise ValueError(text)
-    number, suffix = match.groups()
-    return float(number) * SCALE[suffix.lower()] if suffix else float(number)
 
 
 @dataclass(frozen=True)
