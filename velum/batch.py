@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure, netlist, ngspice
+from . import estimate, measure, netlist, ngspice
 
 BEGIN = "velum_candidate"
 END = "velum_candidate_end"
@@ -135,8 +135,6 @@ def run_corner(bench, corner, design, keys, candidates, folder, short=False, on_
     cell = folder / f"{name}.spice"
     includes = []
     if wiring:
-        from . import estimate
-
         wired = {name, *netlist.SUBCELLS.get(name, [])}
         includes.append(folder / "wiring.spice")
         estimate.write_include(design, includes[0], wired, keys)

@@ -1,7 +1,8 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure, netlist, ngspice, spec
+from . import batch, estimate, measure, netlist, ngspice, spec, worst
 
 
 class ChainError(ValueError):
@@ -203,8 +204,6 @@ def check_rows():
 
 def run_bench(bench, design, corner, folder, netlists, timeout):
     """One chain bench at one corner on the given netlists, as a batch.Outcome."""
-    from . import batch
-
     folder = Path(folder)
     deck = ngspice.deck(bench, corner, netlist.render_bench(bench, design), netlists)
     try:
@@ -218,8 +217,6 @@ def netlists(design, extracted, folder):
     """The files of each netlist that the check compares: the schematic, the schematic with the wiring estimate
     on every cell as the search sees it, and the assembled chain with the drawn cells extracted and the
     estimate on the rest."""
-    from . import estimate
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = {"linear_driver", *netlist.SUBCELLS["linear_driver"]}
@@ -238,8 +235,6 @@ def netlists(design, extracted, folder):
 
 def check(design, extracted, corners, folder, workers=1, timeout=3600):
     """Outcomes of the ac, dc and thd benches by netlist, corner and bench."""
-    from concurrent.futures import ThreadPoolExecutor
-
     folder = Path(folder)
     files = netlists(design, extracted, folder)
     jobs = [(label, corner, bench) for label in files for bench in CHECK_BENCHES for corner in corners]
@@ -255,8 +250,6 @@ def check(design, extracted, corners, folder, workers=1, timeout=3600):
 def judge_check(outcomes, rows):
     """Each row's worst pick by netlist, and the rows whose assembled margin falls short of its target or
     whose schematic misses its limit."""
-    from . import worst
-
     picks = {label: worst.worst_of_outcomes(rows, by_corner, list(by_corner)) for label, by_corner in outcomes.items()}
     short = [row["name"] for row in rows if row["name"] in TARGETS
              and not picks["assembled"][row["name"]].margin >= TARGETS[row["name"]]]
