@@ -363,3 +363,8 @@ def test_estimate_command_refuses_a_garbled_extraction(tmp_path, capsys):
     assert cli.main(arguments) == 1
     assert "cannot read the capacitor line" in capsys.readouterr().err
     assert not (tmp_path / "wiring.spice").exists()
+
+
+def test_include_text_is_the_same_whatever_the_order_of_its_cells(design):
+    cells = ["vga", "bias", "linear_driver", "predriver", "main_driver"]
+    assert estimate.include_text(design, cells) == estimate.include_text(design, list(reversed(cells)))

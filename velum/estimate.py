@@ -743,7 +743,8 @@ def include_text(design, cells, batch=(), source=None, layers=None):
     if batch:
         lines.append(f"* batch parameters: {', '.join(batch)}")
     lines.append("* estimated wiring capacitance of each net to vss, from the cells' floorplans")
-    for cell in cells:
+    # callers name the cells as a set, so they are written in a fixed order
+    for cell in sorted(cells):
         lines += ["", f".subckt {cell}_wiring {' '.join(NETS[cell])} vss"]
         for net, value in found[cell].items():
             text = value.expression(1e-15) if isinstance(value, Sized) else f"{value:.6g}f"
