@@ -13,7 +13,7 @@ from velum import netlist, ngspice, report
 from velum.design import load_design, read_toml
 from velum.layout import CELLS, LayoutError, tech
 from velum.layout import main_driver
-from velum.layout.draw import box_tuple, mirrored
+from velum.layout.draw import box_tuple, bus_width, mirrored
 
 DESIGN = ROOT / "designs" / "linear_driver.toml"
 SEARCH = ROOT / "designs" / "linear_driver.search.toml"
@@ -101,9 +101,9 @@ def test_unwritable_output_fails_in_one_line(tmp_path, klayout_present):
 
 def test_bus_widths_by_hand():
     # 13 mA and 6.5 mA on Metal3 at 2 mA/um, rounded up to 0.2 um
-    assert main_driver.bus_width(13, 3) == 6.6
-    assert main_driver.bus_width(6.5, 3) == 3.4
-    assert main_driver.bus_width(6.4, 3) == 3.2
+    assert bus_width(13, 3) == 6.6
+    assert bus_width(6.5, 3) == 3.4
+    assert bus_width(6.4, 3) == 3.2
 
 
 def planned(drawn, **changes):

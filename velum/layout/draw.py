@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from . import LayoutError, tech
@@ -79,3 +81,103 @@ def mirrored(box, axis):
 
 def box_tuple(box):
     return (box.left, box.bottom, box.right, box.top)
+
+
+def bus_width(current_ma, level, step=0.2):
+    """Width of a bus on the given metal for a DC current, rounded up to the step."""
+    need = current_ma / tech.CURRENT_DENSITY[level]
+    return round(math.ceil(need / step - 1e-9) * step, 3)
+
+
+# rows of fingers
+
+def runs(positions, nets, net):
+    """The positions of net, grouped into runs of neighbouring entries."""
+    found = []
+    for index, name in enumerate(nets):
+        if name != net:
+            continue
+        if found and found[-1][-1] == index - 1:
+            found[-1].append(index)
+        else:
+            found.append([index])
+    return [[positions[index] for index in run] for run in found]
+
+
+def via_column(cell, level, x, bottom, top):
+    """A column of single cuts of via level centred on x."""
+    half = tech.VIA_COLUMN / 2
+    cuts(cell, tech.VIA[level], db.DBox(x - half, bottom, x + half, top), margin_x=0)
+
+
+def strip(cell, x, low, high, strap_bottom, strap_top, strap_w):
+    """A source or drain strip from low to high: Metal1 over the PCell's, Via1 along it and a Metal2 strap."""
+    half = tech.STRIP_METAL_W / 2
+    rect(cell, tech.METAL[1], x - half, low, x + half, high)
+    via_column(cell, 1, x, low, high)
+    rect(cell, tech.METAL[2], x - strap_w / 2, strap_bottom, x + strap_w / 2, strap_top)
+
+
+POLY_OVERHANG = tech.CONT_SIZE / 2 + tech.POLY_CONT_ENCLOSURE
+CONT_HALF = tech.CONT_SIZE / 2
+# metal1 around a contact, to its end (M1.c1)
+CONT_METAL_HALF = CONT_HALF + tech.METAL1_ENDCAP
+
+
+def poly_bar(cell, centers, bar):
+    """A poly bar from bar[0] to bar[1] joining the fingers at centers, with a contact on each."""
+    rect(cell, tech.POLY, centers[0] - POLY_OVERHANG, bar[0], centers[-1] + POLY_OVERHANG, bar[1])
+    middle = (bar[0] + bar[1]) / 2
+    for x in centers:
+        rect(cell, tech.CONT, x - CONT_HALF, middle - CONT_HALF, x + CONT_HALF, middle + CONT_HALF)
+
+
+def gate_bar_span(finger_w, above=True):
+    """The span of the poly bar that joins a row's fingers above or below its diffusion."""
+    if above:
+        return (finger_w + tech.GATE_EXTENSION, finger_w + tech.GATE_EXTENSION + tech.GATE_BAR)
+    return (-tech.GATE_EXTENSION - tech.GATE_BAR, -tech.GATE_EXTENSION)
+
+
+def dummy_ties(cell, strip_x, gates, length, low, high, tie_y):
+    """A row-end dummy's gates tied to its end strip through a poly bar at tie_y, above the diffusion's top
+    high when tie_y lies above it and below its bottom low otherwise."""
+    tie = (tie_y - POLY_OVERHANG, tie_y + POLY_OVERHANG)
+    metal = (tie_y - CONT_METAL_HALF, tie_y + CONT_METAL_HALF)
+    stub = (high, tie[1]) if tie_y > high else (tie[0], low)
+    for x in gates:
+        rect(cell, tech.POLY, x - length / 2, stub[0], x + length / 2, stub[1])
+    poly_bar(cell, gates, tie)
+    half = tech.STRIP_METAL_W / 2
+    left = min(strip_x - half, gates[0] - CONT_METAL_HALF)
+    right = max(strip_x + half, gates[-1] + CONT_METAL_HALF)
+    rect(cell, tech.METAL[1], left, metal[0], right, metal[1])
+    rect(cell, tech.METAL[1], strip_x - half, min(stub[0], metal[0]), strip_x + half, max(stub[1], metal[1]))
+
+
+def substrate_tie(cell, tap, column, margin=0.2):
+    """A ptap1 over tap, tied by a Metal2 column that the level above joins on Metal3."""
+    layout = cell.layout()
+    place(cell, pcell(layout, "ptap1", {"w": um(tap.width()), "l": um(tap.height())}), tap.left, tap.bottom)
+    fill(cell, tech.METAL[2], column)
+    cuts(cell, tech.VIA[1], db.DBox(column.left, max(column.bottom, tap.bottom + margin), column.right,
+                                    min(column.top, tap.top - margin)))
+    cuts(cell, tech.VIA[2], column)
+
+
+def tap_margins():
+    """How far a ptap1 reaches past its own w x l on each side (left, bottom, right, top), from a sample
+    drawn in a layout of its own."""
+    scratch = new_layout()
+    sample = pcell(scratch, "ptap1", {"w": "1u", "l": "1u"}).dbbox()
+    return (-sample.left, -sample.bottom, sample.right - 1.0, sample.top - 1.0)
+
+
+# metal2 strap on a source or drain strip: a via column with room to spare, 0.52 mA at 2 mA/um
+STRAP_W = 0.26
+
+
+def top_via(cell, box):
+    """TopVia1 cuts over box, inside the Metal5 and TopMetal1 that the caller draws."""
+    cuts(cell, tech.VIA[5], box, size=tech.TOP_VIA_SIZE, space=tech.TOP_VIA_SPACE, margin_x=tech.TOP_VIA_ENCLOSURE,
+         margin_y=tech.TOP_VIA_ENCLOSURE)

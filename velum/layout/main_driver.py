@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -6,13 +5,12 @@ import klayout.db as db
 from velum.design import abba_row, main_driver_point
 
 from . import LayoutError, tech
-from .draw import box_tuple, cuts, fill, mirrored, new_layout, pcell, pin, place, rect, snap, stack, um
+from .draw import (CONT_METAL_HALF, STRAP_W, box_tuple, bus_width, cuts, dummy_ties, fill, gate_bar_span, mirrored,
+                   pcell, pin, place, poly_bar, rect, runs, snap, stack, strip, substrate_tie, tap_margins, top_via,
+                   um, via_column)
 
 NAME = "main_driver"
-
-# source and drain strip of the nmos PCell, and the Metal2 strap drawn on it
-STRIP_W = 0.3
-STRAP_W = 0.26
+STRIP_W = tech.STRIP_W
 # gate bars fed from one end, widened to lower the gate's series resistance
 GATE_METAL_W = 1.2
 # substrate tie at each end of the row
@@ -22,13 +20,32 @@ TAP_SPACE = 0.6
 LANDING_W = 0.72
 LANDING_H = 1.8
 OUT_STACK_W = 3.0
+# metal3 spaces beside the wide vss bus and the gate stack, more than Mn.e asks
+LANDING_SPACE = 0.3
+BUS_SPACE = 0.33
+# the gate stacks' gap past the right tie, and the replica's inset under the neutralising capacitor
+GAP_MARGIN = 0.3
+REPLICA_INSET = 0.4
+# gate resistor's column past the replica, and the TopMetal1 pad on its far head, which overlaps the top plate
+COLUMN_SPACE = 1.0
+HEAD_LANDING = 0.8
+HEAD_PAD = 1.8
+HEAD_PAD_REACH = 0.9
+HEAD_PAD_OVERLAP = 0.06
+# TopMetal1 bridge over both top plates of a side
+BRIDGE_OVERLAP = 0.5
+BRIDGE_MARGIN = 0.2
+# ibias port, drain bus start before the first drain strip, Metal2 tie column and the replica's vss strap
+IBIAS_PAD = (0.8, 1.2)
+BUS_LEAD = 0.3
+TIE_COLUMN_W = 0.3
+REPLICA_VSS_REACH = 0.3
+# pins
+OUT_PIN_W = 1.0
+IN_PIN = 0.5
+# poly bars of the replica, which overlap its metal bars by 0.04 um
+REPLICA_BAR = (-0.04, 0.3)
 SIDES = ("p", "n")
-
-
-def bus_width(current_ma, level, step=0.2):
-    """Width of a bus on the given metal for a DC current, rounded up to the step."""
-    need = current_ma / tech.CURRENT_DENSITY[level]
-    return round(math.ceil(need / step - 1e-9) * step, 3)
 
 
 @dataclass(frozen=True)
@@ -157,30 +174,20 @@ def plan(point, pcells):
     bias_w = bus_width(point["ibias_ua"] / 1000 / 2, 1, step=0.1)
 
     # vertical plan of the P side; gp's bar is above the row and the N drains rise to outn over it
-    gate_bar = (finger_w + 0.18, finger_w + 0.52)
-    metal_bar = (finger_w + 0.22, finger_w + 0.22 + GATE_METAL_W)
-    tie_y = metal_bar[1] + tech.WIDE_SPACE + 0.13
+    gate_bar = gate_bar_span(finger_w)
+    metal_bar = (finger_w + tech.METAL1_WIDE_SPACE, finger_w + tech.METAL1_WIDE_SPACE + GATE_METAL_W)
+    tie_y = metal_bar[1] + tech.WIDE_SPACE + CONT_METAL_HALF
     vss_bus = (axis - vss_w / 2, axis + vss_w / 2)
-    landing_middle = max((metal_bar[0] + metal_bar[1]) / 2, vss_bus[1] + 0.3 + LANDING_H / 2)
+    landing_middle = max((metal_bar[0] + metal_bar[1]) / 2, vss_bus[1] + LANDING_SPACE + LANDING_H / 2)
     landing_y = (landing_middle - LANDING_H / 2, landing_middle + LANDING_H / 2)
-    outn_bus = (snap(landing_y[1] + 0.33), snap(landing_y[1] + 0.33) + out_w)
+    outn_bus = (snap(landing_y[1] + BUS_SPACE), snap(landing_y[1] + BUS_SPACE) + out_w)
     outp_bus = (finger_w - outn_bus[1], finger_w - outn_bus[0])
 
     # gate runs of each side on the row
-    gate_runs = {}
-    for side in SIDES:
-        found = []
-        for index, name in enumerate(gate_net):
-            if name != f"g{side}":
-                continue
-            if found and found[-1][-1] == index - 1:
-                found[-1].append(index)
-            else:
-                found.append([index])
-        gate_runs[side] = [[gate_x[index] for index in run] for run in found]
+    gate_runs = {side: runs(gate_x, gate_net, f"g{side}") for side in SIDES}
     # both bars leave the row on Metal2 past the last group, where neither side's drains cross
     turn_x = strip_x[gates_total - dummies]
-    gate_bar_right = turn_x + tech.VIA_SIZE / 2 + 0.01
+    gate_bar_right = turn_x + tech.VIA_SIZE / 2 + tech.VIA1_ENCLOSURE
     dummy_gates = gate_x[:dummies] + gate_x[-dummies:]
 
     # substrate ties at both ends of the row
@@ -192,7 +199,7 @@ def plan(point, pcells):
     # columns: coupling capacitor over the row, gate stacks, neutralising capacitor over the replica
     plate = db.DBox(*pcells.plate)
     neutraliser_plate = db.DBox(*pcells.neutraliser_plate)
-    gap_left = max(left + plate.width(), taps[1].right + margins[2] + 0.3)
+    gap_left = max(left + plate.width(), taps[1].right + margins[2] + GAP_MARGIN)
     gap_w = LANDING_W + 2 * tech.WIDE_SPACE
     neutraliser_left = gap_left + gap_w
     plate_bottom = axis + tech.PLATE_SPACE / 2
@@ -205,16 +212,16 @@ def plan(point, pcells):
 
     # gate stack and the TopMetal1 bridge that joins both top plates of the side
     landing = db.DBox(gap_left + tech.WIDE_SPACE, landing_y[0], gap_left + tech.WIDE_SPACE + LANDING_W, landing_y[1])
-    bridge = db.DBox(top_plates["cc"].right - 0.5, landing_y[0] - 0.2, top_plates["cn"].left + 0.5,
-                     landing_y[1] + 0.2)
-    gate_run = db.DBox(turn_x - tech.VIA_SIZE / 2 - 0.005, metal_bar[0], landing.right,
+    bridge = db.DBox(top_plates["cc"].right - BRIDGE_OVERLAP, landing_y[0] - BRIDGE_MARGIN,
+                     top_plates["cn"].left + BRIDGE_OVERLAP, landing_y[1] + BRIDGE_MARGIN)
+    gate_run = db.DBox(turn_x - tech.VIA_SIZE / 2 - tech.VIA_ENCLOSURE, metal_bar[0], landing.right,
                        max(metal_bar[1], landing.top))
 
     # replica on the axis under the neutralising capacitors
     replica = db.DBox(*pcells.replica)
     replica_fingers = point["replica_fingers"]
     replica_w = point["replica_finger_w_um"]
-    replica_left = neutraliser_left + 0.4
+    replica_left = neutraliser_left + REPLICA_INSET
     replica_bottom = snap((finger_w - replica_w) / 2)
     replica_top = replica_bottom + replica_w
     replica_pitch = (replica.width() - STRIP_W) / replica_fingers
@@ -222,29 +229,32 @@ def plan(point, pcells):
     replica_gate_x = [replica_left + index * replica_pitch + (STRIP_W + replica_pitch) / 2
                       for index in range(replica_fingers)]
     # the bars sit on the replica's own diffusion, which the grid may leave 5 nm off the axis
-    replica_bars = {"p": (replica_top + 0.22, replica_top + 0.22 + bias_w),
-                    "n": (replica_bottom - 0.22 - bias_w, replica_bottom - 0.22)}
+    space = tech.METAL1_WIDE_SPACE
+    replica_bars = {"p": (replica_top + space, replica_top + space + bias_w),
+                    "n": (replica_bottom - space - bias_w, replica_bottom - space)}
 
     # gate bias resistor beside the replica: its lower head on the replica's bar (ibias), the upper one
     # reaches the top plates on TopMetal1 (gp)
     resistor = db.DBox(*pcells.resistor)
     heads = [db.DBox(*head) for head in pcells.heads]
-    column = snap(replica_left + replica.width() + 1.0 + heads[0].center().x - resistor.left)
+    column = snap(replica_left + replica.width() + COLUMN_SPACE + heads[0].center().x - resistor.left)
     resistor_shift = db.DVector(column - heads[0].center().x,
                                 snap(sum(replica_bars["p"]) / 2 - heads[0].center().y))
     head = heads[1].moved(resistor_shift)
     head_y = head.center().y
     via_half_w = tech.TOP_VIA_SIZE / 2
-    pad_top = max(min(head_y + 0.9, plates["cc"].top), head_y + via_half_w + tech.TOP_METAL_VIA_ENCLOSURE)
-    head_landing = db.DBox(column - 0.4, head_y - 0.4, column + 0.4, head_y + 0.4)
+    pad_top = max(min(head_y + HEAD_PAD_REACH, plates["cc"].top), head_y + via_half_w + tech.TOP_METAL_VIA_ENCLOSURE)
+    half = HEAD_LANDING / 2
+    head_landing = db.DBox(column - half, head_y - half, column + half, head_y + half)
     head_via = db.DBox(column - via_half_w, head_y - via_half_w, column + via_half_w, head_y + via_half_w)
-    pad_bottom = pad_top - 1.8
+    pad_bottom = pad_top - HEAD_PAD
     # TopMetal1 may cross the edge of a mim but not end within 0.6 um of it (MIM.e), so a pad that would end
     # near the coupling capacitor's top edge reaches 0.6 um into the mim instead
     if abs(pad_bottom - mims["cc"].top) < tech.MIM_SPACE:
         pad_bottom = mims["cc"].top - tech.MIM_SPACE
     # the pad may stand above the top plate, so it overlaps the plate by a whole TopMetal1 width
-    head_pad = db.DBox(top_plates["cc"].right - tech.TOP_METAL_WIDTH - 0.06, pad_bottom, column + 0.9, pad_top)
+    head_pad = db.DBox(top_plates["cc"].right - tech.TOP_METAL_WIDTH - HEAD_PAD_OVERLAP, pad_bottom,
+                       column + HEAD_PAD_REACH, pad_top)
     # a coupling capacitor shorter than the resistor leaves the pad above its top plate, so a strap as wide as
     # the pad's overlap runs down into the plate; on a taller one the strap lies inside the pad
     head_strap = db.DBox(head_pad.left, min(head_pad.bottom, top_plates["cc"].top - tech.TOP_METAL_WIDTH),
@@ -252,19 +262,22 @@ def plan(point, pcells):
 
     # ibias: a spine through both lower heads and the pin between them
     spine = db.DBox(column - bias_w / 2, replica_bars["n"][0], column + bias_w / 2, replica_bars["p"][1])
-    ibias_pad = db.DBox(column - 0.4, axis - 0.6, column + 0.4, axis + 0.6)
+    pad_w, pad_h = IBIAS_PAD
+    ibias_pad = db.DBox(column - pad_w / 2, axis - pad_h / 2, column + pad_w / 2, axis + pad_h / 2)
 
     # buses
     # every drain bus spans the whole row and runs on to its neutralising capacitor, so both are alike
     drain_x = [x for x, net in zip(strip_x, strip_net) if net != "vss"]
-    out_stack = db.DBox(neutraliser_left + 0.4, outn_bus[0], neutraliser_left + 0.4 + OUT_STACK_W, outn_bus[1])
-    drain_boxes = {"outn": db.DBox(drain_x[0] - 0.3, outn_bus[0], out_stack.right, outn_bus[1])}
+    stack_left = neutraliser_left + REPLICA_INSET
+    out_stack = db.DBox(stack_left, outn_bus[0], stack_left + OUT_STACK_W, outn_bus[1])
+    drain_boxes = {"outn": db.DBox(drain_x[0] - BUS_LEAD, outn_bus[0], out_stack.right, outn_bus[1])}
     drain_boxes["outp"] = mirrored(drain_boxes["outn"], axis)
     vss_box = db.DBox(taps[0].left, vss_bus[0], taps[1].right, vss_bus[1])
     # a tie's Metal2 column keeps to the row's height, since the vss bus of a narrow row reaches the gate runs
-    tie_columns = [db.DBox(tap.center().x - 0.15, max(tap.bottom, vss_bus[0]), tap.center().x + 0.15,
+    tie_columns = [db.DBox(tap.center().x - TIE_COLUMN_W / 2, max(tap.bottom, vss_bus[0]),
+                           tap.center().x + TIE_COLUMN_W / 2,
                            min(tap.top, vss_bus[1])) for tap in taps]
-    replica_vss = db.DBox(vss_box.right, replica_bottom, replica_strip_x[-1] + 0.3, replica_top)
+    replica_vss = db.DBox(vss_box.right, replica_bottom, replica_strip_x[-1] + REPLICA_VSS_REACH, replica_top)
 
     # sizes the plan cannot hold
     cn_w, cn_l = point["cn_w_um"], point["cn_l_um"]
@@ -279,8 +292,8 @@ def plan(point, pcells):
                           f"{plates['cn'].top:.2f} um")
 
     # ports
-    outn_pin = db.DBox(drain_boxes["outn"].left, outn_bus[0], drain_boxes["outn"].left + 1.0, outn_bus[1])
-    inp_pin = db.DBox(plates["cc"].left, plates["cc"].top - 0.5, plates["cc"].left + 0.5, plates["cc"].top)
+    outn_pin = db.DBox(drain_boxes["outn"].left, outn_bus[0], drain_boxes["outn"].left + OUT_PIN_W, outn_bus[1])
+    inp_pin = db.DBox(plates["cc"].left, plates["cc"].top - IN_PIN, plates["cc"].left + IN_PIN, plates["cc"].top)
     pins = {
         "vss": (3, db.DBox(vss_box.left, vss_box.bottom, vss_box.left + 1.0, vss_box.top)),
         "outn": (3, outn_pin),
@@ -346,15 +359,9 @@ def _extents(cells):
                    key=lambda box: box.bottom)
     plate, top_plate, mim = _plates(cells["capacitor"])
     neutraliser_plate, neutraliser_top_plate, neutraliser_mim = _plates(cells["neutraliser"])
-
-    # the tap's size comes from the plan, so its margin is taken from a sample in a layout of its own
-    scratch = new_layout()
-    sample = pcell(scratch, "ptap1", {"w": "1u", "l": "1u"}).dbbox()
-    tap_margins = (-sample.left, -sample.bottom, sample.right - 1.0, sample.top - 1.0)
-
     return PCells(
         group=box_tuple(cells["group"].dbbox()), dummy=box_tuple(cells["dummy"].dbbox()),
-        replica=box_tuple(cells["replica"].dbbox()), tap_margins=tap_margins,
+        replica=box_tuple(cells["replica"].dbbox()), tap_margins=tap_margins(),
         capacitor=box_tuple(cells["capacitor"].dbbox()), plate=plate, top_plate=top_plate, mim=mim,
         neutraliser=box_tuple(cells["neutraliser"].dbbox()), neutraliser_plate=neutraliser_plate,
         neutraliser_top_plate=neutraliser_top_plate, neutraliser_mim=neutraliser_mim,
@@ -387,14 +394,9 @@ def draw(layout, point):
     # source and drain strips
     # a drain strip's share of the side's current is more than Metal1 takes at 0.25 um (1 mA/um), so a
     # Metal2 strap (2 mA/um) runs its whole height, and plan() refuses a share over the strap's rating
-    def strip(x, bottom, top, low=0, high=finger_w):
-        rect(cell, metal[1], x - 0.125, low, x + 0.125, high)
-        cuts(cell, via[1], db.DBox(x - 0.1, low, x + 0.1, high), margin_x=0)
-        rect(cell, metal[2], x - STRAP_W / 2, bottom, x + STRAP_W / 2, top)
-
     def source_strip(x, band, low=0, high=finger_w):
-        strip(x, low, high, low, high)
-        cuts(cell, via[2], db.DBox(x - 0.1, max(low, band.bottom), x + 0.1, min(high, band.top)), margin_x=0)
+        strip(cell, x, low, high, low, high, STRAP_W)
+        via_column(cell, 2, x, max(low, band.bottom), min(high, band.top))
 
     drain_bus = {"outn": geometry.outn_bus, "outp": geometry.outp_bus}
     for x, net in zip(geometry.strip_x, geometry.strip_net):
@@ -402,29 +404,20 @@ def draw(layout, point):
             source_strip(x, geometry.vss_box)
             continue
         bus = drain_bus[net]
-        strip(x, min(0, bus[0]), max(finger_w, bus[1]))
-        cuts(cell, via[2], db.DBox(x - 0.1, bus[0], x + 0.1, bus[1]), margin_x=0)
+        strip(cell, x, 0, finger_w, min(0, bus[0]), max(finger_w, bus[1]), STRAP_W)
+        via_column(cell, 2, x, bus[0], bus[1])
 
     # gate bars, gp above the row and gn below it
-    poly_overhang = tech.CONT_SIZE / 2 + tech.POLY_CONT_ENCLOSURE
-    cont_half_w = tech.CONT_SIZE / 2
-
-    def poly_bar(centers, bar):
-        rect(cell, tech.POLY, centers[0] - poly_overhang, bar[0], centers[-1] + poly_overhang, bar[1])
-        middle = (bar[0] + bar[1]) / 2
-        for x in centers:
-            rect(cell, tech.CONT, x - cont_half_w, middle - cont_half_w, x + cont_half_w, middle + cont_half_w)
-
     def flip(span):
         return (finger_w - span[1], finger_w - span[0])
 
     gate_bar, metal_bar = geometry.gate_bar, geometry.metal_bar
     for side in ("p", "n"):
         bar, metal_span = (gate_bar, metal_bar) if side == "p" else (flip(gate_bar), flip(metal_bar))
-        runs = geometry.gate_runs[side]
-        for run in runs:
-            poly_bar(run, bar)
-        bar_box = db.DBox(runs[0][0] - 0.13, metal_span[0], geometry.gate_bar_right, metal_span[1])
+        gate_runs = geometry.gate_runs[side]
+        for run in gate_runs:
+            poly_bar(cell, run, bar)
+        bar_box = db.DBox(gate_runs[0][0] - CONT_METAL_HALF, metal_span[0], geometry.gate_bar_right, metal_span[1])
         fill(cell, metal[1], bar_box)
         turn = geometry.turn_x
         cuts(cell, via[1], db.DBox(turn - tech.VIA_SIZE / 2, bar_box.bottom, turn + tech.VIA_SIZE / 2, bar_box.top),
@@ -432,43 +425,31 @@ def draw(layout, point):
         fill(cell, metal[2], geometry.side(geometry.gate_run, side))
 
     # dummy gates to vss at both ends, tied above and below the gate bars through their end strips
-    tie = (geometry.tie_y - poly_overhang, geometry.tie_y + poly_overhang)
-    tie_metal = (geometry.tie_y - cont_half_w - 0.05, geometry.tie_y + cont_half_w + 0.05)
-    ends = ((geometry.strip_x[0], geometry.dummy_gates[:len(geometry.dummy_gates) // 2]),
-            (geometry.strip_x[-1], geometry.dummy_gates[len(geometry.dummy_gates) // 2:]))
-    for strip_end, gates in ends:
-        for span, metal_span, stub in ((tie, tie_metal, (finger_w, tie[1])),
-                                       (flip(tie), flip(tie_metal), (finger_w - tie[1], 0))):
-            for x in gates:
-                rect(cell, tech.POLY, x - length / 2, stub[0], x + length / 2, stub[1])
-            poly_bar(gates, span)
-            left, right = min(strip_end - 0.125, gates[0] - 0.13), max(strip_end + 0.125, gates[-1] + 0.13)
-            rect(cell, metal[1], left, metal_span[0], right, metal_span[1])
-            rect(cell, metal[1], strip_end - 0.125, min(stub[0], metal_span[0]), strip_end + 0.125,
-                 max(stub[1], metal_span[1]))
+    half = len(geometry.dummy_gates) // 2
+    for strip_end, gates in ((geometry.strip_x[0], geometry.dummy_gates[:half]),
+                             (geometry.strip_x[-1], geometry.dummy_gates[half:])):
+        for tie_y in (geometry.tie_y, finger_w - geometry.tie_y):
+            dummy_ties(cell, strip_end, gates, length, 0, finger_w, tie_y)
 
     # replica: a diode with bars above and below, fed between them on the spine
     bars = geometry.replica_bars
     replica_top = geometry.replica_bottom + replica_w
     replica_gates = geometry.replica_gate_x
-    poly_bar(replica_gates, (bars["p"][0] - 0.04, bars["p"][0] + 0.3))
-    poly_bar(replica_gates, (bars["n"][1] - 0.3, bars["n"][1] + 0.04))
+    low, high = REPLICA_BAR
+    poly_bar(cell, replica_gates, (bars["p"][0] + low, bars["p"][0] + high))
+    poly_bar(cell, replica_gates, (bars["n"][1] - high, bars["n"][1] - low))
     for span in bars.values():
-        rect(cell, metal[1], replica_gates[0] - 0.13, span[0], geometry.spine.right, span[1])
+        rect(cell, metal[1], replica_gates[0] - CONT_METAL_HALF, span[0], geometry.spine.right, span[1])
     for index, x in enumerate(geometry.replica_strip_x):
         if index % 2:
-            rect(cell, metal[1], x - 0.125, bars["n"][0], x + 0.125, bars["p"][1])
+            rect(cell, metal[1], x - tech.STRIP_METAL_W / 2, bars["n"][0], x + tech.STRIP_METAL_W / 2, bars["p"][1])
         else:
             source_strip(x, geometry.replica_vss, geometry.replica_bottom, replica_top)
     fill(cell, metal[1], geometry.spine)
 
     # substrate ties
     for tap, column in zip(geometry.taps, geometry.tie_columns):
-        place(cell, pcell(layout, "ptap1", {"w": um(tap.width()), "l": um(tap.height())}), tap.left, tap.bottom)
-        fill(cell, metal[2], column)
-        cuts(cell, via[1], db.DBox(column.left, max(column.bottom, tap.bottom + 0.2), column.right,
-                                   min(column.top, tap.top - 0.2)))
-        cuts(cell, via[2], column)
+        substrate_tie(cell, tap, column)
 
     # buses
     fill(cell, metal[3], geometry.vss_box)
@@ -489,8 +470,7 @@ def draw(layout, point):
     for side in ("p", "n"):
         landing = geometry.side(geometry.landing, side)
         stack(cell, landing, 1, 5)
-        cuts(cell, via[5], landing, size=tech.TOP_VIA_SIZE, space=tech.TOP_VIA_SPACE,
-             margin_x=tech.TOP_VIA_ENCLOSURE, margin_y=tech.TOP_VIA_ENCLOSURE)
+        top_via(cell, landing)
         fill(cell, metal[6], geometry.side(geometry.bridge, side))
 
         cuts(cell, via[1], geometry.side(geometry.head, side))
