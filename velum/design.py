@@ -64,12 +64,12 @@ VGA_KEYS = {
     "m1_finger_w_um": float, "m1_fingers": int, "m1_l_um": float,
     "m2_finger_w_um": float, "m2_fingers": int, "m2_l_um": float,
     "load_w_um": float, "load_l_um": float, "cin_w_um": float, "cin_l_um": float,
-    "rb_w_um": float, "rb_l_um": float,
+    "rb_w_um": float, "rb_l_um": float, "drain_current_ma": float,
 }
 PREDRIVER_KEYS = {
     "m3_finger_w_um": float, "m3_fingers": int, "m3_l_um": float,
     "m4_finger_w_um": float, "m4_fingers": int, "m4_l_um": float,
-    "cc_w_um": float, "cc_l_um": float, "rb_w_um": float, "rb_l_um": float,
+    "cc_w_um": float, "cc_l_um": float, "rb_w_um": float, "rb_l_um": float, "drain_current_ma": float,
 }
 BIAS_KEYS = {
     "iref_ua": float, "l_um": float,
