@@ -1,5 +1,5 @@
 # cells with a layout, each a module of this package
-CELLS = ("main_driver", "vga")
+CELLS = ("main_driver", "vga", "predriver")
 
 
 class LayoutError(RuntimeError):

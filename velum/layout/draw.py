@@ -181,3 +181,65 @@ def top_via(cell, box):
     """TopVia1 cuts over box, inside the Metal5 and TopMetal1 that the caller draws."""
     cuts(cell, tech.VIA[5], box, size=tech.TOP_VIA_SIZE, space=tech.TOP_VIA_SPACE, margin_x=tech.TOP_VIA_ENCLOSURE,
          margin_y=tech.TOP_VIA_ENCLOSURE)
+
+
+def draw_row(cell, pcells, row, left, bottom, finger_w, length, buses, poly_bars, tie_y, rail=None, band=None,
+             tied=()):
+    """A row's PCells, strips with their straps and via columns, poly gate bars and dummy ties.
+
+    pcells maps a diffusion's gate count to its PCell. buses maps a strip net to the Metal3 bus its strap rises
+    or falls to. rail is the net and box of the bus on the axis over the row, which its strips reach through
+    Via2 inside the row; the rail strips at the x in tied run on to the substrate tie band, planned above the
+    axis as band and mirrored below it. poly_bars maps a gate net to its bar's span, negative for a bar below
+    the row."""
+    top = bottom + finger_w
+    for x, gates in row.diffusions:
+        place(cell, pcells[gates], left + x, bottom)
+
+    half = tech.STRIP_METAL_W / 2
+    for x, net in zip(row.strip_x, row.strip_net):
+        x += left
+        if rail and net == rail[0]:
+            bus = rail[1]
+            if any(abs(x - other) < 1e-6 for other in tied):
+                strip(cell, x, bottom, top, -band.top, band.top, STRAP_W)
+                for low, high in ((band.bottom, band.top), (-band.top, -band.bottom)):
+                    rect(cell, tech.METAL[1], x - half, low, x + half, high)
+                    via_column(cell, 1, x, low, high)
+            else:
+                strip(cell, x, bottom, top, bottom, top, STRAP_W)
+            via_column(cell, 2, x, max(bottom, bus.bottom), min(top, bus.top))
+        else:
+            bus = buses[net]
+            strip(cell, x, bottom, top, min(bottom, bus.bottom), max(top, bus.top), STRAP_W)
+            via_column(cell, 2, x, bus.bottom, bus.top)
+
+    gate_x = [left + x for x in row.gate_x]
+    for net, span in poly_bars.items():
+        for run in runs(gate_x, row.gate_net, net):
+            poly_bar(cell, run, span)
+
+    for strip_x, gates in row.dummies:
+        for y in tie_y:
+            dummy_ties(cell, left + strip_x, [left + x for x in gates], length, bottom, top, y)
+
+
+def resistor_pad(head, width):
+    """A pad over a resistor's head, as wide as width or the head, for the current."""
+    middle = head.center().x
+    half = max(width, head.width()) / 2
+    return db.DBox(middle - half, head.bottom, middle + half, head.top)
+
+
+def head_stack(cell, child, trans, pad, upper):
+    """Via1 cuts on the head of the resistor PCell child (placed by trans) that lies under pad, and the pad
+    from Metal2 up to metal level upper."""
+    layout = child.layout()
+    heads = [trans * shape.dbbox() for shape in child.each_shape(layout.layer(*tech.METAL[1]))]
+    cuts(cell, tech.VIA[1], next(head for head in heads if head.overlaps(pad)))
+    stack(cell, pad, 2, upper)
+
+
+def mirrored_y(span):
+    """A span (low, high) mirrored about y = 0."""
+    return (-span[1], -span[0])

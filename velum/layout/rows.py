@@ -64,25 +64,19 @@ def _chain(pieces):
 
 
 def abba(count):
-    """The side of each of count units, P and N in turn as ABBA, both sides count / 2 of them."""
+    """The side of each of count pairs of fingers, P and N in turn as ABBA, each side count / 2 of them."""
     return [("p", "n", "n", "p")[index % 4] for index in range(count)]
 
 
 def shared_row(fingers, rail, middle, gate, pitch):
     """One diffusion of two devices of fingers each, paired ABBA on a middle strip of their own with rail
-    strips between the pairs, a dummy at both ends. An odd finger of each device stands at a row end, P's on
-    the left and N's on the right, with its middle strip outermost.
-
-    middle and gate give each side's net, such as {"p": "outp", "n": "outn"}."""
-    if fingers < 1:
-        raise LayoutError(f"a device of {fingers} fingers")
+    strips between the pairs, a dummy at both ends. middle and gate give each side's net, such as
+    {"p": "outp", "n": "outn"}."""
+    if fingers < 2 or fingers % 2:
+        raise LayoutError(f"a device of {fingers} fingers: a shared row pairs them, so it needs an even count")
     pieces = []
-    if fingers % 2:
-        pieces.append((middle["p"], gate["p"], rail))
-    for side in abba(fingers // 2 * 2):
+    for side in abba(fingers):
         pieces += [(rail, gate[side], middle[side]), (middle[side], gate[side], rail)]
-    if fingers % 2:
-        pieces.append((rail, gate["n"], middle["n"]))
     builder = _Builder(pitch, 0.0)
     builder.diffusion(*_chain(pieces))
     return builder.row()

@@ -5,8 +5,8 @@ import klayout.db as db
 from velum.design import vga_point
 
 from . import LayoutError, tech
-from .draw import (CONT_METAL_HALF, STRAP_W, box_tuple, bus_width, cuts, dummy_ties, fill, gate_bar_span, mirrored, pcell,
-                   pin, place, poly_bar, rect, runs, snap, stack, strip, substrate_tie, tap_margins, top_via, um,
+from .draw import (CONT_METAL_HALF, box_tuple, bus_width, draw_row, fill, gate_bar_span, head_stack, mirrored,
+                   mirrored_y, pcell, pin, place, rect, resistor_pad, runs, snap, stack, tap_margins, top_via, um,
                    via_column)
 from .rows import shared_row, split_row
 
@@ -186,7 +186,7 @@ def plan(point, pcells):
     out_x = max(m2_right - out_head.right, m1_left + vdd_w / 2 + COLUMN_SPACE - vdd_head.center().x)
     shift = db.DVector(snap(out_x), snap(band.top + RESISTOR_SPACE - load_box.bottom))
     load = db.DTrans(db.DTrans.R90, shift)
-    load_heads = (_pad(out_head.moved(shift), bus_w), _pad(vdd_head.moved(shift), vdd_w))
+    load_heads = (resistor_pad(out_head.moved(shift), bus_w), resistor_pad(vdd_head.moved(shift), vdd_w))
     out_link = db.DBox(load_heads[0].left, out_bus.bottom, load_heads[0].right, load_heads[0].top)
 
     # gate resistor above the load, its g1p head over the gate stack and vb1 head to the right
@@ -197,7 +197,7 @@ def plan(point, pcells):
     shift = db.DVector(snap(landing.center().x - gate_head.center().x),
                        snap(load_top + RESISTOR_SPACE - resistor_box.bottom))
     resistor = db.DTrans(db.DTrans.R90, shift)
-    resistor_heads = (gate_head.moved(shift), _pad(bias_head.moved(shift), COLUMN_W))
+    resistor_heads = (gate_head.moved(shift), resistor_pad(bias_head.moved(shift), COLUMN_W))
     head_y = resistor_heads[0].center().y
     head_landing = db.DBox(landing.left, head_y - HEAD_PAD / 2, landing.right, head_y + HEAD_PAD / 2)
     head_pad = db.DBox(landing.left - BRIDGE_OVERLAP, head_y - 1.0, top_plate.left + BRIDGE_OVERLAP, head_y + 1.0)
@@ -249,15 +249,14 @@ def _mos(layout, gates, width, length):
 
 
 def _create(layout, point):
-    """The PCells of the cell; each row's diffusions of a size share one PCell."""
+    """The PCells of the cell, those of each row by their gate count."""
     m1_row, m2_row = _rows(point, _pitch_sample(layout, point))
     cells = {"capacitor": pcell(layout, "cmim", {"w": um(point["cin_w_um"]), "l": um(point["cin_l_um"])}),
              "load": pcell(layout, "rsil", {"w": um(point["load_w_um"]), "l": um(point["load_l_um"]), "b": "0"}),
              "resistor": pcell(layout, "rppd", {"w": um(point["rb_w_um"]), "l": um(point["rb_l_um"]), "b": "0"})}
-    for name, row, width in (("m1", m1_row, point["m1_finger_w_um"]), ("m2", m2_row, point["m2_finger_w_um"])):
-        length = point[f"{name}_l_um"]
-        for _, gates in row.diffusions:
-            cells.setdefault((name, gates), _mos(layout, gates, width, length))
+    for name, row in (("m1", m1_row), ("m2", m2_row)):
+        width, length = point[f"{name}_finger_w_um"], point[f"{name}_l_um"]
+        cells[name] = {gates: _mos(layout, gates, width, length) for gates in {gates for _, gates in row.diffusions}}
     return cells
 
 
@@ -293,65 +292,24 @@ def measure(layout, point):
     return _extents(layout, point, _create(layout, point))
 
 
-def _draw_row(cell, cells, name, row, left, bottom, finger_w, length, buses, bars, tie_y, band):
-    """A row's PCells, strips with their straps and via columns, gate bars and dummy ties. buses maps a
-    strip net to the Metal3 bus its strap rises or falls to; bars maps a gate net to its poly and metal bar
-    spans, each planned above the axis and mirrored for an N gate."""
-    top = bottom + finger_w
-    for x, gates in row.diffusions:
-        place(cell, cells[(name, gates)], left + x, bottom)
-
-    for x, net in zip(row.strip_x, row.strip_net):
-        x += left
-        if net == "vss" and x - left in band:
-            strip(cell, x, bottom, top, -band.top, band.top, STRAP_W)
-            via_column(cell, 2, x, -buses["vss"].top, buses["vss"].top)
-            for sign in (1, -1):
-                low, high = sorted((sign * band.bottom, sign * band.top))
-                rect(cell, tech.METAL[1], x - tech.STRIP_METAL_W / 2, low, x + tech.STRIP_METAL_W / 2, high)
-                via_column(cell, 1, x, low, high)
-        elif net == "vss":
-            strip(cell, x, bottom, top, bottom, top, STRAP_W)
-            via_column(cell, 2, x, -buses["vss"].top, buses["vss"].top)
-        else:
-            bus = buses[net]
-            strip(cell, x, bottom, top, min(bottom, bus.bottom), max(top, bus.top), STRAP_W)
-            via_column(cell, 2, x, bus.bottom, bus.top)
-
-    for net, (poly, metal, mirror) in bars.items():
-        gate_runs = runs([left + x for x in row.gate_x], row.gate_net, net)
-        if mirror:
-            poly, metal = (-poly[1], -poly[0]), (-metal[1], -metal[0])
-        for run in gate_runs:
-            poly_bar(cell, run, poly)
-
-    for strip_x, gates in row.dummies:
-        for y in tie_y:
-            dummy_ties(cell, left + strip_x, [left + x for x in gates], length, bottom, top, y)
-
-
 def draw(layout, point):
     cell = layout.create_cell(NAME)
     cells = _create(layout, point)
     geometry = plan(point, _extents(layout, point, cells))
-    metal, via = tech.METAL, tech.VIA
+    metal = tech.METAL
 
     def both(box):
         return [box, mirrored(box, 0)]
 
     # rows
     m1_poly, m2_poly = gate_bar_span(point["m1_finger_w_um"] / 2), gate_bar_span(point["m2_finger_w_um"] / 2)
-    m1_buses = {"d1p": geometry.d1_bus, "d1n": mirrored(geometry.d1_bus, 0), "vss": geometry.vss_bus}
-    band_x = [x for x in geometry.vss_straps]
-    _draw_row(cell, cells, "m1", geometry.m1_row, geometry.m1_left, geometry.m1_bottom, point["m1_finger_w_um"],
-              point["m1_l_um"], m1_buses, {"g1p": (m1_poly, geometry.m1_bars, False),
-                                           "g1n": (m1_poly, geometry.m1_bars, True)},
-              (geometry.m1_tie_y, -geometry.m1_tie_y), _Band(band_x, geometry.band))
-    m2_buses = {"d1p": geometry.d1_bus, "d1n": mirrored(geometry.d1_bus, 0), "outp": geometry.out_bus,
-                "outn": mirrored(geometry.out_bus, 0)}
-    _draw_row(cell, cells, "m2", geometry.m2_row, geometry.m2_left, geometry.m2_bottom, point["m2_finger_w_um"],
-              point["m2_l_um"], m2_buses, {"vcas": (m2_poly, geometry.m2_bars, False)}, (geometry.m2_tie_y,),
-              _Band([], geometry.band))
+    buses = {"d1p": geometry.d1_bus, "d1n": mirrored(geometry.d1_bus, 0), "outp": geometry.out_bus,
+             "outn": mirrored(geometry.out_bus, 0)}
+    draw_row(cell, cells["m1"], geometry.m1_row, geometry.m1_left, geometry.m1_bottom, point["m1_finger_w_um"],
+             point["m1_l_um"], buses, {"g1p": m1_poly, "g1n": mirrored_y(m1_poly)},
+             (geometry.m1_tie_y, -geometry.m1_tie_y), ("vss", geometry.vss_bus), geometry.band, geometry.vss_straps)
+    draw_row(cell, cells["m2"], geometry.m2_row, geometry.m2_left, geometry.m2_bottom, point["m2_finger_w_um"],
+             point["m2_l_um"], buses, {"vcas": m2_poly}, (geometry.m2_tie_y,))
 
     # metal gate bars: g1p above and g1n below, leaving to the gate stacks on Metal2; vcas above to its stack
     m1_gates = [geometry.m1_left + x for x in geometry.m1_row.gate_x]
@@ -361,7 +319,8 @@ def draw(layout, point):
         bar = db.DBox(geometry.turn_x - tech.VIA_SIZE / 2 - tech.VIA1_ENCLOSURE, geometry.m1_bars[0],
                       last + CONT_METAL_HALF, geometry.m1_bars[1])
         fill(cell, metal[1], geometry.side(bar, side))
-        via_column(cell, 1, geometry.turn_x, *_span(geometry.side(bar, side)))
+        drawn = geometry.side(bar, side)
+        via_column(cell, 1, geometry.turn_x, drawn.bottom, drawn.top)
         fill(cell, metal[2], geometry.side(geometry.gate_run, side))
         landing = geometry.side(geometry.landing, side)
         stack(cell, landing, 1, 5)
@@ -386,14 +345,11 @@ def draw(layout, point):
         cell.insert(db.DCellInstArray(cells["load"].cell_index(), flip * geometry.load))
         cell.insert(db.DCellInstArray(cells["resistor"].cell_index(), flip * geometry.resistor))
 
-        load_heads = [geometry.side(head, side) for head in geometry.load_heads]
-        kit_heads = _kit_heads(cells["load"], flip * geometry.load)
-        for head, upper in zip(load_heads, (3, 4)):
-            _head_stack(cell, head, kit_heads, upper)
+        for head, upper in zip(geometry.load_heads, (3, 4)):
+            head_stack(cell, cells["load"], flip * geometry.load, geometry.side(head, side), upper)
         fill(cell, metal[3], geometry.side(geometry.out_link, side))
         gate_head, bias_head = (geometry.side(head, side) for head in geometry.resistor_heads)
-        kit_heads = _kit_heads(cells["resistor"], flip * geometry.resistor)
-        _head_stack(cell, bias_head, kit_heads, 4)
+        head_stack(cell, cells["resistor"], flip * geometry.resistor, bias_head, 4)
         head_landing = geometry.side(geometry.head_landing, side)
         rect(cell, metal[1], min(gate_head.left, head_landing.left), gate_head.bottom,
              max(gate_head.right, head_landing.right), gate_head.top)
@@ -408,43 +364,3 @@ def draw(layout, point):
     return geometry.pins
 
 
-@dataclass(frozen=True)
-class _Band:
-    """Source strips that rise to the substrate tie bands, and the band planned above the axis."""
-    strips: list
-    box: db.DBox
-
-    def __contains__(self, x):
-        return any(abs(x - strip_x) < 1e-6 for strip_x in self.strips)
-
-    @property
-    def top(self):
-        return self.box.top
-
-    @property
-    def bottom(self):
-        return self.box.bottom
-
-
-def _span(box):
-    return box.bottom, box.top
-
-
-def _pad(head, width):
-    """A resistor head's pad, as wide as the head is tall or width, whichever is more, for the current."""
-    middle = head.center().x
-    half = max(width, head.width()) / 2
-    return db.DBox(middle - half, head.bottom, middle + half, head.top)
-
-
-def _kit_heads(child, trans):
-    """The Metal1 heads of a resistor PCell where trans places it."""
-    layout = child.layout()
-    return [(trans * shape.dbbox()) for shape in child.each_shape(layout.layer(*tech.METAL[1]))]
-
-
-def _head_stack(cell, pad, heads, upper):
-    """Via1 cuts on the kit's head under pad, and the pad from Metal2 up to metal level upper."""
-    head = next(head for head in heads if head.overlaps(pad))
-    cuts(cell, tech.VIA[1], head)
-    stack(cell, pad, 2, upper)
