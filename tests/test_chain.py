@@ -5,7 +5,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from velum import chain, design as designs, measure, netlist
+from velum import cells, chain, design as designs, measure, netlist
 from velum.design import DesignError
 
 
@@ -37,9 +37,9 @@ def test_replica_needs_whole_fingers(design, fingers, refused):
     point = changed(design, "vga", m1_fingers=fingers)
     if refused:
         with pytest.raises(DesignError, match="replica_ratio"):
-            designs.bias_point(point)
+            cells.point(point, "bias")
     else:
-        designs.bias_point(point)
+        cells.point(point, "bias")
 
 
 def devices(text):

@@ -3,8 +3,8 @@ import copy
 import pytest
 
 from conftest import CASES
-from velum import netlist
-from velum.design import DesignError, abba_row, load_design, main_driver_point, um
+from velum import cells, netlist
+from velum.design import DesignError, abba_row, load_design, um
 
 
 def test_lengths_on_the_grid():
@@ -51,20 +51,20 @@ def test_bad_values_fail(design, key, value):
     broken = copy.deepcopy(design)
     broken["main_driver"][key] = value
     with pytest.raises(DesignError):
-        main_driver_point(broken)
+        cells.point(broken, "main_driver")
 
 
 def test_missing_and_unknown_keys_fail(design):
     broken = copy.deepcopy(design)
     del broken["main_driver"]["cc_w_um"]
     with pytest.raises(DesignError, match="cc_w_um"):
-        main_driver_point(broken)
+        cells.point(broken, "main_driver")
     broken = copy.deepcopy(design)
     broken["main_driver"]["cc_area_um2"] = 900
     with pytest.raises(DesignError, match="cc_area_um2"):
-        main_driver_point(broken)
+        cells.point(broken, "main_driver")
     with pytest.raises(DesignError):
-        main_driver_point({})
+        cells.point({}, "main_driver")
 
 
 def test_cell_netlist(design):

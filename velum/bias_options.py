@@ -3,7 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import area, chain, margins, measure, netlist, ngspice, options, spec
-from .design import DesignError, bias_point, load_design, main_driver_point, predriver_point, vga_point
+from .cells import check_design
+from .design import DesignError, load_design
 
 DAC = ("mpbase", "mpdac0", "mpdac1", "mpdac2")
 CASCODE = ("m2",)
@@ -24,8 +25,7 @@ def load_variants(path, design):
         if name not in base or not isinstance(values, dict):
             raise DesignError(f"{path}: [base.{name}] is not a table of the design point")
         base[name] = base[name] | values
-    variants = options.variants_of(path, table.get("variant"), base, "bias",
-                                   [main_driver_point, vga_point, predriver_point, bias_point])
+    variants = options.variants_of(path, table.get("variant"), base, "bias", [check_design])
     return base, variants
 
 

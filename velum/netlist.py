@@ -2,7 +2,8 @@ from pathlib import Path
 
 import jinja2
 
-from .design import DesignError, abba_row, bias_point, main_driver_point, predriver_point, um, vga_point
+from . import cells
+from .design import DesignError, abba_row, um
 
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = ["main_driver", "vga", "predriver", "bias", "linear_driver"]
@@ -171,9 +172,11 @@ TABLES = {"main_driver": "d", "vga": "v", "predriver": "p", "bias": "b"}
 
 def design_tables(design, batch=()):
     """The checked tables of the design by name, with the keys named in batch as Sized parameters."""
-    tables = {"main_driver": main_driver_point(design)}
-    if "vga" in design or "predriver" in design or "bias" in design:
-        tables |= {"vga": vga_point(design), "predriver": predriver_point(design), "bias": bias_point(design)}
+    # a design of the main driver alone has no table of the rest of the chain
+    rest = [name for name in cells.tabled() if name != "main_driver"]
+    tables = {"main_driver": cells.point(design, "main_driver")}
+    if any(name in design for name in rest):
+        tables |= {name: cells.point(design, name) for name in rest}
 
     # batch form: each key named becomes its .param, which alterparam can change
     for key in batch:

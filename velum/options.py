@@ -4,8 +4,8 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import spec, stage
-from .design import DesignError, load_design, main_driver_point
+from . import cells, spec, stage
+from .design import DesignError, load_design
 
 STAGE_CORNERS = ("tt", "slow_lowres")
 STAGE_FIGURES = ("gain_db", "bw_ghz", "low_mhz")
@@ -37,7 +37,8 @@ def variants_of(path, entries, base, table, checks):
 def load_variants(path, design):
     """Named what-if changes to [main_driver], each checked as a whole design point."""
     path = Path(path)
-    return variants_of(path, load_design(path).get("variant"), design, "main_driver", [main_driver_point])
+    return variants_of(path, load_design(path).get("variant"), design, "main_driver",
+                       [lambda point: cells.point(point, "main_driver")])
 
 
 def offset_summary(samples):

@@ -10,7 +10,8 @@ import tomllib
 from pathlib import Path
 
 from . import worst
-from .design import DesignError, bias_point, load_design, main_driver_point, predriver_point, vga_point
+from .cells import check_design
+from .design import DesignError, load_design
 
 
 class ReportError(ValueError):
@@ -409,10 +410,7 @@ def adopt(design_path, candidate, out_path=None):
         shutil.copymode(design_path, scratch)
         try:
             point = load_design(scratch)
-            main_driver_point(point)
-            vga_point(point)
-            predriver_point(point)
-            bias_point(point)
+            check_design(point)
         except DesignError as error:
             raise ReportError(f"{design_path}: the candidate makes an invalid design point ({error})") from None
         if point != expected:

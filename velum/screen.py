@@ -3,7 +3,8 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from . import devices, equations, spec
-from .design import DesignError, bias_point, load_design, vga_point
+from . import cells
+from .design import DesignError, load_design
 
 NMOS = "sg13_lv_nmos"
 
@@ -195,7 +196,7 @@ def candidate_of_design(design):
     mirrors that diode by width. M1's overdrive scales with the square root of M1B's current over its
     width, from 0.15 V at the first hand sizing's M1B.
     """
-    vga, bias = vga_point(design), bias_point(design)
+    vga, bias = cells.point(design, "vga"), cells.point(design, "bias")
     diode_ua = bias["iref_ua"] * bias["nmirror_fingers"] / bias["nref_fingers"]
     per_um_ua = diode_ua / (bias["punit_w_um"] * bias["pref_units"])
     unit_ma = per_um_ua * bias["dac_unit_w_um"] * bias["replica_ratio"] / 1000

@@ -5,16 +5,17 @@ from pathlib import Path
 
 import numpy
 
-from . import netlist
-from .design import (BIAS_KEYS, DesignError, GRID_NM, MAIN_DRIVER_KEYS, PREDRIVER_KEYS, VGA_KEYS, bias_point,
-                     load_design, main_driver_point, predriver_point, read_toml, vga_point)
+from . import cells, netlist
+from .design import DesignError, GRID_NM, load_design, read_toml
 
 
 class SearchError(ValueError):
     pass
 
 
-KINDS = {"main_driver": MAIN_DRIVER_KEYS, "vga": VGA_KEYS, "predriver": PREDRIVER_KEYS, "bias": BIAS_KEYS}
+def _kind(table, name):
+    """The type of a key of the design, None where no cell has it."""
+    return cells.CELLS[table].keys.get(name) if table in cells.CELLS else None
 
 
 @dataclass(frozen=True)
@@ -27,7 +28,7 @@ class Variable:
     @property
     def integer(self):
         table, name = self.key.split(".")
-        return KINDS.get(table, {}).get(name) is int
+        return _kind(table, name) is int
 
     @property
     def count(self):
@@ -88,7 +89,7 @@ def load(path):
         table_name, _, name = key.partition(".")
         if not isinstance(design.get(table_name), dict) or name not in design[table_name]:
             raise SearchError(f"{where}: {key} is not a key of {design_path}")
-        if KINDS.get(table_name, {}).get(name) is int and not all(isinstance(value, int) for value in (low, high, step)):
+        if _kind(table_name, name) is int and not all(isinstance(value, int) for value in (low, high, step)):
             raise SearchError(f"{where} ({key}): a count needs whole low, high and step")
         if not (step > 0 and low <= high):
             raise SearchError(f"{where} ({key}): needs low <= high and a step above zero")
@@ -144,8 +145,5 @@ def apply(design, candidate):
     for key, value in candidate.items():
         table, name = key.split(".")
         point[table][name] = value
-    main_driver_point(point)
-    vga_point(point)
-    predriver_point(point)
-    bias_point(point)
+    cells.check_design(point)
     return point

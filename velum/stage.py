@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import equations, ngspice, netlist
-from .design import main_driver_point
+from . import cells
 
 
 def run_bench(name, design, corner, folder, bench=None, cell=None, seed=None):
@@ -17,7 +17,7 @@ def run_bench(name, design, corner, folder, bench=None, cell=None, seed=None):
 
 def main_driver_check(design, corner, folder):
     """Schematic gain of one side at 100 MHz against the hand calculation from its own operating point."""
-    point = main_driver_point(design)
+    point = cells.point(design, "main_driver")
     values, _ = run_bench("main_driver_op", design, corner, folder)
 
     groups = point["groups_per_side"]

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from velum.design import abba_row, main_driver_point
+import velum.cells
+from velum.design import abba_row
 
 from . import LayoutError, tech
 from .draw import box_tuple, cuts, fill, mirrored, new_layout, pcell, pin, place, rect, snap, stack, um
@@ -111,7 +112,7 @@ class Plan:
 
 
 def design_point(design):
-    return main_driver_point(design)
+    return velum.cells.point(design, NAME)
 
 
 def plan(point, pcells):
