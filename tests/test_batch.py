@@ -4,6 +4,7 @@ import pytest
 
 from conftest import ROOT
 from velum import batch, benchmark, design as designs, netlist, search, spec, worst
+from velum.cells import CELLS
 
 KEYS = ["vga.m1_fingers", "vga.load_l_um"]
 GOOD = [{"vga.m1_fingers": 20, "vga.load_l_um": 61.5}, {"vga.m1_fingers": 30, "vga.load_l_um": 50.0}]
@@ -161,7 +162,7 @@ def test_wired_batch_equals_the_estimated_netlist_run_once_a_point(base, tmp_pat
     corner = spec.corner("tt")
     wired = batch.run_corner("ac", corner, base, KEYS, GOOD, tmp_path / "batch", wiring=True)
     plain = batch.run_corner("ac", corner, base, KEYS, GOOD[:1], tmp_path / "plain")
-    cells = {"linear_driver", *netlist.SUBCELLS["linear_driver"]}
+    cells = {"linear_driver", *CELLS["linear_driver"].subcells}
     for index, candidate in enumerate(GOOD):
         point = search.apply(base, candidate)
         folder = tmp_path / f"alone{index}"

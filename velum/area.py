@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from .cells import TOP
 from .design import read_toml
 from .extracted import spice_value
 from .netlist import render_cell
 
 TABLE = Path(__file__).parent / "data" / "pcell_boxes.toml"
-TOP = "linear_driver"
 
 # netlist model of each kit device, by the name of its PCell
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rsil": "rsil", "rppd": "rppd", "cap_cmim": "cmim"}

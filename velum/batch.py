@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import estimate, measure, netlist, ngspice
+from . import cells, estimate, measure, netlist, ngspice
 
 BEGIN = "velum_candidate"
 END = "velum_candidate_end"
@@ -16,8 +16,6 @@ END = "velum_candidate_end"
 PRINTED = {"ac": {}, "dc": {"idd_ma": 8}, "thd": {"drive_mvpp": 8, "tries": 8},
            "main_driver_ac": dict.fromkeys(netlist.STAGE_BENCHES["main_driver_ac"], 1),
            "main_driver_dc": dict.fromkeys(netlist.STAGE_BENCHES["main_driver_dc"], 1)}
-# the cell each bench runs on
-CELLS = {"main_driver_ac": "main_driver", "main_driver_dc": "main_driver"}
 # benches whose figures come from the files that the deck writes
 POST = {"ac": lambda folder: measure.ac_figures({code: measure.read_sweep(measure.sweep_file(folder, code))
                                                  for code in measure.CODES}),
@@ -131,11 +129,11 @@ def run_corner(bench, corner, design, keys, candidates, folder, short=False, on_
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    name = CELLS.get(bench, "linear_driver")
+    name = cells.bench_cell(bench)
     cell = folder / f"{name}.spice"
     includes = []
     if wiring:
-        wired = {name, *netlist.SUBCELLS.get(name, [])}
+        wired = {name, *cells.entry(name).subcells}
         includes.append(folder / "wiring.spice")
         estimate.write_include(design, includes[0], wired, keys)
         cell.write_text(netlist.render_cell(name, design, keys, wiring=wired))

@@ -3,7 +3,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import batch, design, netlist, ngspice, search, spec
+from . import batch, cells, design, netlist, ngspice, search, spec
 
 BENCHES = ("ac", "dc")
 
@@ -13,7 +13,7 @@ def per_point(bench, corner, point, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(ngspice.spiceinit())
-    name = batch.CELLS.get(bench, "linear_driver")
+    name = cells.bench_cell(bench)
     cell = folder / f"{name}.spice"
     cell.write_text(netlist.render_cell(name, point))
     deck = folder / "run.sp"

@@ -3,6 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import batch, estimate, measure, netlist, ngspice, spec, worst
+from .cells import CELLS
 
 
 class ChainError(ValueError):
@@ -219,7 +220,7 @@ def netlists(design, extracted, folder):
     estimate on the rest."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cells = {"linear_driver", *netlist.SUBCELLS["linear_driver"]}
+    cells = {"linear_driver", *CELLS["linear_driver"].subcells}
     files = {}
     for label, wired, replaced in (("schematic", set(), {}), ("estimated", cells, {}),
                                    ("assembled", cells - set(extracted), extracted)):

@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import area, batch, benchmark, bias_options, chain, design, equations, estimate, layout, margins, measure, netlist, ngspice, journal, optimise, options, report, search, spec, stage, worst
+from .cells import CELLS
 from .extracted import ExtractionError
 
 
@@ -70,10 +71,10 @@ def estimate_wiring(arguments):
     point = design.load_design(arguments.design)
     found = estimate.estimate(point)
     compared = estimate.compare(point, arguments.compare) if arguments.compare else None
-    path = estimate.write_include(point, arguments.out, netlist.CELLS, source=arguments.design)
+    path = estimate.write_include(point, arguments.out, list(CELLS), source=arguments.design)
     print(f"wrote {path}")
     print(f"estimated wiring capacitance to vss from the floorplans, {arguments.design}")
-    for cell in netlist.CELLS:
+    for cell in CELLS:
         print(f"  {cell}")
         for net, value in found[cell].items():
             print(f"    {net:10s} {value:7.2f} fF")
@@ -120,7 +121,7 @@ def chain_check(arguments):
     cells = {cell: Path(arguments.build) / "extracted" / f"{cell}.spice" for cell in layout.CELLS}
     for entry in arguments.extracted or []:
         cell, separator, path = entry.partition("=")
-        if not separator or cell not in netlist.SUBCELLS["linear_driver"]:
+        if not separator or cell not in CELLS["linear_driver"].subcells:
             raise chain.ChainError(f"--extracted {entry}: give CELL=PATH for a cell of linear_driver")
         cells[cell] = path
     extracted = chain.read_extracted(point, cells)

@@ -7,8 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import area, extracted, ngspice
+from .cells import CELLS
 from .layout import tech
-from .netlist import CELLS, Sized, design_tables
+from .netlist import Sized, design_tables
 
 
 class EstimateError(ValueError):
@@ -685,15 +686,6 @@ def linear_driver_plan(cells):
     return Floorplan(nets, width, height)
 
 
-# nets of each cell's wiring subcircuit, in port order
-NETS = {
-    "main_driver": ("inp", "inn", "gp", "gn", "outp", "outn", "ibias"),
-    "vga": ("inp", "inn", "g1p", "g1n", "d1p", "d1n", "outp", "outn", "vb1", "vcas"),
-    "predriver": ("inp", "inn", "g3p", "g3n", "outp", "outn", "vb4"),
-    "bias": ("iref", "pref", "dac0", "dac1", "dac2", "gainb0", "gainb1", "gainb2", "gain[0]", "gain[1]", "gain[2]",
-             "sr", "vb1", "vcas", "vb4", "ib5"),
-    "linear_driver": ("vgap", "vgan", "prep", "pren", "vb1", "vcas", "vb4", "ib5"),
-}
 # nets of main_driver that the extraction is compared on
 COMPARED = ("gp", "gn", "outp", "outn", "inp", "inn", "ibias")
 
@@ -709,17 +701,18 @@ def floorplans(design, batch=()):
              "bias": bias_plan(tables["bias"], tables["vga"], tables["predriver"])}
     plans["linear_driver"] = linear_driver_plan(plans)
     for cell, found in plans.items():
-        if set(found.nets) != set(NETS[cell]):
-            raise EstimateError(f"the floorplan of {cell} plans {', '.join(found.nets)}, not {', '.join(NETS[cell])}")
-        plans[cell] = Floorplan({net: found.nets[net] for net in NETS[cell]}, found.width, found.height)
+        nets = CELLS[cell].nets
+        if set(found.nets) != set(nets):
+            raise EstimateError(f"the floorplan of {cell} plans {', '.join(found.nets)}, not {', '.join(nets)}")
+        plans[cell] = Floorplan({net: found.nets[net] for net in nets}, found.width, found.height)
     return plans
 
 
-def estimate(design, cells=CELLS, batch=(), layers=None):
+def estimate(design, cells=tuple(CELLS), batch=(), layers=None):
     """Wiring capacitance to vss in fF of each net of each cell named, by cell and net."""
-    unknown = sorted(set(cells) - set(NETS))
+    unknown = sorted(set(cells) - set(CELLS))
     if unknown:
-        raise EstimateError(f"no floorplan for {', '.join(unknown)}; cells are {', '.join(NETS)}")
+        raise EstimateError(f"no floorplan for {', '.join(unknown)}; cells are {', '.join(CELLS)}")
     layers = layers or _kit_layers(str(ngspice.kit_root()))
     plans = floorplans(design, batch)
     return {cell: {net: net_ff(pieces, layers) for net, pieces in plans[cell].nets.items()} for cell in cells}
@@ -745,7 +738,7 @@ def include_text(design, cells, batch=(), source=None, layers=None):
     lines.append("* estimated wiring capacitance of each net to vss, from the cells' floorplans")
     # callers name the cells as a set, so they are written in a fixed order
     for cell in sorted(cells):
-        lines += ["", f".subckt {cell}_wiring {' '.join(NETS[cell])} vss"]
+        lines += ["", f".subckt {cell}_wiring {' '.join(CELLS[cell].nets)} vss"]
         for net, value in found[cell].items():
             text = value.expression(1e-15) if isinstance(value, Sized) else f"{value:.6g}f"
             lines.append(f"{_element(net)} {net} vss {text}")

@@ -3,22 +3,13 @@ from pathlib import Path
 import jinja2
 
 from . import cells
+from .cells import CELLS
 from .design import DesignError, abba_row, um
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ["main_driver", "vga", "predriver", "bias", "linear_driver"]
-# subcircuits that each cell's netlist carries ahead of its own
-SUBCELLS = {"linear_driver": ["vga", "predriver", "main_driver", "bias"]}
 
-# figures printed by each stage bench of the main driver, meas results included
-# device probes (names starting with @) are left out, since the op bench prints one set per M5P group
-STAGE_BENCHES = {
-    "main_driver_ac": ("gain_db", "bw_hz", "top_db", "low_hz", "bw_ghz", "peaking_db", "low_mhz"),
-    "main_driver_dc": ("idp_ma", "idn_ma"),
-    "main_driver_tran": ("high", "low", "swing_vppd"),
-    "main_driver_op": ("gain",),
-    "main_driver_offset": ("vos_mv", "idp_ma", "idn_ma"),
-}
+# figures printed by each stage bench, from the cell that the bench runs on
+STAGE_BENCHES = {bench: figures for cell in CELLS.values() for bench, figures in cell.benches.items()}
 
 # figures of the chain's benches, once for each gain code; the ac figures come from velum.measure
 CHAIN_BENCHES = {
@@ -166,10 +157,6 @@ def environment():
     return env
 
 
-# the template's short name of each table of the design
-TABLES = {"main_driver": "d", "vga": "v", "predriver": "p", "bias": "b"}
-
-
 def design_tables(design, batch=()):
     """The checked tables of the design by name, with the keys named in batch as Sized parameters."""
     # a design of the main driver alone has no table of the rest of the chain
@@ -189,7 +176,7 @@ def design_tables(design, batch=()):
 
 
 def _values(design, batch=(), wiring=()):
-    values = {TABLES[table]: point for table, point in design_tables(design, batch).items()}
+    values = {CELLS[table].short: point for table, point in design_tables(design, batch).items()}
     values |= {"harness": HARNESS, "thd": THD, "noise": NOISE, "cmrr": CMRR, "stage_nodes": STAGE_NODES,
                "margin_devices": MARGIN_DEVICES, "margin_codes": MARGIN_CODES, "margin_nodes": MARGIN_NODES}
 
@@ -197,11 +184,10 @@ def _values(design, batch=(), wiring=()):
     values["row"] = [{"side": side, "index": index} for side, index in abba_row(values["d"]["groups_per_side"])]
 
     # nets of each cell's estimated wiring instance, for the cells named in wiring
-    from . import estimate
     unknown = sorted(set(wiring) - set(CELLS))
     if unknown:
         raise DesignError(f"no wiring estimate for {', '.join(unknown)}; cells are {', '.join(CELLS)}")
-    values["wiring"] = {cell: estimate.NETS[cell] for cell in wiring}
+    values["wiring"] = {cell: CELLS[cell].nets for cell in wiring}
     return values
 
 
@@ -224,7 +210,7 @@ def render_cell(name, design, batch=(), wiring=(), replaced=None):
     if name not in CELLS:
         raise DesignError(f"no template for cell {name}")
     replaced = replaced or {}
-    stray = sorted(set(replaced) - set(SUBCELLS.get(name, [])))
+    stray = sorted(set(replaced) - set(CELLS[name].subcells))
     if stray:
         raise DesignError(f"{stray[0]} is not a subcell of {name} and cannot be replaced")
     both = sorted(set(replaced) & set(wiring))
@@ -232,8 +218,8 @@ def render_cell(name, design, batch=(), wiring=(), replaced=None):
         raise DesignError(f"{both[0]} is replaced and cannot also carry the wiring estimate")
     values = _values(design, batch, wiring)
     parts = [replaced[cell].rstrip("\n") + "\n" if cell in replaced else
-             environment().get_template(f"cells/{cell}.spice.j2").render(**values)
-             for cell in SUBCELLS.get(name, []) + [name]]
+             environment().get_template(CELLS[cell].template).render(**values)
+             for cell in (*CELLS[name].subcells, name)]
     return "\n".join(parts)
 
 
