@@ -138,7 +138,8 @@ operating-point benches too, where they carry no current.
      - ``vos_mv``, ``idp_ma``, ``idn_ma``
 
 Each figure that a bench prints has a distinct name, and ``BENCHES`` in ``velum/netlist.py``
-lists them for each bench. A run that prints a name twice is refused by ``velum.ngspice``. Note
+lists them for each bench, those of the stage benches from the main driver's entry in
+``velum/cells.py``. A run that prints a name twice is refused by ``velum.ngspice``. Note
 that ``meas`` prints its own result, so a measured name must not be printed again
 (``main_driver_ac`` prints ``gain_db`` through its ``meas`` only). Sign-off names a figure as
 ``BENCH.NAME``, for example ``main_driver_dc.idp_ma``.
@@ -509,10 +510,10 @@ The drawing code is the package ``velum.layout``. ``velum.layout.main_driver.pla
 every part from the design point and the measured extents of the PCells and needs no PCell
 library, so an area estimate can call it with a table of extents. ``draw`` in the same module
 creates and measures the PCells and draws the plan. ``layout/draw.py`` is the script that
-``klayout -zz -r`` runs. It draws one cell of ``velum.layout.CELLS`` (``-rd cell=main_driver``)
-and writes the GDS, with the planned outline, the pin boxes and the PCell extents beside it in
-a JSON file of the same name. The layer numbers and the kit rules that the drawing relies on
-are kept in ``velum.layout.tech``.
+``klayout -zz -r`` runs. It draws one cell whose entry in ``velum.cells`` names a layout module
+(``-rd cell=main_driver``) and writes the GDS, with the planned outline, the pin boxes and the
+PCell extents beside it in a JSON file of the same name. The layer numbers and the kit rules
+that the drawing relies on are kept in ``velum.layout.tech``.
 
 Results after extraction
 ------------------------

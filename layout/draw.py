@@ -6,14 +6,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from velum.design import DesignError, load_design
-from velum.layout import CELLS, LayoutError
+from velum.layout import DRAWN, LayoutError
 from velum.layout.draw import box_tuple, new_layout
 
 
 def main(design, cell, out):
-    if cell not in CELLS:
-        raise LayoutError(f"no layout for cell {cell}, only for {', '.join(CELLS)}")
-    module = importlib.import_module(f"velum.layout.{cell}")
+    if cell not in DRAWN:
+        raise LayoutError(f"no layout for cell {cell}, only for {', '.join(DRAWN)}")
+    module = importlib.import_module(f"velum.layout.{DRAWN[cell]}")
     point = module.design_point(load_design(design))
 
     layout = new_layout()

@@ -11,7 +11,7 @@ import pytest
 from conftest import ROOT
 from velum import netlist, ngspice, report
 from velum.design import load_design, read_toml
-from velum.layout import CELLS, LayoutError, tech
+from velum.layout import DRAWN, LayoutError, tech
 from velum.layout import main_driver
 from velum.layout.draw import box_tuple, mirrored
 
@@ -47,7 +47,7 @@ def drawn(request, tmp_path_factory):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not installed")
     found = {}
-    for cell in CELLS:
+    for cell in DRAWN:
         out = tmp_path_factory.mktemp(cell) / f"{cell}.gds"
         result = draw(cell, out, kit_technology())
         assert result.returncode == 0, result.stderr
@@ -55,7 +55,7 @@ def drawn(request, tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", list(DRAWN))
 def test_layout_against_netlist_and_plan(cell, design, drawn):
     out, record = drawn[cell]
 
@@ -74,12 +74,12 @@ def test_layout_against_netlist_and_plan(cell, design, drawn):
     # bounding box against the planned outline
     box = top.bbox()
     assert [box.left, box.bottom, box.right, box.top] == [round(value / layout.dbu) for value in record["outline"]]
-    module = importlib.import_module(f"velum.layout.{cell}")
+    module = importlib.import_module(f"velum.layout.{DRAWN[cell]}")
     outline = module.plan(module.design_point(design), module.PCells(**record["pcells"])).outline
     assert [outline.left, outline.bottom, outline.right, outline.top] == record["outline"]
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", list(DRAWN))
 def test_missing_technology_fails_in_one_line(cell, tmp_path, klayout_present):
     nokit = tmp_path / "nokit"
     nokit.mkdir()

@@ -118,7 +118,7 @@ def chain_table(arguments):
 def chain_check(arguments):
     point = design.load_design(arguments.design)
     # signoff extract writes each drawn cell into build/extracted
-    cells = {cell: Path(arguments.build) / "extracted" / f"{cell}.spice" for cell in layout.CELLS}
+    cells = {cell: Path(arguments.build) / "extracted" / f"{cell}.spice" for cell in layout.DRAWN}
     for entry in arguments.extracted or []:
         cell, separator, path = entry.partition("=")
         if not separator or cell not in CELLS["linear_driver"].subcells:

@@ -1,5 +1,7 @@
-# cells with a layout, each a module of this package
-CELLS = ("main_driver",)
+from velum.cells import CELLS
+
+# the module of this package that draws each cell with a layout
+DRAWN = {name: cell.layout for name, cell in CELLS.items() if cell.layout}
 
 
 class LayoutError(RuntimeError):
