@@ -50,6 +50,7 @@ cin_w_um = 40
 cin_l_um = 40
 rb_w_um = 0.5
 rb_l_um = 40
+drain_current_ma = 1.95
 
 [predriver]
 # M3 follower and M4 sink, 2.31 mA a side at tt
@@ -65,6 +66,7 @@ cc_w_um = 30
 cc_l_um = 30
 rb_w_um = 0.5
 rb_l_um = 60
+drain_current_ma = 2.5
 
 [bias]
 # reference sunk from the iref pin, mirrored 1:2 into the pmos reference

@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from velum.design import abba_row, main_driver_point
+import velum.cells
+from velum.design import abba_row
 
 from . import LayoutError, tech
 from .draw import (CONT_METAL_HALF, STRAP_W, box_tuple, bus_width, cuts, dummy_ties, fill, gate_bar_span, mirrored,
@@ -128,7 +129,7 @@ class Plan:
 
 
 def design_point(design):
-    return main_driver_point(design)
+    return velum.cells.point(design, NAME)
 
 
 def plan(point, pcells):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from velum.design import predriver_point
+import velum.cells
 
 from . import LayoutError, tech
 from .draw import (CONT_METAL_HALF, STRAP_W, box_tuple, bus_width, draw_row, fill, gate_bar_span, head_stack,
@@ -92,7 +92,7 @@ class Plan:
 
 
 def design_point(design):
-    return predriver_point(design)
+    return velum.cells.point(design, NAME)
 
 
 def _rows(point, pcells):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from velum.design import vga_point
+import velum.cells
 
 from . import LayoutError, tech
 from .draw import (CONT_METAL_HALF, box_tuple, bus_width, draw_row, fill, gate_bar_span, head_stack, mirrored,
@@ -103,7 +103,7 @@ class Plan:
 
 
 def design_point(design):
-    return vga_point(design)
+    return velum.cells.point(design, NAME)
 
 
 def _rows(point, pcells):
