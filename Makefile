@@ -20,7 +20,9 @@ install: $(BIN)/.installed
 build: $(BIN)/.installed
 	$(BIN)/velum-sizer render $(DESIGN) build
 	mkdir -p build/gds
-	klayout -zz -r layout/draw.py -rd design=$(DESIGN) -rd cell=main_driver -rd out=build/gds/main_driver.gds
+	for cell in $$($(BIN)/velum-sizer cells --drawn); do \
+	    klayout -zz -r layout/draw.py -rd design=$(DESIGN) -rd cell=$$cell -rd out=build/gds/$$cell.gds || exit 1; \
+	done
 
 # each step prints its wall time for the README's CI table
 test: build

@@ -310,6 +310,12 @@ def adopt_point(arguments):
     print(f"adopted {len(candidate)} values of {arguments.point} into {arguments.design}")
 
 
+def list_cells(arguments):
+    for name, cell in CELLS.items():
+        if cell.layout or not arguments.drawn:
+            print(name)
+
+
 def build_parser():
     corners = [corner.name for corner in spec.corners(spec.load())]
     epilog = f"corners of the specification: {', '.join(corners)}"
@@ -322,6 +328,10 @@ def build_parser():
     command.add_argument("build", nargs="?", default="build",
                          help="folder that receives netlist/ and benches/ (default: build)")
     command.set_defaults(run=render)
+
+    command = commands.add_parser("cells", help="list the cells of the chain, one a line", epilog=epilog)
+    command.add_argument("--drawn", action="store_true", help="only the cells that have a layout")
+    command.set_defaults(run=list_cells)
 
     command = commands.add_parser("main-driver", help="report the hand-sized main driver at tt against its rows",
                                   epilog=epilog)
