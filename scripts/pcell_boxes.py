@@ -1,7 +1,6 @@
 import argparse
 import json
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +8,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from velum import ngspice  # noqa: E402
+from velum.layout import LayoutError, kit  # noqa: E402
 
 TABLE = ROOT / "velum" / "data" / "pcell_boxes.toml"
 LIBRARY = "SG13_dev"
@@ -49,29 +49,10 @@ POINTS = {"nmos": mos_points, "pmos": mos_points, "rsil": resistor_points, "rppd
 
 
 def library():
-    found = db.Library.library_by_name(LIBRARY)
-    if found is not None:
-        return found
-
-    folder = ngspice.kit_root() / ngspice.KIT / "libs.tech" / "klayout" / "python"
-    if not (folder / "sg13g2_pycell_lib").is_dir():
-        raise BoxError(f"{folder / 'sg13g2_pycell_lib'} does not exist; set PDK_ROOT to the folder that holds "
-                       f"{ngspice.KIT}")
-    sys.path += [str(folder), str(folder / "pycell4klayout-api" / "source" / "python")]
-
-    # the kit writes a preprocessed copy of some PCell modules under a fixed name in the temporary folder and
-    # deletes it after loading, so a private folder keeps concurrent loads from deleting each other's copy
-    with tempfile.TemporaryDirectory(prefix="pcell_boxes_") as private:
-        shared, tempfile.tempdir = tempfile.tempdir, private
-        try:
-            import sg13g2_pycell_lib  # noqa: F401
-        finally:
-            tempfile.tempdir = shared
-
-    found = db.Library.library_by_name(LIBRARY)
-    if found is None:
-        raise BoxError(f"loading the kit's sg13g2_pycell_lib registered no library {LIBRARY}")
-    return found
+    try:
+        return kit.load_library()
+    except LayoutError as error:
+        raise BoxError(str(error)) from None
 
 
 def um(value):

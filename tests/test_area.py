@@ -1,3 +1,4 @@
+import copy
 import json
 import os
 import subprocess
@@ -9,6 +10,7 @@ import pytest
 from conftest import CASES, ROOT
 from velum import area, ngspice
 from velum.area import AreaError
+from velum.layout import DRAWN
 
 SCRIPT = ROOT / "scripts" / "pcell_boxes.py"
 
@@ -124,3 +126,35 @@ def test_design_area(design):
 
     # the vga's two coupling capacitors alone
     assert by_kind["cmim"] > 2 * (design["vga"]["cin_w_um"] + 1.2) * (design["vga"]["cin_l_um"] + 1.2)
+
+
+# planned boxes of the drawn cells against the built GDS
+
+@pytest.mark.parametrize("cell", list(DRAWN))
+def test_planned_box_within_a_quarter_of_the_drawn_box(design, cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing; make build draws it")
+    planned, drawn = area.planned_box(design, cell), area.gds_box(gds, cell)
+    print(f"\n{cell}: planned {planned[0]:.2f} x {planned[1]:.2f} um, drawn {drawn[0]:.2f} x {drawn[1]:.2f} um")
+    assert planned[0] * planned[1] == pytest.approx(drawn[0] * drawn[1], rel=0.25)
+
+
+def test_planned_box_follows_the_design(design):
+    wider = copy.deepcopy(design)
+    wider["vga"]["m2_fingers"] += 20
+    assert area.planned_box(wider, "vga")[0] > area.planned_box(design, "vga")[0]
+
+
+def test_planned_box_of_a_cell_without_layout_fails(design):
+    with pytest.raises(AreaError, match="bias has no layout"):
+        area.planned_box(design, "bias")
+
+
+def test_gds_box_of_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(AreaError, match="none.gds"):
+        area.gds_box(tmp_path / "none.gds", "vga")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a gds stream")
+    with pytest.raises(AreaError, match="garbled.gds"):
+        area.gds_box(garbled, "vga")

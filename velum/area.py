@@ -1,4 +1,5 @@
 import functools
+import importlib
 import math
 import re
 from dataclasses import dataclass
@@ -328,3 +329,38 @@ def netlist_file_area(path, top=TOP, models=None):
 def design_area(design, cell=TOP, models=None):
     """Summed device and resistor footprint in um2 of a design point's cell, and the sum of each kind."""
     return netlist_area(render_cell(cell, design), top=cell, source=f"{cell} netlist", models=models)
+
+
+# boxes of the drawn cells
+
+def planned_box(design, cell):
+    """Width and height in um of a drawn cell's outline, planned by its layout module from the kit's PCells."""
+    from .layout import DRAWN, LayoutError, draw, kit
+    if cell not in DRAWN:
+        raise AreaError(f"{cell} has no layout; drawn cells are {', '.join(DRAWN)}")
+    module = importlib.import_module(f"velum.layout.{DRAWN[cell]}")
+    try:
+        kit.load_library()
+        point = module.design_point(design)
+        outline = module.plan(point, module.measure(draw.new_layout(), point)).outline
+    except LayoutError as error:
+        raise AreaError(f"{cell}: {error}") from None
+    return outline.width(), outline.height()
+
+
+def gds_box(path, cell):
+    """Width and height in um of a cell's bounding box in a GDS file, read with gdstk."""
+    import gdstk
+    path = Path(path)
+    try:
+        library = gdstk.read_gds(str(path))
+    except (OSError, RuntimeError) as error:
+        raise AreaError(f"{path}: {error}") from None
+    found = [top for top in library.top_level() if top.name == cell]
+    if not found:
+        raise AreaError(f"{path}: no top cell {cell}")
+    box = found[0].bounding_box()
+    if box is None:
+        raise AreaError(f"{path}: cell {cell} is empty")
+    (left, bottom), (right, top) = box
+    return right - left, top - bottom
