@@ -1,4 +1,6 @@
 import copy
+import json
+import math
 import re
 import shutil
 import subprocess
@@ -10,6 +12,7 @@ from velum import cli, estimate, netlist, ngspice, search, spec
 from velum.cells import CELLS
 from velum.design import DesignError
 from velum.estimate import EstimateError, Gap, Overlap, Piece
+from velum.layout import DRAWN
 
 KIT = CASES / "estimate_kit"
 MAGIC = KIT / "ihp-sg13g2" / "libs.tech" / "magic"
@@ -159,13 +162,63 @@ def test_hand_value_of_a_main_driver_plate(design):
 
 
 def test_chain_run_grows_with_the_vga(design):
-    # the vga pair runs from the middle of the vga to the middle of the pre-driver, so 10 um more of
-    # the vga's capacitor lengthens it by 5 um
+    # the vga pair runs from the middle of the vga to the middle of the pre-driver, and the vga's capacitors
+    # stand one above the other, so 10 um more of their length lengthens it by 10 um
     longer = copy.deepcopy(design)
     longer["vga"]["cin_l_um"] += 10
     per_um = (1.0 * 8.948 + 2 * 29.083 + 49.526 / (1.0 + 0.004)) / 1000
     grown = estimate.estimate(longer)["linear_driver"]["vgap"] - estimate.estimate(design)["linear_driver"]["vgap"]
-    assert grown == pytest.approx(5 * per_um, rel=1e-9)
+    assert grown == pytest.approx(10 * per_um, rel=1e-9)
+
+
+def test_hand_value_of_a_vga_output(design):
+    # outp's ten drain strips of M2, five in each P group, 2.8 um fingers at a 0.51 um pitch: Metal1 strips,
+    # their 20 sides 0.26 um from d1p's strips, and their ends 0.22 um under the vcas bar
+    hand = 10 * (2.8 * 0.25 * 35.015 + 2 * 3.05 * 39.585) + 20 * 2.8 * 28.735 / (0.26 - 0.057)
+    hand += 10 * 0.25 * 28.735 / (0.22 - 0.057)
+    # straps from the row's bottom at -1.4 um to the bus's top at 5.63 um, 0.25 um from d1p's straps up to
+    # the d1 bus's top at 4.23 um, under the d1 bus, over the vcas bar, and under the plate from 0.3 um to the
+    # out bus at 4.63 um less the d1 bus, for the 18.42 um of M2's 26.31 um row that the plate covers
+    hand += 10 * (7.03 * 0.26 * 18.18 + 2 * 7.29 * 34.798) + 20 * 5.63 * 40.981 / (0.25 - 0.033)
+    hand += 10 * 0.26 * (1.0 * 67.225 + 0.5 * (67.225 - 18.18)) + 10 * 18.42 / 26.31 * 3.33 * 0.26 * 13.962
+    # the 1 um bus from 22.72 um to 51.03 um, 0.4 um above the d1 bus along M2's row, under the plate to its
+    # edge at 41.14 um but for vb1's column, and the link up to the load's head at 9.39 um with its pads
+    hand += 28.31 * 11.994 + 2 * 29.31 * 31.352 + 26.31 * 37.679 / (0.4 - 0.045)
+    hand += 17.42 * 23.122 + 1.0 * 67.225
+    hand += 3.76 * 11.994 + 2 * 4.76 * 31.352
+    hand += 1.46 * 18.18 + 2 * 2.46 * 34.798 + 0.26 * 1.46 * 35.015 + 2 * 1.72 * 39.585
+    assert hand / 1000 == pytest.approx(44.15, abs=0.01)
+    assert estimate.estimate(design, ["vga"])["vga"]["outp"] == pytest.approx(hand / 1000, rel=1e-9)
+
+
+def test_hand_value_of_a_predriver_plate(design):
+    # inp's Metal5 plate, 0.6 um past the 30 um MIM, in aF: area and perimeter, 0.6 um from inn's plate and
+    # 0.24 um from the gate stack's 1.8 um landing
+    hand = 31.2 * 31.2 * 7.136 + 4 * 31.2 * 27.527 + 31.2 * 53.129 / (0.6 + 0.021)
+    hand += 1.8 * 53.129 / (0.24 + 0.021)
+    # over outp's 1.4 um bus from 0 to 26.04 um, and over the rails from the plate's edge 0.3 um off the axis
+    # to 1.3 um, vdd's from -0.06 um to 11.52 um and vss's from 12.52 um to 26.04 um
+    hand += (26.04 * 1.4 + (11.58 + 13.52) * 1.0) * (23.122 - 7.136)
+    # over the tie band from 0 to 24.04 um, the gate bars of g3p (9.16 um) and vb4 (12.235 um), and vb4's
+    # column from 0.3 um to its stack's top at 4.77 um
+    hand += (24.04 * 0.7 + (9.16 + 12.235) * 0.5) * (10.0 - 7.136) + 4.47 * (67.225 - 7.136)
+    # over the straps from the rail's edge: ten out straps to the bus at 5.17 um, 13 vss straps to the band's
+    # top at 7.87 um less the bus, and 13 vdd straps to the followers' edge at 3 um
+    hand += 0.26 * (10 * 3.87 + 13 * 5.17 + 13 * 1.7) * (13.962 - 7.136)
+    # under g3p's bridge and head pad along the 1.11 um border, and the pad above the top plate
+    hand += (1.11 * (2.2 + 2.75) + 1.64 * 1.11) * 42.708
+    assert hand / 1000 == pytest.approx(15.29, abs=0.01)
+    assert estimate.estimate(design, ["predriver"])["predriver"]["inp"] == pytest.approx(hand / 1000, rel=1e-9)
+
+
+@pytest.mark.parametrize("cell", DRAWN)
+def test_floorplan_is_as_large_as_the_drawn_cell(design, cell):
+    record = ROOT / "build" / "gds" / f"{cell}.json"
+    if not record.is_file():
+        pytest.fail(f"{record} is missing; make build draws it")
+    left, bottom, right, top = json.loads(record.read_text())["outline"]
+    found = estimate.floorplans(design)[cell]
+    assert (found.width, found.height) == pytest.approx((right - left, top - bottom), abs=0.01)
 
 
 @pytest.mark.parametrize("table, key, cell, net", [
@@ -208,6 +261,11 @@ def batch_keys():
     return search.load(SEARCH).keys
 
 
+def evaluate(text, parameters):
+    """A batch expression's value, with ngspice's floor."""
+    return eval(text, {"__builtins__": {}, "floor": math.floor}, parameters)
+
+
 def test_batch_form_gives_the_number_form(design):
     keys = batch_keys()
     numbers, batch = estimate.estimate(design), estimate.estimate(design, batch=keys)
@@ -219,12 +277,26 @@ def test_batch_form_gives_the_number_form(design):
             if isinstance(found, netlist.Sized):
                 sized += 1
                 assert found.value == pytest.approx(value, rel=1e-12), (cell, net)
-                # the rendered expression holds only names, numbers, + - * / and parentheses
+                # the rendered expression holds only names, numbers, + - * /, floor and parentheses
                 assert re.fullmatch(r"[\w.+\-*/() ]+", found.text)
-                assert eval(found.text, {"__builtins__": {}}, parameters) == pytest.approx(value, rel=1e-12)
+                assert evaluate(found.text, parameters) == pytest.approx(value, rel=1e-12)
             else:
                 assert found == pytest.approx(value, rel=1e-12), (cell, net)
     assert sized >= 20
+
+
+def test_batch_form_follows_the_finger_counts(design):
+    # other counts change which side's gate bar is the longer and make M2's groups odd, which the batch form
+    # follows through floor, on the design point's branch of every larger and smaller extent
+    keys = batch_keys()
+    batch = estimate.estimate(design, ["vga", "predriver"], batch=keys)
+    moved = copy.deepcopy(design)
+    moved["vga"].update(m1_fingers=30, m2_fingers=30)
+    moved["predriver"]["m3_fingers"] = 12
+    parameters = {netlist.parameter_name(key): moved[key.split(".")[0]][key.split(".")[1]] for key in keys}
+    for cell, nets in estimate.estimate(moved, ["vga", "predriver"]).items():
+        for net, value in nets.items():
+            assert evaluate(batch[cell][net].text, parameters) == pytest.approx(value, rel=1e-12), (cell, net)
 
 
 def test_batch_include_follows_alterparam(design, tmp_path, ngspice_present):

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from . import area, extracted, ngspice
 from .cells import CELLS
-from .layout import tech
+from .layout import predriver as predriver_layout, tech, vga as vga_layout
+from .layout.draw import CONT_METAL_HALF, POLY_OVERHANG, STRAP_W, bus_width
 from .netlist import Sized, design_tables
 
 
@@ -296,6 +297,20 @@ def plate(side):
     return fixed + per_side * side
 
 
+# the cap_cmim PCell's TopVia1 array: cuts 0.84 um apart, the outer ones at least 0.36 um inside the mim
+# (Mim.d), with the PCell's rounding slack
+MIM_VIA_SPACE = 0.84
+MIM_VIA_ENCLOSURE = 0.36
+MIM_VIA_SLACK = 0.001
+
+
+def top_plate(side):
+    """TopMetal1 top plate of a cap_cmim in um for its side in um: as many TopVia1 cuts as fit, each with its
+    share of the space between cuts."""
+    cut = tech.TOP_VIA_SIZE + MIM_VIA_SPACE
+    return cut * ((side - 2 * MIM_VIA_ENCLOSURE + MIM_VIA_SPACE + MIM_VIA_SLACK) // cut)
+
+
 # drawing of the main driver, as velum.layout.main_driver places it
 STRIP_W = 0.3
 M1_STRIP = 0.25
@@ -478,25 +493,459 @@ def main_driver_plan(point):
     return Floorplan(nets, width, height)
 
 
-# the planned cells, drawn in the main driver's manner
+# drawing of the vga and the pre-driver, as velum.layout.vga and velum.layout.predriver place them
+# the kit's resistor PCells: the box past the body's sides, and each Metal1 head, inset from the body's sides
+RSIL_MARGIN = 0.18
+RPPD_MARGIN = 0.2
+HEAD_INSET = 0.02
+RSIL_HEAD = 0.26
+RPPD_HEAD = 0.3
+# a head's start past the body's end
+RSIL_HEAD_END = 0.07
+RPPD_HEAD_END = 0.13
+# the vga's TopMetal1 pad on the gate resistor's far head, 1 um each way of the head in its plan
+VGA_HEAD_PAD_H = 2.0
+# the pre-driver's landing on the gate resistor's far head, which holds one TopVia1 cut
+HEAD_LANDING_W = tech.TOP_VIA_SIZE + 2 * (tech.TOP_VIA_ENCLOSURE + tech.VIA_ENDCAP)
+
+
+def _odd(count):
+    """1 for an odd count and 0 for an even one; in the batch form a floor expression."""
+    return count - 2 * (count // 2)
+
+
+def _covered(left, right, edge):
+    """The share of the span from left to right that lies left of edge; in the batch form the design point's
+    branch."""
+    return _smaller(1, _larger(0, edge - left) / (right - left))
+
+
+def _shared(*spans):
+    """The length that spans, each (low, high) in um, have in common, none when two are apart; in the batch
+    form the design point's branch."""
+    low, high = spans[0]
+    for other in spans[1:]:
+        low, high = _larger(low, other[0]), _smaller(high, other[1])
+    return _larger(high - low, 0)
+
+
+def vga_plan(point):
+    """Wiring of the drawn vga, taken from the layout's plan: every piece on a signal or bias net.
+
+    M1's row and M2's stand side by side on the axis under the input capacitors, P's plate above the axis and N's
+    its mirror image below, so both halves carry the same pieces but where the drawing differs: the longer of
+    g1p's and g1n's bars, the gate run beside the first strip of the row's leading pair, which is P's, and the
+    vcas bar above M2's row, which only P's straps cross. M2's strips are counted for groups of either parity,
+    and across the breaks between its P and N groups N's d1 strips face P's d1 strips at even groups and P's
+    out strips at odd ones. The plate covers M2's straps in
+    proportion to the row's length under it, which averages P's groups at the row's ends and N's in its middle.
+    Buses are as wide as drawn, rounded up for the current, which is no search key. Where the layout takes the
+    larger of two extents, the batch form keeps the design point's: there M1's dummy ties, not the vcas stack,
+    set the d1 bus, the load's out head ends over M2's end, the plate ends over M2's row, short of the buses'
+    ends, with both Metal4 columns under it and vdd's across the d1 bus alone, the out bus sets the cell's
+    width and the plate its height.
+    """
+    w1, w2, load_w, rb_w = point["m1_finger_w_um"], point["m2_finger_w_um"], point["load_w_um"], point["rb_w_um"]
+    m1, m2 = point["m1_fingers"], point["m2_fingers"]
+    pitch1, pitch2 = pitch("nmos", point["m1_l_um"]), pitch("nmos", point["m2_l_um"])
+    current = point["drain_current_ma"]
+    bus_w, vss_w, vdd_w = bus_width(current, 3), bus_width(2 * current, 3), bus_width(2 * current, 4)
+    column_w, bar_w = vga_layout.COLUMN_W, vga_layout.GATE_METAL_W
+    lead = {"p": 1, "n": 0}
+
+    # rows: M1 from x = 0, then M2's groups P N N P
+    # each group alternates from a d1 strip, with a dummy at both ends tied below the row
+    row1 = (2 * m1 + 2) * pitch1 + STRIP_W
+    row2 = (2 * m2 + 8) * pitch2 + 4 * STRIP_W + 3 * vga_layout.DIFFUSION_BREAK
+    m2_left = row1 + vga_layout.ROW_GAP
+    m2_right = m2_left + row2
+    large, small = (m2 + 1) // 2, m2 // 2
+    d1_strips = large // 2 + small // 2 + 6 - _odd(large) - _odd(small)
+    out_strips = large // 2 + small // 2 + 2 * (_odd(large) + _odd(small))
+    out_ties = _odd(large) + _odd(small)
+    d1_ties = 4 - out_ties
+    out_breaks = {"p": out_ties, "n": 0}
+
+    # vertical plan of the P half
+    bar1, bar2 = w1 / 2 + tech.METAL1_WIDE_SPACE, w2 / 2 + tech.METAL1_WIDE_SPACE
+    stack_top = bar2 + column_w
+    d1_bottom = _larger(bar1 + bar_w + tech.WIDE_SPACE + 2 * CONT_METAL_HALF, stack_top) + vga_layout.BUS_SPACE
+    d1_top = d1_bottom + bus_w
+    out_bottom = d1_top + vga_layout.BUS_SPACE
+    out_top = out_bottom + bus_w
+    band_top = out_top + vga_layout.BAND_SPACE + vga_layout.BAND_H
+    load_bottom = band_top + vga_layout.RESISTOR_SPACE + RSIL_MARGIN
+    load_top = load_bottom + load_w - HEAD_INSET
+    resistor_bottom = load_bottom + load_w + RSIL_MARGIN + vga_layout.RESISTOR_SPACE + RPPD_MARGIN
+    resistor_top = resistor_bottom + rb_w - HEAD_INSET
+    landing_top = bar1 + bar_w / 2 + vga_layout.LANDING_H
+    # gate stack and run beside the d1 bus's end
+    beside = _larger(landing_top - d1_bottom, 0)
+
+    # horizontal plan: gate stack, capacitor, bridge
+    plate_w, plate_l = plate(point["cin_w_um"]), plate(point["cin_l_um"])
+    top_w, top_l = top_plate(point["cin_w_um"]), top_plate(point["cin_l_um"])
+    plate_left = tech.WIDE_SPACE - vga_layout.LANDING_SPACE
+    plate_right = plate_left + plate_w
+    plate_bottom = tech.PLATE_SPACE / 2
+    border, border_y = (plate_w - top_w) / 2, (plate_l - top_l) / 2
+    outer = vga_layout.LANDING_SPACE + vga_layout.LANDING_W + vga_layout.BRIDGE_OVERLAP
+    bridge, bridge_h = outer + plate_left + border, vga_layout.LANDING_H + 2 * vga_layout.BRIDGE_MARGIN
+    run_right = pitch1 + STRIP_W / 2 + tech.VIA_SIZE / 2 + tech.VIA_ENCLOSURE
+    run = (run_right + vga_layout.LANDING_SPACE + vga_layout.LANDING_W, landing_top - bar1)
+    run_space = 2 * pitch1 + STRIP_W / 2 - STRAP_W / 2 - run_right
+    vcas_left = m2_left + 1.5 * pitch2 + STRIP_W / 2 - CONT_METAL_HALF
+    vcas_right = m2_right + vga_layout.COLUMN_SPACE + column_w
+    out_right = vcas_right + vga_layout.COLUMN_SPACE
+
+    # the load's out head ends over M2's end, unless its vdd head would then stand left of M1's row; vdd's
+    # column stands on the vdd head, vb1's on the gate resistor's near head
+    load_heads = point["load_l_um"] + 2 * RSIL_HEAD_END + RSIL_HEAD
+    out_head = _larger(m2_right - RSIL_HEAD / 2, vdd_w / 2 + vga_layout.COLUMN_SPACE + load_heads)
+    vdd_x = out_head - load_heads
+    vb1_x = point["rb_l_um"] + 2 * RPPD_HEAD_END + RPPD_HEAD - vga_layout.LANDING_SPACE - vga_layout.LANDING_W / 2
+
+    # spans along x
+    plate_span = (plate_left, plate_right)
+    d1_span, out_span = (0, m2_right), (m2_left, out_right)
+    vdd_span, vb1_span = (vdd_x - vdd_w / 2, vdd_x + vdd_w / 2), (vb1_x - column_w / 2, vb1_x + column_w / 2)
+    vcas_span = (vcas_left, vcas_right)
+    # buses under the plate but for the columns between them and the plate
+    shielded = {bus: _shared(bus, plate_span) - _shared(bus, plate_span, vdd_span) - _shared(bus, plate_span, vb1_span)
+                for bus in (d1_span, out_span)}
+    crossed = {bus: _shared(bus, vdd_span) + _shared(bus, vb1_span) for bus in (d1_span, out_span)}
+    m1_covered = _covered(0, row1, plate_right)
+    m2_covered = _covered(m2_left, m2_right, plate_right)
+
+    # the side whose pair ends M1's row has the longer gate bar, two gates past the other's: P's for an even
+    # count of pairs a side
+    bar_left = pitch1 + STRIP_W / 2 - tech.VIA_SIZE / 2 - tech.VIA1_ENCLOSURE
+    long_bar = (2 * m1 - 0.5) * pitch1 + CONT_METAL_HALF + tech.VIA_SIZE / 2 + tech.VIA1_ENCLOSURE
+    short = {"p": _odd(m1 / 2)}
+    short["n"] = 1 - short["p"]
+
+    strap1, strap2, out_strap = w1 / 2 + d1_top, w2 / 2 + d1_top, w2 / 2 + out_top
+    # M2's dummy ties: strip down past the poly bar, bar to the gate
+    tie_stub = tech.METAL1_WIDE_SPACE + bar_w + tech.WIDE_SPACE + CONT_METAL_HALF + POLY_OVERHANG
+    tie_bar = pitch2 / 2 + CONT_METAL_HALF - M1_STRIP / 2
+    nets = {}
+    for side in ("p", "n"):
+        bar = long_bar - 2 * pitch1 * short[side]
+
+        # bottom plate over buses, columns, straps, band and bars
+        nets[f"in{side}"] = [
+            Piece("Metal5", plate_w, plate_l),
+            Gap("Metal5", plate_w, tech.PLATE_SPACE),
+            Gap("Metal5", vga_layout.LANDING_H + vga_layout.HEAD_PAD, tech.WIDE_SPACE),
+            Overlap("Metal5", "Metal3", shielded[d1_span], bus_w),
+            Overlap("Metal5", "Metal3", shielded[out_span], bus_w),
+            Overlap("Metal5", "Metal3", _shared((-outer, row1), plate_span), vss_w / 2 - plate_bottom),
+            Overlap("Metal5", "Metal4", _shared(vdd_span, plate_span), load_top - plate_bottom),
+            Overlap("Metal5", "Metal4", _shared(vb1_span, plate_span), resistor_top - plate_bottom),
+            Overlap("Metal5", "Metal2", d1_bottom - vss_w / 2, STRAP_W, m1 / 2 * m1_covered),
+            Overlap("Metal5", "Metal2", band_top - vss_w / 2 - bus_w, STRAP_W, (m1 + 1) * m1_covered),
+            Overlap("Metal5", "Metal2", d1_bottom - plate_bottom, STRAP_W, d1_strips * m2_covered),
+            Overlap("Metal5", "Metal2", out_bottom - plate_bottom - bus_w, STRAP_W, out_strips * m2_covered),
+            Overlap("Metal5", "Metal1", _shared(d1_span, plate_span), vga_layout.BAND_H),
+            Overlap("Metal5", "Metal1", _shared((bar_left, bar_left + bar), plate_span), bar_w),
+            Overlap("Metal5", "Metal1", _shared(vcas_span, plate_span), bar_w, lead[side]),
+            Overlap("Metal5", "TopMetal1", border, bridge_h + VGA_HEAD_PAD_H),
+        ]
+
+        # top plate, bridge, head pad, stacks, run and bar
+        nets[f"g1{side}"] = [
+            Piece("TopMetal1", top_w, top_l),
+            Gap("TopMetal1", top_w, 2 * (plate_bottom + border_y)),
+            Piece("TopMetal1", bridge, bridge_h),
+            Piece("TopMetal1", bridge, VGA_HEAD_PAD_H),
+            Overlap("TopMetal1", "Metal5", border, bridge_h + VGA_HEAD_PAD_H),
+            *[Piece(f"Metal{level}", vga_layout.LANDING_W, vga_layout.LANDING_H) for level in (1, 3, 4, 5)],
+            *[Piece(f"Metal{level}", vga_layout.LANDING_W, vga_layout.HEAD_PAD) for level in (1, 2, 3, 4, 5)],
+            Gap("Metal5", vga_layout.LANDING_H + vga_layout.HEAD_PAD, tech.WIDE_SPACE),
+            Gap("Metal3", beside, vga_layout.LANDING_SPACE),
+            Piece("Metal2", *run),
+            Gap("Metal2", run[1], run_space, lead[side]),
+            Overlap("Metal2", "Metal5", run_right - plate_left, run[1]),
+            Overlap("Metal2", "Metal3", run_right, beside),
+            Piece("Metal1", bar, bar_w),
+            Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, 2 * m1 - 2 * short[side]),
+            Overlap("Metal1", "Metal2", bar_w, STRAP_W, 1.5 * m1 - 1 - short[side]),
+            Overlap("Metal1", "Metal5", _shared((bar_left, bar_left + bar), plate_span), bar_w),
+        ]
+
+        # M1's drains between tied vss straps; the leading strip faces the turn strip over the finger only
+        nets[f"d1{side}"] = [
+            Piece("Metal1", w1, M1_STRIP, m1 / 2),
+            Gap("Metal1", w1, pitch1 - M1_STRIP, m1),
+            Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, m1 - 1 + short[side]),
+            Piece("Metal2", strap1, STRAP_W, m1 / 2),
+            Gap("Metal2", strap1, pitch1 - STRAP_W, m1 - lead[side]),
+            Gap("Metal2", w1, pitch1 - STRAP_W, lead[side]),
+            Gap("Metal2", run[1], run_space, lead[side]),
+            Overlap("Metal2", "Metal3", vss_w, STRAP_W, m1 / 2),
+            Overlap("Metal2", "Metal1", bar_w, STRAP_W, m1 / 2),
+            Overlap("Metal2", "Metal5", d1_bottom - vss_w / 2, STRAP_W, m1 / 2 * m1_covered),
+
+            # M2's sources beside its drains, and N's across the breaks
+            Piece("Metal1", w2, M1_STRIP, d1_strips),
+            Gap("Metal1", w2, pitch2 - M1_STRIP, m2 + 2 - out_breaks[side]),
+            Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, d1_strips),
+            Piece("Metal2", strap2, STRAP_W, d1_strips),
+            Gap("Metal2", strap2, pitch2 - STRAP_W, m2),
+            Gap("Metal2", w2, pitch2 - STRAP_W, 2 - out_breaks[side]),
+            Overlap("Metal2", "Metal1", bar_w, STRAP_W, (d1_strips - 1) * lead[side]),
+            Overlap("Metal2", "Metal5", d1_bottom - plate_bottom, STRAP_W, d1_strips * m2_covered),
+            Piece("Metal1", tie_stub, M1_STRIP, d1_ties),
+            Piece("Metal1", tie_bar, 2 * CONT_METAL_HALF, d1_ties),
+
+            # bus over both rows
+            Piece("Metal3", m2_right, bus_w),
+            Gap("Metal3", row2, vga_layout.BUS_SPACE),
+            Gap("Metal3", beside, vga_layout.LANDING_SPACE),
+            Overlap("Metal3", "Metal5", shielded[d1_span], bus_w),
+            Overlap("Metal3", "Metal4", crossed[d1_span], bus_w),
+            Overlap("Metal3", "Metal2", STRAP_W, bus_w, m1 + 1 + out_strips),
+            Overlap("Metal3", "Metal2", run_right, beside),
+        ]
+
+        # M2's drains, their bus past the vcas column and the link up to the load's head
+        nets[f"out{side}"] = [
+            Piece("Metal1", w2, M1_STRIP, out_strips),
+            Gap("Metal1", w2, pitch2 - M1_STRIP, m2 + out_breaks[side]),
+            Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, out_strips),
+            Piece("Metal2", out_strap, STRAP_W, out_strips),
+            Gap("Metal2", strap2, pitch2 - STRAP_W, m2),
+            Gap("Metal2", w2, pitch2 - STRAP_W, out_breaks[side]),
+            Overlap("Metal2", "Metal3", bus_w, STRAP_W, out_strips),
+            Overlap("Metal2", "Metal1", bar_w, STRAP_W, out_strips * lead[side]),
+            Overlap("Metal2", "Metal5", out_bottom - plate_bottom - bus_w, STRAP_W, out_strips * m2_covered),
+            Piece("Metal1", tie_stub, M1_STRIP, out_ties),
+            Piece("Metal1", tie_bar, 2 * CONT_METAL_HALF, out_ties),
+            Piece("Metal3", out_right - m2_left, bus_w),
+            Gap("Metal3", row2, vga_layout.BUS_SPACE),
+            Overlap("Metal3", "Metal5", shielded[out_span], bus_w),
+            Overlap("Metal3", "Metal4", crossed[out_span], bus_w),
+            Overlap("Metal3", "Metal4", column_w, bus_w, 1 - lead[side]),
+            Piece("Metal3", load_top - out_top, bus_w),
+            Piece("Metal2", bus_w, load_w - 2 * HEAD_INSET),
+            Piece("Metal1", RSIL_HEAD, load_w - 2 * HEAD_INSET),
+        ]
+
+    # vb1: column through both gate resistors' near heads
+    nets["vb1"] = [
+        Piece("Metal4", column_w, 2 * resistor_top),
+        Overlap("Metal4", "Metal5", _shared(vb1_span, plate_span), 2 * (resistor_top - plate_bottom)),
+        Overlap("Metal4", "Metal3", _shared(vb1_span, d1_span) + _shared(vb1_span, out_span), bus_w, 2),
+        *[Piece(f"Metal{level}", column_w, rb_w - 2 * HEAD_INSET, 2) for level in (2, 3)],
+        Piece("Metal1", RPPD_HEAD, rb_w - 2 * HEAD_INSET, 2),
+    ]
+
+    # vcas: bar above M2's row, stack past its end, column down across outn's bus
+    nets["vcas"] = [
+        Piece("Metal1", vcas_right - vcas_left, bar_w),
+        Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, 2 * m2 + 11),
+        Overlap("Metal1", "Metal2", bar_w, STRAP_W, d1_strips + out_strips - 1),
+        Overlap("Metal1", "Metal5", _shared(vcas_span, plate_span), bar_w),
+        Piece("Metal1", column_w, column_w - bar_w),
+        *[Piece(f"Metal{level}", column_w, column_w) for level in (2, 3)],
+        Piece("Metal4", column_w, out_top + stack_top),
+        Overlap("Metal4", "Metal3", column_w, bus_w),
+    ]
+
+    # outline: bridge on the left, out bus or plate on the right, plate or head pad at the top
+    width = outer + _larger(out_right, plate_right)
+    height = 2 * _larger(plate_bottom + plate_l, resistor_bottom + rb_w / 2 + VGA_HEAD_PAD_H / 2)
+    return Floorplan(nets, width, height)
+
+
+def predriver_plan(point):
+    """Wiring of the drawn pre-driver, taken from the layout's plan: every piece on a signal or bias net.
+
+    The follower row and the sink row stand side by side on the axis under the coupling capacitors, each pairing
+    P's and N's fingers ABBA on their out strips, P's plate above the axis and N's its mirror image below, so both
+    halves carry the same pieces but where the drawing differs: the longer of g3p's and g3n's bars, the gate run
+    beside the first strip of the row's leading pair, which is P's, the vb4 bar above the sink row, which only
+    P's straps cross, the vb4 stack below outp's bus and its column across outn's, and P's gate resistor, which
+    stands beyond vdd's column from N's, so that g3p's head pad is the longer. Buses are as wide as drawn,
+    rounded up for the current, which is no search key. Where the layout takes the larger of two extents, the
+    batch form keeps the design point's: there the vb4 stack, not the followers' dummy ties, sets the out bus,
+    and the plate covers both rows, the bus and the vb4 column and sets the cell's width.
+    """
+    w3, w4, rb_w = point["m3_finger_w_um"], point["m4_finger_w_um"], point["rb_w_um"]
+    m3, m4 = point["m3_fingers"], point["m4_fingers"]
+    pitch3, pitch4 = pitch("nmos", point["m3_l_um"]), pitch("nmos", point["m4_l_um"])
+    current = point["drain_current_ma"]
+    bus_w, rail_w, vdd_w = bus_width(current, 3), bus_width(2 * current, 3), bus_width(2 * current, 4)
+    column_w, bar_w = predriver_layout.COLUMN_W, predriver_layout.GATE_METAL_W
+    lead = {"p": 1, "n": 0}
+
+    # rows: followers from x = 0, then the sinks and the vb4 stack
+    row3 = (2 * m3 + 2) * pitch3 + STRIP_W
+    row4 = (2 * m4 + 2) * pitch4 + STRIP_W
+    m4_left = row3 + predriver_layout.ROW_GAP
+    m4_right = m4_left + row4
+    stack_left = m4_right + predriver_layout.COLUMN_SPACE
+    out_right = stack_left + column_w + predriver_layout.COLUMN_SPACE
+
+    # vertical plan of the P half
+    bar3, bar4 = w3 / 2 + tech.METAL1_WIDE_SPACE, w4 / 2 + tech.METAL1_WIDE_SPACE
+    stack_top = bar4 + column_w
+    out_bottom = (_larger(bar3 + bar_w + tech.WIDE_SPACE + 2 * CONT_METAL_HALF, stack_top)
+                  + predriver_layout.BUS_SPACE)
+    out_top = out_bottom + bus_w
+    band_top = out_top + predriver_layout.BAND_SPACE + predriver_layout.BAND_H
+    landing_top = bar3 + bar_w / 2 + predriver_layout.LANDING_H
+    # gate stack and run beside the out bus's end
+    beside = _larger(landing_top - out_bottom, 0)
+
+    # horizontal plan: gate stack, capacitor, bridge
+    plate_w, plate_l = plate(point["cc_w_um"]), plate(point["cc_l_um"])
+    top_w, top_l = top_plate(point["cc_w_um"]), top_plate(point["cc_l_um"])
+    plate_left = tech.WIDE_SPACE - predriver_layout.LANDING_SPACE
+    plate_right = plate_left + plate_w
+    plate_bottom = tech.PLATE_SPACE / 2
+    border, border_y = (plate_w - top_w) / 2, (plate_l - top_l) / 2
+    outer = predriver_layout.LANDING_SPACE + predriver_layout.LANDING_W + predriver_layout.BRIDGE_OVERLAP
+    bridge, bridge_h = outer + plate_left + border, predriver_layout.LANDING_H + 2 * predriver_layout.BRIDGE_MARGIN
+    run_right = pitch3 + STRIP_W / 2 + tech.VIA_SIZE / 2 + tech.VIA_ENCLOSURE
+    run = (run_right + predriver_layout.LANDING_SPACE + predriver_layout.LANDING_W, landing_top - bar3)
+    run_space = 2 * pitch3 + STRIP_W / 2 - STRAP_W / 2 - run_right
+    vb4_left = m4_left + 1.5 * pitch4 + STRIP_W / 2 - CONT_METAL_HALF
+    vb4_right = stack_left + column_w
+
+    # spans along x under the plate
+    plate_span = (plate_left, plate_right)
+    bus_covered = _shared((0, out_right), plate_span)
+    rails_covered = _shared((-outer, row3), plate_span) + _shared((m4_left, out_right), plate_span)
+    vb4_covered = _shared((vb4_left, vb4_right), plate_span)
+    column_covered = _shared((stack_left, vb4_right), plate_span)
+    straps_covered = _covered(0, m4_right, plate_right)
+    # vb4 column's reach each side of the axis
+    column_top = {"p": stack_top, "n": out_top}
+
+    # gate resistors upright left of the bridges, N's beside the bridge and P's beyond vdd's column; each far
+    # head's TopMetal1 pad runs from the head's TopVia1 to a TopMetal1 width into the top plate, and from that
+    # width under the top plate's edge to MIM_SPACE past the mim
+    reach = tech.TOP_VIA_SIZE / 2 + tech.TOP_METAL_VIA_ENCLOSURE
+    pads = {"n": bridge + predriver_layout.RESISTOR_SPACE + RPPD_MARGIN + rb_w / 2 + reach}
+    pads["p"] = pads["n"] + 2 * (RPPD_MARGIN + predriver_layout.RESISTOR_SPACE) + vdd_w + rb_w
+    above = tech.MIM_SPACE + (point["cc_l_um"] - top_l) / 2
+    pad_h = above + tech.TOP_METAL_WIDTH
+
+    # the side whose pair ends the follower row has the longer gate bar, as in the vga
+    bar_left = pitch3 + STRIP_W / 2 - tech.VIA_SIZE / 2 - tech.VIA1_ENCLOSURE
+    long_bar = (2 * m3 - 0.5) * pitch3 + CONT_METAL_HALF + tech.VIA_SIZE / 2 + tech.VIA1_ENCLOSURE
+    short = {"p": _odd(m3 / 2)}
+    short["n"] = 1 - short["p"]
+
+    strap3, strap4 = w3 / 2 + out_top, w4 / 2 + out_top
+    nets = {}
+    for side in ("p", "n"):
+        bar = long_bar - 2 * pitch3 * short[side]
+        bar_covered = _shared((bar_left, bar_left + bar), plate_span)
+
+        # bottom plate over buses, rails, column, straps, band and bars
+        nets[f"in{side}"] = [
+            Piece("Metal5", plate_w, plate_l),
+            Gap("Metal5", plate_w, tech.PLATE_SPACE),
+            Gap("Metal5", predriver_layout.LANDING_H, tech.WIDE_SPACE),
+            Overlap("Metal5", "Metal3", bus_covered, bus_w),
+            Overlap("Metal5", "Metal3", rails_covered, rail_w / 2 - plate_bottom),
+            Overlap("Metal5", "Metal1", _shared((0, m4_right), plate_span), predriver_layout.BAND_H),
+            Overlap("Metal5", "Metal4", column_covered, column_top[side] - plate_bottom),
+            Overlap("Metal5", "Metal2", out_bottom - rail_w / 2, STRAP_W, (m3 + m4) / 2 * straps_covered),
+            Overlap("Metal5", "Metal2", band_top - rail_w / 2 - bus_w, STRAP_W, (m4 + 3) * straps_covered),
+            Overlap("Metal5", "Metal2", w3 / 2 - rail_w / 2, STRAP_W, (m3 + 3) * straps_covered),
+            Overlap("Metal5", "Metal1", bar_covered, bar_w),
+            Overlap("Metal5", "Metal1", vb4_covered, bar_w, lead[side]),
+            Overlap("Metal5", "TopMetal1", border, bridge_h + pad_h),
+            Overlap("Metal5", "TopMetal1", tech.TOP_METAL_WIDTH, above),
+        ]
+
+        # top plate, bridge, stack, run and bar
+        nets[f"g3{side}"] = [
+            Piece("TopMetal1", top_w, top_l),
+            Gap("TopMetal1", top_w, 2 * (plate_bottom + border_y)),
+            Piece("TopMetal1", bridge, bridge_h),
+            Overlap("TopMetal1", "Metal5", border, bridge_h),
+            *[Piece(f"Metal{level}", predriver_layout.LANDING_W, predriver_layout.LANDING_H) for level in (1, 3, 4, 5)],
+            Gap("Metal5", predriver_layout.LANDING_H, tech.WIDE_SPACE),
+            Gap("Metal3", beside, predriver_layout.LANDING_SPACE),
+            Piece("Metal2", *run),
+            Gap("Metal2", run[1], run_space, lead[side]),
+            Overlap("Metal2", "Metal5", run_right - plate_left, run[1]),
+            Overlap("Metal2", "Metal3", run_right, beside),
+            Piece("Metal1", bar, bar_w),
+            Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, 2 * m3 - 2 * short[side]),
+            Overlap("Metal1", "Metal2", bar_w, STRAP_W, m3 / 2),
+            Overlap("Metal1", "Metal5", bar_covered, bar_w),
+
+            # gate resistor's far head
+            Piece("Metal1", rb_w - 2 * HEAD_INSET, RPPD_HEAD),
+            *[Piece(f"Metal{level}", HEAD_LANDING_W, HEAD_LANDING_W) for level in (2, 3, 4, 5)],
+            Piece("TopMetal1", pads[side], pad_h),
+            Piece("TopMetal1", tech.TOP_METAL_WIDTH, above),
+            Overlap("TopMetal1", "Metal5", border, pad_h),
+            Overlap("TopMetal1", "Metal5", tech.TOP_METAL_WIDTH, above),
+        ]
+
+        # followers' out strips between vdd strips, which are strapped over the finger only
+        nets[f"out{side}"] = [
+            Piece("Metal1", w3, M1_STRIP, m3 / 2),
+            Gap("Metal1", w3, pitch3 - M1_STRIP, m3),
+            Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, m3 - 1 + short[side]),
+            Piece("Metal2", strap3, STRAP_W, m3 / 2),
+            Gap("Metal2", w3, pitch3 - STRAP_W, m3),
+            Gap("Metal2", run[1], run_space, lead[side]),
+            Overlap("Metal2", "Metal1", bar_w, STRAP_W, m3 / 2),
+
+            # sinks' out strips between vss straps that run on to the band
+            Piece("Metal1", w4, M1_STRIP, m4 / 2),
+            Gap("Metal1", w4, pitch4 - M1_STRIP, m4),
+            Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, m4 / 2),
+            Piece("Metal2", strap4, STRAP_W, m4 / 2),
+            Gap("Metal2", strap4, pitch4 - STRAP_W, m4),
+            Overlap("Metal2", "Metal1", bar_w, STRAP_W, m4 / 2 * lead[side]),
+            Overlap("Metal2", "Metal3", rail_w, STRAP_W, (m3 + m4) / 2),
+            Overlap("Metal2", "Metal5", out_bottom - rail_w / 2, STRAP_W, (m3 + m4) / 2 * straps_covered),
+
+            # bus over both rows, above the vb4 stack on P's side and across its column on N's
+            Piece("Metal3", out_right, bus_w),
+            Gap("Metal3", beside, predriver_layout.LANDING_SPACE),
+            Gap("Metal3", column_w, predriver_layout.BUS_SPACE, lead[side]),
+            Overlap("Metal3", "Metal5", bus_covered, bus_w),
+            Overlap("Metal3", "Metal4", column_w, bus_w, 1 - lead[side]),
+            Overlap("Metal3", "Metal2", STRAP_W, bus_w, m4 + 3),
+            Overlap("Metal3", "Metal2", run_right, beside),
+        ]
+
+    # vb4: bar above the sink row, stack past its end, column down across the vss and outn buses
+    nets["vb4"] = [
+        Piece("Metal1", vb4_right - vb4_left, bar_w),
+        Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, 2 * m4 + 2),
+        Overlap("Metal1", "Metal2", bar_w, STRAP_W, 1.5 * m4 + 2),
+        Overlap("Metal1", "Metal5", vb4_covered, bar_w),
+        Piece("Metal1", column_w, column_w - bar_w),
+        *[Piece(f"Metal{level}", column_w, column_w) for level in (2, 3)],
+        Gap("Metal3", column_w, predriver_layout.BUS_SPACE),
+        Piece("Metal4", column_w, stack_top + out_top),
+        Overlap("Metal4", "Metal5", column_covered, stack_top + out_top - 2 * plate_bottom),
+        Overlap("Metal4", "Metal3", column_w, bus_w + rail_w),
+    ]
+
+    # outline: P's head pad on the left, plate or out bus on the right, plate at the top
+    width = pads["p"] - plate_left - border + _larger(out_right, plate_right)
+    height = 2 * (plate_bottom + plate_l)
+    return Floorplan(nets, width, height)
+
+
+# the planned cells without a layout, drawn in the main driver's manner
 # every pair sits mirror-symmetric, so both halves of a net carry the same pieces
-SIGNAL_BAR = GATE_BAR
 BIAS_BAR = 0.5
-BUS_GAP = 0.3
 ROW_TO_BUS = 0.8
 TAP_GAP = 0.5
 DIFFUSION_BREAK = 0.6
-# capacitors side by side, plates this far apart, each top plate's TopMetal1 drop this wide
-PLATE_GAP = 1.0
-DROP = 2.6
-# a column beside the capacitors: a drop, a gate resistor or a load
-COLUMN = 3.0
-# a drop from a plate lying over its device rows: landing, overlap and the strap's half width
-SHORT_DROP = LANDING + 0.4 + 1.5
 RUN_W = 0.5
-# vga buses for 1.8 mA a side, predriver buses for 2.3 mA, at 2 mA/um on Metal3
-VGA_BUS = 1.0
-FOLLOWER_BUS = 1.2
 # space between device rows of the bias cell, and between the bias cell and the stages
 ROW_SPACE = 4.0
 CELL_GAP = 4.0
@@ -505,103 +954,19 @@ PAIR_W = 1.0
 PAIR_SPACE = 1.0
 
 
-def strips(count, finger_w, gate_pitch, faces, reach, over_finger=False):
+def strips(count, finger_w, gate_pitch, faces, reach):
     """Source or drain strips of one net in a device row: Metal1 over the finger, Metal2 to a bus reach um away.
 
     faces counts strip sides that face a strip of another net, one for each finger of the device.
     """
-    pieces = [Piece("Metal1", finger_w, M1_STRIP, count), Gap("Metal1", finger_w, gate_pitch - M1_STRIP, faces),
-              Gap("Metal1", M1_STRIP, BAR_GAP, count)]
-    if over_finger:
-        return pieces + [Piece("Metal2", finger_w + reach, M2_STRAP, count),
-                         Gap("Metal2", finger_w, gate_pitch - M2_STRAP, faces)]
-    return pieces + [Piece("Metal2", reach, M2_STRAP, count)]
+    return [Piece("Metal1", finger_w, M1_STRIP, count), Gap("Metal1", finger_w, gate_pitch - M1_STRIP, faces),
+            Gap("Metal1", M1_STRIP, BAR_GAP, count), Piece("Metal2", reach, M2_STRAP, count)]
 
 
 def gate_bar(length, bar_w, facing, tap=None):
     """A Metal1 gate bar facing strip ends, and the substrate tie along tap um of it."""
     pieces = [Piece("Metal1", length, bar_w), Gap("Metal1", M1_STRIP, BAR_GAP, facing)]
     return pieces if tap is None else pieces + [Gap("Metal1", tap, TAP_GAP)]
-
-
-def coupling_plates(w, l):
-    """Bottom and top plates of one cap_cmim of a side-by-side pair, with the top plate's drop to its gate."""
-    side = plate(w)
-    enclosure = (side - w) / 2
-    bottom = [Piece("Metal5", side, plate(l)), Gap("Metal5", plate(l), PLATE_GAP)]
-    top = [Piece("TopMetal1", w - 2 * TOP_INSET, l - 2 * TOP_INSET),
-           Gap("TopMetal1", l - 2 * TOP_INSET, PLATE_GAP + 2 * (enclosure + TOP_INSET)),
-           Piece("TopMetal1", SHORT_DROP, DROP), Piece("TopMetal1", COLUMN + 1.0, DROP),
-           Piece("TopMetal1", 4.0, LANDING)]
-    top += [Piece(f"Metal{level}", LANDING, LANDING) for level in (2, 3, 4, 5)]
-    top += [Piece(f"Metal{level}", HEAD_LANDING, HEAD_LANDING) for level in (2, 3, 4, 5)]
-    return bottom, top
-
-
-def vga_plan(v):
-    """VGA: M1P/M1N interleaved ABBA in one row and M2P/M2N in the row above, each with a dummy at both ends.
-
-    M2's groups, two a side, each sit on their own diffusion with sources at both ends. The d1 buses run
-    between the rows and the output buses above M2, on Metal3. The input capacitors sit side by side over
-    the rows, P left and N right, each with its drop, gate resistor and load in three columns at its outer edge.
-    """
-    m1, m2 = v["m1_fingers"], v["m2_fingers"]
-    pitch1, pitch2 = pitch("nmos", v["m1_l_um"]), pitch("nmos", v["m2_l_um"])
-    row1 = (2 * m1 + 2) * pitch1 + STRIP_W
-    row2 = (2 * m2 + 2) * pitch2 + 4 * STRIP_W + 3 * DIFFUSION_BREAK
-    width = 2 * plate(v["cin_w_um"]) + PLATE_GAP + 6 * COLUMN
-    height = plate(v["cin_l_um"])
-    reach = ROW_TO_BUS + 1.5 * VGA_BUS + BUS_GAP / 2
-    bottom, top = coupling_plates(v["cin_w_um"], v["cin_l_um"])
-    d1_bus = (row1 + row2) / 2
-
-    nets = {}
-    for side in ("p", "n"):
-        nets[f"in{side}"] = bottom
-        nets[f"g1{side}"] = top + gate_bar((width + row1) / 2 - 2.5 * COLUMN, SIGNAL_BAR, 2 * m1 + 3, row1)
-    for side in ("p", "n"):
-        nets[f"d1{side}"] = (strips(m1 / 2, v["m1_finger_w_um"], pitch1, m1, reach)
-                             + strips(m2 / 2 + 2, v["m2_finger_w_um"], pitch2, m2, reach + BAR_GAP + BIAS_BAR)
-                             + [Piece("Metal3", d1_bus, VGA_BUS), Gap("Metal3", d1_bus, BUS_GAP)])
-    for side in ("p", "n"):
-        nets[f"out{side}"] = (strips(m2 / 2, v["m2_finger_w_um"], pitch2, m2, reach)
-                              + [Piece("Metal3", row2, VGA_BUS), Gap("Metal3", row2, BUS_GAP),
-                                 Piece("Metal3", (width - row2) / 2 - COLUMN / 2, VGA_BUS)])
-
-    # gate resistors end on vb1 along the bottom edge; the cascode bar is common to both sides
-    nets["vb1"] = [Piece("Metal2", width - 3 * COLUMN, RUN_W)]
-    nets["vcas"] = gate_bar(row2, BIAS_BAR, 2 * m2 + 6) + [Piece("Metal2", height / 2, RUN_W)]
-    return Floorplan(nets, width, height)
-
-
-def predriver_plan(p):
-    """Pre-driver: M3P/M3N interleaved ABBA with drains on vdd at the shared strips, M4P/M4N likewise below
-    with sources on vss, the output buses between the rows on Metal3.
-
-    A follower strip carries more than Metal1 takes, so its Metal2 strap runs over the finger as in the main
-    driver. The coupling capacitors sit side by side over the rows, each with its drop and gate resistor in
-    two columns at its outer edge.
-    """
-    m3, m4 = p["m3_fingers"], p["m4_fingers"]
-    pitch3, pitch4 = pitch("nmos", p["m3_l_um"]), pitch("nmos", p["m4_l_um"])
-    row3 = (2 * m3 + 2) * pitch3 + STRIP_W
-    row4 = (2 * m4 + 2) * pitch4 + STRIP_W
-    width = 2 * plate(p["cc_w_um"]) + PLATE_GAP + 4 * COLUMN
-    height = plate(p["cc_l_um"])
-    reach = ROW_TO_BUS + 1.5 * FOLLOWER_BUS + BUS_GAP / 2
-    bottom, top = coupling_plates(p["cc_w_um"], p["cc_l_um"])
-    out_bus = (row3 + row4) / 2
-
-    nets = {}
-    for side in ("p", "n"):
-        nets[f"in{side}"] = bottom
-        nets[f"g3{side}"] = top + gate_bar((width + row3) / 2 - 1.5 * COLUMN, SIGNAL_BAR, 2 * m3 + 3, row3)
-    for side in ("p", "n"):
-        nets[f"out{side}"] = (strips(m3 / 2, p["m3_finger_w_um"], pitch3, m3, reach + BAR_GAP + SIGNAL_BAR, True)
-                              + strips(m4 / 2, p["m4_finger_w_um"], pitch4, m4, reach, True)
-                              + [Piece("Metal3", out_bus, FOLLOWER_BUS), Gap("Metal3", out_bus, BUS_GAP)])
-    nets["vb4"] = gate_bar(row4, BIAS_BAR, 2 * m4 + 3, row4) + [Piece("Metal2", height / 2, RUN_W)]
-    return Floorplan(nets, width, height)
 
 
 def bias_plan(b, v, p):
