@@ -70,7 +70,10 @@ def time_tran(arguments):
 def estimate_wiring(arguments):
     point = design.load_design(arguments.design)
     found = estimate.estimate(point)
-    compared = estimate.compare(point, arguments.compare) if arguments.compare else None
+    compared = []
+    for extraction in arguments.compare:
+        cell = estimate.extracted_cell(extraction)
+        compared.append((cell, extraction, estimate.compare(point, cell, extraction)))
     path = estimate.write_include(point, arguments.out, list(CELLS), source=arguments.design)
     print(f"wrote {path}")
     print(f"estimated wiring capacitance to vss from the floorplans, {arguments.design}")
@@ -78,10 +81,10 @@ def estimate_wiring(arguments):
         print(f"  {cell}")
         for net, value in found[cell].items():
             print(f"    {net:10s} {value:7.2f} fF")
-    if compared:
-        print(f"main_driver, estimate against {arguments.compare}")
+    for cell, extraction, table in compared:
+        print(f"{cell}, estimate against {extraction}")
         print(f"  {'net':8s} {'estimate':>9s} {'extracted':>10s} {'ratio':>6s}")
-        for net, (ours, theirs, ratio) in compared.items():
+        for net, (ours, theirs, ratio) in table.items():
             print(f"  {net:8s} {ours:6.2f} fF {theirs:7.2f} fF {ratio:6.3f}")
 
 
@@ -353,9 +356,9 @@ def build_parser():
     command.add_argument("design", help="design point, a TOML file such as designs/linear_driver.toml")
     command.add_argument("--out", default="build/estimate/wiring.spice",
                          help="SPICE include to write (default: %(default)s)")
-    command.add_argument("--compare", metavar="EXTRACTED",
-                         help="extracted main_driver netlist, such as build/extracted/main_driver.spice, to print "
-                              "beside the estimate net by net")
+    command.add_argument("--compare", metavar="EXTRACTED", action="append", default=[],
+                         help="extracted netlist of a drawn cell, such as build/extracted/vga.spice, to print beside "
+                              "the estimate net by net, for the cell that its .subckt names; repeatable")
     command.set_defaults(run=estimate_wiring)
 
     command = commands.add_parser("options", help="compare what-if variants of the main driver on its schematic",

@@ -1051,8 +1051,12 @@ def linear_driver_plan(cells):
     return Floorplan(nets, width, height)
 
 
-# nets of main_driver that the extraction is compared on
-COMPARED = ("gp", "gn", "outp", "outn", "inp", "inn", "ibias")
+# nets of each drawn cell that the extraction is compared on
+COMPARED = {
+    "main_driver": ("gp", "gn", "outp", "outn", "inp", "inn", "ibias"),
+    "vga": ("inp", "inn", "g1p", "g1n", "d1p", "d1n", "outp", "outn"),
+    "predriver": ("inp", "inn", "g3p", "g3n", "outp", "outn"),
+}
 
 
 def floorplans(design, batch=()):
@@ -1122,12 +1126,40 @@ def write_include(design, path, cells, batch=(), source=None):
 
 # the extraction
 
-def compare(design, path, layers=None):
-    """Each compared net of main_driver as (estimate, extraction, their ratio) in fF, the extraction from the
-    RC netlist at path summed by velum.extracted."""
-    found = extracted.read_capacitance_ff(path, COMPARED)
-    empty = [net for net in COMPARED if not found[net] > 0]
+def extracted_cell(path):
+    """The cell of an extracted netlist: the name of the one subcircuit it defines, in lower case."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise EstimateError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+    names = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise EstimateError(f"{path}:{number}: cannot read the subcircuit line {line.strip()!r}")
+            names.append(words[1].lower())
+    if len(names) != 1:
+        raise EstimateError(f"{path}: {len(names)} subcircuits, not the one of an extracted cell")
+    return names[0]
+
+
+def compare(design, cell, path, layers=None):
+    """Each compared net of a drawn cell as (estimate, extraction, their ratio) in fF, the extraction from the
+    cell's RC netlist at path summed by velum.extracted."""
+    if cell not in COMPARED:
+        raise EstimateError(f"no extraction to compare for {cell}; compared cells are {', '.join(COMPARED)}")
+    held = extracted_cell(path)
+    if held != cell:
+        raise EstimateError(f"{path} holds {held}, not {cell}")
+    nets = COMPARED[cell]
+    try:
+        found = extracted.read_capacitance_ff(path, nets)
+    except extracted.ExtractionError as error:
+        raise EstimateError(str(error)) from None
+    empty = [net for net in nets if not found[net] > 0]
     if empty:
         raise EstimateError(f"{path}: no capacitance on {', '.join(empty)}")
-    ours = estimate(design, ["main_driver"], layers=layers)["main_driver"]
-    return {net: (ours[net], found[net], ours[net] / found[net]) for net in COMPARED}
+    ours = estimate(design, [cell], layers=layers)[cell]
+    return {net: (ours[net], found[net], ours[net] / found[net]) for net in nets}

@@ -33,7 +33,7 @@ failing test case is a strict xfail that pytest lists with its reason.
 | `.venv/bin/velum-sizer margins designs/linear_driver.toml --corners slow fast` | prints vds - vdsat of every bias, VGA and sink device of the chain's schematic at codes 0 and 7, least first, marking each current source or cascode below zero |
 | `.venv/bin/velum-sizer bias-options designs/bias.options.toml --workers 2` | compares what-if variants of `[bias]` on the chain's schematic: DAC and cascode margin at `slow`, code 7, the most supply current over corners and codes, the least gain step at `slow_lowres` and `fast_highres`, the gain by code and the bias cell's device area |
 | `.venv/bin/velum-sizer benchmark --count 40 --workers 2 --memory 200` | draws candidates from `designs/linear_driver.search.toml` and times the short `ac` and `dc` benches run once a point against the batch runner |
-| `.venv/bin/velum-sizer estimate designs/linear_driver.toml` | writes the estimated wiring of every cell as a SPICE include (`build/estimate/wiring.spice`) and prints each net's capacitance; `--compare build/extracted/main_driver.spice` prints the main driver's estimate beside its extraction |
+| `.venv/bin/velum-sizer estimate designs/linear_driver.toml` | writes the estimated wiring of every cell as a SPICE include (`build/estimate/wiring.spice`) and prints each net's capacitance; `--compare build/extracted/vga.spice` prints a drawn cell's estimate beside its extraction, for the cell that the netlist's `.subckt` names, and may be given once for each of `main_driver`, `vga` and `predriver` |
 | `signoff extract signoff/linear_driver.toml main_driver`, then `.venv/bin/velum-sizer chain-check designs/linear_driver.toml --workers 4` | runs the `ac`, `dc` and `thd` benches at every corner on the schematic, on the search's netlist (the schematic with the wiring estimate of every cell) and on the chain assembled from the extracted `main_driver` and the estimated rest, prints each binding row at its worst corner with its margin, and fails when the assembled chain misses a row's target or the schematic a limit; `--rst FILE` writes the tables |
 | `.venv/bin/velum-sizer chain-table --source "..."` | tabulates the chain's gain by code, bandwidth, supply current and margins from the `ac` and `dc` runs that sign-off left |
 
