@@ -292,9 +292,11 @@ Wiring estimate
 
 ``velum.estimate`` gives the wiring capacitance of every net of each cell, lumped to ``vss``, so
 that the search and the chain check see the bandwidth that layout costs before each cell is
-drawn. The main driver's pieces follow its drawn plan in ``velum.layout.main_driver``. The other
-cells have no layout yet, and each follows a floorplan written down in one function of the
-module (``vga_plan``, ``predriver_plan``, ``bias_plan`` and ``linear_driver_plan``). Device
+drawn. The pieces of the main driver, the VGA and the pre-driver follow their drawn plans in
+``velum.layout.main_driver``, ``velum.layout.vga`` and ``velum.layout.predriver``, and take the
+layout modules' named constants. The bias cell and the chain have no layout yet, and each follows
+a floorplan written down in one function of the module (``bias_plan`` and
+``linear_driver_plan``). Device
 capacitances are left to the models. The kit's ``cap_cmim`` model holds only the capacitance
 between its plates, so the Metal5 bottom plate counts on the bottom-plate net and the TopMetal1
 top plate on the gate net. In the main driver the neutralising capacitor's bottom plate is on
@@ -351,11 +353,13 @@ is lumped to ``vss``. The sidewall terms carry most of every strip net. In a dev
 strip faces strips of other nets 0.26 um away, 141 aF per um on each side against 40 aF per um
 of fringe, and 67 % of the main driver's ``outp`` is such coupling.
 
-Every length is a sum, difference, product or quotient of design values, so the same formulas
+Every length is a sum, difference, product or quotient of design values, or the whole part of
+one (``floor``) where a count's parity or a capacitor's TopVia1 cuts set it, so the same formulas
 give a number at a design point and an ngspice expression of the ``.param`` names when the
 search makes a size a batch parameter. ``test_batch_form_gives_the_number_form`` holds both
-forms equal over every search variable, and ``test_batch_include_follows_alterparam`` reads the
-capacitances back from ngspice after ``alterparam`` and ``reset``.
+forms equal over every search variable, ``test_batch_form_follows_the_finger_counts`` holds them
+equal at finger counts of the other parity, and ``test_batch_include_follows_alterparam`` reads
+the capacitances back from ngspice after ``alterparam`` and ``reset``.
 
 The drawn main driver takes the larger of two extents in two places. The gate stacks stand
 right of the coupling capacitor or right of the row's substrate tie, whichever reaches further
@@ -366,16 +370,19 @@ places the stacks by the capacitor and the bus. Against the number form it reads
 (9 %) low and ``inp`` 1.3 fF (8 %) high at 25 um of ``cc_w_um``, and ``outp`` 0.4 fF low at
 8 um of ``finger_w_um``.
 
+The VGA and the pre-driver take the larger of two extents where their first bus stands above the
+taller of the first row's dummy ties and the bias stack (the ties in the VGA, the ``vb4`` stack in
+the pre-driver), where the VGA's load stands by the end of M2's row or by the vdd column's place,
+and where the capacitor, the buses and the bias columns share a length. The batch form keeps the
+design point's branch of each, as in the main driver.
+
 Floorplans
 ~~~~~~~~~~
 
-The planned cells are drawn in the main driver's manner. Every source and drain strip carries
+The bias cell is planned in the main driver's manner. Every source and drain strip carries
 0.25 um of Metal1 over its finger at the PCell's gate pitch (0.38 um plus the gate length), and a
-0.26 um Metal2 strap to its bus. Gate bars are Metal1, 0.22 um past the strip ends, 1.2 um wide
-on signal gates and 0.5 um on bias gates. Buses are Metal3, 0.3 um apart. Each pair of
-capacitors sits side by side, plates 1 um apart, over its device rows, and each top plate
-reaches its gate bar through a 2.6 um TopMetal1 drop with a via stack. Both halves of a pair are
-mirror images, so ``p`` and ``n`` nets carry the same pieces.
+0.26 um Metal2 strap to its bus. Gate bars are Metal1, 0.22 um past the strip ends and 0.5 um
+wide. Both halves of a pair are mirror images, so ``p`` and ``n`` nets carry the same pieces.
 
 ==================  ===============================================================================
 Cell                Floorplan
@@ -389,14 +396,22 @@ Cell                Floorplan
                     bridge over both top plates, and the gate resistor's far head on a TopMetal1
                     pad; ``ibias`` on the replica's two bars and the spine through the
                     resistors' near heads
-``vga``             M1P/M1N interleaved ABBA in one row, M2P/M2N in the row above in two groups a
-                    side, each on its own diffusion; the d1 buses between the rows and the output
-                    buses above M2 (1 um, for 1.8 mA a side); the input capacitors over the rows,
-                    with a drop, a gate resistor and a load in three 3 um columns at each outer edge
-``predriver``       M3P/M3N interleaved ABBA with drains on ``vdd``, M4P/M4N below with sources on
-                    ``vss``, the output buses between the rows (1.2 um, for 2.3 mA); follower strips
-                    carry Metal2 over the finger, since a strip takes more than Metal1 carries;
-                    the coupling capacitors over the rows, a drop and a gate resistor at each edge
+``vga``             as drawn: M1P/M1N paired ABBA on their d1 strips in one row and M2P/M2N in four
+                    groups P N N P beside it, both on the centre line under a Metal3 ``vss`` bus over
+                    M1; g1p's bar above M1 and g1n's below it, the ``vcas`` bar above M2; each
+                    half's d1 bus and output bus (1 um) on Metal3 above or below the rows, and a
+                    substrate tie band beyond them; the input capacitors over the rows, 0.6 um apart
+                    on the centre line, a Metal1 to TopMetal1 stack left of M1 with a TopMetal1
+                    bridge to the top plate, and the load and the gate resistor lying along the rows
+                    beyond the band; Metal4 columns of ``vdd``, ``vb1`` and ``vcas`` across both halves
+``predriver``       as drawn: the followers M3P/M3N paired ABBA on their output strips with ``vdd``
+                    strips between the pairs, the sinks M4P/M4N likewise with ``vss`` strips beside
+                    them, both rows on the centre line over Metal3 rails; g3p's bar above the
+                    followers and g3n's below them, the ``vb4`` bar above the sinks; each half's output
+                    bus (1.4 um) above or below both rows; the coupling capacitors over the rows, a
+                    stack and bridge left of the followers, and the gate resistors upright left of
+                    them, N's beside the bridge and P's beyond the ``vdd`` column, each far head on a
+                    TopMetal1 pad to its top plate
 ``bias``            one pmos row of every source on ``pref`` with each bit's switch beside its
                     source, the shorter nmos row of the reference, gate replicas, replica stack and
                     inverters under it; each output leaves the rows on a 0.5 um Metal2 run
@@ -406,60 +421,71 @@ Cell                Floorplan
                     feeds
 ==================  ===============================================================================
 
-Only the main driver's plan holds overlaps. Its halves are planned alike except that
-gn's bar starts a group later than gp's, past the first group's two ``outp`` straps.
+The main driver's halves are planned alike except that gn's bar starts a group later than gp's,
+past the first group's two ``outp`` straps. The halves of the VGA and the pre-driver differ where
+their drawings do: the side whose pair ends the first row has the longer gate bar, P's gate run
+stands beside the first strip of the row's leading pair, only P's straps cross the bias bar above
+the second row, the bias column crosses only N's output bus, and in the pre-driver P's head pad
+reaches past the ``vdd`` column. The bias cell's and the chain's plans hold no overlaps.
+``test_floorplan_is_as_large_as_the_drawn_cell`` holds each drawn cell's floorplan to the
+outline that ``make build`` records.
 
 Estimate at the design point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below are printed by ``velum-sizer estimate designs/linear_driver.toml --compare
-build/extracted/main_driver.spice`` on commit 281f4c7, the adopted design point, after ``make build`` and ``signoff extract
-signoff/linear_driver.toml main_driver``. Outside the main driver both halves of every pair read
-the same, and each row gives the ``p`` net.
+build/extracted/main_driver.spice --compare build/extracted/vga.spice --compare
+build/extracted/predriver.spice`` on commit 6737db2, the adopted design point, after ``make
+build`` and ``signoff extract signoff/linear_driver.toml main_driver vga predriver``. Outside the
+drawn cells both halves of every pair read the same, and each row gives the ``p`` net.
 
-=================  =========  ============  ==========================================================
-Cell               Net        Wiring (fF)   Largest part
-=================  =========  ============  ==========================================================
-``main_driver``    inp, inn   23.70, 23.69  Metal5 plate of the coupling capacitor, and its overlap
-                                            of the buses under it
-``main_driver``    gp         33.30         TopMetal1 top plates of both capacitors
-``main_driver``    gn         32.81         TopMetal1 top plates of both capacitors
-``main_driver``    outp       114.92        drain strips and straps beside the source strips
-``main_driver``    outn       114.95        drain strips and straps beside the source strips
-``main_driver``    ibias      7.54          replica drain strips beside its source strips
-``vga``            inp        18.79         Metal5 plate of the input capacitor
-``vga``            g1p        30.21         TopMetal1 top plate, the gate bar along M1's row
-``vga``            d1p        34.47         M1's drain and M2's source strips
-``vga``            outp       21.35         M2's drain strips, the bus and its run to the load
-``vga``            vb1        7.31          run between the gate resistors
-``vga``            vcas       6.08          M2's gate bar
-``predriver``      inp        12.01         Metal5 plate of the coupling capacitor
-``predriver``      g3p        20.82         TopMetal1 top plate
-``predriver``      outp       59.97         M3's source and M4's drain strips with Metal2 over them
-``predriver``      vb4        4.18          M4's gate bar
-``bias``           pref       17.14         gate bar of the pmos row
-``bias``           ib5        20.08         drains of the 47 units feeding the main driver's replica
-``bias``           vcas       6.30          dac base drains, switch drains and M2R
-``bias``           sr         2.90          replica stack's middle strips
-``bias``           vb1        3.34          M1B and the M1 replica's gates
-``bias``           vb4        3.01          M4B
-``bias``           iref       2.44          reference diode
-``bias``           dac0 to 2  0.85, 1.37,   bit sources and their switches
-                              2.40
-``bias``           gainb0     1.39          each inverter's output to its switch
-``bias``           gain[0]    0.90          each inverter's gates
-``linear_driver``  vgap       4.74          Metal4 run from the vga to the pre-driver
-``linear_driver``  prep       9.81          Metal4 run from the pre-driver to the main driver
-``linear_driver``  vb1, vcas  3.12          Metal2 runs past the pre-driver to the vga
-``linear_driver``  vb4        0.35          Metal2 run to the pre-driver
-``linear_driver``  ib5        8.91          Metal2 run to the main driver's ``ibias``
-=================  =========  ============  ==========================================================
+=================  ==========  ============  =========================================================
+Cell               Net         Wiring (fF)   Largest part
+=================  ==========  ============  =========================================================
+``main_driver``    inp, inn    23.70, 23.69  Metal5 plate of the coupling capacitor, and its overlap
+                                             of the buses under it
+``main_driver``    gp          33.30         TopMetal1 top plates of both capacitors
+``main_driver``    gn          32.81         TopMetal1 top plates of both capacitors
+``main_driver``    outp        114.92        drain strips and straps beside the source strips
+``main_driver``    outn        114.95        drain strips and straps beside the source strips
+``main_driver``    ibias       7.54          replica drain strips beside its source strips
+``vga``            inp, inn    24.27, 24.24  Metal5 plate of the input capacitor
+``vga``            g1p, g1n    24.30, 23.76  TopMetal1 top plate, the gate bar along M1's row
+``vga``            d1p, d1n    91.96, 92.07  M1's drain and M2's source strips and straps beside their
+                                             neighbours
+``vga``            outp, outn  44.15, 44.16  M2's drain strips and straps beside its source strips
+``vga``            vb1         3.77          Metal4 column through both gate resistors' near heads
+``vga``            vcas        6.31          M2's gate bar and the strip ends it faces
+``predriver``      inp, inn    15.29, 15.38  Metal5 plate of the coupling capacitor
+``predriver``      g3p, g3n    16.62, 15.97  TopMetal1 top plate, and on g3p the longer head pad
+``predriver``      outp, outn  67.49, 67.06  follower and sink strips and straps beside ``vdd`` and
+                                             ``vss`` strips
+``predriver``      vb4         4.71          the sinks' gate bar, its stack and column
+``bias``           pref        17.14         gate bar of the pmos row
+``bias``           ib5         20.08         drains of the 47 units feeding the main driver's replica
+``bias``           vcas        6.30          dac base drains, switch drains and M2R
+``bias``           sr          2.90          replica stack's middle strips
+``bias``           vb1         3.34          M1B and the M1 replica's gates
+``bias``           vb4         3.01          M4B
+``bias``           iref        2.44          reference diode
+``bias``           dac0 to 2   0.85, 1.37,   bit sources and their switches
+                               2.40
+``bias``           gainb0      1.39          each inverter's output to its switch
+``bias``           gain[0]     0.90          each inverter's gates
+``linear_driver``  vgap        9.02          Metal4 run from the vga to the pre-driver
+``linear_driver``  prep        6.97          Metal4 run from the pre-driver to the main driver
+``linear_driver``  vb1, vcas   5.62          Metal2 runs past the pre-driver to the vga
+``linear_driver``  vb4         0.35          Metal2 run to the pre-driver
+``linear_driver``  ib5         6.99          Metal2 run to the main driver's ``ibias``
+=================  ==========  ============  =========================================================
 
-A node of the chain sums the cells that it crosses. The VGA output (``vgap``) carries 21.35 +
-4.74 + 12.01 = 38.10 fF, the follower output (``prep``) 59.97 + 9.81 + 23.70 = 93.48 fF, and
-``vcas`` 6.08 + 3.12 + 6.30 = 15.50 fF. These are well above the per-side figures of the plan's
+A node of the chain sums the cells that it crosses. The VGA output (``vgap``) carries 44.15 +
+9.02 + 15.29 = 68.46 fF, the follower output (``prep``) 67.49 + 6.97 + 23.70 = 98.16 fF, and
+``vcas`` 6.31 + 5.62 + 6.30 = 18.23 fF. These are well above the per-side figures of the plan's
 chain budget (VGA output 25 fF, M1/M2 node 15 fF, M1 and M3 gates 6 fF each, follower output
-20 fF), mostly through the strip-to-strip coupling and the top plates.
+20 fF), mostly through the strip-to-strip coupling and the top plates. The drawn VGA's output
+reads twice the 21.35 fF of the floorplan that it replaces: on their way to the bus M2's drain
+straps run 5.6 um beside its source straps, 21 fF of the 44 fF.
 
 Estimate against the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -468,28 +494,56 @@ The extracted figure of a net sums every capacitor of Magic's RC extraction on a
 (``NET`` or ``NET__*``), coupling to other nets included, since the estimate lumps both to
 ``vss``. A capacitor between two pieces of one net loads nothing and is left out. The sums come
 from ``velum.extracted``, the one reader of extracted capacitance, which also sums the main
-driver's halves for the balance test. A line it cannot read, a negative or non-finite value, or
-a compared net that no capacitor touches raises ``ExtractionError``, and a compared net without
-capacitance raises ``EstimateError``. ``test_estimate_against_extraction`` runs the extraction and
-holds every ratio between 0.67 and 1.5, which a doubled or halved wire breaks. The figures are
-from the run named in the section above.
+driver's halves for the balance test. ``estimate.compare(design, cell, path)`` divides each
+compared net's estimate by its extraction: the main driver's gates, outputs, plates and
+``ibias``, the VGA's plates, gates, d1 nets and outputs, and the pre-driver's plates, gates and
+outputs. ``velum-sizer estimate DESIGN --compare PATH``, which may be repeated, prints the table of
+each netlist for the cell that its one ``.subckt`` names. A line that ``velum.extracted`` cannot
+read, a negative or non-finite value, a compared net that no capacitor touches, a compared net
+without capacitance, and a netlist of another cell raise ``EstimateError``.
+``test_estimate_against_extraction`` runs the extraction of each drawn cell and holds every ratio
+between 0.67 and 1.5, which a doubled or halved wire breaks. The figures are from the run named
+in the section above.
 
-=======  ==============  ===============  =====
-Net      Estimate (fF)   Extracted (fF)   Ratio
-=======  ==============  ===============  =====
-gp       33.30           37.25            0.894
-gn       32.81           36.79            0.892
-outp     114.92          100.64           1.142
-outn     114.95          100.39           1.145
-inp      23.70           28.75            0.824
-inn      23.69           28.76            0.824
-ibias    7.54            8.06             0.935
-=======  ==============  ===============  =====
+===============  =======  ==============  ===============  =====
+Cell             Net      Estimate (fF)   Extracted (fF)   Ratio
+===============  =======  ==============  ===============  =====
+``main_driver``  gp       33.30           37.25            0.894
+                 gn       32.81           36.79            0.892
+                 outp     114.92          100.64           1.142
+                 outn     114.95          100.39           1.145
+                 inp      23.70           28.75            0.824
+                 inn      23.69           28.76            0.824
+                 ibias    7.54            8.06             0.935
+``vga``          inp      24.27           30.94            0.784
+                 inn      24.24           31.01            0.782
+                 g1p      24.30           21.03            1.155
+                 g1n      23.76           20.54            1.157
+                 d1p      91.96           80.30            1.145
+                 d1n      92.07           79.43            1.159
+                 outp     44.15           38.28            1.154
+                 outn     44.16           38.34            1.152
+``predriver``    inp      15.29           19.52            0.783
+                 inn      15.38           19.67            0.782
+                 g3p      16.62           15.56            1.068
+                 g3n      15.97           14.85            1.076
+                 outp     67.49           59.02            1.144
+                 outn     67.06           58.65            1.143
+===============  =======  ==============  ===============  =====
 
 The extraction couples each gate to its own coupling capacitor's bottom plate (4.32 fF from
 ``gp`` to ``inp``, 4.29 fF from ``gn`` to ``inn``), mostly along the top plate's edge, where the
 estimate holds only the bridge, the head pad, the gate bar and run under the plate and the stack
 beside it (1.0 fF). It also couples each gate to the other half's output (2.77 fF from ``gp`` to
 ``outp``), which no piece of the estimate holds, and poly is no wiring layer of the estimate.
-The gates and plates read 11 to 18 % low. The drains read 14 % high, since the estimate keeps
-the full fringe to the substrate on every strip side, also where the side faces a neighbour.
+The main driver's gates and plates read 11 to 18 % low. The drains read 14 % high, since the
+estimate keeps the full fringe to the substrate on every strip side, also where the side faces a
+neighbour.
+
+The VGA's and the pre-driver's strip nets read 14 to 16 % high for the same reason, and their
+plates 22 % low. Their gates read 7 to 16 % high: the estimate gives the
+top plate its whole area and fringe to the substrate (14.46 fF of ``g1p``'s 24.30 fF), where the
+extraction finds 11.86 fF from ``g1p`` to ``vss`` in all. The bias nets of these cells are not
+compared (``vb1`` 0.62, ``vcas`` 0.48, ``vb4`` 0.39): the extraction also holds the gate poly of
+M2's and M4's fingers and bars, which is no wiring layer of the estimate, and the Metal4 columns'
+fringe to the plates over them.
