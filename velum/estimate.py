@@ -537,9 +537,8 @@ def vga_plan(point):
     g1p's and g1n's bars, the gate run beside the first strip of the row's leading pair, which is P's, and the
     vcas bar above M2's row, which only P's straps cross. M2's strips are counted for groups of either parity,
     and across the breaks between its P and N groups N's d1 strips face P's d1 strips at even groups and P's
-    out strips at odd ones. The plate covers M2's straps in
-    proportion to the row's length under it, which averages P's groups at the row's ends and N's in its middle.
-    Buses are as wide as drawn, rounded up for the current, which is no search key. Where the layout takes the
+    out strips at odd ones. The plate covers M2's straps in proportion to the row's length under it, which
+    averages P's groups at the row's ends and N's in its middle. Buses are as wide as drawn, rounded up for the current, which is no search key. Where the layout takes the
     larger of two extents, the batch form keeps the design point's: there M1's dummy ties, not the vcas stack,
     set the d1 bus, the load's out head ends over M2's end, the plate ends over M2's row, short of the buses'
     ends, with both Metal4 columns under it and vdd's across the d1 bus alone, the out bus sets the cell's
@@ -607,13 +606,13 @@ def vga_plan(point):
 
     # spans along x
     plate_span = (plate_left, plate_right)
-    d1_span, out_span = (0, m2_right), (m2_left, out_right)
+    buses = {"d1": (0, m2_right), "out": (m2_left, out_right)}
     vdd_span, vb1_span = (vdd_x - vdd_w / 2, vdd_x + vdd_w / 2), (vb1_x - column_w / 2, vb1_x + column_w / 2)
     vcas_span = (vcas_left, vcas_right)
-    # buses under the plate but for the columns between them and the plate
-    shielded = {bus: _shared(bus, plate_span) - _shared(bus, plate_span, vdd_span) - _shared(bus, plate_span, vb1_span)
-                for bus in (d1_span, out_span)}
-    crossed = {bus: _shared(bus, vdd_span) + _shared(bus, vb1_span) for bus in (d1_span, out_span)}
+    # each bus under the plate but for the Metal4 columns between them, and under the columns
+    shielded = {name: _shared(bus, plate_span) - _shared(bus, plate_span, vdd_span)
+                - _shared(bus, plate_span, vb1_span) for name, bus in buses.items()}
+    crossed = {name: _shared(bus, vdd_span) + _shared(bus, vb1_span) for name, bus in buses.items()}
     m1_covered = _covered(0, row1, plate_right)
     m2_covered = _covered(m2_left, m2_right, plate_right)
 
@@ -637,8 +636,8 @@ def vga_plan(point):
             Piece("Metal5", plate_w, plate_l),
             Gap("Metal5", plate_w, tech.PLATE_SPACE),
             Gap("Metal5", vga_layout.LANDING_H + vga_layout.HEAD_PAD, tech.WIDE_SPACE),
-            Overlap("Metal5", "Metal3", shielded[d1_span], bus_w),
-            Overlap("Metal5", "Metal3", shielded[out_span], bus_w),
+            Overlap("Metal5", "Metal3", shielded["d1"], bus_w),
+            Overlap("Metal5", "Metal3", shielded["out"], bus_w),
             Overlap("Metal5", "Metal3", _shared((-outer, row1), plate_span), vss_w / 2 - plate_bottom),
             Overlap("Metal5", "Metal4", _shared(vdd_span, plate_span), load_top - plate_bottom),
             Overlap("Metal5", "Metal4", _shared(vb1_span, plate_span), resistor_top - plate_bottom),
@@ -646,7 +645,7 @@ def vga_plan(point):
             Overlap("Metal5", "Metal2", band_top - vss_w / 2 - bus_w, STRAP_W, (m1 + 1) * m1_covered),
             Overlap("Metal5", "Metal2", d1_bottom - plate_bottom, STRAP_W, d1_strips * m2_covered),
             Overlap("Metal5", "Metal2", out_bottom - plate_bottom - bus_w, STRAP_W, out_strips * m2_covered),
-            Overlap("Metal5", "Metal1", _shared(d1_span, plate_span), vga_layout.BAND_H),
+            Overlap("Metal5", "Metal1", _shared(buses["d1"], plate_span), vga_layout.BAND_H),
             Overlap("Metal5", "Metal1", _shared((bar_left, bar_left + bar), plate_span), bar_w),
             Overlap("Metal5", "Metal1", _shared(vcas_span, plate_span), bar_w, lead[side]),
             Overlap("Metal5", "TopMetal1", border, bridge_h + VGA_HEAD_PAD_H),
@@ -667,6 +666,7 @@ def vga_plan(point):
             Gap("Metal2", run[1], run_space, lead[side]),
             Overlap("Metal2", "Metal5", run_right - plate_left, run[1]),
             Overlap("Metal2", "Metal3", run_right, beside),
+            # bar over the strip ends along it, crossed by the side's d1 straps and the tied vss straps
             Piece("Metal1", bar, bar_w),
             Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, 2 * m1 - 2 * short[side]),
             Overlap("Metal1", "Metal2", bar_w, STRAP_W, 1.5 * m1 - 1 - short[side]),
@@ -702,8 +702,8 @@ def vga_plan(point):
             Piece("Metal3", m2_right, bus_w),
             Gap("Metal3", row2, vga_layout.BUS_SPACE),
             Gap("Metal3", beside, vga_layout.LANDING_SPACE),
-            Overlap("Metal3", "Metal5", shielded[d1_span], bus_w),
-            Overlap("Metal3", "Metal4", crossed[d1_span], bus_w),
+            Overlap("Metal3", "Metal5", shielded["d1"], bus_w),
+            Overlap("Metal3", "Metal4", crossed["d1"], bus_w),
             Overlap("Metal3", "Metal2", STRAP_W, bus_w, m1 + 1 + out_strips),
             Overlap("Metal3", "Metal2", run_right, beside),
         ]
@@ -723,8 +723,8 @@ def vga_plan(point):
             Piece("Metal1", tie_bar, 2 * CONT_METAL_HALF, out_ties),
             Piece("Metal3", out_right - m2_left, bus_w),
             Gap("Metal3", row2, vga_layout.BUS_SPACE),
-            Overlap("Metal3", "Metal5", shielded[out_span], bus_w),
-            Overlap("Metal3", "Metal4", crossed[out_span], bus_w),
+            Overlap("Metal3", "Metal5", shielded["out"], bus_w),
+            Overlap("Metal3", "Metal4", crossed["out"], bus_w),
             Overlap("Metal3", "Metal4", column_w, bus_w, 1 - lead[side]),
             Piece("Metal3", load_top - out_top, bus_w),
             Piece("Metal2", bus_w, load_w - 2 * HEAD_INSET),
@@ -735,7 +735,7 @@ def vga_plan(point):
     nets["vb1"] = [
         Piece("Metal4", column_w, 2 * resistor_top),
         Overlap("Metal4", "Metal5", _shared(vb1_span, plate_span), 2 * (resistor_top - plate_bottom)),
-        Overlap("Metal4", "Metal3", _shared(vb1_span, d1_span) + _shared(vb1_span, out_span), bus_w, 2),
+        Overlap("Metal4", "Metal3", _shared(vb1_span, buses["d1"]) + _shared(vb1_span, buses["out"]), bus_w, 2),
         *[Piece(f"Metal{level}", column_w, rb_w - 2 * HEAD_INSET, 2) for level in (2, 3)],
         Piece("Metal1", RPPD_HEAD, rb_w - 2 * HEAD_INSET, 2),
     ]
@@ -743,6 +743,7 @@ def vga_plan(point):
     # vcas: bar above M2's row, stack past its end, column down across outn's bus
     nets["vcas"] = [
         Piece("Metal1", vcas_right - vcas_left, bar_w),
+        # every strip end of M2 but the first
         Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, 2 * m2 + 11),
         Overlap("Metal1", "Metal2", bar_w, STRAP_W, d1_strips + out_strips - 1),
         Overlap("Metal1", "Metal5", _shared(vcas_span, plate_span), bar_w),
@@ -922,6 +923,7 @@ def predriver_plan(point):
     # vb4: bar above the sink row, stack past its end, column down across the vss and outn buses
     nets["vb4"] = [
         Piece("Metal1", vb4_right - vb4_left, bar_w),
+        # every strip end but the first; P's out straps and the vss straps
         Gap("Metal1", M1_STRIP, tech.METAL1_WIDE_SPACE, 2 * m4 + 2),
         Overlap("Metal1", "Metal2", bar_w, STRAP_W, 1.5 * m4 + 2),
         Overlap("Metal1", "Metal5", vb4_covered, bar_w),
