@@ -74,7 +74,7 @@ def test_unwritable_build_folder_gives_one_line(tmp_path, capsys):
 def test_every_argument_has_help_and_every_command_lists_the_corners():
     parser = cli.build_parser()
     commands = next(action for action in parser._actions if isinstance(action, argparse._SubParsersAction))
-    assert set(commands.choices) == {"render", "main-driver", "size", "time-tran", "options", "chain-table", "chain-check", "stages", "thd-stages", "margins", "bias-options", "benchmark", "adopt", "estimate"}
+    assert set(commands.choices) == {"render", "main-driver", "size", "time-tran", "options", "chain-table", "chain-check", "stages", "thd-stages", "margins", "bias-options", "benchmark", "adopt", "estimate", "cells"}
     for name, command in commands.choices.items():
         for action in command._actions:
             assert action.help, f"{name}: {action.dest} has no help"

@@ -161,14 +161,14 @@ def test_hand_value_of_a_main_driver_plate(design):
     assert estimate.estimate(design, ["main_driver"])["main_driver"]["inn"] == pytest.approx(hand / 1000, rel=1e-9)
 
 
-def test_chain_run_grows_with_the_vga(design):
-    # the vga pair runs from the middle of the vga to the middle of the pre-driver, and the vga's capacitors
-    # stand one above the other, so 10 um more of their length lengthens it by 10 um
-    longer = copy.deepcopy(design)
-    longer["vga"]["cin_l_um"] += 10
+def test_chain_run_crosses_the_predriver_resistor_columns(design):
+    # the vga pair runs from the vga's right edge across the gap and the pre-driver's resistor columns, left of
+    # its coupling capacitors; 3 mA a side widens the pre-driver's vdd column on Metal4 from 2.6 to 3.0 um
+    wider = copy.deepcopy(design)
+    wider["predriver"]["drain_current_ma"] = 3.0
     per_um = (1.0 * 8.948 + 2 * 29.083 + 49.526 / (1.0 + 0.004)) / 1000
-    grown = estimate.estimate(longer)["linear_driver"]["vgap"] - estimate.estimate(design)["linear_driver"]["vgap"]
-    assert grown == pytest.approx(10 * per_um, rel=1e-9)
+    grown = estimate.estimate(wider)["linear_driver"]["vgap"] - estimate.estimate(design)["linear_driver"]["vgap"]
+    assert grown == pytest.approx(0.4 * per_um, rel=1e-6)
 
 
 def test_hand_value_of_a_vga_output(design):

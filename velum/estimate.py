@@ -948,9 +948,9 @@ ROW_TO_BUS = 0.8
 TAP_GAP = 0.5
 DIFFUSION_BREAK = 0.6
 RUN_W = 0.5
-# space between device rows of the bias cell, and between the bias cell and the stages
+# space between device rows of the bias cell, and between neighbouring cells of the chain's row
 ROW_SPACE = 4.0
-CELL_GAP = 4.0
+CELL_GAP = 2.0
 # two chain nets side by side on Metal4
 PAIR_W = 1.0
 PAIR_SPACE = 1.0
@@ -1027,29 +1027,30 @@ def bias_plan(b, v, p):
     return Floorplan(nets, width, height)
 
 
-def linear_driver_plan(cells):
-    """Chain: the vga, the pre-driver under it and the bias cell at the bottom stand in one column, the main
-    driver beside the column on the right. The column is as wide as the vga.
+def linear_driver_plan(cells, predriver_cc_w):
+    """Chain: one row on the cells' common axis, from the left the bias cell turned a quarter, the vga, the
+    pre-driver and the main driver, CELL_GAP apart. The row is as high as its tallest cell.
 
-    The vga pair runs down to the pre-driver's capacitors and the pre-driver pair across to the main driver's,
-    each centre to centre on Metal4 with its two nets side by side. The bias nets leave the top of the bias
-    cell on Metal2: vb4 to the pre-driver just above it, vb1 and vcas past the pre-driver to the bottom of the
-    vga, and ib5 across to the main driver's ibias port at its far corner.
+    Each pair of chain nets leaves a cell's out buses at its right edge on Metal3 and runs on Metal4, its two
+    nets side by side, to the next cell's coupling capacitors: across the gap and the pre-driver's resistor
+    columns to its bottom plates, and across the gap alone to the main driver's, which reach its left edge. The
+    bias nets run on Metal2 along the row from the bias cell to the columns at the right of each stage.
     """
-    vga, predriver, driver = cells["vga"], cells["predriver"], cells["main_driver"]
+    bias, vga, predriver, driver = (cells[name] for name in ("bias", "vga", "predriver", "main_driver"))
     nets = {}
     for side in ("p", "n"):
-        run = (vga.height + predriver.height) / 2 + CELL_GAP
+        run = CELL_GAP + predriver.width - plate(predriver_cc_w)
         nets[f"vga{side}"] = [Piece("Metal4", run, PAIR_W), Gap("Metal4", run, PAIR_SPACE)]
     for side in ("p", "n"):
-        run = (vga.width + driver.width) / 2 + CELL_GAP
-        nets[f"pre{side}"] = [Piece("Metal4", run, PAIR_W), Gap("Metal4", run, PAIR_SPACE)]
-    nets["vb1"] = [Piece("Metal2", predriver.height + 2 * CELL_GAP, RUN_W)]
-    nets["vcas"] = [Piece("Metal2", predriver.height + 2 * CELL_GAP, RUN_W)]
-    nets["vb4"] = [Piece("Metal2", CELL_GAP, RUN_W)]
-    nets["ib5"] = [Piece("Metal2", vga.width / 2 + CELL_GAP + driver.width, RUN_W)]
-    width = vga.width + CELL_GAP + driver.width
-    height = vga.height + predriver.height + cells["bias"].height + 2 * CELL_GAP
+        nets[f"pre{side}"] = [Piece("Metal4", CELL_GAP, PAIR_W), Gap("Metal4", CELL_GAP, PAIR_SPACE)]
+    to_vga = CELL_GAP + vga.width
+    to_predriver = to_vga + CELL_GAP + predriver.width
+    nets["vb1"] = [Piece("Metal2", to_vga, RUN_W)]
+    nets["vcas"] = [Piece("Metal2", to_vga, RUN_W)]
+    nets["vb4"] = [Piece("Metal2", to_predriver, RUN_W)]
+    nets["ib5"] = [Piece("Metal2", to_predriver + CELL_GAP + driver.width / 2, RUN_W)]
+    width = bias.height + vga.width + predriver.width + driver.width + 3 * CELL_GAP
+    height = _larger(_larger(bias.width, vga.height), _larger(predriver.height, driver.height))
     return Floorplan(nets, width, height)
 
 
@@ -1070,7 +1071,7 @@ def floorplans(design, batch=()):
     plans = {"main_driver": main_driver_plan(tables["main_driver"]), "vga": vga_plan(tables["vga"]),
              "predriver": predriver_plan(tables["predriver"]),
              "bias": bias_plan(tables["bias"], tables["vga"], tables["predriver"])}
-    plans["linear_driver"] = linear_driver_plan(plans)
+    plans["linear_driver"] = linear_driver_plan(plans, tables["predriver"]["cc_w_um"])
     for cell, found in plans.items():
         nets = CELLS[cell].nets
         if set(found.nets) != set(nets):
