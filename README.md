@@ -6,11 +6,14 @@ open-drain main driver into 2 x 50 ohm) that meets the specification in
 `signoff/linear_driver.limits.toml`. It renders the cells and ngspice benches from the design
 point, draws the layout with the kit's KLayout PCells, and hands the result to sign-off.
 
-The main driver is built through layout, extraction and sign-off, and is described in the
-manual's chapter Main driver (`doc/main_driver.rst`). The rest of the chain (VGA, pre-driver,
-bias with the gain-code DAC, and the top cell `linear_driver`) is built as a hand-sized
-schematic, which sign-off holds to each row until it has a layout; its sizing and margins are
-in the chapter Hand sizing (`doc/hand_sizing.rst`). The search of the whole chain, its batch
+The main driver, the VGA and the pre-driver are built through layout, extraction and sign-off's
+drc, lvs and pex. The main driver is described in the manual's chapter Main driver
+(`doc/main_driver.rst`), and the layouts of the VGA and the pre-driver, with the chain assembled
+from the three extracted cells, in the chapter VGA and pre-driver layout (`doc/vga_predriver.rst`).
+The bias cell with the gain-code DAC and the top cell `linear_driver` are built as a hand-sized
+schematic, which sign-off holds to each row until the top cell has a layout; the chain's sizing and
+margins are in the chapter Hand sizing (`doc/hand_sizing.rst`). The cells are listed once, in
+`velum/cells.py`, each with its design keys, template, stage benches, layout module and wiring nets. The search of the whole chain, its batch
 runner and its benchmark are in the chapter Search (`doc/search.rst`), and the report of the
 last `make size` is the chapter Search report (`doc/sizing.rst`, generated). The hand models, the device table and the
 corner screen of the VGA and the wiring estimate are in the chapter Equation layer (`doc/equations.rst`), and the
@@ -26,7 +29,7 @@ failing test case is a strict xfail that pytest lists with its reason.
 | `.venv/bin/velum-sizer adopt build/size/best.toml` | copies the best point into `designs/linear_driver.toml`, changing only its own lines |
 | `.venv/bin/velum-sizer main-driver designs/linear_driver.toml` | reports the hand-sized main driver at `tt`, each figure against its row |
 | `make test` | installs, renders every netlist and bench, draws every layout, runs pytest, runs `signoff run signoff/linear_driver.toml` and prints `signoff/pending` |
-| `make build` | renders `build/netlist/*.spice` and `build/benches/*.sp` and draws `build/gds/*.gds` |
+| `make build` | renders `build/netlist/*.spice` and `build/benches/*.sp` and draws `build/gds/*.gds`, one for each cell that `velum-sizer cells --drawn` lists |
 | `.venv/bin/velum-sizer options designs/main_driver.options.toml --samples 200` | compares what-if variants of the main driver on its schematic |
 | `.venv/bin/velum-sizer stages designs/linear_driver.toml --corners tt slow` | prints the gain of each stage of the chain's schematic at codes 0 and 7 |
 | `.venv/bin/velum-sizer thd-stages designs/linear_driver.toml --corners slow_lowres` | prints the THD and the signed third harmonic at the output of each stage at codes 0 and 7, and each stage's share |
@@ -34,7 +37,7 @@ failing test case is a strict xfail that pytest lists with its reason.
 | `.venv/bin/velum-sizer bias-options designs/bias.options.toml --workers 2` | compares what-if variants of `[bias]` on the chain's schematic: DAC and cascode margin at `slow`, code 7, the most supply current over corners and codes, the least gain step at `slow_lowres` and `fast_highres`, the gain by code and the bias cell's device area |
 | `.venv/bin/velum-sizer benchmark --count 40 --workers 2 --memory 200` | draws candidates from `designs/linear_driver.search.toml` and times the short `ac` and `dc` benches run once a point against the batch runner |
 | `.venv/bin/velum-sizer estimate designs/linear_driver.toml` | writes the estimated wiring of every cell as a SPICE include (`build/estimate/wiring.spice`) and prints each net's capacitance; `--compare build/extracted/vga.spice` prints a drawn cell's estimate beside its extraction, for the cell that the netlist's `.subckt` names, and may be given once for each of `main_driver`, `vga` and `predriver` |
-| `signoff extract signoff/linear_driver.toml main_driver`, then `.venv/bin/velum-sizer chain-check designs/linear_driver.toml --workers 4` | runs the `ac`, `dc` and `thd` benches at every corner on the schematic, on the search's netlist (the schematic with the wiring estimate of every cell) and on the chain assembled from the extracted `main_driver` and the estimated rest, prints each binding row at its worst corner with its margin, and fails when the assembled chain misses a row's target or the schematic a limit; `--rst FILE` writes the tables |
+| `signoff extract signoff/linear_driver.toml main_driver vga predriver`, then `.venv/bin/velum-sizer chain-check designs/linear_driver.toml --workers 4` | runs the `ac`, `dc` and `thd` benches at every corner on the schematic, on the search's netlist (the schematic with the wiring estimate of every cell) and on the chain assembled from the extracted drawn cells (`main_driver`, `vga`, `predriver`) and the estimated rest, prints each binding row at its worst corner with its margin, and fails when the assembled chain misses a row's target or the schematic a limit; `--rst FILE` writes the tables |
 | `.venv/bin/velum-sizer chain-table --source "..."` | tabulates the chain's gain by code, bandwidth, supply current and margins from the `ac` and `dc` runs that sign-off left |
 
 `velum-sizer --help` and the help of each command list the arguments and the corners of the
