@@ -175,6 +175,17 @@ def tap_margins():
 
 # metal2 strap on a source or drain strip: a via column with room to spare, 0.52 mA at 2 mA/um
 STRAP_W = 0.26
+# metal2 between two straps (Mn.b), and the step of a strap widened for its current
+STRAP_SPACE = 0.21
+STRAP_STEP = 0.01
+
+
+def strap_width(current_ma, room):
+    """Width of the Metal2 strap of a strip that carries current_ma: STRAP_W, or wider in steps of STRAP_STEP
+    up to room, the widest its neighbours allow; None where room is too narrow for the current."""
+    steps = math.ceil(round(current_ma / tech.CURRENT_DENSITY[2] / STRAP_STEP, 6))
+    width = max(STRAP_W, round(steps * STRAP_STEP, 3))
+    return width if width <= room + 1e-9 else None
 
 
 def top_via(cell, box):
@@ -184,14 +195,14 @@ def top_via(cell, box):
 
 
 def draw_row(cell, pcells, row, left, bottom, finger_w, length, buses, poly_bars, tie_y, rail=None, band=None,
-             tied=()):
+             tied=(), straps=None):
     """A row's PCells, strips with their straps and via columns, poly gate bars and dummy ties.
 
     pcells maps a diffusion's gate count to its PCell. buses maps a strip net to the Metal3 bus its strap rises
-    or falls to. rail is the net and box of the bus on the axis over the row, which its strips reach through
-    Via2 inside the row; the rail strips at the x in tied run on to the substrate tie band, planned above the
-    axis as band and mirrored below it. poly_bars maps a gate net to its bar's span, negative for a bar below
-    the row."""
+    or falls to, and straps such a net to its strap's width where that is not STRAP_W. rail is the net and box
+    of the bus on the axis over the row, which its strips reach through Via2 inside the row; the rail strips at
+    the x in tied run on to the substrate tie band, planned above the axis as band and mirrored below it.
+    poly_bars maps a gate net to its bar's span, negative for a bar below the row."""
     top = bottom + finger_w
     for x, gates in row.diffusions:
         place(cell, pcells[gates], left + x, bottom)
@@ -211,7 +222,8 @@ def draw_row(cell, pcells, row, left, bottom, finger_w, length, buses, poly_bars
             via_column(cell, 2, x, max(bottom, bus.bottom), min(top, bus.top))
         else:
             bus = buses[net]
-            strip(cell, x, bottom, top, min(bottom, bus.bottom), max(top, bus.top), STRAP_W)
+            strap_w = straps.get(net, STRAP_W) if straps else STRAP_W
+            strip(cell, x, bottom, top, min(bottom, bus.bottom), max(top, bus.top), strap_w)
             via_column(cell, 2, x, bus.bottom, bus.top)
 
     gate_x = [left + x for x in row.gate_x]

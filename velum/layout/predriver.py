@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -5,9 +6,9 @@ import klayout.db as db
 import velum.cells
 
 from . import LayoutError, tech
-from .draw import (CONT_METAL_HALF, STRAP_W, box_tuple, bus_width, draw_row, fill, gate_bar_span, head_stack,
-                   mirrored, mirrored_y, pcell, pin, place, rect, resistor_pad, runs, snap, stack, tap_margins,
-                   top_via, um, via_column)
+from .draw import (CONT_METAL_HALF, STRAP_SPACE, STRAP_STEP, STRAP_W, box_tuple, bus_width, draw_row, fill,
+                   gate_bar_span, head_stack, mirrored, mirrored_y, pcell, pin, place, rect, resistor_pad, runs, snap,
+                   stack, strap_width, tap_margins, top_via, um, via_column)
 from .rows import shared_row
 
 NAME = "predriver"
@@ -70,6 +71,7 @@ class Plan:
     out_bus: db.DBox
     band: db.DBox
     vss_straps: list
+    straps: dict
     landing: db.DBox
     bridge: db.DBox
     capacitor: db.DVector
@@ -112,12 +114,21 @@ def plan(point, pcells):
     m3_row, m4_row = _rows(point, pcells)
     current = point["drain_current_ma"]
 
-    # an out strip carries the current of its pair of fingers on its Metal2 strap
-    for device in ("m3", "m4"):
+    # an out strip carries the current of its pair of fingers on its Metal2 strap, widened for it up to Mn.b from
+    # the rail straps beside it; the followers' first out strip stands beside the gate run, which is wide (Mn.e)
+    run_reach = tech.VIA_SIZE / 2 + tech.VIA_ENCLOSURE
+    straps = {}
+    for device, row in (("m3", m3_row), ("m4", m4_row)):
         strip_ma = 2 * current / point[f"{device}_fingers"]
-        if strip_ma > STRAP_W * tech.CURRENT_DENSITY[2]:
-            raise LayoutError(f"an out strip would carry {strip_ma:.2f} mA, more than its {STRAP_W} um Metal2 strap "
-                              f"takes ({STRAP_W * tech.CURRENT_DENSITY[2]:.2f} mA): use more {device}_fingers")
+        widest = 2 * (row.pitch - STRAP_SPACE) - STRAP_W
+        if device == "m3":
+            widest = min(widest, 2 * (row.pitch - run_reach - tech.WIDE_SPACE))
+        widest = math.floor(widest / STRAP_STEP + 1e-6) * STRAP_STEP
+        straps[device] = strap_width(strip_ma, widest)
+        if straps[device] is None:
+            raise LayoutError(f"an out strip would carry {strip_ma:.2f} mA, more than the {widest:.2f} um Metal2 "
+                              f"strap that {device}'s pitch leaves room for takes "
+                              f"({widest * tech.CURRENT_DENSITY[2]:.2f} mA): use more {device}_fingers")
 
     # rows side by side on the axis, the followers from x = 0
     m3_bottom, m4_bottom = snap(-w3 / 2), snap(-w4 / 2)
@@ -139,8 +150,7 @@ def plan(point, pcells):
     landing_middle = (m3_bars[0] + m3_bars[1]) / 2 + LANDING_H / 2
     landing = db.DBox(landing_right - LANDING_W, landing_middle - LANDING_H / 2, landing_right,
                       landing_middle + LANDING_H / 2)
-    gate_run = db.DBox(landing.left, m3_bars[0], turn_x + tech.VIA_SIZE / 2 + tech.VIA_ENCLOSURE,
-                       max(m3_bars[1], landing.top))
+    gate_run = db.DBox(landing.left, m3_bars[0], turn_x + run_reach, max(m3_bars[1], landing.top))
 
     # vb4: the bar runs past the row's right end onto a stack up to Metal4
     stack_left = m4_right + COLUMN_SPACE
@@ -222,7 +232,7 @@ def plan(point, pcells):
         m3_row=m3_row, m4_row=m4_row, m3_left=m3_left, m4_left=m4_left, m3_bottom=m3_bottom, m4_bottom=m4_bottom,
         m3_bars=m3_bars, m4_bars=m4_bars, m3_tie_y=m3_tie_y, m4_tie_y=m4_tie_y, turn_x=turn_x, gate_run=gate_run,
         vb4_bar=vb4_bar, vb4_stack=vb4_stack, vdd_bus=vdd_bus, vss_bus=vss_bus, out_bus=out_bus, band=band,
-        vss_straps=vss_straps, landing=landing, bridge=bridge, capacitor=capacitor, plate=plate,
+        vss_straps=vss_straps, straps=straps, landing=landing, bridge=bridge, capacitor=capacitor, plate=plate,
         top_plate=top_plate, mim=mim, resistors=resistors, gate_landings=gate_landings, vdd_pads=vdd_pads,
         head_pads=head_pads, vdd_links=vdd_links, vdd_column=vdd_column, vb4_column=vb4_column, pins=pins,
         outline=outline)
@@ -271,12 +281,13 @@ def draw(layout, point):
     # rows
     m3_poly, m4_poly = gate_bar_span(point["m3_finger_w_um"] / 2), gate_bar_span(point["m4_finger_w_um"] / 2)
     buses = {"outp": geometry.out_bus, "outn": mirrored(geometry.out_bus, 0)}
+    straps = {device: {"outp": width, "outn": width} for device, width in geometry.straps.items()}
     draw_row(cell, cells["m3"], geometry.m3_row, geometry.m3_left, geometry.m3_bottom, point["m3_finger_w_um"],
              point["m3_l_um"], buses, {"g3p": m3_poly, "g3n": mirrored_y(m3_poly)},
-             (geometry.m3_tie_y, -geometry.m3_tie_y), ("vdd", geometry.vdd_bus))
+             (geometry.m3_tie_y, -geometry.m3_tie_y), ("vdd", geometry.vdd_bus), straps=straps["m3"])
     draw_row(cell, cells["m4"], geometry.m4_row, geometry.m4_left, geometry.m4_bottom, point["m4_finger_w_um"],
              point["m4_l_um"], buses, {"vb4": m4_poly}, (geometry.m4_tie_y,), ("vss", geometry.vss_bus),
-             geometry.band, [geometry.m4_left + x for x in geometry.vss_straps])
+             geometry.band, [geometry.m4_left + x for x in geometry.vss_straps], straps["m4"])
 
     # metal gate bars: g3p above and g3n below, leaving to the gate stacks on Metal2; vb4 above to its stack
     m3_gates = [geometry.m3_left + x for x in geometry.m3_row.gate_x]

@@ -17,6 +17,7 @@ class Row:
     gate_net: list
     dummies: list
     width: float
+    pitch: float
 
     def strips(self, net):
         return [x for x, name in zip(self.strip_x, self.strip_net) if name == net]
@@ -48,7 +49,7 @@ class _Builder:
 
     def row(self):
         return Row(self.diffusions, self.strip_x, self.strip_net, self.gate_x, self.gate_net, self.dummies,
-                   self.left - self.space)
+                   self.left - self.space, self.pitch)
 
 
 def _chain(pieces):
