@@ -119,6 +119,15 @@ def _rows(point, pcells):
     return m1_row, m2_row
 
 
+def _clear(left, width, columns):
+    """The least left edge from left on of a Metal4 column of width that keeps COLUMN_SPACE from each of columns,
+    given as (left, right)."""
+    for low, high in sorted(columns):
+        if left < high + COLUMN_SPACE and low - COLUMN_SPACE < left + width:
+            left = high + COLUMN_SPACE
+    return left
+
+
 def plan(point, pcells):
     w1, w2 = point["m1_finger_w_um"], point["m2_finger_w_um"]
     m1_row, m2_row = _rows(point, pcells)
@@ -151,17 +160,39 @@ def plan(point, pcells):
     gate_run = db.DBox(landing.left, m1_bars[0], turn_x + tech.VIA_SIZE / 2 + tech.VIA_ENCLOSURE,
                        max(m1_bars[1], landing.top))
 
-    # vcas: the bar runs past the row's right end onto a stack up to Metal4
-    stack_left = m2_right + COLUMN_SPACE
+    # the gate resistor's g1p head stands over the gate stack, which fixes where the vb1 column falls
+    turn = db.DTrans(db.DTrans.R90)
+    resistor_heads = [turn * db.DBox(*head) for head in pcells.resistor_heads]
+    gate_head, bias_head = sorted(resistor_heads, key=lambda box: box.center().x)
+    resistor_x = snap(landing.center().x - gate_head.center().x)
+    vb1_x = resistor_x + bias_head.center().x
+    vb1_span = (vb1_x - COLUMN_W / 2, vb1_x + COLUMN_W / 2)
+
+    # vcas: the bar runs past the row's right end onto a stack up to Metal4, right of the vb1 column where the
+    # row ends under it
+    stack_left = _clear(m2_right + COLUMN_SPACE, COLUMN_W, [vb1_span])
     vcas_bar = db.DBox(m2_left + m2_row.gate_x[1] - CONT_METAL_HALF, m2_bars[0], stack_left + COLUMN_W, m2_bars[1])
     vcas_stack = db.DBox(stack_left, m2_bars[0], stack_left + COLUMN_W, m2_bars[0] + COLUMN_W)
 
-    # buses on Metal3 for the half's current, and the vss bus on the axis over the M1 row for both halves
+    # load along the rows, turned a quarter, its out head over the M2 row's right end unless its vdd column
+    # would then stand left of the M1 row, where the gate stack is, or on the vb1 or vcas column
+    vdd_w = bus_width(2 * current, 4)
+    load_heads = [db.DBox(*head) for head in pcells.load_heads]
+    turned = [turn * head for head in load_heads]
+    out_head, vdd_head = sorted(turned, key=lambda box: -box.center().x)
+    load_box = turn * db.DBox(*pcells.load)
+    out_x = snap(max(m2_right - out_head.right, m1_left + vdd_w / 2 + COLUMN_SPACE - vdd_head.center().x))
+    vdd_left = out_x + vdd_head.center().x - vdd_w / 2
+    out_x = snap(out_x + _clear(vdd_left, vdd_w, [vb1_span, (vcas_stack.left, vcas_stack.right)]) - vdd_left)
+
+    # buses on Metal3 for the half's current, and the vss bus on the axis over the M1 row for both halves; the out
+    # bus runs on to the load's out head where that stands past the row's end
     bus_w = bus_width(current, 3)
     vss_w = bus_width(2 * current, 3)
     low = max(m1_tie_y + CONT_METAL_HALF, vcas_stack.top) + BUS_SPACE
     d1_bus = db.DBox(m1_left, low, m2_right, low + bus_w)
-    out_bus = db.DBox(m2_left, d1_bus.top + BUS_SPACE, vcas_stack.right + COLUMN_SPACE,
+    out_head_right = out_x + out_head.center().x + max(bus_w, out_head.width()) / 2
+    out_bus = db.DBox(m2_left, d1_bus.top + BUS_SPACE, max(vcas_stack.right + COLUMN_SPACE, out_head_right),
                       d1_bus.top + BUS_SPACE + bus_w)
     vss_bus = db.DBox(landing.left, -vss_w / 2, m1_left + m1_row.width, vss_w / 2)
     band = db.DBox(m1_left, out_bus.top + BAND_SPACE, m2_right, out_bus.top + BAND_SPACE + BAND_H)
@@ -175,27 +206,16 @@ def plan(point, pcells):
     bridge = db.DBox(landing.left - BRIDGE_OVERLAP, landing.bottom - BRIDGE_MARGIN, top_plate.left + BRIDGE_OVERLAP,
                      landing.top + BRIDGE_MARGIN)
 
-    # load along the rows above the band, turned a quarter, its out head over the M2 row's right end unless
-    # its vdd head would then stand left of the M1 row, where the gate stack is
-    vdd_w = bus_width(2 * current, 4)
-    load_heads = [db.DBox(*head) for head in pcells.load_heads]
-    turn = db.DTrans(db.DTrans.R90)
-    turned = [turn * head for head in load_heads]
-    out_head, vdd_head = sorted(turned, key=lambda box: -box.center().x)
-    load_box = turn * db.DBox(*pcells.load)
-    out_x = max(m2_right - out_head.right, m1_left + vdd_w / 2 + COLUMN_SPACE - vdd_head.center().x)
-    shift = db.DVector(snap(out_x), snap(band.top + RESISTOR_SPACE - load_box.bottom))
+    # load above the band
+    shift = db.DVector(out_x, snap(band.top + RESISTOR_SPACE - load_box.bottom))
     load = db.DTrans(db.DTrans.R90, shift)
     load_heads = (resistor_pad(out_head.moved(shift), bus_w), resistor_pad(vdd_head.moved(shift), vdd_w))
     out_link = db.DBox(load_heads[0].left, out_bus.bottom, load_heads[0].right, load_heads[0].top)
 
-    # gate resistor above the load, its g1p head over the gate stack and vb1 head to the right
-    resistor_heads = [turn * db.DBox(*head) for head in pcells.resistor_heads]
-    gate_head, bias_head = sorted(resistor_heads, key=lambda box: box.center().x)
+    # gate resistor above the load, its vb1 head to the right
     resistor_box = turn * db.DBox(*pcells.resistor)
     load_top = (load_box.moved(shift)).top
-    shift = db.DVector(snap(landing.center().x - gate_head.center().x),
-                       snap(load_top + RESISTOR_SPACE - resistor_box.bottom))
+    shift = db.DVector(resistor_x, snap(load_top + RESISTOR_SPACE - resistor_box.bottom))
     resistor = db.DTrans(db.DTrans.R90, shift)
     resistor_heads = (gate_head.moved(shift), resistor_pad(bias_head.moved(shift), COLUMN_W))
     head_y = resistor_heads[0].center().y
@@ -205,9 +225,7 @@ def plan(point, pcells):
     # columns of both halves on Metal4
     vdd_x = load_heads[1].center().x
     vdd_column = db.DBox(vdd_x - vdd_w / 2, -load_heads[1].top, vdd_x + vdd_w / 2, load_heads[1].top)
-    vb1_x = resistor_heads[1].center().x
-    vb1_column = db.DBox(vb1_x - COLUMN_W / 2, -resistor_heads[1].top, vb1_x + COLUMN_W / 2,
-                         resistor_heads[1].top)
+    vb1_column = db.DBox(vb1_span[0], -resistor_heads[1].top, vb1_span[1], resistor_heads[1].top)
     vcas_column = db.DBox(vcas_stack.left, -out_bus.top, vcas_stack.right, vcas_stack.top)
 
     # ports
