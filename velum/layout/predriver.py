@@ -126,7 +126,7 @@ def plan(point, pcells):
         widest = math.floor(widest / STRAP_STEP + 1e-6) * STRAP_STEP
         straps[device] = strap_width(strip_ma, widest)
         if straps[device] is None:
-            raise LayoutError(f"an out strip would carry {strip_ma:.2f} mA, more than the {widest:.2f} um Metal2 "
+            raise LayoutError(f"an out strip would carry {strip_ma:.3f} mA, more than the {widest:.2f} um Metal2 "
                               f"strap that {device}'s pitch leaves room for takes "
                               f"({widest * tech.CURRENT_DENSITY[2]:.2f} mA): use more {device}_fingers")
 
