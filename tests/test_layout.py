@@ -14,6 +14,7 @@ from velum.design import load_design, read_toml
 from velum.layout import DRAWN, LayoutError, tech
 from velum.layout import main_driver
 from velum.layout.draw import box_tuple, bus_width, mirrored
+from velum.layout.rows import shared_row
 
 DESIGN = ROOT / "designs" / "linear_driver.toml"
 SEARCH = ROOT / "designs" / "linear_driver.search.toml"
@@ -106,10 +107,11 @@ def test_bus_widths_by_hand():
     assert bus_width(6.4, 3) == 3.2
 
 
-def planned(drawn, **changes):
+def planned(drawn, cell="main_driver", **changes):
     point = load_design(DESIGN)
-    point["main_driver"].update(changes)
-    return main_driver.plan(main_driver.design_point(point), main_driver.PCells(**drawn["main_driver"][1]["pcells"]))
+    point[cell].update(changes)
+    module = importlib.import_module(f"velum.layout.{DRAWN[cell]}")
+    return module.plan(module.design_point(point), module.PCells(**drawn[cell][1]["pcells"]))
 
 
 def test_buses_follow_the_drain_current(drawn):
@@ -136,6 +138,48 @@ def test_halves_mirror_each_other(drawn):
     for first, second in (("outp", "outn"), ("inn", "inp")):
         assert box_tuple(plan.pins[first][1]) == pytest.approx(box_tuple(mirrored(plan.pins[second][1], axis)))
     assert plan.outp_bus == pytest.approx((2 * axis - plan.outn_bus[1], 2 * axis - plan.outn_bus[0]))
+
+
+@pytest.mark.parametrize("cell", ["vga", "predriver"])
+def test_halves_mirror_about_the_axis(drawn, cell):
+    _, record = drawn[cell]
+    pins = record["pins"]
+    assert record["outline"][1] == pytest.approx(-record["outline"][3])
+    for first, second in (("outp", "outn"), ("inp", "inn")):
+        assert pins[first][0] == pins[second][0]
+        assert box_tuple(mirrored(db.DBox(*pins[first][1]), 0)) == pytest.approx(tuple(pins[second][1]))
+
+
+@pytest.mark.parametrize("current, refused", [(3.0, False), (3.01, True)])
+def test_vga_load_current_limit(drawn, current, refused):
+    # each load is rsil 1.5 um wide, 2 mA per um
+    if refused:
+        with pytest.raises(LayoutError, match="load_w_um = 1.5 carries at most 3 mA"):
+            planned(drawn, "vga", drain_current_ma=current)
+    else:
+        planned(drawn, "vga", drain_current_ma=current)
+
+
+@pytest.mark.parametrize("current, strap", [(2.6, 0.26), (2.61, 0.27), (3.4, 0.34), (3.41, None)])
+def test_predriver_out_strap_limit(drawn, current, strap):
+    # ten fingers a side, an out strip for each pair; at a pitch of 0.51 um the rail straps beside it and the
+    # gate run leave room for 0.34 um of Metal2, 0.68 mA
+    if strap is None:
+        with pytest.raises(LayoutError, match="an out strip would carry 0.682 mA, more than the 0.34 um"):
+            planned(drawn, "predriver", drain_current_ma=current)
+    else:
+        assert planned(drawn, "predriver", drain_current_ma=current).straps == {"m3": strap, "m4": strap}
+
+
+@pytest.mark.parametrize("fingers, refused", [(2, False), (1, True), (10, False), (11, True)])
+def test_shared_row_pairs_fingers(fingers, refused):
+    arguments = (fingers, "vss", {"p": "d1p", "n": "d1n"}, {"p": "g1p", "n": "g1n"}, 0.51)
+    if refused:
+        with pytest.raises(LayoutError, match=f"a device of {fingers} fingers"):
+            shared_row(*arguments)
+    else:
+        row = shared_row(*arguments)
+        assert len(row.gates("g1p")) == len(row.gates("g1n")) == fingers
 
 
 # the plan over the search space
@@ -201,16 +245,16 @@ def test_neutraliser_length_limits(drawn, end, past, message):
         stretched(drawn, cn_l_um=cn_l)
 
 
-def search_ends():
-    """Low and high end of each variable of the main driver in the search file."""
+def search_ends(cell="main_driver"):
+    """Low and high end of each variable of the cell in the search file."""
     return {entry["key"].partition(".")[2]: (entry["low"], entry["high"]) for entry in read_toml(SEARCH)["variable"]
-            if entry["key"].startswith("main_driver.")}
+            if entry["key"].startswith(f"{cell}.")}
 
 
-def spanning_points():
-    """Each variable of the main driver at its low and its high end, the others at the design point, and two
-    opposite corners with the variables at alternate ends, so that both capacitors have unequal sides."""
-    ends = search_ends()
+def spanning_points(cell="main_driver"):
+    """Each variable of the cell at its low and its high end, the others at the design point, and two opposite
+    corners with the variables at alternate ends, so that both capacitors of the main driver have unequal sides."""
+    ends = search_ends(cell)
     points = [{key: value} for key, pair in ends.items() for value in pair]
     for first in (0, 1):
         points.append({key: pair[(index + first) % 2] for index, (key, pair) in enumerate(ends.items())})
@@ -223,24 +267,28 @@ def test_spanning_points_cover_the_search():
     assert corners[0]["finger_w_um"] != corners[1]["finger_w_um"]
     for corner in corners:
         assert corner["cc_w_um"] != corner["cc_l_um"] and corner["cn_w_um"] != corner["cn_l_um"]
+    assert list(search_ends("vga")) == ["m1_finger_w_um", "m1_fingers", "m2_finger_w_um", "m2_fingers", "load_l_um"]
+    assert list(search_ends("predriver")) == ["m3_finger_w_um", "m3_fingers", "m4_finger_w_um", "cc_w_um"]
 
 
-# drawn cell, schematic and extraction of a point, where signoff extract reads them
-BUILT = [Path("build", "netlist", "main_driver.spice"), Path("build", "gds", "main_driver.gds"),
-         Path("build", "gds", "main_driver.json"), Path("build", "extracted", "main_driver.spice")]
+def built(cell):
+    """Schematic, drawn cell and extraction of a point, where signoff extract reads and writes them."""
+    return [Path("build", "netlist", f"{cell}.spice"), Path("build", "gds", f"{cell}.gds"),
+            Path("build", "gds", f"{cell}.json"), Path("build", "extracted", f"{cell}.spice")]
 
 
 @pytest.fixture(scope="module")
 def build_kept(tmp_path_factory):
-    """The design point's build of the main driver, put back after the points of the search are drawn over it."""
+    """The design point's build of the drawn cells, put back after the points of the search are drawn over it."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed")
     saved = tmp_path_factory.mktemp("build_kept")
-    for path in BUILT:
+    paths = [path for cell in DRAWN for path in built(cell)]
+    for path in paths:
         if (ROOT / path).exists():
             shutil.copy2(ROOT / path, saved / "_".join(path.parts))
     yield
-    for path in BUILT:
+    for path in paths:
         kept = saved / "_".join(path.parts)
         if kept.exists():
             shutil.copy2(kept, ROOT / path)
@@ -248,25 +296,70 @@ def build_kept(tmp_path_factory):
             (ROOT / path).unlink(missing_ok=True)
 
 
-@pytest.mark.parametrize("changes", spanning_points(),
-                         ids=lambda changes: ",".join(f"{key}={value:g}" for key, value in changes.items()))
-def test_drawn_over_the_search_matches_the_schematic(changes, build_kept, tmp_path, klayout_present):
-    design = tmp_path / "linear_driver.toml"
-    report.adopt(DESIGN, {f"main_driver.{key}": value for key, value in changes.items()}, design)
-    for path in BUILT:
+SPANNED = {f"{cell}:" + ",".join(f"{key}={value:g}" for key, value in changes.items()): (cell, changes)
+           for cell in DRAWN for changes in spanning_points(cell)}
+
+# every point is drawn by layout/draw.py in one KLayout, since each start spends about 5 s loading the kit's PCells
+BATCH = """
+import contextlib, io, json, runpy, traceback
+results = {}
+for name, (design, cell, out) in json.load(open(points)).items():
+    error = io.StringIO()
+    try:
+        with contextlib.redirect_stderr(error):
+            runpy.run_path(script, init_globals={"design": design, "cell": cell, "out": out})
+        results[name] = [0, ""]
+    except SystemExit as stop:
+        results[name] = [stop.code, error.getvalue()]
+    except Exception:
+        results[name] = [1, error.getvalue() + traceback.format_exc()]
+json.dump(results, open(report, "w"))
+"""
+
+
+@pytest.fixture(scope="module")
+def search_drawn(tmp_path_factory):
+    """Each spanning point's design file and drawing, and the exit code and message of its draw."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not installed")
+    folder = tmp_path_factory.mktemp("search_drawn")
+    points = {}
+    for index, (name, (cell, changes)) in enumerate(SPANNED.items()):
+        design = folder / f"{index}.toml"
+        report.adopt(DESIGN, {f"{cell}.{key}": value for key, value in changes.items()}, design)
+        points[name] = (str(design), cell, str(folder / f"{index}" / f"{cell}.gds"))
+        (folder / f"{index}").mkdir()
+    (folder / "points.json").write_text(json.dumps(points))
+    (folder / "batch.py").write_text(BATCH)
+    command = ["klayout", "-zz", "-r", str(folder / "batch.py"), "-rd", f"points={folder / 'points.json'}",
+               "-rd", f"script={ROOT / 'layout' / 'draw.py'}", "-rd", f"report={folder / 'results.json'}"]
+    result = subprocess.run(command, env=os.environ | {"KLAYOUT_PATH": str(kit_technology())}, capture_output=True,
+                            text=True, timeout=1200)
+    assert result.returncode == 0 and (folder / "results.json").is_file(), result.stdout + result.stderr
+    results = json.loads((folder / "results.json").read_text())
+    return {name: (Path(design), Path(out), *results[name]) for name, (design, _, out) in points.items()}
+
+
+@pytest.mark.parametrize("name", list(SPANNED))
+def test_drawn_over_the_search_matches_the_schematic(name, search_drawn, build_kept):
+    cell = SPANNED[name][0]
+    design, drawing, code, message = search_drawn[name]
+    assert code == 0, message
+    schematic, gds, record, extracted = built(cell)
+    for path in (schematic, gds, record, extracted):
         (ROOT / path).parent.mkdir(parents=True, exist_ok=True)
         (ROOT / path).unlink(missing_ok=True)
-    (ROOT / BUILT[0]).write_text(netlist.render_cell("main_driver", load_design(design)))
+    (ROOT / schematic).write_text(netlist.render_cell(cell, load_design(design)))
+    shutil.copy2(drawing, ROOT / gds)
+    shutil.copy2(drawing.with_suffix(".json"), ROOT / record)
 
-    result = draw("main_driver", ROOT / BUILT[1], kit_technology(), design)
-    assert result.returncode == 0, result.stderr
     layout = db.Layout()
-    layout.read(str(ROOT / BUILT[1]))
-    box = layout.cell("main_driver").bbox()
-    outline = json.loads((ROOT / BUILT[2]).read_text())["outline"]
+    layout.read(str(ROOT / gds))
+    box = layout.cell(cell).bbox()
+    outline = json.loads((ROOT / record).read_text())["outline"]
     assert [box.left, box.bottom, box.right, box.top] == [round(value / layout.dbu) for value in outline]
 
-    result = subprocess.run(["signoff", "extract", "signoff/linear_driver.toml", "main_driver"], cwd=ROOT,
+    result = subprocess.run(["signoff", "extract", "signoff/linear_driver.toml", cell], cwd=ROOT,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert (ROOT / BUILT[3]).is_file(), result.stdout + result.stderr
+    assert (ROOT / extracted).is_file(), result.stdout + result.stderr
