@@ -415,10 +415,11 @@ Cell                Floorplan
 ``bias``            one pmos row of every source on ``pref`` with each bit's switch beside its
                     source, the shorter nmos row of the reference, gate replicas, replica stack and
                     inverters under it; each output leaves the rows on a 0.5 um Metal2 run
-``linear_driver``   the vga, the pre-driver and the bias cell in one column, the main driver beside
-                    it; the two stage pairs run centre to centre on Metal4, 1 um wide and 1 um
-                    apart, and each bias net on Metal2 from the top of the bias cell to the cell it
-                    feeds
+``linear_driver``   one row on the cells' common axis, 2 um apart: the bias cell turned a quarter, the
+                    vga, the pre-driver and the main driver; each stage pair runs from the out buses
+                    at a cell's right edge to the next cell's coupling capacitors on Metal4, 1 um
+                    wide and 1 um apart, across the gap and, to the pre-driver, its resistor
+                    columns; each bias net runs on Metal2 along the row to the cell it feeds
 ==================  ===============================================================================
 
 The main driver's halves are planned alike except that gn's bar starts a group later than gp's,
@@ -435,7 +436,7 @@ Estimate at the design point
 
 The figures below are printed by ``velum-sizer estimate designs/linear_driver.toml --compare
 build/extracted/main_driver.spice --compare build/extracted/vga.spice --compare
-build/extracted/predriver.spice`` on commit 6737db2, the adopted design point, after ``make
+build/extracted/predriver.spice`` on commit 59fa8df, the adopted design point, after ``make
 build`` and ``signoff extract signoff/linear_driver.toml main_driver vga predriver``. Outside the
 drawn cells both halves of every pair read the same, and each row gives the ``p`` net.
 
@@ -472,16 +473,16 @@ Cell               Net         Wiring (fF)   Largest part
                                2.40
 ``bias``           gainb0      1.39          each inverter's output to its switch
 ``bias``           gain[0]     0.90          each inverter's gates
-``linear_driver``  vgap        9.02          Metal4 run from the vga to the pre-driver
-``linear_driver``  prep        6.97          Metal4 run from the pre-driver to the main driver
-``linear_driver``  vb1, vcas   5.62          Metal2 runs past the pre-driver to the vga
-``linear_driver``  vb4         0.35          Metal2 run to the pre-driver
-``linear_driver``  ib5         6.99          Metal2 run to the main driver's ``ibias``
+``linear_driver``  vgap        1.34          Metal4 run from the vga to the pre-driver's plates
+``linear_driver``  prep        0.29          Metal4 run across the gap to the main driver
+``linear_driver``  vb1, vcas   4.33          Metal2 runs along the vga
+``linear_driver``  vb4         7.65          Metal2 run along the vga and the pre-driver
+``linear_driver``  ib5         10.09         Metal2 run to the main driver's ``ibias``
 =================  ==========  ============  =========================================================
 
 A node of the chain sums the cells that it crosses. The VGA output (``vgap``) carries 44.15 +
-9.02 + 15.29 = 68.46 fF, the follower output (``prep``) 67.49 + 6.97 + 23.70 = 98.16 fF, and
-``vcas`` 6.31 + 5.62 + 6.30 = 18.23 fF. These are well above the per-side figures of the plan's
+1.34 + 15.29 = 60.78 fF, the follower output (``prep``) 67.49 + 0.29 + 23.70 = 91.48 fF, and
+``vcas`` 6.31 + 4.33 + 6.30 = 16.94 fF. These are well above the per-side figures of the plan's
 chain budget (VGA output 25 fF, M1/M2 node 15 fF, M1 and M3 gates 6 fF each, follower output
 20 fF), mostly through the strip-to-strip coupling and the top plates. The drawn VGA's output
 reads twice the 21.35 fF of the floorplan that it replaces: on their way to the bus M2's drain
