@@ -262,10 +262,11 @@ Chain after extraction, gives the figures of the design point before and after.
        and the VGA spends the gain it returns on a shorter load. The search carries the wiring
        estimate of every cell, and its bandwidth guard adds the difference that the chain check
        measured between the search's netlist and the assembled chain.
-     - ``velum-sizer chain-check`` on the design point; ``test_estimate_against_extraction``,
-       ``test_drawn_driver_halves_balance`` and ``test_wired_batch_equals_the_estimated_netlist_run_once_a_point``.
-       ``bandwidth`` in sign-off is pending (``linear_driver:spec:bandwidth``) until the top
-       cell has a layout.
+     - ``velum-sizer chain-check`` on the design point, with the extracted main driver, VGA
+       and pre-driver (chapter VGA and pre-driver layout); ``test_estimate_against_extraction``
+       of each drawn cell, ``test_drawn_driver_halves_balance`` and
+       ``test_wired_batch_equals_the_estimated_netlist_run_once_a_point``. ``bandwidth`` in
+       sign-off is pending (``linear_driver:spec:bandwidth``) until the top cell has a layout.
    * - V2
      - At ``slow``, code 7, the gain DAC's ``sg13_lv_pmos`` sources leave saturation, so the top
        code carries less current than the DAC sets and the step from code 6 to 7 is the least.
