@@ -28,7 +28,7 @@ build: $(BIN)/.installed
 test: build
 	start=$$(date +%s); $(BIN)/python -m pytest -q -rxX tests; status=$$?; \
 	echo "make: pytest took $$(($$(date +%s) - start)) s"; exit $$status
-	start=$$(date +%s); signoff run signoff/linear_driver.toml; status=$$?; \
+	start=$$(date +%s); signoff run -v signoff/linear_driver.toml; status=$$?; \
 	echo "make: signoff run took $$(($$(date +%s) - start)) s"; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 	$(BIN)/velum-sizer time-tran $(DESIGN)

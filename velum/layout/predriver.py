@@ -6,33 +6,16 @@ import klayout.db as db
 import velum.cells
 
 from . import LayoutError, tech
-from .draw import (CONT_METAL_HALF, STRAP_SPACE, STRAP_STEP, STRAP_W, box_tuple, bus_width, draw_row, fill,
-                   gate_bar_span, head_stack, mirrored, mirrored_y, pcell, pin, place, rect, resistor_pad, runs, snap,
-                   stack, strap_width, tap_margins, top_via, um, via_column)
+from .draw import (STRAP_SPACE, STRAP_STEP, STRAP_W, box_tuple, bus_width, draw_row, fill, gate_bar_span, head_stack,
+                   mirrored, mirrored_y, pcell, pin, resistor_pad, snap, stack, strap_width, tap_margins, top_via, um)
 from .rows import shared_row
+from .stage import (COLUMN_SPACE, COLUMN_W, PIN, SIDES, axis_rows, band_above, buses_low, column_pin, coupling,
+                    draw_bands, draw_gates, mirror_pins, plates)
 
 NAME = "predriver"
-SIDES = ("p", "n")
 
-# gate bars on Metal1, and the gap between the follower and sink rows
-GATE_METAL_W = 0.5
-ROW_GAP = 1.0
-# metal3 out bus of each half above the rows, and the substrate tie band above it
-BUS_SPACE = 0.4
-BAND_SPACE = 0.6
-BAND_H = 0.7
-# gate stack left of the follower row, outside the coupling capacitor, and the TopMetal1 reaching its top plate
-LANDING_W = 0.72
-LANDING_H = 1.8
-LANDING_SPACE = 0.3
-BRIDGE_OVERLAP = 0.5
-BRIDGE_MARGIN = 0.2
 # gate resistors upright left of the gate stacks, P's and N's in columns of their own with vdd's between
 RESISTOR_SPACE = 1.0
-# metal4 columns joining both halves: vdd between the resistors and vb4 right of the sink row
-COLUMN_W = 1.0
-COLUMN_SPACE = 0.5
-PIN = 0.5
 
 
 @dataclass(frozen=True)
@@ -52,18 +35,7 @@ class PCells:
 class Plan:
     """Every part of the cell in um, centred on the axis y = 0. The P half lies above the axis and the N half
     is its mirror image, so each mirrored part is planned for P and drawn twice."""
-    m3_row: object
-    m4_row: object
-    m3_left: float
-    m4_left: float
-    m3_bottom: float
-    m4_bottom: float
-    m3_bars: tuple
-    m4_bars: tuple
-    m3_tie_y: float
-    m4_tie_y: float
-    turn_x: float
-    gate_run: db.DBox
+    rows: object
     vb4_bar: db.DBox
     vb4_stack: db.DBox
     vdd_bus: db.DBox
@@ -72,7 +44,6 @@ class Plan:
     band: db.DBox
     vss_straps: list
     straps: dict
-    landing: db.DBox
     bridge: db.DBox
     capacitor: db.DVector
     plate: db.DBox
@@ -130,48 +101,22 @@ def plan(point, pcells):
                               f"strap that {device}'s pitch leaves room for takes "
                               f"({widest * tech.CURRENT_DENSITY[2]:.2f} mA): use more {device}_fingers")
 
-    # rows side by side on the axis, the followers from x = 0
-    m3_bottom, m4_bottom = snap(-w3 / 2), snap(-w4 / 2)
-    m3_top, m4_top = m3_bottom + w3, m4_bottom + w4
-    m3_left = 0.0
-    m4_left = snap(m3_row.width + ROW_GAP)
-    m4_right = m4_left + m4_row.width
-
-    # gate bars: g3p above the followers and g3n below, vb4 above the sinks
-    metal_gap = tech.METAL1_WIDE_SPACE
-    m3_bars = (m3_top + metal_gap, m3_top + metal_gap + GATE_METAL_W)
-    m4_bars = (m4_top + metal_gap, m4_top + metal_gap + GATE_METAL_W)
-    m3_tie_y = m3_bars[1] + tech.WIDE_SPACE + CONT_METAL_HALF
-    m4_tie_y = -(m4_bars[1] + tech.WIDE_SPACE + CONT_METAL_HALF)
-
-    # g3p leaves the row on Metal2 at its first vdd strip, left to the gate stack
-    turn_x = m3_row.strip_x[1]
-    landing_right = m3_left - LANDING_SPACE
-    landing_middle = (m3_bars[0] + m3_bars[1]) / 2 + LANDING_H / 2
-    landing = db.DBox(landing_right - LANDING_W, landing_middle - LANDING_H / 2, landing_right,
-                      landing_middle + LANDING_H / 2)
-    gate_run = db.DBox(landing.left, m3_bars[0], turn_x + run_reach, max(m3_bars[1], landing.top))
-
-    # vb4: the bar runs past the row's right end onto a stack up to Metal4
-    stack_left = m4_right + COLUMN_SPACE
-    vb4_bar = db.DBox(m4_left + m4_row.gate_x[1] - CONT_METAL_HALF, m4_bars[0], stack_left + COLUMN_W, m4_bars[1])
-    vb4_stack = db.DBox(stack_left, m4_bars[0], stack_left + COLUMN_W, m4_bars[0] + COLUMN_W)
+    # the followers' row on the left, their gates fed from the coupling capacitor, the sinks' on the right
+    rows = axis_rows(m3_row, m4_row, w3, w4)
+    landing, m4_right = rows.landing, rows.second_right
+    vb4_bar, vb4_stack = rows.bias_bar(m4_right + COLUMN_SPACE)
 
     # the out bus for the half's current, the vdd and vss buses on the axis for both halves
     bus_w = bus_width(current, 3)
     rail_w = bus_width(2 * current, 3)
-    low = max(m3_tie_y + CONT_METAL_HALF, vb4_stack.top) + BUS_SPACE
-    out_bus = db.DBox(m3_left, low, vb4_stack.right + COLUMN_SPACE, low + bus_w)
-    band = db.DBox(m3_left, out_bus.top + BAND_SPACE, m4_right, out_bus.top + BAND_SPACE + BAND_H)
-    vss_bus = db.DBox(m4_left, -rail_w / 2, vb4_stack.right + COLUMN_SPACE, rail_w / 2)
+    low = buses_low(rows, vb4_stack)
+    out_bus = db.DBox(0, low, vb4_stack.right + COLUMN_SPACE, low + bus_w)
+    band = band_above(rows, out_bus)
+    vss_bus = db.DBox(rows.second_left, -rail_w / 2, vb4_stack.right + COLUMN_SPACE, rail_w / 2)
     vss_straps = m4_row.strips("vss")
 
-    # coupling capacitor right of the gate stack, its bottom plate above the axis
-    plate, top_plate, mim = (db.DBox(*box) for box in (pcells.plate, pcells.top_plate, pcells.mim))
-    capacitor = db.DVector(landing.right + tech.WIDE_SPACE - plate.left, tech.PLATE_SPACE / 2 - plate.bottom)
-    plate, top_plate, mim = (box.moved(capacitor) for box in (plate, top_plate, mim))
-    bridge = db.DBox(landing.left - BRIDGE_OVERLAP, landing.bottom - BRIDGE_MARGIN, top_plate.left + BRIDGE_OVERLAP,
-                     landing.top + BRIDGE_MARGIN)
+    # coupling capacitor right of the gate stack
+    capacitor, plate, top_plate, mim, bridge = coupling(pcells, landing)
 
     # P's gate resistor upright left of vdd's column and N's mirrored right of it. The g3p head stands 0.41 um
     # under the top of the mim, so that the TopMetal1 pad over its TopVia1 ends 0.6 um past the mim's edge
@@ -201,27 +146,22 @@ def plan(point, pcells):
         vdd_links[side] = db.DBox(min(vdd_pads[side].left, vdd_x), vdd_pads[side].bottom,
                                   max(vdd_pads[side].right, vdd_x), vdd_pads[side].top)
     vdd_column = db.DBox(vdd_x - vdd_w / 2, vdd_pads["p"].bottom, vdd_x + vdd_w / 2, vdd_pads["n"].top)
-    vdd_bus = db.DBox(vdd_column.left, -rail_w / 2, m3_left + m3_row.width, rail_w / 2)
+    vdd_bus = db.DBox(vdd_column.left, -rail_w / 2, m3_row.width, rail_w / 2)
     vb4_column = db.DBox(vb4_stack.left, -out_bus.top, vb4_stack.right, vb4_stack.top)
 
     # ports
     out_pin = db.DBox(out_bus.right - PIN, out_bus.bottom, out_bus.right, out_bus.top)
     in_pin = db.DBox(plate.left, plate.top - PIN, plate.left + PIN, plate.top)
-    pins = {
-        "inp": (5, in_pin), "inn": (5, mirrored(in_pin, 0)),
-        "outp": (3, out_pin), "outn": (3, mirrored(out_pin, 0)),
-        "vss": (3, db.DBox(vss_bus.right - PIN, vss_bus.bottom, vss_bus.right, vss_bus.top)),
-        "vdd": (4, db.DBox(vdd_column.left, vdd_column.bottom, vdd_column.right, vdd_column.bottom + PIN)),
-        "vb4": (4, db.DBox(vb4_column.left, vb4_column.bottom, vb4_column.right, vb4_column.bottom + PIN)),
-    }
+    pins = mirror_pins({"inp": (5, in_pin), "outp": (3, out_pin)})
+    pins |= {"vss": (3, db.DBox(vss_bus.right - PIN, vss_bus.bottom, vss_bus.right, vss_bus.top)),
+             "vdd": column_pin(vdd_column), "vb4": column_pin(vb4_column)}
 
     # outline
     margins = pcells.tap_margins
-    boxes = [db.DBox(m3_left, m3_bottom, m3_left + m3_row.width, m3_top),
-             db.DBox(m4_left, m4_bottom, m4_right, m4_top), vss_bus, vdd_bus, vdd_column, vb4_column]
+    boxes = [*rows.diffusions(), vss_bus, vdd_bus, vdd_column, vb4_column]
     boxes += [resistor * resistor_box for resistor in resistors.values()]
     boxes += [*head_pads.values(), *vdd_links.values()]
-    for box in (plate, landing, bridge, gate_run, out_bus, vb4_bar, vb4_stack,
+    for box in (plate, landing, bridge, rows.gate_run, out_bus, vb4_bar, vb4_stack,
                 band.enlarged(db.DVector(margins[0], margins[1]))):
         boxes += [box, mirrored(box, 0)]
     outline = db.DBox()
@@ -229,10 +169,8 @@ def plan(point, pcells):
         outline += box
 
     return Plan(
-        m3_row=m3_row, m4_row=m4_row, m3_left=m3_left, m4_left=m4_left, m3_bottom=m3_bottom, m4_bottom=m4_bottom,
-        m3_bars=m3_bars, m4_bars=m4_bars, m3_tie_y=m3_tie_y, m4_tie_y=m4_tie_y, turn_x=turn_x, gate_run=gate_run,
-        vb4_bar=vb4_bar, vb4_stack=vb4_stack, vdd_bus=vdd_bus, vss_bus=vss_bus, out_bus=out_bus, band=band,
-        vss_straps=vss_straps, straps=straps, landing=landing, bridge=bridge, capacitor=capacitor, plate=plate,
+        rows=rows, vb4_bar=vb4_bar, vb4_stack=vb4_stack, vdd_bus=vdd_bus, vss_bus=vss_bus, out_bus=out_bus, band=band,
+        vss_straps=vss_straps, straps=straps, bridge=bridge, capacitor=capacitor, plate=plate,
         top_plate=top_plate, mim=mim, resistors=resistors, gate_landings=gate_landings, vdd_pads=vdd_pads,
         head_pads=head_pads, vdd_links=vdd_links, vdd_column=vdd_column, vb4_column=vb4_column, pins=pins,
         outline=outline)
@@ -253,15 +191,12 @@ def _create(layout, point):
 
 def _extents(cells):
     layout = cells["capacitor"].layout()
-    capacitor = cells["capacitor"]
-    plate = next(capacitor.each_shape(layout.layer(*tech.METAL[5]))).dbbox()
-    top_plate = next(capacitor.each_shape(layout.layer(*tech.METAL[6]))).dbbox()
-    mim = next(capacitor.each_shape(layout.layer(*tech.MIM))).dbbox()
+    plate, top_plate, mim = plates(cells["capacitor"])
     heads = tuple(box_tuple(shape.dbbox()) for shape in cells["resistor"].each_shape(layout.layer(*tech.METAL[1])))
     m3, = cells["m3"].values()
     m4, = cells["m4"].values()
     return PCells(m3=box_tuple(m3.dbbox()), m4=box_tuple(m4.dbbox()), tap_margins=tap_margins(),
-                  plate=box_tuple(plate), top_plate=box_tuple(top_plate), mim=box_tuple(mim),
+                  plate=plate, top_plate=top_plate, mim=mim,
                   resistor=box_tuple(cells["resistor"].dbbox()), resistor_heads=heads)
 
 
@@ -279,40 +214,27 @@ def draw(layout, point):
         return [box, mirrored(box, 0)]
 
     # rows
+    rows = geometry.rows
     m3_poly, m4_poly = gate_bar_span(point["m3_finger_w_um"] / 2), gate_bar_span(point["m4_finger_w_um"] / 2)
     buses = {"outp": geometry.out_bus, "outn": mirrored(geometry.out_bus, 0)}
     straps = {device: {"outp": width, "outn": width} for device, width in geometry.straps.items()}
-    draw_row(cell, cells["m3"], geometry.m3_row, geometry.m3_left, geometry.m3_bottom, point["m3_finger_w_um"],
-             point["m3_l_um"], buses, {"g3p": m3_poly, "g3n": mirrored_y(m3_poly)},
-             (geometry.m3_tie_y, -geometry.m3_tie_y), ("vdd", geometry.vdd_bus), straps=straps["m3"])
-    draw_row(cell, cells["m4"], geometry.m4_row, geometry.m4_left, geometry.m4_bottom, point["m4_finger_w_um"],
-             point["m4_l_um"], buses, {"vb4": m4_poly}, (geometry.m4_tie_y,), ("vss", geometry.vss_bus),
-             geometry.band, [geometry.m4_left + x for x in geometry.vss_straps], straps["m4"])
+    draw_row(cell, cells["m3"], rows.first, 0, rows.first_bottom, point["m3_finger_w_um"], point["m3_l_um"], buses,
+             {"g3p": m3_poly, "g3n": mirrored_y(m3_poly)}, (rows.first_tie_y, -rows.first_tie_y),
+             ("vdd", geometry.vdd_bus), straps=straps["m3"])
+    draw_row(cell, cells["m4"], rows.second, rows.second_left, rows.second_bottom, point["m4_finger_w_um"],
+             point["m4_l_um"], buses, {"vb4": m4_poly}, (rows.second_tie_y,), ("vss", geometry.vss_bus),
+             geometry.band, [rows.second_left + x for x in geometry.vss_straps], straps["m4"])
 
-    # metal gate bars: g3p above and g3n below, leaving to the gate stacks on Metal2; vb4 above to its stack
-    m3_gates = [geometry.m3_left + x for x in geometry.m3_row.gate_x]
-    for side in SIDES:
-        last = max(run[-1] for run in runs(m3_gates, geometry.m3_row.gate_net, f"g3{side}"))
-        bar = geometry.side(db.DBox(geometry.turn_x - tech.VIA_SIZE / 2 - tech.VIA1_ENCLOSURE, geometry.m3_bars[0],
-                                    last + CONT_METAL_HALF, geometry.m3_bars[1]), side)
-        fill(cell, metal[1], bar)
-        via_column(cell, 1, geometry.turn_x, bar.bottom, bar.top)
-        fill(cell, metal[2], geometry.side(geometry.gate_run, side))
-        landing = geometry.side(geometry.landing, side)
-        stack(cell, landing, 1, 5)
-        top_via(cell, landing)
-        fill(cell, metal[6], geometry.side(geometry.bridge, side))
-    fill(cell, metal[1], geometry.vb4_bar)
-    stack(cell, geometry.vb4_stack, 1, 4)
-    fill(cell, metal[4], geometry.vb4_column)
+    # g3p above and g3n below to the gate stacks; vb4 above to its column
+    draw_gates(cell, rows, {"p": "g3p", "n": "g3n"}, geometry.bridge,
+               (geometry.vb4_bar, geometry.vb4_stack, geometry.vb4_column))
 
     # buses and the substrate tie bands
     fill(cell, metal[3], geometry.vss_bus)
     fill(cell, metal[3], geometry.vdd_bus)
     for box in both(geometry.out_bus):
         fill(cell, metal[3], box)
-    for box in both(geometry.band):
-        place(cell, pcell(layout, "ptap1", {"w": um(box.width()), "l": um(box.height())}), box.left, box.bottom)
+    draw_bands(cell, geometry.band)
 
     # capacitors and gate resistors; each resistor's far head reaches its top plate on TopMetal1 and its near
     # head joins the vdd column, which meets the vdd bus on the axis
