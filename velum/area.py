@@ -5,11 +5,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import gdstk
 import numpy as np
 
 from .cells import TOP
 from .design import read_toml
 from .extracted import spice_value
+from .layout import DRAWN, LayoutError, draw, kit
 from .netlist import render_cell
 
 TABLE = Path(__file__).parent / "data" / "pcell_boxes.toml"
@@ -335,7 +337,6 @@ def design_area(design, cell=TOP, models=None):
 
 def planned_box(design, cell):
     """Width and height in um of a drawn cell's outline, planned by its layout module from the kit's PCells."""
-    from .layout import DRAWN, LayoutError, draw, kit
     if cell not in DRAWN:
         raise AreaError(f"{cell} has no layout; drawn cells are {', '.join(DRAWN)}")
     module = importlib.import_module(f"velum.layout.{DRAWN[cell]}")
@@ -350,7 +351,6 @@ def planned_box(design, cell):
 
 def gds_box(path, cell):
     """Width and height in um of a cell's bounding box in a GDS file, read with gdstk."""
-    import gdstk
     path = Path(path)
     try:
         library = gdstk.read_gds(str(path))
