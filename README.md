@@ -73,19 +73,20 @@ within 60 minutes on two cores.
 
 | CI step | Budget on two cores | Measured |
 |---|---|---|
-| install (apt-get, then `make install`) | 4 min | 4 s and 37 s |
-| build (netlists, layouts) | 3 min | 5 s |
-| pytest | 8 min | 250 s |
-| signoff run, checks | 25 min | spec 78 s, drc 15 s, pex 8 s, lvs 6 s, as each group printed |
-| signoff run, faults | 18 min | 133 s for six faults |
+| install (apt-get, then `make install`) | 4 min | 6 s and 61 s |
+| build (netlists, layouts of main_driver, vga and predriver) | 3 min | 20 s |
+| pytest | 8 min | 452 s |
+| signoff run, checks | 25 min | spec 122 s, drc 24 s, pex 12 s, lvs 5 s, as each group printed |
+| signoff run, faults | 18 min | 212 s for seven faults |
 
-The measured column is from one run of `.ci/run` on a clean clone of commit fbc6357 with an
-empty HOME, held to two cores with `taskset -c 0,1` with nothing else running on the machine;
-`make test` took 474 s and the whole `signoff run` 212 s. The chain's benches run on its
-schematic there, since `linear_driver` has no layout yet; `velum-sizer chain-check` runs them on
-the chain assembled from the extracted main driver, outside CI. In the same run
-`velum-sizer time-tran`, which `make test` runs after sign-off, timed one stage transient
-(`main_driver_tran`, 2 ns of settling and 4 periods at 1 GHz, `tt`, one thread) at 1.03 s on the
-schematic of `main_driver` and 4.72 s on its RC-extracted netlist, and one ngspice run holding a
-single transient of the chain's `thd` bench (code 0, `tt`, models loaded included) at 1.55 s on
-the schematic. The `thd` bench runs 8 to 16 such transients a corner.
+The measured column is from one run of `.ci/run` on a clean clone of commit 9c939ed with an
+empty HOME, held to two cores with `taskset -c 0,1`; `make test` took 818 s and the whole
+`signoff run` 336 s. Sign-off's drc, lvs and pex passed there for `main_driver`, `vga` and
+`predriver` (areas 4589.9, 4361.6 and 2535.1 um2, wiring 304.0, 290.1 and 201.7 fF), and the
+fault `vga_load_cut` was caught by the VGA's lvs. The chain's benches run on its schematic there,
+since `linear_driver` has no layout yet; `velum-sizer chain-check` runs them on the chain
+assembled from the three extracted cells, outside CI. In the same run `velum-sizer time-tran`,
+which `make test` runs after sign-off, timed one stage transient (`main_driver_tran`, 2 ns of
+settling and 4 periods at 1 GHz, `tt`, one thread) at 2.01 s on the schematic of `main_driver`
+and 5.15 s on its RC-extracted netlist, and one ngspice run holding a single transient of the
+chain's `thd` bench (code 0, `tt`, models loaded included) at 1.98 s on the schematic. The `thd` bench runs 8 to 16 such transients a corner.
