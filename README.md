@@ -89,4 +89,5 @@ assembled from the three extracted cells, outside CI. In the same run `velum-siz
 which `make test` runs after sign-off, timed one stage transient (`main_driver_tran`, 2 ns of
 settling and 4 periods at 1 GHz, `tt`, one thread) at 2.01 s on the schematic of `main_driver`
 and 5.15 s on its RC-extracted netlist, and one ngspice run holding a single transient of the
-chain's `thd` bench (code 0, `tt`, models loaded included) at 1.98 s on the schematic. The `thd` bench runs 8 to 16 such transients a corner.
+chain's `thd` bench (code 0, `tt`, models loaded included) at 1.98 s on the schematic. The `thd`
+bench runs 8 to 16 such transients a corner.
