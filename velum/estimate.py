@@ -9,7 +9,7 @@ from typing import NamedTuple
 
 from . import area, extracted, ngspice
 from .cells import CELLS
-from .layout import predriver as predriver_layout, stage, tech, vga as vga_layout
+from .layout import pair, predriver as predriver_layout, tech, vga as vga_layout
 from .layout.draw import CONT_METAL_HALF, POLY_OVERHANG, STRAP_W, bus_width
 from .netlist import Sized, design_tables
 
@@ -509,7 +509,7 @@ HEAD_LANDING_W = tech.TOP_VIA_SIZE + 2 * (tech.TOP_VIA_ENCLOSURE + tech.VIA_ENDC
 
 
 class Coupling(NamedTuple):
-    """A stage's coupling capacitor right of its gate stack, as velum.layout.stage places it, in um: the plate's
+    """A stage's coupling capacitor right of its gate stack, as velum.layout.pair places it, in um: the plate's
     and top plate's sides, the plate's edges, the top plate's border inside the plate across and along, the gate
     stack's reach left of the row, the bridge's length over the plate and its height, and the gate run's right
     end with its space to the next strap."""
@@ -533,12 +533,12 @@ def _coupling_plan(w, l, pitch):
     """The Coupling of a w by l um capacitor beside a first row of the given gate pitch."""
     plate_w, plate_l = plate(w), plate(l)
     top_w, top_l = top_plate(w), top_plate(l)
-    plate_left = tech.WIDE_SPACE - stage.LANDING_SPACE
+    plate_left = tech.WIDE_SPACE - pair.LANDING_SPACE
     border, border_y = (plate_w - top_w) / 2, (plate_l - top_l) / 2
-    outer = stage.LANDING_SPACE + stage.LANDING_W + stage.BRIDGE_OVERLAP
+    outer = pair.LANDING_SPACE + pair.LANDING_W + pair.BRIDGE_OVERLAP
     run_right = pitch + STRIP_W / 2 + tech.VIA_SIZE / 2 + tech.VIA_ENCLOSURE
     return Coupling(plate_w, plate_l, top_w, top_l, plate_left, plate_left + plate_w, tech.PLATE_SPACE / 2, border,
-                    border_y, outer, outer + plate_left + border, stage.LANDING_H + 2 * stage.BRIDGE_MARGIN,
+                    border_y, outer, outer + plate_left + border, pair.LANDING_H + 2 * pair.BRIDGE_MARGIN,
                     run_right, 2 * pitch + STRIP_W / 2 - STRAP_W / 2 - run_right)
 
 
@@ -571,25 +571,25 @@ def vga_plan(point):
     vcas bar above M2's row, which only P's straps cross. M2's strips are counted for groups of either parity,
     and across the breaks between its P and N groups N's d1 strips face P's d1 strips at even groups and P's
     out strips at odd ones. The plate covers M2's straps in proportion to the row's length under it, which
-    averages P's groups at the row's ends and N's in its middle. Buses are as wide as drawn, rounded up for the current, which is no search key. Where the layout takes the
-    larger of two extents, the batch form keeps the design point's: there M1's dummy ties, not the vcas stack,
-    set the d1 bus, the load's out head ends over M2's end, the plate ends over M2's row, short of the buses'
-    ends, with both Metal4 columns under it and vdd's across the d1 bus alone, the out bus sets the cell's
-    width and the plate its height.
+    averages P's groups at the row's ends and N's in its middle. Buses are as wide as drawn, rounded up for the
+    current, which is no search key. Where the layout takes the larger of two extents, the batch form keeps the
+    design point's: there M1's dummy ties, not the vcas stack, set the d1 bus, the load's out head ends over
+    M2's end, the plate ends over M2's row, short of the buses' ends, with both Metal4 columns under it and
+    vdd's across the d1 bus alone, the out bus sets the cell's width and the plate its height.
     """
     w1, w2, load_w, rb_w = point["m1_finger_w_um"], point["m2_finger_w_um"], point["load_w_um"], point["rb_w_um"]
     m1, m2 = point["m1_fingers"], point["m2_fingers"]
     pitch1, pitch2 = pitch("nmos", point["m1_l_um"]), pitch("nmos", point["m2_l_um"])
     current = point["drain_current_ma"]
     bus_w, vss_w, vdd_w = bus_width(current, 3), bus_width(2 * current, 3), bus_width(2 * current, 4)
-    column_w, bar_w = stage.COLUMN_W, stage.GATE_METAL_W
+    column_w, bar_w = pair.COLUMN_W, pair.GATE_METAL_W
     lead = {"p": 1, "n": 0}
 
     # rows: M1 from x = 0, then M2's groups P N N P
     # each group alternates from a d1 strip, with a dummy at both ends tied below the row
     row1 = (2 * m1 + 2) * pitch1 + STRIP_W
     row2 = (2 * m2 + 8) * pitch2 + 4 * STRIP_W + 3 * vga_layout.DIFFUSION_BREAK
-    m2_left = row1 + stage.ROW_GAP
+    m2_left = row1 + pair.ROW_GAP
     m2_right = m2_left + row2
     large, small = (m2 + 1) // 2, m2 // 2
     d1_strips = large // 2 + small // 2 + 6 - _odd(large) - _odd(small)
@@ -601,33 +601,33 @@ def vga_plan(point):
     # vertical plan of the P half
     bar1, bar2 = w1 / 2 + tech.METAL1_WIDE_SPACE, w2 / 2 + tech.METAL1_WIDE_SPACE
     stack_top = bar2 + column_w
-    d1_bottom = _larger(bar1 + bar_w + tech.WIDE_SPACE + 2 * CONT_METAL_HALF, stack_top) + stage.BUS_SPACE
+    d1_bottom = _larger(bar1 + bar_w + tech.WIDE_SPACE + 2 * CONT_METAL_HALF, stack_top) + pair.BUS_SPACE
     d1_top = d1_bottom + bus_w
-    out_bottom = d1_top + stage.BUS_SPACE
+    out_bottom = d1_top + pair.BUS_SPACE
     out_top = out_bottom + bus_w
-    band_top = out_top + stage.BAND_SPACE + stage.BAND_H
+    band_top = out_top + pair.BAND_SPACE + pair.BAND_H
     load_bottom = band_top + vga_layout.RESISTOR_SPACE + RSIL_MARGIN
     load_top = load_bottom + load_w - HEAD_INSET
     resistor_bottom = load_bottom + load_w + RSIL_MARGIN + vga_layout.RESISTOR_SPACE + RPPD_MARGIN
     resistor_top = resistor_bottom + rb_w - HEAD_INSET
-    landing_top = bar1 + bar_w / 2 + stage.LANDING_H
+    landing_top = bar1 + bar_w / 2 + pair.LANDING_H
     # gate stack and run beside the d1 bus's end
     beside = _larger(landing_top - d1_bottom, 0)
 
     # horizontal plan: gate stack, capacitor, bridge
     (plate_w, plate_l, top_w, top_l, plate_left, plate_right, plate_bottom, border, border_y, outer, bridge,
      bridge_h, run_right, run_space) = _coupling_plan(point["cin_w_um"], point["cin_l_um"], pitch1)
-    run = (run_right + stage.LANDING_SPACE + stage.LANDING_W, landing_top - bar1)
+    run = (run_right + pair.LANDING_SPACE + pair.LANDING_W, landing_top - bar1)
     vcas_left = m2_left + 1.5 * pitch2 + STRIP_W / 2 - CONT_METAL_HALF
-    vcas_right = m2_right + stage.COLUMN_SPACE + column_w
-    out_right = vcas_right + stage.COLUMN_SPACE
+    vcas_right = m2_right + pair.COLUMN_SPACE + column_w
+    out_right = vcas_right + pair.COLUMN_SPACE
 
     # the load's out head ends over M2's end, unless its vdd head would then stand left of M1's row; vdd's
     # column stands on the vdd head, vb1's on the gate resistor's near head
     load_heads = point["load_l_um"] + 2 * RSIL_HEAD_END + RSIL_HEAD
-    out_head = _larger(m2_right - RSIL_HEAD / 2, vdd_w / 2 + stage.COLUMN_SPACE + load_heads)
+    out_head = _larger(m2_right - RSIL_HEAD / 2, vdd_w / 2 + pair.COLUMN_SPACE + load_heads)
     vdd_x = out_head - load_heads
-    vb1_x = point["rb_l_um"] + 2 * RPPD_HEAD_END + RPPD_HEAD - stage.LANDING_SPACE - stage.LANDING_W / 2
+    vb1_x = point["rb_l_um"] + 2 * RPPD_HEAD_END + RPPD_HEAD - pair.LANDING_SPACE - pair.LANDING_W / 2
 
     # spans along x
     plate_span = (plate_left, plate_right)
@@ -660,7 +660,7 @@ def vga_plan(point):
         nets[f"in{side}"] = [
             Piece("Metal5", plate_w, plate_l),
             Gap("Metal5", plate_w, tech.PLATE_SPACE),
-            Gap("Metal5", stage.LANDING_H + vga_layout.HEAD_PAD, tech.WIDE_SPACE),
+            Gap("Metal5", pair.LANDING_H + vga_layout.HEAD_PAD, tech.WIDE_SPACE),
             Overlap("Metal5", "Metal3", shielded["d1"], bus_w),
             Overlap("Metal5", "Metal3", shielded["out"], bus_w),
             Overlap("Metal5", "Metal3", _shared((-outer, row1), plate_span), vss_w / 2 - plate_bottom),
@@ -670,7 +670,7 @@ def vga_plan(point):
             Overlap("Metal5", "Metal2", band_top - vss_w / 2 - bus_w, STRAP_W, (m1 + 1) * m1_covered),
             Overlap("Metal5", "Metal2", d1_bottom - plate_bottom, STRAP_W, d1_strips * m2_covered),
             Overlap("Metal5", "Metal2", out_bottom - plate_bottom - bus_w, STRAP_W, out_strips * m2_covered),
-            Overlap("Metal5", "Metal1", _shared(buses["d1"], plate_span), stage.BAND_H),
+            Overlap("Metal5", "Metal1", _shared(buses["d1"], plate_span), pair.BAND_H),
             Overlap("Metal5", "Metal1", _shared((bar_left, bar_left + bar), plate_span), bar_w),
             Overlap("Metal5", "Metal1", _shared(vcas_span, plate_span), bar_w, lead[side]),
             Overlap("Metal5", "TopMetal1", border, bridge_h + vga_layout.HEAD_PAD_H),
@@ -683,10 +683,10 @@ def vga_plan(point):
             Piece("TopMetal1", bridge, bridge_h),
             Piece("TopMetal1", bridge, vga_layout.HEAD_PAD_H),
             Overlap("TopMetal1", "Metal5", border, bridge_h + vga_layout.HEAD_PAD_H),
-            *[Piece(f"Metal{level}", stage.LANDING_W, stage.LANDING_H) for level in (1, 3, 4, 5)],
-            *[Piece(f"Metal{level}", stage.LANDING_W, vga_layout.HEAD_PAD) for level in (1, 2, 3, 4, 5)],
-            Gap("Metal5", stage.LANDING_H + vga_layout.HEAD_PAD, tech.WIDE_SPACE),
-            Gap("Metal3", beside, stage.LANDING_SPACE),
+            *[Piece(f"Metal{level}", pair.LANDING_W, pair.LANDING_H) for level in (1, 3, 4, 5)],
+            *[Piece(f"Metal{level}", pair.LANDING_W, vga_layout.HEAD_PAD) for level in (1, 2, 3, 4, 5)],
+            Gap("Metal5", pair.LANDING_H + vga_layout.HEAD_PAD, tech.WIDE_SPACE),
+            Gap("Metal3", beside, pair.LANDING_SPACE),
             Piece("Metal2", *run),
             Gap("Metal2", run[1], run_space, lead[side]),
             Overlap("Metal2", "Metal5", run_right - plate_left, run[1]),
@@ -725,8 +725,8 @@ def vga_plan(point):
 
             # bus over both rows
             Piece("Metal3", m2_right, bus_w),
-            Gap("Metal3", row2, stage.BUS_SPACE),
-            Gap("Metal3", beside, stage.LANDING_SPACE),
+            Gap("Metal3", row2, pair.BUS_SPACE),
+            Gap("Metal3", beside, pair.LANDING_SPACE),
             Overlap("Metal3", "Metal5", shielded["d1"], bus_w),
             Overlap("Metal3", "Metal4", crossed["d1"], bus_w),
             Overlap("Metal3", "Metal2", STRAP_W, bus_w, m1 + 1 + out_strips),
@@ -747,7 +747,7 @@ def vga_plan(point):
             Piece("Metal1", tie_stub, M1_STRIP, out_ties),
             Piece("Metal1", tie_bar, 2 * CONT_METAL_HALF, out_ties),
             Piece("Metal3", out_right - m2_left, bus_w),
-            Gap("Metal3", row2, stage.BUS_SPACE),
+            Gap("Metal3", row2, pair.BUS_SPACE),
             Overlap("Metal3", "Metal5", shielded["out"], bus_w),
             Overlap("Metal3", "Metal4", crossed["out"], bus_w),
             Overlap("Metal3", "Metal4", column_w, bus_w, 1 - lead[side]),
@@ -802,32 +802,32 @@ def predriver_plan(point):
     pitch3, pitch4 = pitch("nmos", point["m3_l_um"]), pitch("nmos", point["m4_l_um"])
     current = point["drain_current_ma"]
     bus_w, rail_w, vdd_w = bus_width(current, 3), bus_width(2 * current, 3), bus_width(2 * current, 4)
-    column_w, bar_w = stage.COLUMN_W, stage.GATE_METAL_W
+    column_w, bar_w = pair.COLUMN_W, pair.GATE_METAL_W
     lead = {"p": 1, "n": 0}
 
     # rows: followers from x = 0, then the sinks and the vb4 stack
     row3 = (2 * m3 + 2) * pitch3 + STRIP_W
     row4 = (2 * m4 + 2) * pitch4 + STRIP_W
-    m4_left = row3 + stage.ROW_GAP
+    m4_left = row3 + pair.ROW_GAP
     m4_right = m4_left + row4
-    stack_left = m4_right + stage.COLUMN_SPACE
-    out_right = stack_left + column_w + stage.COLUMN_SPACE
+    stack_left = m4_right + pair.COLUMN_SPACE
+    out_right = stack_left + column_w + pair.COLUMN_SPACE
 
     # vertical plan of the P half
     bar3, bar4 = w3 / 2 + tech.METAL1_WIDE_SPACE, w4 / 2 + tech.METAL1_WIDE_SPACE
     stack_top = bar4 + column_w
     out_bottom = (_larger(bar3 + bar_w + tech.WIDE_SPACE + 2 * CONT_METAL_HALF, stack_top)
-                  + stage.BUS_SPACE)
+                  + pair.BUS_SPACE)
     out_top = out_bottom + bus_w
-    band_top = out_top + stage.BAND_SPACE + stage.BAND_H
-    landing_top = bar3 + bar_w / 2 + stage.LANDING_H
+    band_top = out_top + pair.BAND_SPACE + pair.BAND_H
+    landing_top = bar3 + bar_w / 2 + pair.LANDING_H
     # gate stack and run beside the out bus's end
     beside = _larger(landing_top - out_bottom, 0)
 
     # horizontal plan: gate stack, capacitor, bridge
     (plate_w, plate_l, top_w, top_l, plate_left, plate_right, plate_bottom, border, border_y, outer, bridge,
      bridge_h, run_right, run_space) = _coupling_plan(point["cc_w_um"], point["cc_l_um"], pitch3)
-    run = (run_right + stage.LANDING_SPACE + stage.LANDING_W, landing_top - bar3)
+    run = (run_right + pair.LANDING_SPACE + pair.LANDING_W, landing_top - bar3)
     vb4_left = m4_left + 1.5 * pitch4 + STRIP_W / 2 - CONT_METAL_HALF
     vb4_right = stack_left + column_w
 
@@ -866,10 +866,10 @@ def predriver_plan(point):
         nets[f"in{side}"] = [
             Piece("Metal5", plate_w, plate_l),
             Gap("Metal5", plate_w, tech.PLATE_SPACE),
-            Gap("Metal5", stage.LANDING_H, tech.WIDE_SPACE),
+            Gap("Metal5", pair.LANDING_H, tech.WIDE_SPACE),
             Overlap("Metal5", "Metal3", bus_covered, bus_w),
             Overlap("Metal5", "Metal3", rails_covered, rail_w / 2 - plate_bottom),
-            Overlap("Metal5", "Metal1", _shared((0, m4_right), plate_span), stage.BAND_H),
+            Overlap("Metal5", "Metal1", _shared((0, m4_right), plate_span), pair.BAND_H),
             Overlap("Metal5", "Metal4", column_covered, column_top[side] - plate_bottom),
             Overlap("Metal5", "Metal2", out_bottom - rail_w / 2, STRAP_W, (m3 + m4) / 2 * straps_covered),
             Overlap("Metal5", "Metal2", band_top - rail_w / 2 - bus_w, STRAP_W, (m4 + 3) * straps_covered),
@@ -886,9 +886,9 @@ def predriver_plan(point):
             Gap("TopMetal1", top_w, 2 * (plate_bottom + border_y)),
             Piece("TopMetal1", bridge, bridge_h),
             Overlap("TopMetal1", "Metal5", border, bridge_h),
-            *[Piece(f"Metal{level}", stage.LANDING_W, stage.LANDING_H) for level in (1, 3, 4, 5)],
-            Gap("Metal5", stage.LANDING_H, tech.WIDE_SPACE),
-            Gap("Metal3", beside, stage.LANDING_SPACE),
+            *[Piece(f"Metal{level}", pair.LANDING_W, pair.LANDING_H) for level in (1, 3, 4, 5)],
+            Gap("Metal5", pair.LANDING_H, tech.WIDE_SPACE),
+            Gap("Metal3", beside, pair.LANDING_SPACE),
             Piece("Metal2", *run),
             Gap("Metal2", run[1], run_space, lead[side]),
             Overlap("Metal2", "Metal5", run_right - plate_left, run[1]),
@@ -929,8 +929,8 @@ def predriver_plan(point):
 
             # bus over both rows, above the vb4 stack on P's side and across its column on N's
             Piece("Metal3", out_right, bus_w),
-            Gap("Metal3", beside, stage.LANDING_SPACE),
-            Gap("Metal3", column_w, stage.BUS_SPACE, lead[side]),
+            Gap("Metal3", beside, pair.LANDING_SPACE),
+            Gap("Metal3", column_w, pair.BUS_SPACE, lead[side]),
             Overlap("Metal3", "Metal5", bus_covered, bus_w),
             Overlap("Metal3", "Metal4", column_w, bus_w, 1 - lead[side]),
             Overlap("Metal3", "Metal2", STRAP_W, bus_w, m4 + 3),
@@ -946,7 +946,7 @@ def predriver_plan(point):
         Overlap("Metal1", "Metal5", vb4_covered, bar_w),
         Piece("Metal1", column_w, column_w - bar_w),
         *[Piece(f"Metal{level}", column_w, column_w) for level in (2, 3)],
-        Gap("Metal3", column_w, stage.BUS_SPACE),
+        Gap("Metal3", column_w, pair.BUS_SPACE),
         Piece("Metal4", column_w, stack_top + out_top),
         Overlap("Metal4", "Metal5", column_covered, stack_top + out_top - 2 * plate_bottom),
         Overlap("Metal4", "Metal3", column_w, bus_w + rail_w),

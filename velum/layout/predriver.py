@@ -9,7 +9,7 @@ from . import LayoutError, tech
 from .draw import (STRAP_SPACE, STRAP_STEP, STRAP_W, box_tuple, bus_width, draw_row, fill, gate_bar_span, head_stack,
                    mirrored, mirrored_y, pcell, pin, resistor_pad, snap, stack, strap_width, tap_margins, top_via, um)
 from .rows import shared_row
-from .stage import (COLUMN_SPACE, COLUMN_W, PIN, SIDES, axis_rows, band_above, buses_low, column_pin, coupling,
+from .pair import (COLUMN_SPACE, COLUMN_W, PIN, SIDES, axis_rows, band_above, buses_low, column_pin, coupling,
                     draw_bands, draw_gates, mirror_pins, plates)
 
 NAME = "predriver"

@@ -8,7 +8,7 @@ from . import LayoutError, tech
 from .draw import (box_tuple, bus_width, draw_row, fill, gate_bar_span, head_stack, mirrored, mirrored_y, pcell, pin,
                    rect, resistor_pad, snap, stack, tap_margins, top_via, um)
 from .rows import shared_row, split_row
-from .stage import (BRIDGE_OVERLAP, BUS_SPACE, COLUMN_SPACE, COLUMN_W, PIN, SIDES, axis_rows, band_above, buses_low,
+from .pair import (BRIDGE_OVERLAP, BUS_SPACE, COLUMN_SPACE, COLUMN_W, PIN, SIDES, axis_rows, band_above, buses_low,
                     column_pin, coupling, draw_bands, draw_gates, mirror_pins, plates)
 
 NAME = "vga"
