@@ -157,7 +157,8 @@ each case by hand or with small device models.
      - Temperature. The ``rsil`` load and the mobility move the gain in opposite senses over
        0 C to 85 C, and the temperature extremes limit as much as the crossed corners.
      - low
-     - The screen and sign-off run all five corners, ``slow`` and ``fast`` included.
+     - The screen and sign-off run the five corners only, slow transistors at 85 C and fast ones
+       at 0 C. Slow transistors at 0 C with bcs ``rsil`` fail ``thd`` at code 0.
      - The corner screen at every corner (``test_screen_gain_at_both_codes_and_every_corner``).
 
 Second review

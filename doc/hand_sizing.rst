@@ -234,7 +234,8 @@ harmonics 2 to 9 over the last 4 periods. The table gives THD in percent on the 
      - 0.19
 
 The worst code is code 0 at every corner, where the chain takes the largest input, and the worst
-corner is ``fast`` at 1.57 % against 2 %. The swing lies between 0.406 and 0.417 V at every code
+corner is ``fast`` at 1.57 % against 2 %. Slow transistors at 0 C with bcs ``rsil``, which no
+corner holds, fail the limit at code 0. The swing lies between 0.406 and 0.417 V at every code
 and corner in the same run. Before the VGA was resized (M1 at 0.15 V of overdrive), code 0 missed
 at every corner, with 3.54 % at ``fast`` in the run of commit d258d8e.
 

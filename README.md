@@ -55,8 +55,10 @@ the Makefile and `velum-sizer` alike), and the installed `signoff` command.
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, and CI accepts it while items are still being built.
 
-A row of the specification holds at every corner on the extracted netlist. Until
-`linear_driver` has a layout, sign-off also judges each row on its schematic, and that item
+A row of the specification holds at every corner on the extracted netlist. The corners are the
+specification's five, at 1.2 V. Slow transistors are held at 85 C and fast ones at 0 C, and no
+other temperature is held. Slow transistors at 0 C with bcs `rsil` fail the `thd` limit at code 0.
+Until `linear_driver` has a layout, sign-off also judges each row on its schematic, and that item
 must pass. A stretch row (`stretch = true`) is measured and printed the same way but gates
 nothing. The stage rows of the main driver are stretch rows with `cell = "main_driver"`.
 
